@@ -1,0 +1,147 @@
+"""Figures of a converter transient: edges, codes, LSB fit, cycle time and power."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+FULL_SCALE = 63
+MID_CODE = 32
+
+# kit flip-flop setup time (sg13g2_dfrbpq_1, D to CLK, sharpest slews) per corner library
+FLOP_SETUP_PS = {"tt": 112.5, "ss": 190.7, "ss_cold": 190.7, "ff": 75.8}
+
+
+class MeasureError(Exception):
+    """A waveform or record that cannot give the figure asked of it."""
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not header or header[0].lower() != "time":
+        raise MeasureError(f"{path}: first column must be time, found {header[:1]}")
+    if not rows:
+        raise MeasureError(f"{path}: no samples")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: a sample is not a number") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows do not match the {len(header)} columns of the header")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path}: no column for {', '.join(missing)}")
+    if np.any(np.diff(columns["time"]) < 0):
+        raise MeasureError(f"{path}: time is not monotonic")
+    return columns
+
+
+def crossings(time, value, level, edge):
+    """Times at which value crosses level, rising or falling, by linear interpolation."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge is rise or fall, not {edge!r}")
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("a waveform needs two or more samples of equal length")
+    above = value > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def ideal_code(delta_ps, lsb_ps):
+    """Offset-binary code of an interval, clamped to the 6-bit range."""
+    if not lsb_ps > 0:
+        raise ValueError(f"LSB must be positive, got {lsb_ps}")
+    return int(min(max(math.floor(delta_ps / lsb_ps) + MID_CODE, 0), FULL_SCALE))
+
+
+def bin_centre(code, lsb_ps):
+    """Interval at the centre of a code's bin."""
+    if not 0 <= code <= FULL_SCALE:
+        raise ValueError(f"code {code} is outside 0 to {FULL_SCALE}")
+    return (code - MID_CODE + 0.5) * lsb_ps
+
+
+def read_code(time, bits, when, vdd):
+    """The code on d0..d5 at one instant; a bit between 20 % and 80 % of the supply is garbled."""
+    if len(bits) != 6:
+        raise MeasureError(f"six bits are needed, got {len(bits)}")
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"no sample at {when * 1e9:.3f} ns")
+    code = 0
+    for weight, bit in enumerate(bits):
+        level = float(np.interp(when, time, bit))
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise MeasureError(f"d{weight} reads {level:.3f} V at {when * 1e9:.3f} ns")
+        code |= (level > 0.5 * vdd) << weight
+    return code
+
+
+def fit_lsb(deltas_ps, codes):
+    """LSB from the least-squares slope of code against interval, over codes that are not clamped."""
+    pairs = [(delta, code) for delta, code in zip(deltas_ps, codes) if 0 < code < FULL_SCALE]
+    if len(pairs) < 2 or len({delta for delta, _ in pairs}) < 2:
+        raise MeasureError("an LSB fit needs two or more distinct unclamped intervals")
+    delta, code = np.array(pairs, float).T
+    slope = np.polyfit(delta, code, 1)[0]
+    if slope <= 0:
+        raise MeasureError(f"codes fall as the interval grows (slope {slope:.4g} per ps)")
+    return 1.0 / slope
+
+
+def mean_power_mw(time, current, vdd, start, stop):
+    """Mean power drawn from a supply source between two instants (ngspice gives a source's current negative when it delivers)."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("power window outside the simulated time")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    drawn = -np.interp(grid, time, current)
+    return float(vdd * np.trapezoid(drawn, grid) / (stop - start) * 1e3)
+
+
+@dataclass
+class Frame:
+    """One conversion: its centre, interval and expected code, and what the transient showed."""
+
+    centre: float
+    delta_ps: float
+    ideal: int
+    label: str
+    silent_b: bool = False
+    code: int = None
+    dclk: float = None
+    cycle_ns: float = None
+    latch_to_dclk_ps: float = None
+
+
+def assign_edges(edges, centres, before, after):
+    """Sorts edges into the frames around each centre; an edge in no frame raises."""
+    found = [[] for _ in centres]
+    for edge in edges:
+        hits = [index for index, centre in enumerate(centres) if centre - before < edge <= centre + after]
+        if len(hits) != 1:
+            raise MeasureError(f"edge at {edge * 1e9:.3f} ns lies in {len(hits)} frames")
+        found[hits[0]].append(edge)
+    return found
+
+
+def cycle_time(first_edge, dclk, clear, falls):
+    """From the earlier input edge to the later of dclk and the last falling output after the clear."""
+    after = [fall for fall in falls if fall > clear]
+    if not after:
+        raise MeasureError(f"no output returned to idle after the clear at {clear * 1e9:.3f} ns")
+    if dclk <= first_edge:
+        raise MeasureError("dclk comes before the conversion's first input edge")
+    return max(dclk, max(after)) - first_edge
