@@ -28,7 +28,7 @@ tables:
 	for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) tables --corner $$corner || exit 1; \
 		rm -rf tables/$$corner && mkdir -p tables/$$corner; \
-		cp build/signoff/wrasa/spec/tables/$$corner/tables/*.csv tables/$$corner/; \
+		cp build/signoff/wrasa.sim.tables/spec/tables/$$corner/tables/*.csv tables/$$corner/; \
 	done
 
 test:

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading and by hand calculation from the
+kit's Liberty tables and one measured inverter chain. No circuit was simulated in that review. A
+second reading of the plan added cases S1 to S3. Each finding below gives the failing case, its
+severity, the fix taken into the plan, and the test or run of this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 250 ps front pulse lets PD1 reset before the long-leg edge reaches its MUX, so at
+       +5.5 LSB the code reads 32 instead of 37 and some conversions give no ``dclk``.
+     - blocker
+     - One-shot conversions. Fronts hold a level until the converter-wide ``clr``, each PD keeps
+       its decision while both inputs are high, and each MUX holds its output.
+     - ``convert`` intervals at +/-0.5, +/-5.5 and +/-31.5 LSB of the corner's own LSB; the bench
+       fails on a conversion without exactly one ``dclk`` edge.
+   * - R2
+     - A balanced two-inverter unit cannot reach 40 ps, and a unit skewed for its rising edge
+       grows a return-to-zero pulse by over 1 ns along 46 units at ss.
+     - blocker
+     - The unit is skewed for a fast rising edge with its falling delay budgeted, and every unit
+       has clear devices so the chains reset in parallel.
+     - ``lsb`` prints ``unit_rise_ps`` and ``unit_fall_ps`` at every corner; ``convert`` measures
+       ``cycle_ns`` at ss and ss_cold with +/-31.5 LSB.
+   * - R3
+     - The timing budget scaled ss by 1.5, left out PD6's own decision and the flip-flop's setup,
+       and gave 4.3 to 4.6 ns at ss.
+     - blocker
+     - Budget rebuilt at 1.575 times for logic and 1.7 times for the setup, from the later edge
+       plus 32 LSB: 2.37 ns at tt and 3.72 ns at ss.
+     - ``convert`` ``cycle_ns`` at every corner (row ``cycle``).
+   * - R4
+     - With a fixed reference edge the next conversion's stage-1 latch flips before ``dclk`` at
+       ss, so code 53 reads as 21.
+     - major
+     - The input frame is the differential front end's (edges at n x 4 ns -/+ interval/2), and
+       ``dclk`` comes before the next conversion's earliest stage-1 decision.
+     - ``convert`` puts codes 63 and 0 back to back in both orders at every corner.
+   * - R5
+     - ``dclk`` came 100 ps after the stage-6 latch at tt against a 112 ps setup, so ``d0`` was
+       captured stale whenever it changed.
+     - major
+     - ``dclk`` follows the settled stage-6 latch by at least the flip-flop's setup time plus
+       margin.
+     - ``convert`` toggles ``d0``, prints ``latch_to_dclk_ps`` and ``setup_margin_ps`` (row
+       ``flop_setup``) and counts inexact codes.
+   * - R6
+     - Intervals fixed in picoseconds miss codes 0 to 10 and 53 to 63 at ss and clamp at ff,
+       biasing the LSB fit.
+     - major
+     - Intervals sit at bin centres of the LSB measured at that corner; clamped codes stay out of
+       the fit.
+     - ``tests/test_convert.py`` checks the interval list at LSBs of 25 and 65 ps; ``convert``
+       at ss and ff.
+   * - R7
+     - A ``cal`` device forcing the short leg left the long branch hanging on the dynamic node of
+       the MUX that PD1 called leading, shifting PD2's interval by 2 to 5 ps.
+     - major
+     - Every select line passes through a select gate in both modes, so calibration forces the
+       selects themselves and both paths are in the same state.
+     - ``calmode`` bench of stages 1 and 2 with PD1 driven each way (row ``cal_shift``, 0.02 LSB).
+       The transistor-level calibration of the whole converter is not built yet.
+   * - R8
+     - The CI run time had no budget and came to over 30 minutes.
+     - major
+     - CPU budget of about 110 core-minutes: one trial a search step in ``pdtrim``, short block
+       runs in the model, the first circuit fault aimed at ``lsb``.
+     - Each CI run's wall time is recorded in ``results/``.
+   * - R9
+     - A 40 ps unit leaves 3 % for extraction at ss, and 0.25 fF of wire on each unit node fails
+       the LSB row.
+     - major
+     - The extracted unit is targeted at 39 ps at tt. A schematic unit above 62 ps at ss or below
+       26 ps at ff is redesigned before layout.
+     - ``lsb`` at ss and ff on the schematic now, and on the extracted stage once it is drawn.
+   * - R10
+     - Three trim bits at a 2 ps step span only +/-7 ps against the +/-10 ps needed.
+     - minor
+     - The trim step is 3 to 4 ps.
+     - ``pdtrim`` prints ``trim_step_ps`` and ``trim_span_ps`` at every corner (row
+       ``trim_span``).
+   * - R11
+     - A lost edge or a stuck stage-6 decision gave no ``dclk``, so the code kept its old value.
+     - major
+     - Levels are held until ``clr``, a single missing input saturates the code through the long
+       legs, and the strobe's timeout starts once both stage-6 inputs are high.
+     - ``convert`` has a conversion with ``in_b`` silent that must give 63, and fails on a missing
+       ``dclk``.
+   * - S1
+     - Near a zero interval, where a regulated loop sits, an unresolved PD could raise both
+       selects, so both MUXes pass the short leg and the code lands near 16 or 48.
+     - major
+     - The PD's outputs stay low at the select gates until one side has won (a metastability
+       filter in the PD), so the MUXes wait for the decision.
+     - ``convert`` intervals 0.001 LSB above the 31/32 and 47/48 transitions, held to 1 LSB by
+       rows ``code_typ`` and ``code_corners``.
+   * - S2
+     - At ff with a +1.8 ns interval the clear ends before ``in_b`` rises, so ``in_b`` starts a
+       second conversion that reads 0.
+     - major
+     - Both fronts re-arm together, only once both selected inputs are low, and the two input
+       pulses of a frame overlap.
+     - ``convert`` has a +1.8 ns conversion at every corner and fails on a second ``dclk`` in a
+       frame.
+   * - S3
+     - Trim polarity and the trim bus order were undefined between the calibration logic and the
+       converter, so a search could drive a detector to the wrong end of its trim.
+     - major
+     - A higher trim code makes ``q`` = 1 more likely, and the detector that makes ``code[i]``
+       takes ``trim[3i+2:3i]``.
+     - ``pdtrim`` measures the offset at codes 0 and 7 on transistors and fails on the wrong
+       direction. The calibration logic's behavioural converter is not built yet.
