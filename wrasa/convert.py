@@ -22,6 +22,9 @@ FRAME_AFTER = PERIOD - FRAME_BEFORE
 STAGES = [f"wrasa_stage{k}" for k in range(1, 7)]
 TRIM_CODE = 4
 
+# the supply ramps up so every hold latch settles to a rail, as it does at power-up
+SUPPLY_RAMP = 1e-9
+
 # conversion list: (label, interval, unit); "lsb" intervals are bin positions of the measured LSB
 SEQUENCE = [
     ("code 63", 63, "code"), ("code 0", 0, "code"), ("code 63", 63, "code"),
@@ -98,11 +101,11 @@ def deck(frames, vdd, header, netlist, stop):
         "* wrasa converter, whole list of conversions",
         f'.include "{header}"', f'.include "{netlist}"',
         *[f'.include "{ROOT / "netlist" / (name + ".sp")}"' for name in STAGES + ["wrasa_tdc"]],
-        f"vsupply vdd 0 {vdd}",
+        f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})",
         f"vsa source_a 0 {pwl(edges_a, falls, vdd)}", "rsa source_a in_a 50",
         f"vsb source_b 0 {pwl(edges_b, falls, vdd)}", "rsb source_b in_b 50",
         "vcal cal 0 0", "vcal_edge cal_edge 0 0",
-        f"vrst source_rst 0 pwl(0 0 1n 0 1.05n {vdd})", "rrst source_rst rst_n 50",
+        f"vrst source_rst 0 pwl(0 0 2n 0 2.05n {vdd})", "rrst source_rst rst_n 50",
         *trim_sources,
         f"xdut in_a in_b cal_edge cal {trims} rst_n d0 d1 d2 d3 d4 d5 dclk vdd 0 wrasa_tdc",
         *[f"cload_{name} {name} 0 5f" for name in OUTPUTS],

@@ -1,0 +1,151 @@
+import pytest
+
+from wrasa.pdtrim import (BenchError, bisect_flip, check_trim, edge_points, logic_level, parse_figures, search_code,
+                          settled, to_lsb, worst)
+
+
+def detector(flip_ps):
+    return lambda interval: interval > flip_ps
+
+
+def test_bisection_finds_positive_flip():
+    assert bisect_flip(detector(3.7), -40, 40) == pytest.approx(3.7, abs=0.05)
+
+
+def test_bisection_keeps_the_sign():
+    assert bisect_flip(detector(-3.7), -40, 40) == pytest.approx(-3.7, abs=0.05)
+
+
+def test_bisection_counts_its_trials():
+    trials = []
+    bisect_flip(lambda interval: trials.append(interval) or interval > 1.0, -40, 40)
+    assert len(trials) == 2 + 11
+
+
+@pytest.mark.parametrize("flip", [-50.0, 50.0])
+def test_bisection_without_bracket_raises(flip):
+    with pytest.raises(BenchError):
+        bisect_flip(detector(flip), -40, 40)
+
+
+def test_swapped_detector_is_not_bracketed():
+    with pytest.raises(BenchError):
+        bisect_flip(lambda interval: interval < 3.7, -40, 40)
+
+
+def model_search(offset_ps, step_ps):
+    # flip point at a code; q = 1 at zero interval when the flip point is below zero
+    return search_code(lambda code: offset_ps - step_ps * (code - 4) < 0)
+
+
+@pytest.mark.parametrize("offset, code", [(0.2, 4), (3.6, 5), (-3.6, 2), (-3.4, 3), (13.0, 7), (-13.0, 0), (7.5, 6)])
+def test_search_keeps_the_highest_code_with_q_low(offset, code):
+    assert model_search(offset, 3.5) == code
+
+
+def test_search_follows_polarity():
+    # a detector whose code pushes the wrong way drives the search to an end
+    assert search_code(lambda code: 2.0 + 3.5 * (code - 4) < 0) == 7
+
+
+def test_trim_check_gives_span_and_step():
+    span, step = check_trim({0: 12.0, 4: 0.5, 7: -12.5})
+    assert span == pytest.approx(24.5)
+    assert step == pytest.approx(3.5)
+
+
+def test_trim_check_detects_swapped_polarity():
+    with pytest.raises(BenchError, match="favour"):
+        check_trim({0: -12.0, 4: 0.0, 7: 12.0})
+
+
+def test_trim_check_detects_non_monotonic_code():
+    with pytest.raises(BenchError, match="monotonic"):
+        check_trim({0: 12.0, 3: -2.0, 4: 1.0, 7: -12.0})
+
+
+def test_lsb_conversion_is_a_magnitude():
+    assert to_lsb(-3.9, 39.0) == pytest.approx(0.1)
+    assert to_lsb(7.8, 39.0) == pytest.approx(0.2)
+    with pytest.raises(BenchError):
+        to_lsb(1.0, 0.0)
+
+
+@pytest.mark.parametrize("values", [[60.0, 75.0], [75.0, 60.0]])
+def test_worst_picks_the_larger_in_either_order(values):
+    assert worst(values) == 75.0
+
+
+def test_worst_of_nothing_raises():
+    with pytest.raises(BenchError):
+        worst([])
+    with pytest.raises(BenchError):
+        worst([60.0, float("nan")])
+
+
+def test_parse_reads_figures():
+    text = "ngspice 12 -> echo\n@@ qlevel 1.19\n@@ decision 6.1e-11\n"
+    assert parse_figures(text, ["qlevel", "decision"]) == {"qlevel": 1.19, "decision": 6.1e-11}
+
+
+def test_parse_missing_figure_raises():
+    with pytest.raises(BenchError, match="decision"):
+        parse_figures("@@ qlevel 1.19\n", ["qlevel", "decision"])
+
+
+def test_parse_garbled_figure_raises():
+    with pytest.raises(BenchError, match="garbled"):
+        parse_figures("@@ qlevel 1.1.9\n", ["qlevel"])
+
+
+def test_parse_failed_measure_raises():
+    text = "Error: measure  tout  when(WHEN) : out of interval\n meas tran tout failed!\n@@ tout 6.1e-11\n"
+    with pytest.raises(BenchError, match="ngspice"):
+        parse_figures(text, ["tout"])
+
+
+def test_parse_empty_output_raises():
+    with pytest.raises(BenchError):
+        parse_figures("", ["qlevel"])
+
+
+def test_logic_level():
+    assert logic_level(1.15, 1.2, "q") is True
+    assert logic_level(0.05, 1.2, "q") is False
+    with pytest.raises(BenchError):
+        logic_level(0.6, 1.2, "q")
+
+
+def test_edge_points_centre_the_edge():
+    points = [float(value) for value in edge_points(200e-12, 1.2).split()]
+    times, volts = points[0::2], points[1::2]
+    assert times[1] == pytest.approx(175e-12) and times[2] == pytest.approx(225e-12)
+    assert volts == [0.0, 0.0, 1.2, 1.2, 0.0]
+    with pytest.raises(BenchError):
+        edge_points(5e-9, 1.2)
+
+
+def test_undecided_trial_ends_the_bisection_on_the_flip_point():
+    def detector_with_window(interval):
+        if abs(interval - 1.25) < 0.01:
+            return None
+        return interval > 1.25
+    assert bisect_flip(detector_with_window, -40, 40) == pytest.approx(1.25, abs=0.01)
+
+
+def test_undecided_bracket_end_raises():
+    with pytest.raises(BenchError):
+        bisect_flip(lambda interval: None if interval > 30 else interval > 1.0, -40, 40)
+
+
+def test_undecided_search_step_raises():
+    with pytest.raises(BenchError, match="no decision"):
+        search_code(lambda code: None)
+
+
+def test_settled_reads_each_output_and_waits_for_both():
+    assert settled(1.19, 0.01, 1.2) is True
+    assert settled(0.01, 1.19, 1.2) is False
+    assert settled(0.02, 0.03, 1.2) is None
+    assert settled(0.6, 0.01, 1.2) is None
+    assert settled(1.1, 1.1, 1.2) is None

@@ -1,0 +1,413 @@
+"""Phase-detector offset before and after the trim search, one detector with its trim, latch and MUX loads."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CODES = 8
+MSB = 2
+RAW_CODE = 4
+BRACKET_PS = 40.0
+TOLERANCE_PS = 0.05
+DECISION_INTERVAL_PS = 2.0
+LSB_UNITS = 3
+
+EDGE = 50e-12
+RISE_AT = 200e-12
+FALL_AT = 1.5e-9
+CLEAR_WIDTH = 120e-12
+DECIDE_AT = 1.3e-9
+SAMPLE_AT = 1.45e-9
+IDLE_AT = 2.3e-9
+STOP = 2.35e-9
+
+PROMPT_MARK = "@@done"
+FIGURE = re.compile(r"^@@\s+(\w+)\s+(\S+)\s*$")
+
+
+class BenchError(Exception):
+    """A simulation, a measure or a search that cannot give its figure."""
+
+
+def bisect_flip(decides_one, low, high, tolerance=TOLERANCE_PS):
+    """Interval where the decision turns from q = 0 (at low) to q = 1 (at high), to within tolerance.
+
+    A trial still undecided at the sampling time (None) sits on the flip point itself and ends the search.
+    """
+    if not low < high:
+        raise BenchError(f"bracket {low} to {high} is empty")
+    if decides_one(low) is not False:
+        raise BenchError(f"q = 0 not reached at {low:+.3f} ps, flip point not bracketed")
+    if decides_one(high) is not True:
+        raise BenchError(f"q = 1 not reached at {high:+.3f} ps, flip point not bracketed")
+    while high - low > tolerance:
+        middle = 0.5 * (low + high)
+        decision = decides_one(middle)
+        if decision is None:
+            return middle
+        if decision:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def search_code(decides_one_at_zero, bits=MSB + 1):
+    """Trim search from the MSB down, one trial a step; a bit stays set only while q = 0."""
+    code = 0
+    for bit in reversed(range(bits)):
+        code |= 1 << bit
+        decision = decides_one_at_zero(code)
+        if decision is None:
+            raise BenchError(f"no decision at zero interval with code {code}")
+        if decision:
+            code &= ~(1 << bit)
+    return code
+
+
+def check_trim(offsets_ps):
+    """Span and step of the trim from flip points by code; wrong polarity or a non-monotonic array raises."""
+    if len(offsets_ps) < 2:
+        raise BenchError("trim check needs two or more codes")
+    codes = sorted(offsets_ps)
+    low, high = codes[0], codes[-1]
+    if not offsets_ps[high] < offsets_ps[low]:
+        raise BenchError(f"code {high} does not favour q = 1 against code {low} "
+                         f"({offsets_ps[high]:+.3f} ps against {offsets_ps[low]:+.3f} ps)")
+    for lower, higher in zip(codes, codes[1:]):
+        if offsets_ps[higher] > offsets_ps[lower]:
+            raise BenchError(f"trim not monotonic: code {higher} at {offsets_ps[higher]:+.3f} ps "
+                             f"above code {lower} at {offsets_ps[lower]:+.3f} ps")
+    span = offsets_ps[low] - offsets_ps[high]
+    return span, span / (high - low)
+
+
+def to_lsb(offset_ps, lsb_ps):
+    """Offset magnitude in LSB of the corner's own unit."""
+    if not lsb_ps > 0:
+        raise BenchError(f"LSB must be positive, got {lsb_ps}")
+    return abs(offset_ps) / lsb_ps
+
+
+def worst(values):
+    """Largest of the figures, each required to be a finite number."""
+    values = list(values)
+    if not values or any(value is None or value != value for value in values):
+        raise BenchError(f"cannot pick a worst of {values}")
+    return max(values)
+
+
+def parse_figures(text, names):
+    """Figures printed as '@@ name value' lines; a failed measure, a missing or garbled figure raises."""
+    for line in text.splitlines():
+        low = line.lower()
+        if "failed" in low or "error" in low:
+            raise BenchError(f"ngspice: {line.strip()}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"garbled figure: {line.strip()}") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"ngspice printed no {', '.join(missing)}")
+    return figures
+
+
+def logic_level(volts, vdd, name):
+    """A node read as 0 or 1; a level between 20 % and 80 % of the supply raises."""
+    if 0.2 * vdd < volts < 0.8 * vdd:
+        raise BenchError(f"{name} reads {volts:.3f} V, neither 0 nor 1")
+    return volts > 0.5 * vdd
+
+
+def settled(plus, minus, vdd):
+    """Decision of the detector from its two outputs: True for op, False for on, None while still resolving."""
+    high, low = 0.8 * vdd, 0.2 * vdd
+    if plus > high and minus < low:
+        return True
+    if minus > high and plus < low:
+        return False
+    return None
+
+
+def edge_points(rise, vdd):
+    """PWL points of one input: a 50 ps rising edge centred on rise, held until the clear."""
+    if not EDGE < rise < FALL_AT - EDGE:
+        raise BenchError(f"input edge at {rise * 1e12:.1f} ps does not fit the sequence")
+    points = [(0.0, 0), (rise - EDGE / 2, 0), (rise + EDGE / 2, vdd),
+              (FALL_AT - EDGE / 2, vdd), (FALL_AT + EDGE / 2, 0)]
+    return " ".join(f"{time:.6e} {volts}" for time, volts in points)
+
+
+def deck(header, netlist):
+    """The bench deck; each trial alters the edge sources, the trim bits and the mode line."""
+    points = edge_points(RISE_AT, "{vdd}")
+    units = "\n".join(f"xlsb{index} lsb{index} lsb{index + 1} vss vdd vdd vss wrasa_unit"
+                      for index in range(LSB_UNITS + 3))
+    return f"""pdtrim bench
+.include "{header}"
+.include "{netlist}"
+
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+
+* edges into the detector through its drivers
+va sa 0 pwl({points})
+vb sb 0 pwl({points})
+ra sa ga 50
+rb sb gb 50
+xdrive_a ga ip clr clrb vdd vss wrasa_unit
+xdrive_b gb in clr clrb vdd vss wrasa_unit
+
+* converter clear
+vclr sclr 0 pwl(0 0 {FALL_AT - EDGE / 2} 0 {FALL_AT + EDGE / 2} {{vdd}} {FALL_AT + CLEAR_WIDTH - EDGE / 2} {{vdd}} {FALL_AT + CLEAR_WIDTH + EDGE / 2} 0)
+rclr sclr clr 50
+xclrb clrb clr vdd vss sg13g2_inv_1
+
+* detector, trim and latch
+xpd ip in op on tp tn vdd vss wrasa_pd
+xtrim tp tn t0 t1 t2 vdd vss wrasa_trim
+vt0 st0 0 0
+vt1 st1 0 0
+vt2 st2 0 {{vdd}}
+rt0 st0 t0 50
+rt1 st1 t1 50
+rt2 st2 t2 50
+xlatch op on q qb vdd vss wrasa_latch
+.ic v(q)=0 v(qb)={{vdd}}
+xflop fq vss q vdd vdd vss sg13g2_dfrbpq_1
+xflop_dummy fqb vss qb vdd vdd vss sg13g2_dfrbpq_1
+
+* select-gate loads of both paths' MUXes
+vcal scal 0 0
+rcal scal cal 50
+xmux_a vss vss op on cal clr clrb out_a vdd vss wrasa_mux
+xmux_b vss vss on op cal clr clrb out_b vdd vss wrasa_mux
+cwire_op op vss 3f
+cwire_on on vss 3f
+
+* unit chain for the LSB
+vl sl 0 pwl(0 0 {RISE_AT - EDGE / 2} 0 {RISE_AT + EDGE / 2} {{vdd}})
+rl sl lsb0 50
+{units}
+
+.option method=gear reltol=1e-4
+.save v(ip) v(in) v(op) v(on) v(q) v(qb) v(vdd) v(lsb1) v(lsb{1 + LSB_UNITS})
+.tran 1p {STOP} 0 8p
+.end
+"""
+
+
+class Session:
+    """One ngspice process in pipe mode, so every trial keeps the same mismatch sample."""
+
+    def __init__(self, path, folder):
+        self.count = 0
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", str(Path(path).resolve())], cwd=folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except OSError as error:
+            raise BenchError(f"cannot start ngspice: {error}") from None
+        self.command("echo loaded")
+
+    def command(self, text):
+        self.count += 1
+        mark = f"{PROMPT_MARK}{self.count}"
+        self.process.stdin.write(f"{text}\necho {mark}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise BenchError("ngspice ended early:\n" + "".join(lines[-20:]))
+            if line.strip() == mark:
+                return "".join(lines)
+            lines.append(line)
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except OSError:
+            pass
+        self.process.wait(timeout=30)
+
+
+class Bench:
+    """Trials on the detector: one transient each, read back as the latch's decision and its timing."""
+
+    def __init__(self, session):
+        self.session = session
+        self.vdd = None
+        self.lsb_ps = None
+        self.overlap = 0.0
+
+    def measure(self, lines, names):
+        text = self.session.command("\n".join(lines + [f'echo "@@ {name} $&{name}"' for name in names]))
+        return parse_figures(text, names)
+
+    def start(self):
+        text = self.session.command("run")
+        if re.search(r"timestep too small|singular|aborted", text, re.IGNORECASE):
+            raise BenchError("first transient failed")
+        self.vdd = self.measure([f"meas tran vsup find v(vdd) at={SAMPLE_AT}"], ["vsup"])["vsup"]
+        if not 0.9 < self.vdd < 1.5:
+            raise BenchError(f"supply reads {self.vdd:.3f} V")
+
+    def trial(self, interval_ps, code, mode=0):
+        if self.vdd is None:
+            self.start()
+        vdd = self.vdd
+        half = 0.5e-12 * interval_ps
+        lines = [f"alter @va[pwl] = [ {edge_points(RISE_AT - half, vdd)} ]",
+                 f"alter @vb[pwl] = [ {edge_points(RISE_AT + half, vdd)} ]",
+                 f"alter vcal dc = {vdd * mode}"]
+        lines += [f"alter vt{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(MSB + 1)]
+        text = self.session.command("\n".join(lines + ["run"]))
+        if re.search(r"timestep too small|singular|aborted|error", text, re.IGNORECASE):
+            raise BenchError(f"transient failed at {interval_ps:+.3f} ps, code {code}")
+        figures = self.measure(
+            [f"meas tran oplevel find v(op) at={DECIDE_AT}",
+             f"meas tran onlevel find v(on) at={DECIDE_AT}",
+             f"meas tran qlevel find v(q) at={SAMPLE_AT}",
+             f"meas tran qblevel find v(qb) at={SAMPLE_AT}",
+             f"meas tran qidle find v(q) at={IDLE_AT}",
+             f"meas tran opidle find v(op) at={IDLE_AT}",
+             f"meas tran onidle find v(on) at={IDLE_AT}",
+             "let lower = (v(op) lt v(on)) * v(op) + (v(op) ge v(on)) * v(on)",
+             f"meas tran bothmax max lower from=0 to={FALL_AT}"],
+            ["oplevel", "onlevel", "qlevel", "qblevel", "qidle", "opidle", "onidle", "bothmax"])
+        where = f"at {interval_ps:+.3f} ps, code {code}"
+        self.overlap = max(self.overlap, figures["bothmax"])
+        if figures["bothmax"] > 0.3 * vdd:
+            raise BenchError(f"op and on both reach {figures['bothmax']:.3f} V {where}")
+        if logic_level(figures["opidle"], vdd, "op") or logic_level(figures["onidle"], vdd, "on"):
+            raise BenchError(f"detector not reset once both inputs are low {where}")
+        plus = settled(figures["oplevel"], figures["onlevel"], vdd)
+        if plus is None:
+            return None
+        one = logic_level(figures["qlevel"], vdd, "q")
+        if logic_level(figures["qblevel"], vdd, "qb") == one or one != plus:
+            raise BenchError(f"latch does not follow the detector {where}")
+        if logic_level(figures["qidle"], vdd, "q after reset") != one:
+            raise BenchError(f"latch lost its decision during the reset {where}")
+        return one
+
+    def decision_ps(self, interval_ps, code, expect_one):
+        """Later input at 50 % to the winning output at 50 %, and that output to q at 50 %."""
+        if self.trial(interval_ps, code) is not expect_one:
+            raise BenchError(f"decision at {interval_ps:+.3f} ps went the other way")
+        later = "in" if interval_ps >= 0 else "ip"
+        output = "op" if expect_one else "on"
+        half = 0.5 * self.vdd
+        lines = [f"meas tran tlater when v({later})={half} rise=1",
+                 f"meas tran tout when v({output})={half} rise=1",
+                 f"meas tran tfall when v({later})={half} fall=1",
+                 f"meas tran tidle when v({output})={0.1 * self.vdd} fall=1",
+                 "let decision = tout - tlater",
+                 "let reset = tidle - tfall"]
+        names = ["decision", "reset"]
+        if expect_one:
+            lines += [f"meas tran tq when v(q)={half} rise=1", "let latch = tq - tout"]
+            names.append("latch")
+        figures = self.measure(lines, names)
+        return {name: figures[name] * 1e12 for name in names}
+
+    def measure_lsb(self):
+        half = 0.5 * self.vdd
+        figures = self.measure([f"meas tran tfirst when v(lsb1)={half} rise=1",
+                                f"meas tran tlast when v(lsb{1 + LSB_UNITS})={half} rise=1",
+                                f"let unit = (tlast - tfirst) / {LSB_UNITS}"], ["unit"])
+        self.lsb_ps = figures["unit"] * 1e12
+        if not 5 < self.lsb_ps < 200:
+            raise BenchError(f"unit delay {self.lsb_ps:.2f} ps is not a unit delay")
+        return self.lsb_ps
+
+    def flip(self, code):
+        return bisect_flip(lambda interval: self.trial(interval, code), -BRACKET_PS, BRACKET_PS)
+
+
+def environment():
+    values = {}
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(name)
+        if not value:
+            raise BenchError(f"{name} is not set")
+        values[name] = value
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(values[name]).is_file():
+            raise BenchError(f"{name} names no file: {values[name]}")
+    return values
+
+
+def run():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "pdtrim.cir"
+    path.write_text(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+    session = Session(path, folder)
+    try:
+        bench = Bench(session)
+        offsets = {}
+
+        # raw offset and the corner's unit
+        offsets[RAW_CODE] = bench.flip(RAW_CODE)
+        lsb_ps = bench.measure_lsb()
+
+        # calibration search at zero interval, in calibration mode
+        code = search_code(lambda trial_code: bench.trial(0.0, trial_code, mode=1))
+        trimmed = offsets[code] if code in offsets else bench.flip(code)
+        offsets[code] = trimmed
+
+        # trim range and polarity
+        for end in (0, CODES - 1):
+            if end not in offsets:
+                offsets[end] = bench.flip(end)
+        span, step = check_trim(offsets)
+
+        timings = [bench.decision_ps(trimmed + sign * DECISION_INTERVAL_PS, code, sign > 0) for sign in (1, -1)]
+        decision = worst(timing["decision"] for timing in timings)
+        reset = worst(timing["reset"] for timing in timings)
+        latch = timings[0]["latch"]
+    finally:
+        session.close()
+
+    figures = {
+        "offset_raw_lsb": to_lsb(offsets[RAW_CODE], lsb_ps),
+        "offset_trimmed_lsb": to_lsb(trimmed, lsb_ps),
+        "offset_raw_ps": offsets[RAW_CODE],
+        "offset_trimmed_ps": trimmed,
+        "trim_code": code,
+        "trim_step_ps": step,
+        "trim_span_ps": span,
+        "offset_code0_ps": offsets[0],
+        "offset_code7_ps": offsets[CODES - 1],
+        "lsb_unit_ps": lsb_ps,
+        "pd_decision_ps": decision,
+        "pd_reset_ps": reset,
+        "pd_overlap_v": bench.overlap,
+        "latch_delay_ps": latch,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main():
+    try:
+        run()
+    except BenchError as error:
+        print(f"pdtrim: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
