@@ -22,6 +22,9 @@ FRAME_AFTER = PERIOD - FRAME_BEFORE
 STAGES = [f"wrasa_stage{k}" for k in range(1, 7)]
 TRIM_CODE = 4
 
+# with in_b silent, in_a comes where a full-scale conversion would have it
+SILENT_SPAN = 32
+
 # the supply ramps up so every hold latch settles to a rail, as it does at power-up
 SUPPLY_RAMP = 1e-9
 
@@ -51,7 +54,7 @@ def plan_frames(lsb_ps, sequence=SEQUENCE):
         elif unit == "ps":
             delta = value
         elif unit == "silent":
-            frames.append(Frame(centre, 0.0, FULL_SCALE, label, silent_b=True))
+            frames.append(Frame(centre, SILENT_SPAN * lsb_ps, FULL_SCALE, label, silent_b=True))
             continue
         else:
             raise ValueError(f"unknown interval unit {unit!r}")

@@ -1,0 +1,97 @@
+Design failures
+===============
+
+Each failure met while designing wrasa, with its cause and the fix taken. Figures are from the
+schematic at the corner named.
+
+Delay unit
+----------
+
+Corner spread fills the LSB window
+   Cause: across eleven sizings the unit's ss to ff delay ratio stayed between 2.36 and 2.45,
+   while the schematic window (26 ps at ff, 62 ps at ss) allows 2.385.
+   Fix: an NMOS footer under the first inverter narrows the ratio to 2.38, and the unit is sized
+   to 26.3 ps at ff and 62.0 ps at ss. No margin is left for extraction at ss.
+
+Mismatch above 2 %
+   Cause: with a 1.0 um first-inverter NMOS the rising delay's sigma/mean was 2.5 % at tt.
+   Fix: every device scaled by 1.5, giving 1.77 % over 36 samples. The unit's switched charge
+   rose to about 28 fC a conversion.
+
+Unit not cleared by a 120 ps clear at ss
+   Cause: a 0.3 um clear PMOS raised the first node too slowly.
+   Fix: a 0.9 um clear PMOS and a clr NMOS on the output.
+
+Fronts and strobe
+-----------------
+
+Front clear took 190 to 230 ps
+   Cause: the capture node rose through a 0.5 um PMOS only after the arming signal fell.
+   Fix: a 2 um clear PMOS on the capture node, a clr NMOS on the output, and the mode folded into
+   the arming signals so the input stack is two devices high.
+
+Front hold latch at mid-rail after the operating point
+   Cause: ngspice's operating point can settle the hold latch at 0.62 V.
+   Fix: the converter bench ramps the supply from zero, as at power-up. The cell is unchanged,
+   because a front that starts high only starts a conversion that the strobe then clears.
+
+Strobe from kit gates too slow
+   Cause: kit gates take about 50 ps each, so decision to clr was 240 ps and clr over 400 ps wide.
+   Fix: one custom gate for the firing condition, a 10 um / 5 um clr driver, and the clr width set
+   by the arming latch.
+
+Strobe operating point at mid-rail
+   Cause: an odd-inverting hold loop.
+   Fix: the loop was removed.
+
+Phase detector, trim and latch
+------------------------------
+
+Slow regeneration of the first detector
+   Cause: at 1.2 V the cross-coupled core balanced near 0.6 V with little headroom over
+   Vtn + |Vtp|, and the trim capacitors sat on the regenerative nodes, so the decision at a 2 ps
+   interval took 276 ps at tt against the 70 ps budget.
+   Fix: see the redesigned detector below.
+
+Seitz filter driving the output directly was slow
+   Cause: the losing node sagged under the output load, so the output rose over about 100 ps.
+   Fix: an NMOS threshold filter on a small node, a keeper and an inverter driver.
+
+Reset handed the grant to the other side
+   Cause: with one pull-up per input, as in a plain NAND mutex, the input that falls first during
+   the clear lets the other side win and flips the latch.
+   Fix: every reset path needs both inputs low.
+
+Trim span levelled off near 8 ps
+   Cause: 0.15 um switches hid the capacitors behind their resistance.
+   Fix: switch width follows the weight.
+
+NOR latch too slow
+   Cause: series PMOS in the NOR gates, 109 ps at tt.
+   Fix: a ratioed cross-coupled latch with equal set and reset devices.
+
+MUX and stages
+--------------
+
+MUX twice its budget
+   Cause: with two-gate select logic ahead of the select device and three switching nodes in the
+   path, the first MUX took 88 ps at tt and its select gates 45 to 67 ps.
+   Fix: see the redesigned MUX below.
+
+Selects gated by clr could not release the dynamic node within the clear
+   Cause: a fight with the discharging branch and a slow release.
+   Fix: a foot device gated by clrb and a 2 um clear PMOS on the dynamic node.
+
+Local clear pulse shrank to 30 ps
+   Cause: a buf_2 driving an inv_16 in each stage.
+   Fix: an inv_2, inv_8, inv_16 taper.
+
+MUX re-fired after the clear
+   Cause: 0.3 um devices on the select's falling edge kept the select high for 150 ps after the
+   detector reset.
+   Fix: wider devices on that edge.
+
+Operating point failed at ss_cold and ff
+   Cause: bistable latches and stack nodes floating between two off devices in the cold.
+   Fix: the block decks set the latch outputs with .ic and add rshunt, and the converter bench
+   ramps the supply.
