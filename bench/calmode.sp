@@ -4,11 +4,12 @@ wrasa calmode: stages 1 and 2 in calibration, interval moved by the first decisi
 .include ../netlist/wrasa_stage3.sp
 
 * the step is the typical 39 ps at every corner, so the slow corners read high
-.param lsb=39p half={lsb/2} second=3.0n
+.param lsb=39p half={lsb/2} second=3.0n clrw={vdd < 1.15 ? 254p : 160p}
 * nodes between two off devices float in the cold, so every node gets a 10 gohm shunt
 .option method=gear reltol=1e-4 rshunt=1e10
 
-vdd vdd 0 {vdd}
+* the supply ramps from zero, so the operating point is trivial and every block powers up into idle
+vdd vdd 0 pwl(0 0 20p {vdd})
 vss vss 0 0
 vcal cal 0 {vdd}
 
@@ -18,8 +19,8 @@ vb src_b 0 pwl(0 0 {0.8n+half} 0 {0.8n+half+50p} {vdd} 2.2n {vdd} 2.25n 0 {secon
 ra src_a a1 50
 rb src_b b1 50
 
-* clear after each conversion, as wide as the slow corner's pulse
-vclr src_clr 0 pwl(0 0 0.05n 0 0.1n {vdd} 0.3n {vdd} 0.35n 0 2.25n 0 2.3n {vdd} 2.5n {vdd} 2.55n 0)
+* clear after each conversion, as narrow as the strobe makes it (160 ps, 254 ps at 1.08 v)
+vclr src_clr 0 pwl(0 0 0.05n 0 0.08n {vdd} {0.08n+clrw-30p} {vdd} {0.08n+clrw} 0 2.25n 0 2.28n {vdd} {2.28n+clrw-30p} {vdd} {2.28n+clrw} 0)
 rclr src_clr clr 50
 
 xstage1 a1 b1 a2 b2 q1 qb1 vss vss vdd cal clr vdd vss wrasa_stage1
@@ -31,10 +32,10 @@ xload a3 b3 a4 b4 q3 qb3 vss vss vdd cal clr vdd vss wrasa_stage3
 .save v(a1) v(b1) v(a2) v(b2) v(q1)
 .tran 1p 5.0n 0 5p
 
-.meas tran in_first trig v(a1) val={vdd/2} rise=1 targ v(b1) val={vdd/2} rise=1
-.meas tran out_first trig v(a2) val={vdd/2} rise=1 targ v(b2) val={vdd/2} rise=1
-.meas tran in_second trig v(a1) val={vdd/2} rise=2 targ v(b1) val={vdd/2} rise=2
-.meas tran out_second trig v(a2) val={vdd/2} rise=2 targ v(b2) val={vdd/2} rise=2
+.meas tran in_first trig v(a1) val={vdd/2} rise=1 td=0.5n targ v(b1) val={vdd/2} rise=1 td=0.5n
+.meas tran out_first trig v(a2) val={vdd/2} rise=1 td=0.5n targ v(b2) val={vdd/2} rise=1 td=0.5n
+.meas tran in_second trig v(a1) val={vdd/2} rise=2 td=0.5n targ v(b1) val={vdd/2} rise=2 td=0.5n
+.meas tran out_second trig v(a2) val={vdd/2} rise=2 td=0.5n targ v(b2) val={vdd/2} rise=2 td=0.5n
 .meas tran q1_first find v(q1) at=2.1n
 .meas tran q1_second find v(q1) at=4.9n
 .meas tran shift_first_ps param='(out_first-in_first)*1e12'

@@ -3,7 +3,7 @@ wrasa lsb: stage 3 between a stage-2 mux and stage 4
 .include ../netlist/wrasa_stage3.sp
 .include ../netlist/wrasa_stage4.sp
 
-.param lead=40p second=3.0n
+.param lead=40p second=3.0n clrw={vdd < 1.15 ? 254p : 160p}
 * nodes between two off devices float in the cold, so every node gets a 10 gohm shunt
 .option method=gear reltol=1e-4 rshunt=1e10
 
@@ -16,8 +16,8 @@ vb src_b 0 pwl(0 0 {0.6n+lead} 0 {0.6n+lead+50p} {vdd} 2.2n {vdd} 2.25n 0 {secon
 ra src_a in_a 50
 rb src_b in_b 50
 
-* clear after each conversion, as wide as the slow corner's pulse
-vclr src_clr 0 pwl(0 0 0.05n 0 0.1n {vdd} 0.3n {vdd} 0.35n 0 2.25n 0 2.3n {vdd} 2.5n {vdd} 2.55n 0)
+* clear after each conversion, as narrow as the strobe makes it (160 ps, 254 ps at 1.08 v)
+vclr src_clr 0 pwl(0 0 0.05n 0 0.08n {vdd} {0.08n+clrw-30p} {vdd} {0.08n+clrw} 0 2.25n 0 2.28n {vdd} {2.28n+clrw-30p} {vdd} {2.28n+clrw} 0)
 rclr src_clr clr 50
 xclrb clrb clr vdd vss sg13g2_inv_2
 

@@ -1,44 +1,50 @@
 .subckt wrasa_mux short long sel_long sel_short cal clr clrb out vdd vss
 
-* mode line
-xpcb calb cal vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ static mode line
-xncb calb cal vss vss sg13_lv_nmos w=0.3u l=0.13u $ static mode line
+* mode lines
+xpcb calb cal vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ static, restores calb after the head coupling
+xncb calb cal vss vss sg13_lv_nmos w=0.3u l=0.13u $ static, minimum
+xpch calh calb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ local copy of cal, keeps the coupling off the converter-wide line
+xnch calh calb vss vss sg13_lv_nmos w=0.3u l=0.13u $ static, minimum
+xdcb vss calb vss vss sg13_lv_nmos w=2u l=1u $ about 20 ff, holds the head gate while x falls through the head
+xdch vss calh vss vss sg13_lv_nmos w=2u l=1u $ about 20 ff, holds the head gate while x falls through the head
 
-* long select: sel_long and not cal
-xpsl1 nl sel_long vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ same input load as the short gate, quick select release
-xpsl2 nl calb vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ mode line, static
-xnsl1 nlk sel_long vss vss sg13_lv_nmos w=1.2u l=0.13u $ fast falling nl, select timing edge
-xnsl2 nl calb nlk vss sg13_lv_nmos w=1.2u l=0.13u $ fast falling nl, select timing edge
-xpgl gl nl vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ fast rising select
-xngl gl nl vss vss sg13_lv_nmos w=0.8u l=0.13u $ quick select release after a reset of the detector
+* conversion branches under one head device next to x
+* the head is off in calibration, so no select node reaches x whatever the detector decides
+xnh x calb y vss sg13_lv_nmos w=6u l=0.13u ng=3 $ static, twice the select width so that it adds little resistance
+xnsl y sel_long pl vss sg13_lv_nmos w=3u l=0.13u $ on the detector output directly, four of these load it
+xnil pl long foot vss sg13_lv_nmos w=3u l=0.13u $ input under the select device, same width as the select device
+xnss y sel_short ps vss sg13_lv_nmos w=3u l=0.13u $ mirror of xnsl
+xnis ps short foot vss sg13_lv_nmos w=3u l=0.13u $ mirror of xnil
 
-* short select: sel_short or cal
-xpss1 nsk sel_short vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ same input load as the long gate, quick select release
-xpss2 ns cal nsk vdd sg13_lv_pmos w=0.5u l=0.13u $ mode line, static
-xnss1 ns sel_short vss vss sg13_lv_nmos w=1.2u l=0.13u $ same input load as the long gate
-xnss2 ns cal vss vss sg13_lv_nmos w=1.5u l=0.13u $ forces the short leg in calibration, holds ns against the select edge
-xpgs gs ns vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ fast rising select
-xngs gs ns vss vss sg13_lv_nmos w=0.8u l=0.13u $ quick select release after a reset of the detector
+* calibration branch with its own input device
+xnhc x calh pc vss sg13_lv_nmos w=4u l=0.13u ng=2 $ static, wide so that it adds little resistance
+xnic pc short foot vss sg13_lv_nmos w=2u l=0.13u $ short leg in calibration, smaller to spare the reference tap
 
-* evaluation branches, input device under the select device
-xnsell x gl pl vss sg13_lv_nmos w=1.5u l=0.13u $ unit plus mux delay flat from 1.5u to 3u, smallest load
-xninl pl long foot vss sg13_lv_nmos w=1.5u l=0.13u $ unit plus mux delay flat from 1.5u to 3u, smallest load
-xnsels x gs ps vss sg13_lv_nmos w=1.5u l=0.13u $ unit plus mux delay flat from 1.5u to 3u, smallest load
-xnins ps short foot vss sg13_lv_nmos w=1.5u l=0.13u $ unit plus mux delay flat from 1.5u to 3u, smallest load
+* clear foot
+* legs and selects can still be high when the clear begins, and each detector resets only after
+* the stage before it has cleared, so x recharges with the branches cut
+xnf foot clrb vss vss sg13_lv_nmos w=8u l=0.13u ng=3 $ shared by the three input devices, wide to keep it out of the delay
 
-xnf foot clrb vss vss sg13_lv_nmos w=4.0u l=0.13u $ cuts both branches during clear so x recharges while a leg is still high
+* input drain recharge, off in calibration
+xppl1 kl long kc vdd sg13_lv_pmos w=0.3u l=0.13u $ restores pl once both legs are low
+xppl2 pl short kl vdd sg13_lv_pmos w=0.3u l=0.13u $ restores pl once both legs are low
+xpps1 ks long kc vdd sg13_lv_pmos w=0.3u l=0.13u $ restores ps once both legs are low
+xpps2 ps short ks vdd sg13_lv_pmos w=0.3u l=0.13u $ restores ps once both legs are low
+xppc kc calh vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ static, feeds both pairs
 
-* precharge pairs gated by both legs
-xppx1 kx long vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ recharges x once both legs are low
-xppx2 x short kx vdd sg13_lv_pmos w=0.3u l=0.13u $ recharges x once both legs are low
-xppl1 kl long vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ recharges the long input drain
-xppl2 pl short kl vdd sg13_lv_pmos w=0.3u l=0.13u $ recharges the long input drain
-xpps1 ks long vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ recharges the short input drain
-xpps2 ps short ks vdd sg13_lv_pmos w=0.3u l=0.13u $ recharges the short input drain
-xpcx x clrb vdd vdd sg13_lv_pmos w=2.0u l=0.13u $ restores x within the clear while a leg is still high
+* input drains held low in calibration
+* the conversion input devices then switch with both ends near ground whatever the detector
+* decided, so the short leg sees the same load in both decisions
+xnkl pl calh vss vss sg13_lv_nmos w=0.3u l=0.13u $ static clamp, minimum
+xnks ps calh vss vss sg13_lv_nmos w=0.3u l=0.13u $ static clamp, minimum
 
-* output, forced low by clear
-xpo out x vdd vdd sg13_lv_pmos w=3.0u l=0.13u $ fast rising out into the next stage
-xno out x vss vss sg13_lv_nmos w=0.4u l=0.13u $ falling out only at clear
-xnc out clr vss vss sg13_lv_nmos w=1.0u l=0.13u $ clear device on the output
+* x recharge
+xppx1 kx long vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ restores x once both legs are low
+xppx2 x short kx vdd sg13_lv_pmos w=0.3u l=0.13u $ restores x once both legs are low
+xpcx x clrb vdd vdd sg13_lv_pmos w=3u l=0.13u $ restores x, y and the input drains within the clear while a leg is still high
+
+* output
+xpo out x vdd vdd sg13_lv_pmos w=4u l=0.13u $ rising out into one detector input, one unit and 5 ff of wire
+xno out x vss vss sg13_lv_nmos w=0.4u l=0.13u $ holds out low while x is high
+xncl out clr vss vss sg13_lv_nmos w=1.5u l=0.13u $ pulls out low while x recovers
 .ends wrasa_mux

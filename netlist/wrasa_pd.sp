@@ -1,34 +1,48 @@
 .subckt wrasa_pd ip in op on tp tn vdd vss
 
-* arbiter core
-XNIP tp ip mp vss sg13_lv_nmos w=2u l=0.13u $ input device on top, its drain is the decision node
-XNCP mp tn vss vss sg13_lv_nmos w=2u l=0.13u $ cross-coupled pull-down, grounded source for full gate drive
-XPCP tp tn vdd vdd sg13_lv_pmos w=1u l=0.13u $ restores the losing node, weak to keep the trip point low
-XNIN tn in mn vss sg13_lv_nmos w=2u l=0.13u $ mirror of xnip
-XNCN mn tp vss vss sg13_lv_nmos w=2u l=0.13u $ mirror of xncp
-XPCN tn tp vdd vdd sg13_lv_pmos w=1u l=0.13u $ mirror of xpcp
+* input stages, their outputs carry the trim array and are the core's sources
+xnip tp ip vss vss sg13_lv_nmos w=3u l=0.13u $ sinks tp, its trim load and xp within one edge, low trip for an early start
+xpip1 kp in vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ tp recharges only with both inputs low
+xpip2 tp ip kp vdd sg13_lv_pmos w=1.2u l=0.13u $ tp recharges only with both inputs low
+xnin tn in vss vss sg13_lv_nmos w=3u l=0.13u $ mirror of xnip
+xpin1 kn ip vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ mirror of xpip1
+xpin2 tn in kn vdd sg13_lv_pmos w=1.2u l=0.13u $ mirror of xpip2
 
-* reset paths, conducting only with both inputs low
-XPRP1 rp in vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ recharges tp within the clear
-XPRP2 tp ip rp vdd sg13_lv_pmos w=1.5u l=0.13u $ own input next to tp, cuts the path as soon as ip rises
-XPRN1 rn ip vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ mirror of xprp1
-XPRN2 tn in rn vdd sg13_lv_pmos w=1.5u l=0.13u $ mirror of xprp2
+* arbiter core
+xncp xp xn tp vss sg13_lv_nmos w=1u l=0.13u $ xp follows tp while xn is high, wider adds more node capacitance than gm
+xpcp xp xn vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ restores the losing node, sets the metastable level near 0.55 v
+xncn xn xp tn vss sg13_lv_nmos w=1u l=0.13u $ mirror of xncp
+xpcn xn xp vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ mirror of xpcp
+
+* core reset, both inputs low
+xpsp1 sp in vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ recharges xp, and the late input kicks the losing node up through this pair
+xpsp2 xp ip sp vdd sg13_lv_pmos w=1.2u l=0.13u $ own input next to the node
+xpsn1 sn ip vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ mirror of xpsp1
+xpsn2 xn in sn vdd sg13_lv_pmos w=1.2u l=0.13u $ mirror of xpsp2
 
 * metastability filter
-XNFP fp tn tp vss sg13_lv_nmos w=1u l=0.13u $ conducts only once tn exceeds tp by a threshold
-XPKP fp op vdd vdd sg13_lv_pmos w=0.15u l=0.3u $ long keeper, holds fp through metastability
-XPFP1 ffp in vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ recharges fp within the clear
-XPFP2 fp ip ffp vdd sg13_lv_pmos w=0.6u l=0.13u $ recharges fp within the clear
-XNFN fn tp tn vss sg13_lv_nmos w=1u l=0.13u $ mirror of xnfp
-XPKN fn on vdd vdd sg13_lv_pmos w=0.15u l=0.3u $ mirror of xpkp
-XPFN1 ffn ip vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ mirror of xpfp1
-XPFN2 fn in ffn vdd sg13_lv_pmos w=0.6u l=0.13u $ mirror of xpfp2
+xnfp fp xn xp vss sg13_lv_nmos w=0.5u l=0.13u $ conducts once xn exceeds xp by a threshold, wider drags xp and slows the decision
+xpfp fp xn vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ holds fp while xn sits near the metastable level
+xpgp1 gp in vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ recharges fp with both inputs low
+xpgp2 fp ip gp vdd sg13_lv_pmos w=0.4u l=0.13u $ recharges fp with both inputs low
+xnfn fn xp xn vss sg13_lv_nmos w=0.5u l=0.13u $ mirror of xnfp
+xpfn fn xp vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ mirror of xpfp
+xpgn1 gn ip vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ mirror of xpgp1
+xpgn2 fn in gn vdd sg13_lv_pmos w=0.4u l=0.13u $ mirror of xpgp2
 
 * output drivers
-XNOP op fp vss vss sg13_lv_nmos w=0.7u l=0.13u $ falling op only at reset
-XPOP op fp vdd vdd sg13_lv_pmos w=3u l=0.13u $ rising op into the latch, four select gates and wire
-XNON on fn vss vss sg13_lv_nmos w=0.7u l=0.13u $ mirror of xnop
-XNRP op tp vss vss sg13_lv_nmos w=1u l=0.13u $ clears op as soon as tp recovers
-XNRN on tn vss vss sg13_lv_nmos w=1u l=0.13u $ mirror of xnrp
-XPON on fn vdd vdd sg13_lv_pmos w=3u l=0.13u $ mirror of xpop
+xpop op fp vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ rising op into the latch, select gates and wire, wider loads fp more than it gains
+xnop op fp vss vss sg13_lv_nmos w=0.4u l=0.13u $ falling op only at reset
+xnxp op xp vss vss sg13_lv_nmos w=0.4u l=0.13u $ holds op low near metastability, clears it as xp recovers
+xpon on fn vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ mirror of xpop
+xnon on fn vss vss sg13_lv_nmos w=0.4u l=0.13u $ mirror of xnop
+xnxn on xn vss vss sg13_lv_nmos w=0.4u l=0.13u $ mirror of xnxp
+
+* idle detector
+xpzr1 kz ip vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ high trip, so the outputs clear early on the slow falling inputs
+xpzr2 zr in kz vdd sg13_lv_pmos w=1.6u l=0.13u $ high trip, so the outputs clear early on the slow falling inputs
+xnzr1 zr ip vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, keeps the trip high
+xnzr2 zr in vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, keeps the trip high
+xnzp op zr vss vss sg13_lv_nmos w=1.5u l=0.13u $ overrides xpop until fp recovers
+xnzn on zr vss vss sg13_lv_nmos w=1.5u l=0.13u $ mirror of xnzp
 .ends

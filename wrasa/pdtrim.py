@@ -12,6 +12,7 @@ RAW_CODE = 4
 BRACKET_PS = 40.0
 TOLERANCE_PS = 0.05
 DECISION_INTERVAL_PS = 2.0
+WIDE_INTERVAL_PS = 40.0
 LSB_UNITS = 3
 
 EDGE = 50e-12
@@ -375,6 +376,8 @@ def run():
 
         timings = [bench.decision_ps(trimmed + sign * DECISION_INTERVAL_PS, code, sign > 0) for sign in (1, -1)]
         decision = worst(timing["decision"] for timing in timings)
+        wide = worst(bench.decision_ps(trimmed + sign * WIDE_INTERVAL_PS, code, sign > 0)["decision"]
+                     for sign in (1, -1))
         reset = worst(timing["reset"] for timing in timings)
         latch = timings[0]["latch"]
     finally:
@@ -392,6 +395,7 @@ def run():
         "offset_code7_ps": offsets[CODES - 1],
         "lsb_unit_ps": lsb_ps,
         "pd_decision_ps": decision,
+        "pd_decision_wide_ps": wide,
         "pd_reset_ps": reset,
         "pd_overlap_v": bench.overlap,
         "latch_delay_ps": latch,
