@@ -95,3 +95,60 @@ Operating point failed at ss_cold and ff
    Cause: bistable latches and stack nodes floating between two off devices in the cold.
    Fix: the block decks set the latch outputs with .ic and add rshunt, and the converter bench
    ramps the supply.
+
+Redesigned detector
+-------------------
+
+Decision still above its budget
+   Cause: a kit inverter at fan-out 4 takes 49 ps at tt, so an input stage, a regenerating core
+   and an output driver into about 12 fF cannot reach 70 ps, and regeneration near a zero
+   interval adds a time constant of about 30 ps for every factor of e.
+   Fix: the trim array moved to private input-stage nodes that also source the core, which cut
+   the decision at a 2 ps interval from 276 to 224 ps at tt (191 ps inside a stage). N_ref was
+   raised from 3 to 6 units to cover it. The 70 ps budget is not met.
+
+Losing core node sagged when the winner's trim node fell
+   Cause: coupling through the channel of the cross-coupled NMOS.
+   Fix (partial): wider reset stacks. Capacitors on the stacks' middle nodes made it worse.
+
+Detector reset set by the slow input fall
+   Cause: the driving unit or MUX output falls in about 150 ps, and the PMOS reset stacks conduct
+   only below about 0.5 V.
+   Fix: an idle detector with a high trip point clears op and on. Reset is 188 ps at tt.
+
+Trim step stopped growing with the unit capacitor
+   Cause: switch resistance.
+   Fix: wider switches and 1.6 um by 0.3 um unit capacitors.
+
+Redesigned MUX
+--------------
+
+Parallel select and mode devices made calibration depend on the decision
+   Cause: with sel_short and cal both on, the short branch conducted more for the path that the
+   detector called leading, which is the fault of finding R7 in another form.
+   Fix: both select branches sit under one static head device gated by calb, and calibration has
+   its own branch with its own input device. The input drains are held low in calibration.
+
+calb collapsed while the dynamic node fell
+   Cause: a minimum inverter drove the wide mode devices, so calb dipped to 0.88 V through their
+   gate capacitance and the MUX took 150 ps.
+   Fix: a MOS decoupling capacitor on calb and a local copy of cal.
+
+MUX not cleared without the foot device
+   Cause: at ss the clear PMOS cannot restore the dynamic node while a leg and its select are
+   still high, and each detector resets only after the stage before it has cleared.
+   Fix: an 8 um foot gated by clrb under the three input devices and a 3 um clear PMOS.
+
+MUX still three times its budget
+   Cause: a fan-out-1 inverter is 25 ps at tt, the branch is a three-device stack, and the output
+   drives a detector input of about 10 um of gate.
+   Fix: none found. The MUX takes about 120 ps at tt and 190 ps at ss.
+
+Clear pulse decayed along stage 1
+   Cause: one inv_16 driving the clrb of 46 units let a 160 ps clr become a 50 ps clrb.
+   Fix: one inv_16 for every 16 units, each fed by its own inv_8.
+
+Unequal tap loads add to every binary weight
+   Cause: the reference tap drives the short MUX input and a unit, the long tap only the long
+   MUX input, so each stage's step carries about 12 ps more than its units at tt.
+   Fix: not made yet. The effect shows as a gain and linearity error in the converter's codes.

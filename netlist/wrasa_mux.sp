@@ -19,6 +19,7 @@ xnis ps short foot vss sg13_lv_nmos w=3u l=0.13u $ mirror of xnil
 * calibration branch with its own input device
 xnhc x calh pc vss sg13_lv_nmos w=4u l=0.13u ng=2 $ static, wide so that it adds little resistance
 xnic pc short foot vss sg13_lv_nmos w=2u l=0.13u $ short leg in calibration, smaller to spare the reference tap
+xnid vss long vss vss sg13_lv_nmos w=2u l=0.13u $ dummy gate, puts the calibration input's load on the long leg too
 
 * clear foot
 * legs and selects can still be high when the clear begins, and each detector resets only after

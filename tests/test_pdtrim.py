@@ -1,6 +1,6 @@
 import pytest
 
-from wrasa.pdtrim import (BenchError, bisect_flip, check_trim, edge_points, logic_level, parse_figures, search_code,
+from wrasa.pdtrim import (BenchError, Session, bisect_flip, check_trim, edge_points, logic_level, parse_figures, search_code,
                           settled, to_lsb, worst)
 
 
@@ -149,3 +149,10 @@ def test_settled_reads_each_output_and_waits_for_both():
     assert settled(0.02, 0.03, 1.2) is None
     assert settled(0.6, 0.01, 1.2) is None
     assert settled(1.1, 1.1, 1.2) is None
+
+
+def test_session_refuses_a_deck_that_does_not_load(tmp_path):
+    deck = tmp_path / "broken.cir"
+    deck.write_text("broken deck\nxone a b missing_cell\n.end\n")
+    with pytest.raises(BenchError):
+        Session(deck, tmp_path)

@@ -216,7 +216,9 @@ class Session:
                                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         except OSError as error:
             raise BenchError(f"cannot start ngspice: {error}") from None
-        self.command("echo loaded")
+        loaded = self.command("echo loaded")
+        if re.search(r"(?im)^\s*error|unknown subckt|simulation interrupted", loaded):
+            raise BenchError("ngspice could not load the deck:\n" + loaded.strip()[-400:])
 
     def command(self, text):
         self.count += 1
