@@ -119,3 +119,87 @@ severity, the fix taken into the plan, and the test or run of this project that 
        takes ``trim[3i+2:3i]``.
      - ``pdtrim`` measures the offset at codes 0 and 7 on transistors and fails on the wrong
        direction. The calibration logic's behavioural converter is not built yet.
+
+Review of the changed plan
+--------------------------
+
+The design moved away from the plan when its detector, MUX and strobe came out slower than
+budgeted (see the datasheet's changes from the plan). The changed plan was reviewed again by a
+reviewer with no part in it, from the specification, the plan, the datasheet's operation and
+changes, and the block figures measured on the schematic. The review was a hand calculation; it
+simulated nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss a +31.5 LSB conversion takes 1988 + 84 + 5 x 562 + 317 + 729 ps, about 5.9 ns, against
+       the 4 ns period. The five stages alone take 2.8 ns, and a stage would have to be 170 ps
+       to fit.
+     - blocker
+     - None within this detector and MUX. The row ``cycle`` stays unmet at ss and ss_cold.
+     - ``convert`` ``cycle_ns`` at every corner; ``signoff/pending``.
+   * - C2
+     - At ss a conversion still running past its frame holds the fronts, so the next conversion's
+       edges are lost and it gives no ``dclk``. Codes 63 and 0 back to back and the silent
+       ``in_b`` case fail at ss.
+     - blocker
+     - Follows from C1. The datasheet states that a conversion running past its frame loses the
+       next one.
+     - ``convert`` fails on a missing ``dclk`` at ss and ss_cold; ``signoff/pending``.
+   * - C3
+     - 132 units at about 28 fC each give 1.11 mW at 250 MS/s before the detectors, MUXes,
+       strobe and clock, against the 1.2 mW row.
+     - major
+     - Measured by ``convert``; replacing the tap and extra long-leg units with matched dummy
+       gate loads would save about 20 units.
+     - ``convert`` ``power_mw`` at tt (row ``power``).
+   * - C4
+     - The LSB is 63.1 ps at ss on the schematic, and 0.25 fF of wire on each unit node would
+       take it to about 65.5 ps once extracted.
+     - major
+     - Open. A unit about 4 % faster at ss conflicts with C3.
+     - ``lsb`` at ss on the schematic now, on the extracted stage once drawn.
+   * - C5
+     - Calibration passes the short leg through a separate calibration branch with its own input
+       device, so the mismatch between each MUX's normal and calibration branches (10 terms at
+       stage 6, about 6 ps sigma at ss) is never calibrated.
+     - major
+     - Open. A ``cal`` device beside the short branch's select device, with only the long branch
+       gated by ``calb``, keeps one input device per leg.
+     - Not covered yet; the transistor-level calibration of the whole converter is not built.
+   * - C6
+     - A calibration trial at ss takes about 4.3 ns from ``cal_edge`` to a valid code, more than
+       one 4 ns clock.
+     - major
+     - Rule for the calibration logic: two clocks a trial at least.
+     - Not covered yet; the calibration logic is not built.
+   * - C7
+     - A fixed extra term in each stage's step gives DNL of about 0.3 LSB before mismatch.
+     - minor
+     - The short leg now runs through a tap unit loaded like the last long unit and both MUX
+       inputs carry equal gate loads, which took the stage-3 step from 12 ps to 3.8 ps over its
+       units at tt.
+     - ``lsb`` (``lsb_ps`` against ``unit_rise_ps``); the model, once built, takes each stage's
+       weight.
+   * - C8
+     - At ff the positive trim span from code 4 is 8.6 ps against the plan's +/-10 ps.
+     - minor
+     - Open.
+     - ``pdtrim`` ``offset_code0_ps`` and ``offset_code7_ps`` at ff.
+   * - C9
+     - ``clr`` is 161 ps against a 152 ps MUX clear at tt, a margin that may vanish at ff.
+     - major until measured
+     - Open.
+     - ``convert`` at ff (a MUX that rises again gives a second ``dclk``).
+   * - C10
+     - N_ref was checked at tt and ss only.
+     - minor
+     - Open.
+     - ``convert`` intervals near the 31/32 and 47/48 transitions at every corner.

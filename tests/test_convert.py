@@ -78,8 +78,8 @@ def test_analysis_of_an_exact_converter():
     assert results["code_error_lsb"] == 0
     assert results["inexact_codes"] == 0
     assert results["lsb_fit_ps"] == pytest.approx(lsb, rel=0.02)
-    longest = max(abs(frame.delta_ps) for frame in frames) * 1e-3
-    assert results["cycle_ns"] == pytest.approx(longest + 1.75, abs=0.01)
+    assert results["cycle_ns"] == pytest.approx(33 * lsb * 1e-3 + 1.75, abs=0.01)
+    assert results["cycle_over_range_ns"] == pytest.approx(1.8 + 1.75, abs=0.01)
     assert results["latch_to_dclk_ps"] == pytest.approx(200, abs=3)
     assert results["setup_margin_ps"] == pytest.approx(200 - 112.5, abs=3)
     assert 0.6 < results["power_mw"] < 1.8
@@ -125,3 +125,11 @@ def test_deck_names_every_saved_node():
     for vector in convert.saved_vectors():
         assert vector in text
     assert "wrasa_tdc" in text and "rsa source_a in_a 50" in text
+
+
+def test_fatal_lines_of_an_ngspice_log():
+    assert convert.FATAL.search("Error: unknown subckt: x1 a b c")
+    assert convert.FATAL.search("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    assert convert.FATAL.search("meas tran tfirst when v(a)=0.6 rise=1 failed!")
+    assert not convert.FATAL.search("Warning: Dynamic gmin stepping failed")
+    assert not convert.FATAL.search("lsb_ps = 4.0e+01")

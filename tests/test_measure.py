@@ -91,10 +91,13 @@ def test_power_of_a_known_current():
 
 
 def test_frames_take_their_own_edges():
-    centres = [5e-9, 9e-9]
-    assert assign_edges([4.5e-9, 9.1e-9, 10e-9], centres, 1.1e-9, 2.9e-9) == [[4.5e-9], [9.1e-9, 10e-9]]
+    bounds = [4e-9, 8e-9, 12e-9]
+    assert assign_edges([1e-9, 4.5e-9, 9.1e-9, 10e-9], bounds) == [[4.5e-9], [9.1e-9, 10e-9]]
+    assert assign_edges([8.5e-9, 5e-9], bounds) == [[5e-9], [8.5e-9]]
     with pytest.raises(MeasureError):
-        assign_edges([1e-9], centres, 1.1e-9, 2.9e-9)
+        assign_edges([13e-9], bounds)
+    with pytest.raises(MeasureError):
+        assign_edges([5e-9], [8e-9, 4e-9])
 
 
 def test_cycle_takes_the_later_of_dclk_and_idle_in_either_order():

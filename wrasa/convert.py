@@ -17,10 +17,12 @@ FIRST_CENTRE = 5e-9
 EDGE = 50e-12
 INPUT_FALL = 2e-9
 CODE_READ = 0.4e-9
-FRAME_BEFORE = 1.1e-9
-FRAME_AFTER = PERIOD - FRAME_BEFORE
+HALF_SPAN = 1.1e-9
 STAGES = [f"wrasa_stage{k}" for k in range(1, 7)]
 TRIM_CODE = 4
+
+# cycle time is held over intervals up to the saturation checks
+RANGE_LSB = 33.0
 
 # with in_b silent, in_a comes where a full-scale conversion would have it
 SILENT_SPAN = 32
@@ -54,11 +56,11 @@ def plan_frames(lsb_ps, sequence=SEQUENCE):
         elif unit == "ps":
             delta = value
         elif unit == "silent":
-            frames.append(Frame(centre, SILENT_SPAN * lsb_ps, FULL_SCALE, label, silent_b=True))
+            frames.append(Frame(centre, SILENT_SPAN * lsb_ps, FULL_SCALE, label, silent_b=True, lsb_ps=lsb_ps))
             continue
         else:
             raise ValueError(f"unknown interval unit {unit!r}")
-        frames.append(Frame(centre, delta, ideal_code(delta, lsb_ps), label))
+        frames.append(Frame(centre, delta, ideal_code(delta, lsb_ps), label, lsb_ps=lsb_ps))
     return frames
 
 
@@ -67,7 +69,7 @@ def input_edges(frames):
     edges_a, edges_b = [], []
     for frame in frames:
         half = frame.delta_ps * 0.5e-12
-        if half >= FRAME_BEFORE or INPUT_FALL - half < 0.3e-9:
+        if half >= HALF_SPAN or INPUT_FALL - half < 0.3e-9:
             raise ValueError(f"{frame.label}: interval {frame.delta_ps:.0f} ps does not fit the frame")
         edges_a.append(frame.centre - half)
         edges_b.append(None if frame.silent_b else frame.centre + half)
@@ -124,32 +126,39 @@ def deck(frames, vdd, header, netlist, stop):
     return "\n".join(lines) + "\n"
 
 
+def frame_boundaries(frames, stop):
+    """Each frame runs from just before its earlier input edge to just before the next frame's."""
+    edges_a, edges_b = input_edges(frames)
+    starts = [min(edge for edge in (a, b) if edge is not None) - 5e-12 for a, b in zip(edges_a, edges_b)]
+    return starts + [stop]
+
+
 def analyse(columns, frames, vdd, corner):
-    """Codes, cycle times and power from the transient; a missing dclk raises."""
+    """Codes, cycle times and power from the transient; a frame without exactly one dclk edge raises."""
     time = columns["time"]
     level = vdd / 2
-    centres = [frame.centre for frame in frames]
-    dclk = assign_edges(crossings(time, columns["v(dclk)"], level, "rise"), centres, FRAME_BEFORE, FRAME_AFTER)
-    clears = assign_edges(crossings(time, columns["v(xdut.clr)"], level, "rise"), centres, FRAME_BEFORE, FRAME_AFTER)
-    starts_a = assign_edges(crossings(time, columns["v(in_a)"], level, "rise"), centres, FRAME_BEFORE, FRAME_AFTER)
-    starts_b = assign_edges(crossings(time, columns["v(in_b)"], level, "rise"), centres, FRAME_BEFORE, FRAME_AFTER)
+    bounds = frame_boundaries(frames, time[-1])
+    dclk = assign_edges(crossings(time, columns["v(dclk)"], level, "rise"), bounds)
+    clears = assign_edges(crossings(time, columns["v(xdut.clr)"], level, "rise"), bounds)
+    starts_a = assign_edges(crossings(time, columns["v(in_a)"], level, "rise"), bounds)
+    starts_b = assign_edges(crossings(time, columns["v(in_b)"], level, "rise"), bounds)
     latch = crossings(time, columns["v(xdut.q6)"], level, "rise").tolist() + crossings(time, columns["v(xdut.q6)"], level, "fall").tolist()
     falls = [fall for node in probes() for fall in crossings(time, columns[probe_column(node)], level, "fall")]
     bits = [columns[f"v({name})"] for name in OUTPUTS[:6]]
+    broken = [f"{frame.label} at {frame.centre * 1e9:.1f} ns: {len(dclk[index])} dclk edges and {len(clears[index])} clears, one each expected"
+              for index, frame in enumerate(frames) if len(dclk[index]) != 1 or len(clears[index]) != 1]
     for index, frame in enumerate(frames):
-        if len(dclk[index]) != 1:
-            raise MeasureError(f"{frame.label} at {frame.centre * 1e9:.1f} ns: {len(dclk[index])} dclk edges, one expected")
-        if len(clears[index]) != 1:
-            raise MeasureError(f"{frame.label}: {len(clears[index])} clears, one expected")
+        if len(dclk[index]) != 1 or len(clears[index]) != 1:
+            continue
         frame.dclk = dclk[index][0]
         frame.code = read_code(time, bits, frame.dclk + CODE_READ, vdd)
         first = min(starts_a[index] + starts_b[index])
-        window_end = frame.centre + FRAME_AFTER
-        frame.cycle_ns = cycle_time(first, frame.dclk, clears[index][0], [fall for fall in falls if fall <= window_end]) * 1e9
+        frame.cycle_ns = cycle_time(first, frame.dclk, clears[index][0], [fall for fall in falls if fall <= bounds[index + 1]]) * 1e9
         changes = [edge for edge in latch if first < edge < frame.dclk]
         frame.latch_to_dclk_ps = (frame.dclk - max(changes)) * 1e12 if changes else None
-    start, stop = frames[0].centre - FRAME_BEFORE, frames[-1].centre + FRAME_AFTER
-    power = mean_power_mw(time, columns["i(vsupply)"], vdd, start, stop)
+    if broken:
+        raise MeasureError("; ".join(broken))
+    power = mean_power_mw(time, columns["i(vsupply)"], vdd, bounds[0], bounds[-1])
     return figures(frames, power, corner)
 
 
@@ -162,6 +171,11 @@ def saved_vectors():
     return [f"v({node})" for node in nodes] + [probe_column(node) for node in probes()] + ["i(vsupply)"]
 
 
+def in_range(frame):
+    """Conversions whose interval lies within the saturation checks; wider ones test function only."""
+    return abs(frame.delta_ps) <= RANGE_LSB * frame.lsb_ps
+
+
 def figures(frames, power_mw, corner):
     errors = [abs(frame.code - frame.ideal) for frame in frames]
     fitted = [(frame.delta_ps, frame.code) for frame in frames if not frame.silent_b and 0 < frame.ideal < FULL_SCALE]
@@ -172,7 +186,8 @@ def figures(frames, power_mw, corner):
     return {
         "code_error_lsb": max(errors),
         "inexact_codes": sum(error > 0 for error in errors),
-        "cycle_ns": max(frame.cycle_ns for frame in frames),
+        "cycle_ns": max(frame.cycle_ns for frame in frames if in_range(frame)),
+        "cycle_over_range_ns": max(frame.cycle_ns for frame in frames if not in_range(frame)),
         "power_mw": power_mw,
         "lsb_fit_ps": fit_lsb(*zip(*fitted)),
         "latch_to_dclk_ps": min(margins),
@@ -195,13 +210,17 @@ def include_deck(path):
     return "\n".join(body)
 
 
+# ngspice recovers from a failed gmin step on its own, so only these end a run
+FATAL = re.compile(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|failed!\s*$")
+
+
 def run_ngspice(deck_text, folder, name):
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck_text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n") if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|failed", line)]
+    bad = [line for line in log.split("\n") if FATAL.search(line)]
     if done.returncode != 0 or bad:
         raise MeasureError(f"ngspice failed on {name}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
     return log
@@ -223,21 +242,27 @@ def main():
     except KeyError as missing:
         print(f"convert: environment variable {missing} is not set", file=sys.stderr)
         return 2
+    frames, results, failure = [], None, None
     try:
         lsb = measure_lsb(header, netlist, folder)
         frames = plan_frames(lsb)
-        stop = frames[-1].centre + FRAME_AFTER + 0.2e-9
+        stop = frames[-1].centre + PERIOD
         run_ngspice(deck(frames, vdd, header, netlist, stop), folder, "convert")
         columns = read_wrdata(Path(folder) / "convert.dat", ["v(dclk)", "i(vsupply)"])
         results = analyse(columns, frames, vdd, corner)
     except (MeasureError, ValueError) as error:
-        print(f"convert: {error}", file=sys.stderr)
+        failure = error
+    if frames:
+        print(f"corner {corner}, LSB {lsb:.2f} ps, every stage's trim code {TRIM_CODE:03b}")
+        print(f"{'conversion':<14}{'interval ps':>12}{'ideal':>7}{'code':>6}{'cycle ns':>10}")
+        for frame in frames:
+            interval = "silent b" if frame.silent_b else f"{frame.delta_ps:.2f}"
+            code = "-" if frame.code is None else frame.code
+            cycle = "-" if frame.cycle_ns is None else f"{frame.cycle_ns:.3f}"
+            print(f"{frame.label:<14}{interval:>12}{frame.ideal:>7}{code:>6}{cycle:>10}")
+    if failure is not None:
+        print(f"convert: {failure}", file=sys.stderr)
         return 1
-    print(f"corner {corner}, LSB {lsb:.2f} ps, every stage's trim code {TRIM_CODE:03b}")
-    print(f"{'conversion':<14}{'interval ps':>12}{'ideal':>7}{'code':>6}{'cycle ns':>10}")
-    for frame in frames:
-        interval = "silent b" if frame.silent_b else f"{frame.delta_ps:.2f}"
-        print(f"{frame.label:<14}{interval:>12}{frame.ideal:>7}{frame.code:>6}{frame.cycle_ns:>10.3f}")
     print(f"lsb_ps = {lsb:.3f}")
     for name, value in results.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

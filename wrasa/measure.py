@@ -120,20 +120,25 @@ class Frame:
     ideal: int
     label: str
     silent_b: bool = False
+    lsb_ps: float = None
     code: int = None
     dclk: float = None
     cycle_ns: float = None
     latch_to_dclk_ps: float = None
 
 
-def assign_edges(edges, centres, before, after):
-    """Sorts edges into the frames around each centre; an edge in no frame raises."""
-    found = [[] for _ in centres]
+def assign_edges(edges, boundaries):
+    """Sorts edges into frames that run from one boundary to the next; edges before the first are power-up and are dropped."""
+    if len(boundaries) < 2 or any(later <= earlier for earlier, later in zip(boundaries, boundaries[1:])):
+        raise MeasureError("frame boundaries must rise")
+    found = [[] for _ in boundaries[1:]]
     for edge in edges:
-        hits = [index for index, centre in enumerate(centres) if centre - before < edge <= centre + after]
-        if len(hits) != 1:
-            raise MeasureError(f"edge at {edge * 1e9:.3f} ns lies in {len(hits)} frames")
-        found[hits[0]].append(edge)
+        if edge <= boundaries[0]:
+            continue
+        if edge > boundaries[-1]:
+            raise MeasureError(f"edge at {edge * 1e9:.3f} ns lies after the last frame")
+        index = int(np.searchsorted(boundaries, edge, side="left")) - 1
+        found[index].append(edge)
     return found
 
 
