@@ -3,7 +3,7 @@ CONFIG := signoff/wrasa.toml
 CORNERS := tt ss ss_cold ff
 SAMPLES ?= 30
 
-.PHONY: typ corners mc tables test signoff
+.PHONY: typ corners mc tables test signoff plots
 
 typ:
 	signoff sim $(CONFIG) convert --corner tt
@@ -36,3 +36,6 @@ test:
 
 signoff:
 	signoff run $(CONFIG)
+
+plots:
+	$(PYTHON) -m wrasa.plot build/signoff/wrasa/spec/convert/tt --corner tt --out doc/transfer_tt.png

@@ -1,0 +1,52 @@
+"""Transfer curve and waveforms of a convert run, as small PNG files for the datasheet."""
+
+import argparse
+import re
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+from . import convert
+from .measure import MeasureError, read_wrdata
+
+
+def run_lsb(folder):
+    found = re.findall(r"(?m)^\s*lsb_ps\s*=\s*(\S+)", (Path(folder) / "lsb.log").read_text())
+    if len(found) != 1:
+        raise MeasureError(f"{folder}: no single lsb_ps in lsb.log")
+    return float(found[0])
+
+
+def transfer(folder, corner, vdd, out):
+    lsb = run_lsb(folder)
+    frames = convert.plan_frames(lsb)
+    columns = read_wrdata(Path(folder) / "convert.dat", ["v(dclk)"])
+    convert.analyse(columns, frames, vdd, corner)
+    shown = [frame for frame in frames if not frame.silent_b and convert.in_range(frame)]
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    axes.plot([frame.delta_ps for frame in shown], [frame.ideal for frame in shown], "s", mfc="none", color="0.5", label="ideal")
+    axes.plot([frame.delta_ps for frame in shown], [frame.code for frame in shown], "x", color="C0", label="transistors")
+    axes.set_xlabel("interval t(in_b) - t(in_a) (ps)")
+    axes.set_ylabel("code")
+    axes.set_title(f"wrasa codes at {corner}, LSB {lsb:.1f} ps (schematic)", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="run folder of the convert bench (holds lsb.log and convert.dat)")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--out", default="doc/transfer_tt.png")
+    arguments = parser.parse_args()
+    transfer(arguments.folder, arguments.corner, arguments.vdd, arguments.out)
+
+
+if __name__ == "__main__":
+    main()
