@@ -144,7 +144,9 @@ simulated nothing.
        to fit.
      - blocker
      - None within this detector and MUX. The row ``cycle`` stays unmet at ss and ss_cold.
-     - ``convert`` ``cycle_ns`` at every corner; ``signoff/pending``.
+     - ``convert`` ``cycle_ns`` at every corner; ``signoff/pending``. The sign-off run of
+       2026-12-22 put the first full-scale conversion's ``dclk`` 5.85 ns after its earlier edge
+       at ss.
    * - C2
      - At ss a conversion still running past its frame holds the fronts, so the next conversion's
        edges are lost and it gives no ``dclk``. Codes 63 and 0 back to back and the silent

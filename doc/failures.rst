@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while designing wrasa, with its cause and the fix taken. Figures are from the
-schematic at the corner named.
+schematic at the corner named, in design-time testbenches of each block that are not committed,
+unless a committed bench is named.
 
 Delay unit
 ----------
