@@ -27,7 +27,8 @@ strobe clears the whole converter after stage 6 has decided.
 ## Results
 
 All figures are from the schematic, in the sign-off run of 2026-12-22 recorded in
-`results/signoff-2026-12-22.md` (`signoff run signoff/wrasa.toml -j 8`). Nothing is drawn or
+`results/signoff-2026-12-22.md` (`signoff run signoff/wrasa.toml -j 8`), and the CI run of the
+same day (`results/ci-2026-12-22.md`, 38.7 minutes, `SIGNOFF OPEN`) gave the same figures. Nothing is drawn or
 extracted yet, and the model and the calibration logic are not built. Rows that are not met
 stand in `signoff/pending`.
 
@@ -44,6 +45,7 @@ stand in `signoff/pending`.
 | Trim step / span (ps) | | 3.79 / 26.5 | 5.74 / 40.2 | 4.55 / 31.9 | 2.87 / 20.1 | |
 | PD decision at a 2 ps interval (ps) | | 227 | 407 | 465 | 142 | |
 | Calibration shift at PD2 (LSB) | 0.02 | 0.0014 | 0.012 | 0.0058 | 0.0053 | met |
+| Both PD outputs high together, worst (V) | 0.2 | 0.025 | 0.023 | 0.020 | 0.032 | met (CI run only) |
 | Stage-6 latch to `dclk` less flip-flop setup (ps) | 0 | 80.8 | | | 54.1 | met at tt and ff |
 | Stretch: `cycle_ns` for 400 MS/s (ns) | 2.5 | 3.96 | | | | missed |
 
