@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from wrasa import convert
-from wrasa.measure import FULL_SCALE, MeasureError, ideal_code
+from wrasa.measure import FULL_SCALE, MeasureError
 
 
 @pytest.mark.parametrize("lsb", [25.0, 65.0])

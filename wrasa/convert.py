@@ -6,8 +6,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from .measure import (FLOP_SETUP_PS, FULL_SCALE, Frame, MeasureError, assign_edges, bin_centre, crossings,
                       cycle_time, fit_lsb, ideal_code, mean_power_mw, read_code, read_wrdata)
 
