@@ -50,7 +50,7 @@ Phase detector, trim and latch
 
 Slow regeneration of the first detector
    Cause: at 1.2 V the cross-coupled core balanced near 0.6 V with little headroom over
-   Vtn + |Vtp|, and the trim capacitors sat on the regenerative nodes, so the decision at a 2 ps
+   Vtn plus the magnitude of Vtp, and the trim capacitors sat on the regenerative nodes, so the decision at a 2 ps
    interval took 276 ps at tt against the 70 ps budget.
    Fix: see the redesigned detector below.
 
