@@ -2,7 +2,7 @@
 
 Command: `git clone` of the project beside `shared/`, then `HOME=$(mktemp -d) CI=true bash .ci/run` in the clone, on this 8-core machine.
 
-Wall time: 2321 s (38.7 min), over the 30-minute aim. The four convert runs (one core each, 25 to 35 minutes) and 36 pdtrim runs (2 to 4 minutes each) take most of it.
+Wall time: 2321 s (38.7 min), over the 30-minute aim. A second CI run, on the commit that only removed unused imports from the measurement code, took 2351 s (39.2 min), ended `SIGNOFF OPEN` with exit 0 and gave the same figures. The four convert runs (one core each, 25 to 35 minutes) and 36 pdtrim runs (2 to 4 minutes each) take most of it.
 
 Verdict: `SIGNOFF OPEN`, exit 0. Every figure equals the sign-off run of the same day (`results/signoff-2026-12-22.md`); the detector exclusivity row was added between the two runs and reads 0.0254 V (tt), 0.0226 V (ss), 0.0202 V (ss_cold) and 0.0317 V (ff) against 0.2 V.
 
