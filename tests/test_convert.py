@@ -133,3 +133,10 @@ def test_fatal_lines_of_an_ngspice_log():
     assert convert.FATAL.search("meas tran tfirst when v(a)=0.6 rise=1 failed!")
     assert not convert.FATAL.search("Warning: Dynamic gmin stepping failed")
     assert not convert.FATAL.search("lsb_ps = 4.0e+01")
+
+
+def test_lsb_is_read_once_and_in_picoseconds():
+    assert convert.parse_lsb("long_a = 5.4e-10\nlsb_ps              =  4.02185e+01\n") == pytest.approx(40.2185)
+    for log in ("", "lsb_ps = failed\n", "lsb_ps = 4.0e-11\n", "lsb_ps = 40\nlsb_ps = 41\n"):
+        with pytest.raises(MeasureError):
+            convert.parse_lsb(log)

@@ -226,11 +226,21 @@ def run_ngspice(deck_text, folder, name):
 
 def measure_lsb(header, netlist, folder):
     text = "* corner LSB from the stage-3 bench\n" + f'.include "{header}"\n.include "{netlist}"\n' + include_deck(ROOT / "bench" / "lsb.sp") + "\n.end\n"
-    log = run_ngspice(text, folder, "lsb")
+    return parse_lsb(run_ngspice(text, folder, "lsb"))
+
+
+def parse_lsb(log):
+    """The one lsb_ps that the LSB deck prints, in ps; a missing, garbled or implausible value raises."""
     found = re.findall(r"(?m)^\s*lsb_ps\s*=\s*(\S+)", log)
     if len(found) != 1:
         raise MeasureError("the LSB deck printed no single lsb_ps")
-    return float(found[0]) * (1e12 if float(found[0]) < 1e-6 else 1)
+    try:
+        lsb = float(found[0])
+    except ValueError:
+        raise MeasureError(f"lsb_ps reads {found[0]!r}") from None
+    if not 5 < lsb < 200:
+        raise MeasureError(f"lsb_ps of {lsb:g} is no unit delay in ps")
+    return lsb
 
 
 def main():

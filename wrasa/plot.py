@@ -1,7 +1,6 @@
 """Transfer curve and waveforms of a convert run, as small PNG files for the datasheet."""
 
 import argparse
-import re
 from pathlib import Path
 
 import matplotlib
@@ -10,18 +9,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from . import convert
-from .measure import MeasureError, read_wrdata
-
-
-def run_lsb(folder):
-    found = re.findall(r"(?m)^\s*lsb_ps\s*=\s*(\S+)", (Path(folder) / "lsb.log").read_text())
-    if len(found) != 1:
-        raise MeasureError(f"{folder}: no single lsb_ps in lsb.log")
-    return float(found[0])
+from .measure import read_wrdata
 
 
 def transfer(folder, corner, vdd, out):
-    lsb = run_lsb(folder)
+    lsb = convert.parse_lsb((Path(folder) / "lsb.log").read_text())
     frames = convert.plan_frames(lsb)
     columns = read_wrdata(Path(folder) / "convert.dat", ["v(dclk)"])
     convert.analyse(columns, frames, vdd, corner)
