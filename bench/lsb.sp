@@ -22,13 +22,13 @@ rclr src_clr clr 50
 xclrb clrb clr vdd vss sg13g2_inv_2
 
 * stage-2 muxes on the short leg
-xdrv_a in_a vss vss vdd vss clr clrb a2 vdd vss wrasa_mux
-xdrv_b in_b vss vss vdd vss clr clrb b2 vdd vss wrasa_mux
+xdrv_a in_a vss vss vdd clr clrb a2 vdd vss wrasa_mux
+xdrv_b in_b vss vss vdd clr clrb b2 vdd vss wrasa_mux
 cw_a2 a2 vss 5f
 cw_b2 b2 vss 5f
 
-xdut a2 b2 a3 b3 q3 qb3 vss vss vdd vss clr vdd vss wrasa_stage3
-xload a3 b3 a4 b4 q4 qb4 vss vss vdd vss clr vdd vss wrasa_stage4
+xdut a2 b2 a3 b3 q3 qb3 f3 vss vss vdd vss clr vdd vss wrasa_stage3
+xload a3 b3 a4 b4 q4 qb4 f4 vss vss vdd vss clr vdd vss wrasa_stage4
 
 * unit chain, no clear
 vu src_u 0 pwl(0 0 0.6n 0 0.65n {vdd} 1.6n {vdd} 1.65n 0)

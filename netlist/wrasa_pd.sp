@@ -1,4 +1,4 @@
-.subckt wrasa_pd ip in op on tp tn vdd vss
+.subckt wrasa_pd ip in cal flagb op on long_a short_a long_b short_b tp tn vdd vss
 
 * input stages, their outputs carry the trim array and are the core's sources
 xnip tp ip vss vss sg13_lv_nmos w=3u l=0.13u $ sinks tp, its trim load and xp within one edge, low trip for an early start
@@ -45,4 +45,28 @@ xnzr1 zr ip vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, keeps the trip high
 xnzr2 zr in vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, keeps the trip high
 xnzp op zr vss vss sg13_lv_nmos w=1.5u l=0.13u $ overrides xpop until fp recovers
 xnzn on zr vss vss sg13_lv_nmos w=1.5u l=0.13u $ mirror of xnzp
-.ends
+
+* select gates, long = decision and not cal, short = decision or cal or flag
+xpcal calb cal vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ static mode line
+xncal calb cal vss vss sg13_lv_nmos w=0.3u l=0.13u $ static mode line
+xpla1 kla cal vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, off in calibration
+xpla2 long_a fp kla vdd sg13_lv_pmos w=2u l=0.13u $ rising long select of path a, one mux select device
+xnla1 long_a fp vss vss sg13_lv_nmos w=0.4u l=0.13u $ falls only at reset
+xnla2 long_a cal vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds the long select low in calibration
+xplb1 klb cal vdd vdd sg13_lv_pmos w=2u l=0.13u $ mirror of xpla1
+xplb2 long_b fn klb vdd sg13_lv_pmos w=2u l=0.13u $ mirror of xpla2
+xnlb1 long_b fn vss vss sg13_lv_nmos w=0.4u l=0.13u $ mirror of xnla1
+xnlb2 long_b cal vss vss sg13_lv_nmos w=0.3u l=0.13u $ mirror of xnla2
+xpsb1 short_b fp vdd vdd sg13_lv_pmos w=1u l=0.13u $ rising short select of path b when a leads
+xpsb2 short_b calb vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ static, calibration
+xpsb3 short_b flagb vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ late decision, flag releases the mux
+xnsb1 short_b fp nsb1 vss sg13_lv_nmos w=0.6u l=0.13u $ falls only at reset
+xnsb2 nsb1 calb nsb2 vss sg13_lv_nmos w=0.6u l=0.13u $ falls only at reset
+xnsb3 nsb2 flagb vss vss sg13_lv_nmos w=0.6u l=0.13u $ falls only at reset
+xpsa1 short_a fn vdd vdd sg13_lv_pmos w=1u l=0.13u $ mirror of xpsb1
+xpsa2 short_a calb vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ mirror of xpsb2
+xpsa3 short_a flagb vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ mirror of xpsb3
+xnsa1 short_a fn nsa1 vss sg13_lv_nmos w=0.6u l=0.13u $ mirror of xnsb1
+xnsa2 nsa1 calb nsa2 vss sg13_lv_nmos w=0.6u l=0.13u $ mirror of xnsb2
+xnsa3 nsa2 flagb vss vss sg13_lv_nmos w=0.6u l=0.13u $ mirror of xnsb3
+.ends wrasa_pd
