@@ -12,12 +12,12 @@ def chain(path, n_long):
     prev = f'{path}_in'
     for i in range(1, N_REF):
         node = f'{path}_tap' if i == N_REF - 1 else f'{path}_r{i}'
-        lines.append(f'x{path}_r{i} {prev} {node} clrl clrb vdd vss wrasa_unit')
+        lines.append(f'x{path}_r{i} {prev} {node} clrl clrb vddl vss wrasa_unit')
         prev = node
-    lines.append(f'x{path}_s {path}_tap {path}_ref clrl clrb vdd vss wrasa_unit $ short leg, loaded like the last long unit')
+    lines.append(f'x{path}_s {path}_tap {path}_ref clrl clrb vddl vss wrasa_unit $ short leg, loaded like the last long unit')
     for i in range(1, n_long + 2):
         node = f'{path}_long' if i == n_long + 1 else f'{path}_l{i}'
-        lines.append(f'x{path}_l{i} {prev} {node} clrl clrb vdd vss wrasa_unit')
+        lines.append(f'x{path}_l{i} {prev} {node} clrl clrb vddl vss wrasa_unit')
         prev = node
     return lines
 
@@ -37,6 +37,11 @@ def clear_drivers(units):
     return lines
 
 
+def on_supply(lines, supply):
+    """The same lines with their kit cells moved from vdd to another supply net."""
+    return [line.replace(' vdd vss ', f' {supply} vss ') for line in lines]
+
+
 def core():
     return ['* decision',
             'xpd a_in b_in cal flagb op on long_a short_a long_b short_b tp tn vdd vss wrasa_pd',
@@ -48,7 +53,7 @@ def core():
 def stage(k):
     n_long = 2 ** (5 - k)
     units = 2 * (N_REF + n_long + 1)
-    L = [HEADER, f'.subckt wrasa_stage{k} a_in b_in a_out b_out q qb flag trim_0 trim_1 trim_2 cal clr vdd vss', '']
+    L = [HEADER, f'.subckt wrasa_stage{k} a_in b_in a_out b_out q qb flag trim_0 trim_1 trim_2 cal clr vdd vddl vddc vss', '']
     L += core() + ['']
     L += ['* late decision',
           'xflag a_ref b_ref short_a short_b clrl clrb flag flagb vdd vss wrasa_flag',
@@ -58,7 +63,7 @@ def stage(k):
     L += ['* selection',
           'xmux_a a_ref a_long long_a short_a clrl clrb a_out vdd vss wrasa_mux',
           'xmux_b b_ref b_long long_b short_b clrl clrb b_out vdd vss wrasa_mux', '']
-    L += clear_drivers(units) + ['']
+    L += on_supply(clear_drivers(units), 'vddc') + ['']
     span = 0.25 * units
     L += ['* estimated wire loads',
           f'cw_clrb clrb vss {max(2, round(span * 0.5))}f $ spine along {units} units',
@@ -78,17 +83,17 @@ def stage(k):
 
 
 def stage6():
-    L = [HEADER, '.subckt wrasa_stage6 a_in b_in op on q qb trim_0 trim_1 trim_2 cal clr vdd vss', '']
+    L = [HEADER, '.subckt wrasa_stage6 a_in b_in op on q qb trim_0 trim_1 trim_2 cal clr vdd vddc vss', '']
     L += [line.replace(' flagb ', ' vdd ') for line in core()] + ['']
     L += ['* select loads of the two muxes of a stage, legs held low',
           'xload_a vss vss long_a short_a clrl clrb load_a vdd vss wrasa_mux',
           'xload_b vss vss long_b short_b clrl clrb load_b vdd vss wrasa_mux',
-          'xflag_load vss vss short_a short_b clrl clrb flag_load flagb_load vdd vss wrasa_flag', '',
-          '* local clear',
-          'xclrn clrn clr vdd vss sg13g2_inv_4 $ same load on the clear as the other stages',
-          'xclrl clrl clrn vdd vss sg13g2_inv_2 $ two muxes only',
-          'xclrb clrb clrl vdd vss sg13g2_inv_4 $ two muxes only', '',
-          '* estimated wire loads',
+          'xflag_load vss vss short_a short_b clrl clrb flag_load flagb_load vdd vss wrasa_flag', '']
+    L += on_supply(['* local clear',
+                    'xclrn clrn clr vdd vss sg13g2_inv_4 $ same load on the clear as the other stages',
+                    'xclrl clrl clrn vdd vss sg13g2_inv_2 $ two muxes only',
+                    'xclrb clrb clrl vdd vss sg13g2_inv_4 $ two muxes only'], 'vddc') + ['']
+    L += ['* estimated wire loads',
           'cw_op op vss 3f $ same as the stages with legs',
           'cw_on on vss 3f $ same as the stages with legs',
           '.ends wrasa_stage6']

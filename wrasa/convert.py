@@ -1,13 +1,15 @@
-"""Whole-converter bench: the corner's LSB, then a fixed list of conversions in the symmetric 4 ns frame."""
+"""Whole-converter bench: the corner's LSB and PD1's balance point, then a fixed list of conversions in the symmetric 4 ns frame."""
 
 import os
 import re
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .measure import (FLOP_SETUP_PS, FULL_SCALE, Frame, MeasureError, assign_edges, bin_centre, crossings,
-                      cycle_time, fit_lsb, ideal_code, mean_power_mw, read_code, read_wrdata)
+from .decision import BenchError, StageBench
+from .measure import (FLOP_SETUP_PS, FULL_SCALE, Frame, MeasureError, bin_centre, crossings, fit_lsb, ideal_code,
+                      mean_power_mw, read_code, read_wrdata)
+from .spice import SpiceError, run_batch
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 4e-9
@@ -15,11 +17,11 @@ FIRST_CENTRE = 5e-9
 EDGE = 50e-12
 INPUT_FALL = 2e-9
 CODE_READ = 0.4e-9
-HALF_SPAN = 1.1e-9
+HALF_SPAN = 1.5e-9
 STAGES = [f"wrasa_stage{k}" for k in range(1, 7)]
 TRIM_CODE = 4
 
-# cycle time is held over intervals up to the saturation checks
+# cycle time is held over intervals up to the saturation checks; wider ones get room of their own
 RANGE_LSB = 33.0
 
 # with in_b silent, in_a comes where a full-scale conversion would have it
@@ -28,37 +30,55 @@ SILENT_SPAN = 32
 # the supply ramps up so every hold latch settles to a rail, as it does at power-up
 SUPPLY_RAMP = 1e-9
 
-# conversion list: (label, interval, unit); "lsb" intervals are bin positions of the measured LSB
-SEQUENCE = [
-    ("code 63", 63, "code"), ("code 0", 0, "code"), ("code 63", 63, "code"),
-    ("code 32", 32, "code"), ("code 31", 31, "code"), ("code 33", 33, "code"),
-    ("code 1", 1, "code"), ("code 62", 62, "code"), ("code 21", 21, "code"),
-    ("code 44", 44, "code"), ("code 37", 37, "code"), ("code 26", 26, "code"),
-    ("+33 LSB", 33.0, "lsb"), ("-33 LSB", -33.0, "lsb"), ("in_b silent", None, "silent"),
-    ("31/32 edge", 0.001, "lsb"), ("47/48 edge", 16.001, "lsb"), ("+1.8 ns", 1800.0, "ps"),
-    ("code 0", 0, "code"),
+# supplies of the converter and the part of the power budget that each carries
+SUPPLIES = {"vdd": "decision", "vddl": "units", "vddc": "clear", "vddp": "periphery"}
+
+# conversion lists, each an independent transient; "lsb" intervals are in the measured LSB, "balance" ones in ps from PD1's balance
+PARTS = [
+    [("code 63", 63, "code"), ("code 0", 0, "code"), ("code 63", 63, "code"), ("code 63", 63, "code"),
+     ("code 32", 32, "code"), ("code 31", 31, "code"), ("code 33", 33, "code"), ("code 1", 1, "code"),
+     ("code 62", 62, "code")],
+    [("code 21", 21, "code"), ("code 44", 44, "code"), ("code 37", 37, "code"), ("code 26", 26, "code"),
+     ("30/31 edge", -0.999, "lsb"), ("62/63 edge", 31.001, "lsb"), ("31/32 edge", 0.001, "lsb"),
+     ("47/48 edge", 16.001, "lsb"), ("code 0", 0, "code")],
+    [("PD1 -0.01 ps", -0.01, "balance"), ("PD1 +0.001 ps", 0.001, "balance"), ("PD1 -0.001 ps", -0.001, "balance"),
+     ("PD1 +0.01 ps", 0.01, "balance"), ("+33 LSB", 33.0, "lsb"), ("-33 LSB", -33.0, "lsb"),
+     ("+40 LSB", 40.0, "lsb"), ("in_b silent", None, "silent"), ("code 63", 63, "code")],
 ]
+SEQUENCE = [entry for part in PARTS for entry in part]
 
 OUTPUTS = ["d0", "d1", "d2", "d3", "d4", "d5", "dclk"]
 
+# nodes whose rise marks the fronts and the strobe as armed again
+REARM = ["xfront_a.enin", "xfront_b.enin", "xstrobe.armed"]
 
-def plan_frames(lsb_ps, sequence=SEQUENCE):
-    """Frames at bin centres of the corner's own LSB, so the list covers the range at any LSB."""
-    frames = []
-    for index, (label, value, unit) in enumerate(sequence):
-        centre = FIRST_CENTRE + index * PERIOD
-        if unit == "code":
-            delta = bin_centre(value, lsb_ps)
-        elif unit == "lsb":
-            delta = value * lsb_ps
-        elif unit == "ps":
-            delta = value
-        elif unit == "silent":
-            frames.append(Frame(centre, SILENT_SPAN * lsb_ps, FULL_SCALE, label, silent_b=True, lsb_ps=lsb_ps))
-            continue
+
+def interval(value, unit, lsb_ps, balance_ps):
+    if unit == "code":
+        return bin_centre(value, lsb_ps)
+    if unit == "lsb":
+        return value * lsb_ps
+    if unit == "ps":
+        return value
+    if unit == "balance":
+        return balance_ps + value
+    raise ValueError(f"unknown interval unit {unit!r}")
+
+
+def plan_frames(lsb_ps, sequence=SEQUENCE, balance_ps=0.0):
+    """Frames at bin centres of the corner's own LSB; a frame wider than the range gets the extra room it needs."""
+    frames, centre, previous = [], FIRST_CENTRE, None
+    for label, value, unit in sequence:
+        if unit == "silent":
+            delta, ideal, silent = SILENT_SPAN * lsb_ps, FULL_SCALE, True
         else:
-            raise ValueError(f"unknown interval unit {unit!r}")
-        frames.append(Frame(centre, delta, ideal_code(delta, lsb_ps), label, lsb_ps=lsb_ps))
+            delta = interval(value, unit, lsb_ps, balance_ps)
+            ideal, silent = ideal_code(delta, lsb_ps), False
+        if previous is not None:
+            excess = 0.5 * (abs(previous) + abs(delta)) - RANGE_LSB * lsb_ps
+            centre += PERIOD + max(0.0, excess) * 1e-12
+        frames.append(Frame(centre, delta, ideal, label, silent_b=silent, lsb_ps=lsb_ps))
+        previous = delta
     return frames
 
 
@@ -67,7 +87,7 @@ def input_edges(frames):
     edges_a, edges_b = [], []
     for frame in frames:
         half = frame.delta_ps * 0.5e-12
-        if half >= HALF_SPAN or INPUT_FALL - half < 0.3e-9:
+        if abs(half) >= HALF_SPAN or INPUT_FALL - abs(half) < 0.3e-9:
             raise ValueError(f"{frame.label}: interval {frame.delta_ps:.0f} ps does not fit the frame")
         edges_a.append(frame.centre - half)
         edges_b.append(None if frame.silent_b else frame.centre + half)
@@ -86,11 +106,28 @@ def pwl(rises, falls, vdd):
     return "pwl(" + " ".join(f"{time:.6e} {volts:g}" for time, volts in points) + ")"
 
 
+def stage_outputs():
+    """Front and MUX outputs in path order, the timeline's stage marks."""
+    return [f"{path}{k}" for k in range(0, 6) for path in "ab"]
+
+
 def probes():
-    """Nodes whose last fall after the clear marks the return to idle: fronts, MUX and PD outputs."""
-    nodes = ["a0", "b0"] + [f"{path}{k}" for k in range(1, 6) for path in "ab"]
-    nodes += [f"xdut.xstage{k}.{name}" for k in range(1, 6) for name in ("op", "on")] + ["op6", "on6"]
-    return nodes
+    """Nodes whose last fall after the clear marks the return to idle: fronts, MUX, PD and select outputs, flags."""
+    nodes = stage_outputs()
+    for k in range(1, 6):
+        nodes += [f"xdut.xstage{k}.{name}" for name in ("op", "on", "long_a", "short_a", "long_b", "short_b")]
+    return nodes + ["op6", "on6"] + [f"f{k}" for k in range(1, 6)]
+
+
+def probe_column(node):
+    return f"v({node})" if node.startswith("xdut.") else f"v(xdut.{node})"
+
+
+def saved_vectors():
+    nodes = ["in_a", "in_b", "dclk", *OUTPUTS[:6], "xdut.clr", "xdut.c0"]
+    vectors = [f"v({node})" for node in nodes] + [probe_column(node) for node in probes()]
+    vectors += [f"v(xdut.{node})" for node in REARM]
+    return vectors + [f"i(v{supply})" for supply in SUPPLIES]
 
 
 def deck(frames, vdd, header, netlist, stop):
@@ -98,21 +135,22 @@ def deck(frames, vdd, header, netlist, stop):
     falls = [frame.centre + INPUT_FALL for frame in frames]
     trims = " ".join(f"trim{k}_{bit}" for k in range(1, 7) for bit in range(3))
     trim_sources = [f"vtrim{k}_{bit} trim{k}_{bit} 0 {vdd if (TRIM_CODE >> bit) & 1 else 0}" for k in range(1, 7) for bit in range(3)]
-    stop_text = f"{stop:.6e}"
     vectors = " ".join(saved_vectors())
+    supplies = " ".join(SUPPLIES)
     lines = [
-        "* wrasa converter, whole list of conversions",
+        "* wrasa converter, one list of conversions",
         f'.include "{header}"', f'.include "{netlist}"',
         *[f'.include "{ROOT / "netlist" / (name + ".sp")}"' for name in STAGES + ["wrasa_tdc"]],
-        f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})",
+        *[f"v{supply} {supply} 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})" for supply in SUPPLIES],
         f"vsa source_a 0 {pwl(edges_a, falls, vdd)}", "rsa source_a in_a 50",
         f"vsb source_b 0 {pwl(edges_b, falls, vdd)}", "rsb source_b in_b 50",
         "vcal cal 0 0", "vcal_edge cal_edge 0 0",
         f"vrst source_rst 0 pwl(0 0 2n 0 2.05n {vdd})", "rrst source_rst rst_n 50",
         *trim_sources,
-        f"xdut in_a in_b cal_edge cal {trims} rst_n d0 d1 d2 d3 d4 d5 dclk vdd 0 wrasa_tdc",
+        f"xdut in_a in_b cal_edge cal {trims} rst_n d0 d1 d2 d3 d4 d5 dclk {supplies} 0 wrasa_tdc",
         *[f"cload_{name} {name} 0 5f" for name in OUTPUTS],
-        f".tran 5p {stop_text}",
+        ".option method=gear reltol=1e-4",
+        f".tran 5p {stop:.6e}",
         f".save {vectors}",
         ".control",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
@@ -124,79 +162,173 @@ def deck(frames, vdd, header, netlist, stop):
     return "\n".join(lines) + "\n"
 
 
-def frame_boundaries(frames, stop):
-    """Each frame runs from just before its earlier input edge to just before the next frame's."""
+def earlier_edges(frames):
     edges_a, edges_b = input_edges(frames)
-    starts = [min(edge for edge in (a, b) if edge is not None) - 5e-12 for a, b in zip(edges_a, edges_b)]
-    return starts + [stop]
+    return [min(edge for edge in (a, b) if edge is not None) for a, b in zip(edges_a, edges_b)]
 
 
-def analyse(columns, frames, vdd, corner):
-    """Codes, cycle times and power from the transient; a frame without exactly one dclk edge raises."""
+def pair_dclk(frames, dclk_edges):
+    """Each frame's dclk edge and status; a frame with none whose successor has two is late, not lost."""
+    starts = [edge - 5e-12 for edge in earlier_edges(frames)] + [float("inf")]
+    windows = [[edge for edge in dclk_edges if starts[index] < edge <= starts[index + 1]] for index in range(len(frames))]
+    paired, status = [None] * len(frames), ["ok"] * len(frames)
+    for index, own in enumerate(windows):
+        own = list(own)
+        if index > 0 and status[index - 1] == "lost" and len(own) >= 2:
+            paired[index - 1], status[index - 1] = own.pop(0), "late"
+        if not own:
+            status[index] = "lost"
+            continue
+        paired[index] = own[0]
+        if len(own) > 1:
+            status[index] = "extra dclk"
+    return paired, status
+
+
+def last_after(times, start, stop):
+    inside = [time for time in times if start < time <= stop]
+    return max(inside) if inside else None
+
+
+def analyse(columns, frames, vdd, corner, power_frames=None):
+    """Codes, cycle times, timelines and power from one transient; lost or late conversions are reported, not paired."""
     time = columns["time"]
     level = vdd / 2
-    bounds = frame_boundaries(frames, time[-1])
-    dclk = assign_edges(crossings(time, columns["v(dclk)"], level, "rise"), bounds)
-    clears = assign_edges(crossings(time, columns["v(xdut.clr)"], level, "rise"), bounds)
-    starts_a = assign_edges(crossings(time, columns["v(in_a)"], level, "rise"), bounds)
-    starts_b = assign_edges(crossings(time, columns["v(in_b)"], level, "rise"), bounds)
-    latch = crossings(time, columns["v(xdut.q6)"], level, "rise").tolist() + crossings(time, columns["v(xdut.q6)"], level, "fall").tolist()
-    falls = [fall for node in probes() for fall in crossings(time, columns[probe_column(node)], level, "fall")]
+    rises = lambda node: crossings(time, columns[node], level, "rise")
+    falls = lambda node: crossings(time, columns[node], level, "fall")
+    firsts = earlier_edges(frames)
+    ends = firsts[1:] + [time[-1]]
+    dclk, status = pair_dclk(frames, rises("v(dclk)").tolist())
+    clears = rises("v(xdut.clr)")
+    idle_falls = sorted(edge for node in probes() for edge in falls(probe_column(node)))
+    rearms = sorted(edge for node in REARM for edge in rises(f"v(xdut.{node})"))
+    c0_edges = sorted(rises("v(xdut.c0)").tolist() + falls("v(xdut.c0)").tolist())
     bits = [columns[f"v({name})"] for name in OUTPUTS[:6]]
-    broken = [f"{frame.label} at {frame.centre * 1e9:.1f} ns: {len(dclk[index])} dclk edges and {len(clears[index])} clears, one each expected"
-              for index, frame in enumerate(frames) if len(dclk[index]) != 1 or len(clears[index]) != 1]
     for index, frame in enumerate(frames):
-        if len(dclk[index]) != 1 or len(clears[index]) != 1:
+        frame.status = status[index]
+        if dclk[index] is None:
             continue
-        frame.dclk = dclk[index][0]
+        frame.dclk = dclk[index]
         frame.code = read_code(time, bits, frame.dclk + CODE_READ, vdd)
-        first = min(starts_a[index] + starts_b[index])
-        frame.cycle_ns = cycle_time(first, frame.dclk, clears[index][0], [fall for fall in falls if fall <= bounds[index + 1]]) * 1e9
-        changes = [edge for edge in latch if first < edge < frame.dclk]
+        first = firsts[index]
+        clear = [edge for edge in clears if first < edge <= frame.dclk + 1e-9]
+        if not clear:
+            raise MeasureError(f"{frame.label}: no clear before its dclk")
+        horizon = max(ends[index], frame.dclk) + 1.5e-9
+        idle = last_after(idle_falls, clear[0], horizon)
+        rearm = last_after(rearms, clear[0], horizon)
+        if idle is None or rearm is None:
+            raise MeasureError(f"{frame.label}: {'no output returned to idle' if idle is None else 'fronts never re-armed'} after the clear")
+        frame.cycle_ns = (max(frame.dclk, idle, rearm) - first) * 1e9
+        changes = [edge for edge in c0_edges if first < edge < frame.dclk]
         frame.latch_to_dclk_ps = (frame.dclk - max(changes)) * 1e12 if changes else None
-    if broken:
-        raise MeasureError("; ".join(broken))
-    power = mean_power_mw(time, columns["i(vsupply)"], vdd, bounds[0], bounds[-1])
-    return figures(frames, power, corner)
+        frame.timeline = timeline(columns, time, level, first, clear[0], frame.dclk, idle, rearm)
+        if not frame.silent_b:
+            frame.passages = passages(columns, time, level, first, clear[0])
+    power = {}
+    if power_frames:
+        start = frames[0].centre - PERIOD / 2
+        stop = frames[power_frames - 1].centre + PERIOD / 2
+        for supply, part in SUPPLIES.items():
+            power[part] = mean_power_mw(time, columns[f"i(v{supply})"], vdd, start, stop)
+    return power
 
 
-def probe_column(node):
-    return f"v({node})" if "." in node else f"v(xdut.{node})"
+def timeline(columns, time, level, first, clear, dclk, idle, rearm):
+    """Times from the earlier input edge of the marks of one conversion, in ps."""
+    def later_rise(nodes):
+        found = []
+        for node in nodes:
+            edges = [edge for edge in crossings(time, columns[node], level, "rise") if first - 1e-12 <= edge <= dclk]
+            if edges:
+                found.append(edges[0])
+        return (max(found) - first) * 1e12 if found else None
+
+    marks = {"later edge": later_rise(["v(in_a)", "v(in_b)"]), "fronts": later_rise(["v(xdut.a0)", "v(xdut.b0)"])}
+    for k in range(1, 6):
+        marks[f"stage {k}"] = later_rise([f"v(xdut.a{k})", f"v(xdut.b{k})"])
+    marks["stage-6 decision"] = later_rise(["v(xdut.op6)", "v(xdut.on6)"])
+    marks["clr"] = (clear - first) * 1e12
+    marks["dclk"] = (dclk - first) * 1e12
+    marks["idle"] = (idle - first) * 1e12
+    marks["re-armed"] = (rearm - first) * 1e12
+    return marks
 
 
-def saved_vectors():
-    nodes = ["in_a", "in_b", "dclk", *OUTPUTS[:6], "xdut.clr", "xdut.q6"]
-    return [f"v({node})" for node in nodes] + [probe_column(node) for node in probes()] + ["i(vsupply)"]
+def passages(columns, time, level, first, clear):
+    """Per stage: the interval at its inputs, its decision and both paths' delays through it, in ps."""
+    def rise(node):
+        edges = [edge for edge in crossings(time, columns[f"v(xdut.{node})"], level, "rise") if first - 1e-12 <= edge <= clear]
+        return edges[0] if edges else None
+
+    found = []
+    for k in range(1, 6):
+        times = [rise(node) for node in (f"a{k - 1}", f"b{k - 1}", f"a{k}", f"b{k}", f"xstage{k}.op", f"xstage{k}.on")]
+        if None in times[:4] or (times[4] is None) == (times[5] is None):
+            continue
+        a_in, b_in, a_out, b_out, op, _ = times
+        found.append((k, (b_in - a_in) * 1e12, op is not None, (a_out - a_in) * 1e12, (b_out - b_in) * 1e12))
+    return found
+
+
+def stage_steps(frames, lsb_ps):
+    """Each stage's long path less its short path, averaged over conversions at least 1 LSB from its threshold."""
+    steps = {}
+    for k in range(1, 6):
+        longs, shorts = [], []
+        for frame in frames:
+            for stage, residue, a_long, delay_a, delay_b in getattr(frame, "passages", None) or []:
+                if stage != k or abs(residue) < lsb_ps:
+                    continue
+                longs.append(delay_a if a_long else delay_b)
+                shorts.append(delay_b if a_long else delay_a)
+        if not longs:
+            raise MeasureError(f"no conversion passed stage {k} at least 1 LSB from its threshold")
+        steps[k] = sum(longs) / len(longs) - sum(shorts) / len(shorts)
+    return steps
 
 
 def in_range(frame):
     """Conversions whose interval lies within the saturation checks; wider ones test function only."""
-    return abs(frame.delta_ps) <= RANGE_LSB * frame.lsb_ps
+    return abs(frame.delta_ps) <= RANGE_LSB * frame.lsb_ps + 1e-9
 
 
-def figures(frames, power_mw, corner):
-    errors = [abs(frame.code - frame.ideal) for frame in frames]
-    fitted = [(frame.delta_ps, frame.code) for frame in frames if not frame.silent_b and 0 < frame.ideal < FULL_SCALE]
-    margins = [frame.latch_to_dclk_ps for frame in frames if frame.latch_to_dclk_ps is not None]
+def figures(frames, power, corner):
+    done = [frame for frame in frames if frame.code is not None]
+    errors = [abs(frame.code - frame.ideal) for frame in done]
+    fitted = [(frame.delta_ps, frame.code) for frame in done if not frame.silent_b and 0 < frame.ideal < FULL_SCALE]
+    margins = [frame.latch_to_dclk_ps for frame in done if frame.latch_to_dclk_ps is not None]
     if not margins:
-        raise MeasureError("the stage-6 latch never changed before a dclk edge")
-    setup = min(margins) - FLOP_SETUP_PS[corner]
-    return {
+        raise MeasureError("the stage-6 bit never reached its flip-flop before a dclk edge")
+    balance = [frame for frame in done if frame.label.startswith("PD1 ")]
+    results = {
         "code_error_lsb": max(errors),
         "inexact_codes": sum(error > 0 for error in errors),
-        "cycle_ns": max(frame.cycle_ns for frame in frames if in_range(frame)),
-        "cycle_over_range_ns": max(frame.cycle_ns for frame in frames if not in_range(frame)),
-        "power_mw": power_mw,
+        "cycle_ns": max(frame.cycle_ns for frame in done if in_range(frame)),
+        "cycle_over_range_ns": max([frame.cycle_ns for frame in done if not in_range(frame)], default=float("nan")),
         "lsb_fit_ps": fit_lsb(*zip(*fitted)),
         "latch_to_dclk_ps": min(margins),
-        "setup_margin_ps": setup,
+        "setup_margin_ps": min(margins) - FLOP_SETUP_PS[corner],
+        "balance_codes_off": sum(frame.code not in (31, 32) for frame in balance),
     }
+    steps = stage_steps(done, frames[0].lsb_ps)
+    for k, step in steps.items():
+        results[f"stage{k}_step_lsb"] = step / frames[0].lsb_ps
+    results["step_error_lsb"] = max(abs(step / frames[0].lsb_ps - 2 ** (5 - k)) for k, step in steps.items())
+    if power:
+        results["power_mw"] = sum(power.values())
+        results.update({f"power_{part}_mw": value for part, value in power.items()})
+    return results
+
+
+def measure_lsb(header, netlist, folder):
+    text = "* corner LSB from the stage-3 bench\n" + f'.include "{header}"\n.include "{netlist}"\n' + include_deck(ROOT / "bench" / "lsb.sp") + "\n.end\n"
+    return parse_lsb(run_batch(text, folder, "lsb"))
 
 
 def include_deck(path):
     """A plain bench deck without its title and .end, its .include paths made absolute."""
-    text = Path(path).read_text()
-    lines = text.split("\n")[1:]
+    lines = Path(path).read_text().split("\n")[1:]
     body = []
     for line in lines:
         if line.strip().lower() == ".end":
@@ -206,27 +338,6 @@ def include_deck(path):
             line = f'.include "{(Path(path).parent / match[1]).resolve()}"'
         body.append(line)
     return "\n".join(body)
-
-
-# ngspice recovers from a failed gmin step on its own, so only these end a run
-FATAL = re.compile(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|failed!\s*$")
-
-
-def run_ngspice(deck_text, folder, name):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n") if FATAL.search(line)]
-    if done.returncode != 0 or bad:
-        raise MeasureError(f"ngspice failed on {name}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
-    return log
-
-
-def measure_lsb(header, netlist, folder):
-    text = "* corner LSB from the stage-3 bench\n" + f'.include "{header}"\n.include "{netlist}"\n' + include_deck(ROOT / "bench" / "lsb.sp") + "\n.end\n"
-    return parse_lsb(run_ngspice(text, folder, "lsb"))
 
 
 def parse_lsb(log):
@@ -243,6 +354,46 @@ def parse_lsb(log):
     return lsb
 
 
+def pd1_balance(header, netlist, folder, vdd):
+    bench = StageBench(1, folder, header, netlist, vdd)
+    try:
+        return bench.balance()
+    finally:
+        bench.close()
+
+
+def run_part(index, frames, vdd, header, netlist, folder, corner):
+    part_folder = Path(folder) / f"part{index + 1}"
+    part_folder.mkdir(parents=True, exist_ok=True)
+    stop = frames[-1].centre + PERIOD
+    run_batch(deck(frames, vdd, header, netlist, stop), part_folder, "convert", timeout=6 * 3600)
+    columns = read_wrdata(part_folder / "convert.dat", ["v(dclk)"] + [f"i(v{supply})" for supply in SUPPLIES])
+    normal = next((count for count, frame in enumerate(frames) if not in_range(frame)), len(frames))
+    return analyse(columns, frames, vdd, corner, power_frames=normal), normal
+
+
+def print_table(corner, lsb, balance, frames):
+    print(f"corner {corner}, LSB {lsb:.2f} ps, PD1 balance {balance:+.4f} ps, every stage's trim code {TRIM_CODE:03b}")
+    print(f"{'conversion':<16}{'interval ps':>14}{'ideal':>7}{'code':>6}{'cycle ns':>10}  status")
+    for frame in frames:
+        shown = "silent b" if frame.silent_b else f"{frame.delta_ps:.4f}"
+        code = "-" if frame.code is None else frame.code
+        cycle = "-" if frame.cycle_ns is None else f"{frame.cycle_ns:.3f}"
+        status = {"ok": "", "late": "late: its dclk came in the next frame", "lost": "lost: no dclk of its own",
+                  "extra dclk": "more than one dclk"}.get(frame.status, frame.status or "not run")
+        print(f"{frame.label:<16}{shown:>14}{frame.ideal:>7}{code:>6}{cycle:>10}  {status}")
+
+
+def print_timeline(frames, lsb):
+    timed = [frame for frame in frames if frame.cycle_ns is not None and in_range(frame)]
+    if not timed:
+        return
+    slowest = max(timed, key=lambda frame: frame.cycle_ns)
+    print(f"slowest conversion: {slowest.label}, from its earlier input edge (ps, units of {lsb:.2f} ps)")
+    for mark, value in slowest.timeline.items():
+        print(f"  {mark:<18}" + ("-" if value is None else f"{value:9.1f} {value / lsb:7.2f}"))
+
+
 def main():
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -250,30 +401,37 @@ def main():
     except KeyError as missing:
         print(f"convert: environment variable {missing} is not set", file=sys.stderr)
         return 2
-    frames, results, failure = [], None, None
+    frames, failure, lsb, balance = [], None, None, None
+    power, results = {}, None
     try:
         lsb = measure_lsb(header, netlist, folder)
-        frames = plan_frames(lsb)
-        stop = frames[-1].centre + PERIOD
-        run_ngspice(deck(frames, vdd, header, netlist, stop), folder, "convert")
-        columns = read_wrdata(Path(folder) / "convert.dat", ["v(dclk)", "i(vsupply)"])
-        results = analyse(columns, frames, vdd, corner)
-    except (MeasureError, ValueError) as error:
+        balance = pd1_balance(header, netlist, folder, vdd)
+        parts = [plan_frames(lsb, part, balance) for part in PARTS]
+        with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+            jobs = [pool.submit(run_part, index, part, vdd, header, netlist, folder, corner) for index, part in enumerate(parts)]
+            outcomes = [job.result() for job in jobs]
+        frames = [frame for part in parts for frame in part]
+        counted = sum(count for _, count in outcomes)
+        for part in SUPPLIES.values():
+            power[part] = sum(part_power[part] * count for part_power, count in outcomes) / counted
+        lost = [frame.label for frame in frames if frame.status in ("lost", "extra dclk")]
+        results = figures(frames, power, corner)
+        if lost:
+            failure = MeasureError(f"conversions without exactly one dclk of their own: {', '.join(lost)}")
+    except (MeasureError, ValueError, SpiceError, BenchError) as error:
         failure = error
+        frames = frames or []
     if frames:
-        print(f"corner {corner}, LSB {lsb:.2f} ps, every stage's trim code {TRIM_CODE:03b}")
-        print(f"{'conversion':<14}{'interval ps':>12}{'ideal':>7}{'code':>6}{'cycle ns':>10}")
-        for frame in frames:
-            interval = "silent b" if frame.silent_b else f"{frame.delta_ps:.2f}"
-            code = "-" if frame.code is None else frame.code
-            cycle = "-" if frame.cycle_ns is None else f"{frame.cycle_ns:.3f}"
-            print(f"{frame.label:<14}{interval:>12}{frame.ideal:>7}{code:>6}{cycle:>10}")
+        print_table(corner, lsb, balance, frames)
+        print_timeline(frames, lsb)
+    if results is not None:
+        for name, value in results.items():
+            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     if failure is not None:
         print(f"convert: {failure}", file=sys.stderr)
         return 1
     print(f"lsb_ps = {lsb:.3f}")
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"pd1_balance_ps = {balance:.4f}")
     for k in range(1, 7):
         print(f"trim{k}_code = {TRIM_CODE}")
     return 0

@@ -125,6 +125,9 @@ class Frame:
     dclk: float = None
     cycle_ns: float = None
     latch_to_dclk_ps: float = None
+    status: str = None
+    timeline: dict = None
+    passages: list = None
 
 
 def assign_edges(edges, boundaries):

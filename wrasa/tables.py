@@ -5,9 +5,10 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
+
+from .spice import SpiceError, run_batch
 
 LENGTH_UM = 0.13
 VGS_STEP = 0.01
@@ -157,11 +158,9 @@ def inverter_deck(header):
 
 
 def run_ngspice(deck_path, work):
-    result = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=work,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {deck_path}:\n{result.stderr[-2000:]}")
-    return result.stdout
+    with open(deck_path) as handle:
+        text = handle.read()
+    return run_batch(text, work, os.path.splitext(os.path.basename(deck_path))[0])
 
 
 def build(header_path, corner, work, out):
@@ -233,7 +232,7 @@ def main(argv=None):
 
     try:
         figures = build(os.path.abspath(header), corner, work, out)
-    except (RuntimeError, ValueError, OSError) as error:
+    except (SpiceError, ValueError, OSError) as error:
         sys.exit(f"tables: {error}")
     for name, value in figures.items():
         if not math.isfinite(value):

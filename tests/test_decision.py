@@ -1,0 +1,64 @@
+import math
+
+import pytest
+
+from wrasa import decision
+
+
+def test_tau_from_two_decision_times():
+    # t = 100 - 30 ln(delta): 0.001 ps takes 30 ln(100) longer than 0.1 ps
+    small, large = 0.001, 0.1
+    time = lambda delta: 100 - 30 * math.log(delta)
+    assert decision.tau_ps(small, time(small), large, time(large)) == pytest.approx(30.0)
+
+
+def test_tau_refuses_swapped_or_flat_inputs():
+    with pytest.raises(decision.BenchError):
+        decision.tau_ps(0.1, 200.0, 0.001, 300.0)
+    with pytest.raises(decision.BenchError):
+        decision.tau_ps(0.001, 200.0, 0.1, 250.0)
+
+
+def test_bisection_finds_the_threshold_in_a_fixed_count():
+    calls = []
+
+    def above(value):
+        calls.append(value)
+        return value > 3.3
+
+    low, high = decision.bisect(above, -20.0, 20.0, 14)
+    assert low < 3.3 <= high and high - low == pytest.approx(40.0 / 2 ** 14)
+    assert len(calls) == 16
+
+
+def test_bisection_needs_a_bracket_in_the_right_order():
+    with pytest.raises(decision.BenchError):
+        decision.bisect(lambda value: value < 0, -1.0, 1.0, 4)
+    with pytest.raises(decision.BenchError):
+        decision.bisect(lambda value: True, -1.0, 1.0, 4)
+
+
+def test_values_are_read_by_name_and_a_garbled_or_missing_one_fails():
+    text = "noise\n@@ tout 1.25e-09\n@@ tlater 1.1e-09\n"
+    assert decision.parse_values(text, ["tout", "tlater"]) == {"tout": 1.25e-09, "tlater": 1.1e-09}
+    with pytest.raises(decision.BenchError):
+        decision.parse_values(text, ["tout", "tsel"])
+    with pytest.raises(decision.BenchError):
+        decision.parse_values("@@ tout failed\n", ["tout"])
+
+
+def test_edges_of_a_trial():
+    points = decision.edge_points(1e-9, 1.2).split()
+    times = [float(value) for value in points[0::2]]
+    assert times == sorted(times)
+    assert times[1] == pytest.approx(1e-9 - 25e-12) and times[2] == pytest.approx(1e-9 + 25e-12)
+    with pytest.raises(decision.BenchError):
+        decision.edge_points(decision.FALL_AT, 1.2)
+
+
+def test_deck_drives_the_stage_through_fronts_and_ends_at_dclk():
+    text = decision.deck(3, "header.spice", "cells.spice", 1.2)
+    assert "xdrv_a a0 vss vss vdd clrl clrb a2" in text
+    assert "wrasa_stage3" in text and "wrasa_stage6" in text and "wrasa_strobe" in text
+    assert "wrasa_stage2" not in text
+    assert "ra src_a in_a 50" in text
