@@ -27,13 +27,13 @@ def fold_node(n_long):
 
 
 def clear_drivers(units):
-    count = -(-units // 16)
-    lines = ['* local clear',
-             'xclrn clrn clr vdd vss sg13g2_inv_4 $ fans out to the clr and clrb branches',
-             'xclrl clrl clrn vdd vss sg13g2_inv_8 $ unit and mux output clear devices',
-             'xclrp clrp clrn vdd vss sg13g2_inv_8 $ drives the clrb drivers']
-    for i in range(count):
-        lines.append(f'xclrb{i} clrb clrp vdd vss sg13g2_inv_16 $ unit and mux feet, one driver for 16 units')
+    # clrb gets one kit inv_4 for every 8 units and clrl one inv_2 for every 20, each a fanout of about 4
+    lines = ['* local clear']
+    for i in range(-(-units // 8)):
+        lines.append(f'xclrb{i} clrb clr vdd vss sg13g2_inv_4 $ unit feet and clear pmos, mux and flag')
+    lines.append('xclrn clrn clr vdd vss sg13g2_inv_1 $ own branch, so clrl does not wait for the heavy clrb')
+    for i in range(-(-units // 20)):
+        lines.append(f'xclrl{i} clrl clrn vdd vss sg13g2_inv_2 $ unit and mux output clear nmos')
     return lines
 
 
@@ -85,9 +85,9 @@ def stage6():
           'xload_b vss vss long_b short_b clrl clrb load_b vdd vss wrasa_mux',
           'xflag_load vss vss short_a short_b clrl clrb flag_load flagb_load vdd vss wrasa_flag', '',
           '* local clear',
-          'xclrn clrn clr vdd vss sg13g2_inv_4 $ same load on the clear as the other stages',
-          'xclrl clrl clrn vdd vss sg13g2_inv_2 $ two muxes only',
-          'xclrb clrb clrl vdd vss sg13g2_inv_4 $ two muxes only', '',
+          'xclrb clrb clr vdd vss sg13g2_inv_2 $ two mux loads and a flag load only',
+          'xclrn clrn clr vdd vss sg13g2_inv_1',
+          'xclrl clrl clrn vdd vss sg13g2_inv_1 $ two mux loads and a flag load only', '',
           '* estimated wire loads',
           'cw_op op vss 3f $ same as the stages with legs',
           'cw_on on vss 3f $ same as the stages with legs',
