@@ -2,8 +2,10 @@ PYTHON ?= python3
 CONFIG := signoff/wrasa.toml
 CORNERS := tt ss ss_cold ff
 SAMPLES ?= 30
+CROSSINGS := ff_hot_low ss_best_passives ff_worst_passives tt_best_passives tt_worst_passives
+CROSSING_BENCHES := unit_chain lsb calmode pdtrim decision
 
-.PHONY: typ corners mc tables test signoff plots
+.PHONY: typ corners mc crossings tables test signoff plots
 
 typ:
 	signoff sim $(CONFIG) convert --corner tt
@@ -20,8 +22,19 @@ corners:
 mc:
 	mkdir -p results/mc
 	for corner in $(CORNERS); do \
-		echo "signoff sim $(CONFIG) pdtrim --corner $$corner --samples $(SAMPLES)" > results/mc/pdtrim_$$corner.txt; \
-		signoff sim $(CONFIG) pdtrim --corner $$corner --samples $(SAMPLES) >> results/mc/pdtrim_$$corner.txt 2>&1 || echo "exit $$?" >> results/mc/pdtrim_$$corner.txt; \
+		for bench in pdtrim unit_chain; do \
+			echo "signoff sim $(CONFIG) $$bench --corner $$corner --samples $(SAMPLES)" > results/mc/$${bench}_$$corner.txt; \
+			signoff sim $(CONFIG) $$bench --corner $$corner --samples $(SAMPLES) --out build/mc/$${bench}_$$corner >> results/mc/$${bench}_$$corner.txt 2>&1 \
+				|| echo "exit $$?" >> results/mc/$${bench}_$$corner.txt; \
+		done; \
+	done
+
+crossings:
+	mkdir -p results/crossings
+	for corner in $(CROSSINGS); do \
+		echo "signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner" > results/crossings/$$corner.txt; \
+		signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner >> results/crossings/$$corner.txt 2>&1 \
+			|| echo "exit $$?" >> results/crossings/$$corner.txt; \
 	done
 
 tables:

@@ -20,11 +20,13 @@ SHORT_STOP = EDGE_AT + 1.4e-9
 LONG_STOP = EDGE_AT + 3.5e-9
 BRACKET_PS = 20.0
 BALANCE_PS = 0.01
-BALANCE_STEPS = 14
+BALANCE_STEPS = 12
 FLAG_STEPS = 6
 CURVE_PS = (0.001, 0.01, 0.1, 1.0)
 CURVE_LSB = (0.5, 1.0, 2.0)
-UNITS_FOR_LSB = 4
+
+# print step, which ngspice also takes as its largest time step, as in the converter bench
+STEP = "5p"
 
 
 class BenchError(Exception):
@@ -73,7 +75,7 @@ def deck(stage, header, netlist, vdd):
               ".option method=gear reltol=1e-4 rshunt=1e10",
               f".save v({first_a}) v({first_b}) v(xstage{stage}.op) v(xstage{stage}.on) v(xstage{stage}.short_a) "
               f"v(xstage{stage}.short_b) v(xstage{stage}.a_tap) v(xstage{stage}.a_long) v(f{stage}) v(q{stage}) v(dclk)",
-              f".tran 1p {SHORT_STOP}", ".end"]
+              f".tran {STEP} {SHORT_STOP}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -140,7 +142,7 @@ class StageBench:
         half = 0.5e-12 * interval_ps
         self.session.run("\n".join([f"alter @va[pwl] = [ {edge_points(EDGE_AT - half, self.vdd)} ]",
                                     f"alter @vb[pwl] = [ {edge_points(EDGE_AT + half, self.vdd)} ]",
-                                    f"tran 1p {stop}"]))
+                                    f"tran {STEP} {stop}"]))
         level = 0.5 * self.vdd
         end = stop - 10e-12
         idle = self.measure([f"meas tran aidle find v({self.first_a}) at={WATCH_FROM}",
