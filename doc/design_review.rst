@@ -205,3 +205,91 @@ simulated nothing.
      - minor
      - Open.
      - ``convert`` intervals near the 31/32 and 47/48 transitions at every corner.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a design review: its netlists, the sign-off run's figures, and the
+waveforms of ``convert`` rerun at tt and ss with a timeline of every conversion. The plan was
+then revised around the decision loop and read again by one reviewer with no part in it, who
+worked by hand from the specification, the revised plan, the first-cut netlists and their
+measured figures. Findings F come from the reading of the first cut, D from that reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At ss a +31.5 LSB conversion spends 100 units of a 64-unit frame: later edge 1988 ps,
+       front 95, each stage's short path about 600 (6 reference units and a 3.8-unit MUX), PD6
+       286, ``clr`` 159, return to idle 645 after ``clr``, so 6.2 ns.
+     - blocker
+     - Decision-loop budget in units, late decisions flagged (D1), a two-branch MUX with the
+       mode in the select gates, N_ref = 3, a shorter clear (D3).
+     - ``convert`` ``cycle_ns`` at every corner, with the timeline of its slowest conversion
+       printed term by term; ``decision`` prints the detector's figures in units.
+   * - F2
+     - 3.35 mW against 1.2 mW. Per conversion in stage 3 a unit cost about 35 fC, a MUX 137 fC,
+       the stage's clear drivers 520 fC.
+     - major
+     - 102 units at about 15 fC, clear drivers sized by unit count, no output clear device in
+       the unit, and the power split by the plan's four parts.
+     - ``convert`` ``power_mw`` at tt (row ``power``) with ``power_units_mw``,
+       ``power_clear_mw``, ``power_decision_mw`` and ``power_periphery_mw`` from the
+       converter's four supply pins; ``unit_chain`` prints ``unit_charge_fc``.
+   * - F3
+     - Calibration passed the short leg through a branch that conversions never use, so its
+       mismatch was never calibrated.
+     - major
+     - Select gates in the PD carry the mode (short = decision or ``cal`` or flag, long =
+       decision and not ``cal``); the MUX has exactly two branches.
+     - ``calmode`` (rows ``cal_shift`` and ``cal_flag``).
+   * - F4
+     - An over-range conversion's frame overlapped the next in-range conversion, and a conversion
+       running into the next frame was read as a lost conversion and a double ``dclk``.
+     - major
+     - Frames wider than the range get the extra room they need; each frame's ``dclk`` is paired
+       with it even when late, and a late, lost or doubled conversion is marked in the table.
+     - ``tests/test_convert.py`` (frame spacing, pairing of late, lost and extra ``dclk``);
+       ``convert`` at every corner with ``reltol=1e-4`` and the 5 ps step.
+   * - D1
+     - With the loop at zero, an interval 0.02 ps from PD1's threshold made the lagging MUX wait
+       95 ps at tt, so the code read 34 against 32.
+     - major
+     - Each of stages 1 to 5 flags a late decision (both short legs high and neither short
+       select) and releases both MUXes; kit gates ahead of the output flip-flops force every bit
+       below the highest flagged stage to that stage's complement.
+     - ``convert`` converts 0.001 and 0.01 ps either side of PD1's bisected balance point (row
+       ``balance_codes``); ``decision`` prints each flag's threshold (row ``flag_at_1lsb``) and
+       the late margin at 0.001 ps (row ``late_decision``).
+   * - D2
+     - The first revision's budget needed a PD three times faster than the first cut.
+     - blocker
+     - N_k covers only the decision at 1 LSB plus the select gate: N_k = 3 needs that within
+       about 2.5 units.
+     - ``decision`` ``select_1lsb_u`` at every corner; ``pdtrim`` ``pd_select_1lsb_u``.
+   * - D3
+     - Nothing backed the clear line of the budget; the first cut's PD reset took 4.9 units at ss.
+     - major
+     - Clear line of 4.5 units split into block targets; local clear drivers on their own branch
+       for the heavy ``clrb``.
+     - ``pdtrim`` ``pd_reset_u``; ``convert`` prints ``clr``, idle and re-arming in the
+       slowest conversion's timeline.
+   * - D4
+     - The fronts' re-arming was outside the input contract and outside ``cycle_ns``.
+     - major
+     - Both inputs fall together; ``cycle_ns`` ends at the latest of ``dclk``, idle and the
+       re-arming of the fronts and the strobe.
+     - ``convert`` with two +31.5 LSB frames in a row and 63 and 0 back to back.
+   * - D5
+     - One drawn stage among schematic stages is a gain error: an extracted stage-3 LSB of 65 ps
+       against 61 ps units turns code 59 into 61 at ss.
+     - major
+     - The unit is drawn as its own cell so that every stage runs on the extracted unit.
+     - ``signoff/wrasa_unit.toml`` (row ``lsb_unit``); ``convert`` prints each stage's step
+       (row ``step_error``). The stage-3 drawing is not done yet.

@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .measure import FLOP_SETUP_PS
@@ -12,16 +13,15 @@ ROOT = Path(__file__).resolve().parent.parent
 STAGES = (1, 3)
 TRIM_CODE = 4
 EDGE = 50e-12
-# the converter powers up with one spurious conversion, which its own clear ends, so trials start late
-EDGE_AT = 6.0e-9
+EDGE_AT = 1.0e-9
 WATCH_FROM = EDGE_AT - 0.1e-9
 FALL_AT = EDGE_AT + 3.6e-9
-SHORT_STOP = EDGE_AT + 1.4e-9
+SHORT_STOP = EDGE_AT + 1.3e-9
 LONG_STOP = EDGE_AT + 3.5e-9
 BRACKET_PS = 20.0
 BALANCE_PS = 0.01
 BALANCE_STEPS = 12
-FLAG_STEPS = 6
+FLAG_STEPS = 5
 CURVE_PS = (0.001, 0.01, 0.1, 1.0)
 CURVE_LSB = (0.5, 1.0, 2.0)
 
@@ -45,14 +45,18 @@ def edge_points(rise, vdd):
     return " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
 
 
-def deck(stage, header, netlist, vdd):
-    """Fronts, the stage (after a stage-2 MUX for stage 3), every stage after it and the strobe, so dclk is real."""
+def deck(stage, header, netlist, vdd, full=False):
+    """Fronts, the stage (after a stage-2 MUX for stage 3) and its next stage as load; in full, every later stage and the strobe, so dclk is real.
+
+    Every bistable node starts idle through .ic, so no spurious power-up conversion has to be waited out.
+    """
     first_a, first_b = stage_inputs(stage)
-    trims = lambda k: " ".join(("vdd" if (TRIM_CODE >> bit) & 1 else "vss") for bit in range(3))
+    last = 6 if full else min(stage + 1, 6)
+    trims = " ".join(("vdd" if (TRIM_CODE >> bit) & 1 else "vss") for bit in range(3))
     lines = [f"wrasa decision bench, stage {stage}", f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{ROOT / "netlist" / f"wrasa_stage{k}.sp"}"' for k in range(stage, 7)]
+    lines += [f'.include "{ROOT / "netlist" / f"wrasa_stage{k}.sp"}"' for k in range(stage, last + 1)]
     lines += [
-        f"vdd vdd 0 pwl(0 0 0.2n {vdd})", "vss vss 0 0",
+        f"vdd vdd 0 {vdd}", "vss vss 0 0",
         f"va src_a 0 pwl({edge_points(EDGE_AT, vdd)})", f"vb src_b 0 pwl({edge_points(EDGE_AT, vdd)})",
         "ra src_a in_a 50", "rb src_b in_b 50",
         "xfront_a in_a vss vss clr sel_a sel_b a0 vdd vss wrasa_front",
@@ -64,17 +68,24 @@ def deck(stage, header, netlist, vdd):
                   f"xdrv_a a0 vss vss vdd clrl clrb {first_a} vdd vss wrasa_mux",
                   f"xdrv_b b0 vss vss vdd clrl clrb {first_b} vdd vss wrasa_mux",
                   f"cw_{first_a} {first_a} vss 5f", f"cw_{first_b} {first_b} vss 5f"]
-    for k in range(stage, 6):
-        lines.append(f"xstage{k} a{k - 1} b{k - 1} a{k} b{k} q{k} qb{k} f{k} {trims(k)} vss clr vdd vdd vdd vss wrasa_stage{k}")
-    lines += [f"xstage6 a5 b5 op6 on6 q6 qb6 {trims(6)} vss clr vdd vdd vss wrasa_stage6",
-              "xstrobe a5 b5 op6 on6 clr dclk vdd vss wrasa_strobe",
-              "xc0 c0 q6 vss vss vdd vss sg13g2_mux2_1 $ the correction gate ahead of the d0 flip-flop",
-              "xflop0 d0 dclk c0 vdd vdd vss sg13g2_dfrbpq_1",
-              "cw_clr clr vss 20f", "cw_dclk dclk vss 10f",
-              f".ic v(q{stage})=0 v(qb{stage})={vdd}",
+    states = ["v(a0)=0", "v(b0)=0"]
+    for k in range(stage, min(last, 5) + 1):
+        lines.append(f"xstage{k} a{k - 1} b{k - 1} a{k} b{k} q{k} qb{k} f{k} {trims} vss clr vdd vdd vdd vss wrasa_stage{k}")
+        states += [f"v(q{k})=0", f"v(qb{k})={vdd}", f"v(f{k})=0"]
+    if full:
+        lines += [f"xstage6 a5 b5 op6 on6 q6 qb6 {trims} vss clr vdd vdd vss wrasa_stage6",
+                  "xstrobe a5 b5 op6 on6 clr dclk vdd vss wrasa_strobe",
+                  "xc0 c0 q6 vss vss vdd vss sg13g2_mux2_1 $ the correction gate ahead of the d0 flip-flop",
+                  "xflop0 d0 dclk c0 vdd vdd vss sg13g2_dfrbpq_1",
+                  "cw_clr clr vss 20f", "cw_dclk dclk vss 10f"]
+        states += ["v(q6)=0", f"v(qb6)={vdd}"]
+    else:
+        lines.append("vclr clr 0 0 $ no clear within a trial")
+    lines += [f".ic {' '.join(states)}",
               ".option method=gear reltol=1e-4 rshunt=1e10",
               f".save v({first_a}) v({first_b}) v(xstage{stage}.op) v(xstage{stage}.on) v(xstage{stage}.short_a) "
-              f"v(xstage{stage}.short_b) v(xstage{stage}.a_tap) v(xstage{stage}.a_long) v(f{stage}) v(q{stage}) v(dclk)",
+              f"v(xstage{stage}.short_b) v(xstage{stage}.a_tap) v(xstage{stage}.a_long) v(f{stage}) v(q{stage})"
+              + (" v(dclk)" if full else ""),
               f".tran {STEP} {SHORT_STOP}", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -120,10 +131,10 @@ def bisect(predicate, low, high, steps):
 class StageBench:
     """Trials on one stage in a pipe-mode session: each alters the edges and runs a new transient."""
 
-    def __init__(self, stage, folder, header, netlist, vdd):
+    def __init__(self, stage, folder, header, netlist, vdd, full=False):
         self.stage, self.vdd = stage, vdd
-        path = Path(folder) / f"decision{stage}.cir"
-        path.write_text(deck(stage, header, netlist, vdd))
+        path = Path(folder) / f"decision{stage}{'_full' if full else ''}.cir"
+        path.write_text(deck(stage, header, netlist, vdd, full))
         self.session = Session(path, folder)
         self.first_a, self.first_b = stage_inputs(stage)
         self.node = f"xstage{stage}"
@@ -213,8 +224,8 @@ class StageBench:
         return (values["tdclk"] - result["out"]) * 1e12, result
 
 
-def survey(bench, lsb_ps, corner):
-    """Balance, curve, flag threshold and late margin of one stage."""
+def survey(bench, full, lsb_ps, corner):
+    """Balance, curve and flag threshold of one stage on its light deck, then its late margin on the full one."""
     figures, curve = {}, []
     balance = bench.balance()
     for residue in [value for value in CURVE_PS] + [value * lsb_ps for value in CURVE_LSB]:
@@ -254,7 +265,7 @@ def survey(bench, lsb_ps, corner):
     # late margin at 0.001 ps either side
     margins = []
     for sign in (1, -1):
-        margin, _ = bench.late_margin(balance + sign * CURVE_PS[0])
+        margin, _ = full.late_margin(balance + sign * CURVE_PS[0])
         margins.append(margin)
     figures["late_margin_ps"] = min(margins) - FLOP_SETUP_PS[corner]
     return figures, curve
@@ -267,6 +278,21 @@ def write_curve(path, curve):
             handle.write(f"{row[0]:.6g},{row[1]:.4f},{row[2]:.4f},{row[3]}\n")
 
 
+def stage_figures(stage, folder, header, netlist, vdd, corner):
+    light = StageBench(stage, folder, header, netlist, vdd)
+    try:
+        lsb = light.unit_ps()
+        full = StageBench(stage, folder, header, netlist, vdd, full=True)
+        try:
+            figures, curve = survey(light, full, lsb, corner)
+        finally:
+            full.close()
+    finally:
+        light.close()
+    write_curve(Path(folder) / f"decision_stage{stage}.csv", curve)
+    return lsb, figures
+
+
 def run():
     try:
         folder, header, netlist = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -275,15 +301,11 @@ def run():
         raise BenchError(f"environment variable {missing} is not set") from None
     if corner not in FLOP_SETUP_PS:
         raise BenchError(f"no flip-flop setup time for corner {corner}")
+    with ThreadPoolExecutor(max_workers=len(STAGES)) as pool:
+        jobs = {stage: pool.submit(stage_figures, stage, folder, header, netlist, vdd, corner) for stage in STAGES}
+        outcomes = {stage: job.result() for stage, job in jobs.items()}
     results = {}
-    for stage in STAGES:
-        bench = StageBench(stage, folder, header, netlist, vdd)
-        try:
-            lsb = bench.unit_ps()
-            figures, curve = survey(bench, lsb, corner)
-        finally:
-            bench.close()
-        write_curve(Path(folder) / f"decision_stage{stage}.csv", curve)
+    for stage, (lsb, figures) in outcomes.items():
         results[f"unit{stage}_ps"] = lsb
         results.update({f"pd{stage}_{name}": value for name, value in figures.items()})
     results["flags_at_1lsb"] = sum(results[f"pd{stage}_flags_at_1lsb"] for stage in STAGES)
