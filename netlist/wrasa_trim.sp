@@ -23,18 +23,18 @@ xsn2n tn t2 c2n vss sg13_lv_nmos w=1.6u l=0.13u $ width follows the weight
 xsn2p tn t2b c2n vdd sg13_lv_pmos w=1.6u l=0.13u $ width follows the weight
 
 * unit mos capacitors, weights 1, 2 and 4 on each side
-xc0p vss c0p vss vss sg13_lv_nmos w=1.6u l=0.3u $ unit, about 3.8 ps of offset per code at tt, so that 3.5 codes still reach 10 ps at ff
-xc0n vss c0n vss vss sg13_lv_nmos w=1.6u l=0.3u $ unit
-xc1p0 vss c1p vss vss sg13_lv_nmos w=1.6u l=0.3u $ unit
-xc1p1 vss c1p vss vss sg13_lv_nmos w=1.6u l=0.3u $ unit
-xc1n0 vss c1n vss vss sg13_lv_nmos w=1.6u l=0.3u $ unit
-xc1n1 vss c1n vss vss sg13_lv_nmos w=1.6u l=0.3u $ unit
-xc2p0 vss c2p vss vss sg13_lv_nmos w=1.6u l=0.3u $ unit
-xc2p1 vss c2p vss vss sg13_lv_nmos w=1.6u l=0.3u $ unit
-xc2p2 vss c2p vss vss sg13_lv_nmos w=1.6u l=0.3u $ unit
-xc2p3 vss c2p vss vss sg13_lv_nmos w=1.6u l=0.3u $ unit
-xc2n0 vss c2n vss vss sg13_lv_nmos w=1.6u l=0.3u $ unit
-xc2n1 vss c2n vss vss sg13_lv_nmos w=1.6u l=0.3u $ unit
-xc2n2 vss c2n vss vss sg13_lv_nmos w=1.6u l=0.3u $ unit
-xc2n3 vss c2n vss vss sg13_lv_nmos w=1.6u l=0.3u $ unit
+xc0p vss c0p vss vss sg13_lv_nmos w=1.3u l=0.3u $ unit, about 3.7 ps of offset per code at tt, span above 20 ps at ff
+xc0n vss c0n vss vss sg13_lv_nmos w=1.3u l=0.3u $ unit
+xc1p0 vss c1p vss vss sg13_lv_nmos w=1.3u l=0.3u $ unit
+xc1p1 vss c1p vss vss sg13_lv_nmos w=1.3u l=0.3u $ unit
+xc1n0 vss c1n vss vss sg13_lv_nmos w=1.3u l=0.3u $ unit
+xc1n1 vss c1n vss vss sg13_lv_nmos w=1.3u l=0.3u $ unit
+xc2p0 vss c2p vss vss sg13_lv_nmos w=1.3u l=0.3u $ unit
+xc2p1 vss c2p vss vss sg13_lv_nmos w=1.3u l=0.3u $ unit
+xc2p2 vss c2p vss vss sg13_lv_nmos w=1.3u l=0.3u $ unit
+xc2p3 vss c2p vss vss sg13_lv_nmos w=1.3u l=0.3u $ unit
+xc2n0 vss c2n vss vss sg13_lv_nmos w=1.3u l=0.3u $ unit
+xc2n1 vss c2n vss vss sg13_lv_nmos w=1.3u l=0.3u $ unit
+xc2n2 vss c2n vss vss sg13_lv_nmos w=1.3u l=0.3u $ unit
+xc2n3 vss c2n vss vss sg13_lv_nmos w=1.3u l=0.3u $ unit
 .ends

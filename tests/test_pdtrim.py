@@ -1,7 +1,9 @@
 import pytest
 
-from wrasa.pdtrim import (BenchError, Session, bisect_flip, check_trim, edge_points, logic_level, parse_figures, search_code,
-                          settled, to_lsb, worst)
+import math
+
+from wrasa.pdtrim import (BenchError, Session, bisect_flip, check_trim, edge_points, in_units, logic_level, parse_figures,
+                          regeneration_tau, reset_time, search_code, settled, to_lsb, worst)
 
 
 def detector(flip_ps):
@@ -156,3 +158,35 @@ def test_session_refuses_a_deck_that_does_not_load(tmp_path):
     deck.write_text("broken deck\nxone a b missing_cell\n.end\n")
     with pytest.raises(BenchError):
         Session(deck, tmp_path)
+
+
+def test_tau_from_two_decision_times():
+    # 46 ps regeneration: t = t0 + tau ln(1 / interval)
+    times = [100.0 + 46.0 * math.log(1.0 / interval) for interval in (1.0, 0.01)]
+    assert regeneration_tau(1.0, 0.01, *times) == pytest.approx(46.0)
+
+
+def test_tau_rejects_swapped_or_flat_times():
+    with pytest.raises(BenchError, match="not slower"):
+        regeneration_tau(1.0, 0.01, 312.0, 100.0)
+    with pytest.raises(BenchError):
+        regeneration_tau(0.01, 1.0, 100.0, 312.0)
+    with pytest.raises(BenchError):
+        regeneration_tau(1.0, 0.0, 100.0, 312.0)
+
+
+def test_reset_takes_the_last_output():
+    assert reset_time(1500.0, {"op": 1580.0, "short_b": 1612.5, "long_a": 1590.0}) == pytest.approx(112.5)
+
+
+def test_reset_with_an_output_left_high_raises():
+    with pytest.raises(BenchError, match="short_b"):
+        reset_time(1500.0, {"op": 1580.0, "short_b": float("nan")})
+    with pytest.raises(BenchError):
+        reset_time(1500.0, {})
+
+
+def test_units_of_the_corner():
+    assert in_units(97.5, 39.0) == pytest.approx(2.5)
+    with pytest.raises(BenchError):
+        in_units(97.5, 0.0)

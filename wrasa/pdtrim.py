@@ -1,5 +1,6 @@
 """Phase-detector offset before and after the trim search, one detector with its trim, latch and MUX loads."""
 
+import math
 import os
 import re
 import subprocess
@@ -14,6 +15,8 @@ TOLERANCE_PS = 0.05
 DECISION_INTERVAL_PS = 2.0
 WIDE_INTERVAL_PS = 40.0
 LSB_UNITS = 3
+TAU_FAR_PS = 2.0
+TAU_NEAR_PS = 0.2
 
 EDGE = 50e-12
 RISE_AT = 200e-12
@@ -21,8 +24,8 @@ FALL_AT = 1.5e-9
 CLEAR_WIDTH = 120e-12
 DECIDE_AT = 1.3e-9
 SAMPLE_AT = 1.45e-9
-IDLE_AT = 2.3e-9
-STOP = 2.35e-9
+IDLE_AT = 3.0e-9
+STOP = 3.05e-9
 
 PROMPT_MARK = "@@done"
 FIGURE = re.compile(r"^@@\s+(\w+)\s+(\S+)\s*$")
@@ -100,6 +103,34 @@ def worst(values):
     return max(values)
 
 
+def regeneration_tau(far_ps, near_ps, time_far_ps, time_near_ps):
+    """Regeneration constant from the decision times at two intervals from the balance point."""
+    if not 0 < near_ps < far_ps:
+        raise BenchError(f"intervals {near_ps} and {far_ps} ps must be positive and in order")
+    if not time_near_ps > time_far_ps:
+        raise BenchError(f"decision at {near_ps} ps ({time_near_ps:.1f} ps) not slower than at {far_ps} ps ({time_far_ps:.1f} ps)")
+    return (time_near_ps - time_far_ps) / math.log(far_ps / near_ps)
+
+
+def reset_time(fall_ps, idle_ps):
+    """Later input fall to the last of the outputs below 10 %; an output still high raises."""
+    if not idle_ps:
+        raise BenchError("no output crossings for the reset")
+    late = []
+    for name, time in idle_ps.items():
+        if time is None or time != time:
+            raise BenchError(f"{name} does not return low after the inputs fall")
+        late.append(time - fall_ps)
+    return max(late)
+
+
+def in_units(time_ps, unit_ps):
+    """A time in units of the corner's own unit delay."""
+    if not unit_ps > 0:
+        raise BenchError(f"unit delay must be positive, got {unit_ps}")
+    return time_ps / unit_ps
+
+
 def parse_figures(text, names):
     """Figures printed as '@@ name value' lines; a failed measure, a missing or garbled figure raises."""
     for line in text.splitlines():
@@ -147,11 +178,16 @@ def edge_points(rise, vdd):
     return " ".join(f"{time:.6e} {volts}" for time, volts in points)
 
 
+SELECTS = ("long_a", "short_a", "long_b", "short_b")
+OUTPUTS = ("op", "on") + SELECTS
+
+
 def deck(header, netlist):
     """The bench deck; each trial alters the edge sources, the trim bits and the mode line."""
     points = edge_points(RISE_AT, "{vdd}")
     units = "\n".join(f"xlsb{index} lsb{index} lsb{index + 1} vss vdd vdd vss wrasa_unit"
                       for index in range(LSB_UNITS + 3))
+    selects = "\n".join(f"cwire_{name} {name} vss 3f" for name in SELECTS)
     return f"""pdtrim bench
 .include "{header}"
 .include "{netlist}"
@@ -167,13 +203,21 @@ rb sb gb 50
 xdrive_a ga ip clr clrb vdd vss wrasa_unit
 xdrive_b gb in clr clrb vdd vss wrasa_unit
 
-* converter clear
+* first units of both paths and their wire
+xfirst_a ip first_a clr clrb vdd vss wrasa_unit
+xfirst_b in first_b clr clrb vdd vss wrasa_unit
+cwire_ip ip vss 5f
+cwire_in in vss 5f
+
+* converter clear through kit drivers
 vclr sclr 0 pwl(0 0 {FALL_AT - EDGE / 2} 0 {FALL_AT + EDGE / 2} {{vdd}} {FALL_AT + CLEAR_WIDTH - EDGE / 2} {{vdd}} {FALL_AT + CLEAR_WIDTH + EDGE / 2} 0)
-rclr sclr clr 50
-xclrb clrb clr vdd vss sg13g2_inv_1
+rclr sclr gclr 50
+xclrn clrn gclr vdd vss sg13g2_inv_1
+xclr clr clrn vdd vss sg13g2_inv_2
+xclrb clrb clr vdd vss sg13g2_inv_2
 
 * detector, trim and latch
-xpd ip in op on tp tn vdd vss wrasa_pd
+xpd ip in cal flagb op on long_a short_a long_b short_b tp tn vdd vss wrasa_pd
 xtrim tp tn t0 t1 t2 vdd vss wrasa_trim
 vt0 st0 0 0
 vt1 st1 0 0
@@ -182,17 +226,19 @@ rt0 st0 t0 50
 rt1 st1 t1 50
 rt2 st2 t2 50
 xlatch op on q qb vdd vss wrasa_latch
-.ic v(q)=0 v(qb)={{vdd}}
+.ic v(q)=0 v(qb)={{vdd}} v(flagb)={{vdd}} v(flag)=0
 xflop fq vss q vdd vdd vss sg13g2_dfrbpq_1
 xflop_dummy fqb vss qb vdd vdd vss sg13g2_dfrbpq_1
-
-* select-gate loads of both paths' MUXes
-vcal scal 0 0
-rcal scal cal 50
-xmux_a vss vss op on cal clr clrb out_a vdd vss wrasa_mux
-xmux_b vss vss on op cal clr clrb out_b vdd vss wrasa_mux
 cwire_op op vss 3f
 cwire_on on vss 3f
+
+* select loads: both paths' muxes with their legs low, and the flag on the short selects
+vcal scal 0 0
+rcal scal cal 50
+xmux_a vss vss long_a short_a clr clrb out_a vdd vss wrasa_mux
+xmux_b vss vss long_b short_b clr clrb out_b vdd vss wrasa_mux
+xflag vss vss short_a short_b clr clrb flag flagb vdd vss wrasa_flag
+{selects}
 
 * unit chain for the LSB
 vl sl 0 pwl(0 0 {RISE_AT - EDGE / 2} 0 {RISE_AT + EDGE / 2} {{vdd}})
@@ -200,7 +246,7 @@ rl sl lsb0 50
 {units}
 
 .option method=gear reltol=1e-4
-.save v(ip) v(in) v(op) v(on) v(q) v(qb) v(vdd) v(lsb1) v(lsb{1 + LSB_UNITS})
+.save v(ip) v(in) {" ".join(f"v({name})" for name in OUTPUTS)} v(q) v(qb) v(vdd) v(lsb1) v(lsb{1 + LSB_UNITS})
 .tran 1p {STOP} 0 8p
 .end
 """
@@ -304,24 +350,38 @@ class Bench:
         return one
 
     def decision_ps(self, interval_ps, code, expect_one):
-        """Later input at 50 % to the winning output at 50 %, and that output to q at 50 %."""
+        """Later input at 50 % to the winning output and to the lagging path's short select at 50 %,
+        the output to q at 50 %, and the reset from the later input fall to every output below 10 %."""
         if self.trial(interval_ps, code) is not expect_one:
             raise BenchError(f"decision at {interval_ps:+.3f} ps went the other way")
         later = "in" if interval_ps >= 0 else "ip"
         output = "op" if expect_one else "on"
-        half = 0.5 * self.vdd
+        select = "short_b" if expect_one else "short_a"
+        half, low = 0.5 * self.vdd, 0.1 * self.vdd
         lines = [f"meas tran tlater when v({later})={half} rise=1",
                  f"meas tran tout when v({output})={half} rise=1",
-                 f"meas tran tfall when v({later})={half} fall=1",
-                 f"meas tran tidle when v({output})={0.1 * self.vdd} fall=1",
+                 f"meas tran tselect when v({select})={half} rise=1",
+                 f"meas tran tfallp when v(ip)={half} fall=1",
+                 f"meas tran tfalln when v(in)={half} fall=1",
                  "let decision = tout - tlater",
-                 "let reset = tidle - tfall"]
-        names = ["decision", "reset"]
+                 "let selection = tselect - tlater",
+                 "let fall = (tfallp gt tfalln) * tfallp + (tfallp le tfalln) * tfalln"]
+        names = ["decision", "selection", "fall"]
+        lines += [f"meas tran h{name} max v({name}) from={DECIDE_AT} to={FALL_AT - EDGE}" for name in OUTPUTS]
+        names += [f"h{name}" for name in OUTPUTS]
         if expect_one:
             lines += [f"meas tran tq when v(q)={half} rise=1", "let latch = tq - tout"]
             names.append("latch")
         figures = self.measure(lines, names)
-        return {name: figures[name] * 1e12 for name in names}
+        high = [name for name in OUTPUTS if figures[f"h{name}"] > low]
+        crossings = self.measure([f"meas tran c{name} when v({name})={low} fall=last" for name in high],
+                                 [f"c{name}" for name in high])
+        reset = reset_time(figures["fall"] * 1e12, {name: crossings[f"c{name}"] * 1e12 for name in high})
+        result = {name: figures[name] * 1e12 for name in ("decision", "selection")}
+        result["reset"] = reset
+        if expect_one:
+            result["latch"] = figures["latch"] * 1e12
+        return result
 
     def measure_lsb(self):
         half = 0.5 * self.vdd
@@ -376,12 +436,25 @@ def run():
                 offsets[end] = bench.flip(end)
         span, step = check_trim(offsets)
 
+        # decision and reset timing about the trimmed balance point
         timings = [bench.decision_ps(trimmed + sign * DECISION_INTERVAL_PS, code, sign > 0) for sign in (1, -1)]
         decision = worst(timing["decision"] for timing in timings)
         wide = worst(bench.decision_ps(trimmed + sign * WIDE_INTERVAL_PS, code, sign > 0)["decision"]
                      for sign in (1, -1))
-        reset = worst(timing["reset"] for timing in timings)
+        one_lsb = [bench.decision_ps(trimmed + sign * lsb_ps, code, sign > 0) for sign in (1, -1)]
+        select = worst(timing["selection"] for timing in one_lsb)
+        select_output = worst(timing["decision"] for timing in one_lsb)
+        reset = worst(timing["reset"] for timing in timings + one_lsb)
         latch = timings[0]["latch"]
+
+        # regeneration; the two signs' figures are averaged because the balance point is known only to the
+        # search tolerance, which shortens one sign's interval as much as it lengthens the other's
+        taus = []
+        for sign in (1, -1):
+            far, near = (bench.decision_ps(trimmed + sign * interval, code, sign > 0)["decision"]
+                         for interval in (TAU_FAR_PS, TAU_NEAR_PS))
+            taus.append(regeneration_tau(TAU_FAR_PS, TAU_NEAR_PS, far, near))
+        tau = sum(taus) / len(taus)
     finally:
         session.close()
 
@@ -398,7 +471,13 @@ def run():
         "lsb_unit_ps": lsb_ps,
         "pd_decision_ps": decision,
         "pd_decision_wide_ps": wide,
+        "pd_select_1lsb_ps": select,
+        "pd_select_1lsb_u": in_units(select, lsb_ps),
+        "pd_output_1lsb_ps": select_output,
+        "pd_output_1lsb_u": in_units(select_output, lsb_ps),
         "pd_reset_ps": reset,
+        "pd_reset_u": in_units(reset, lsb_ps),
+        "pd_tau_ps": tau,
         "pd_overlap_v": bench.overlap,
         "latch_delay_ps": latch,
     }
