@@ -20,12 +20,12 @@ TAU_NEAR_PS = 0.2
 
 EDGE = 50e-12
 RISE_AT = 200e-12
-FALL_AT = 1.5e-9
+FALL_AT = 2.5e-9
 CLEAR_WIDTH = 120e-12
-DECIDE_AT = 1.3e-9
-SAMPLE_AT = 1.45e-9
-IDLE_AT = 3.0e-9
-STOP = 3.05e-9
+DECIDE_AT = 2.3e-9
+SAMPLE_AT = 2.45e-9
+IDLE_AT = 4.0e-9
+STOP = 4.05e-9
 
 PROMPT_MARK = "@@done"
 FIGURE = re.compile(r"^@@\s+(\w+)\s+(\S+)\s*$")
