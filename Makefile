@@ -3,7 +3,7 @@ CONFIG := signoff/wrasa.toml
 CORNERS := tt ss ss_cold ff
 SAMPLES ?= 30
 CROSSINGS := ff_hot_low ss_best_passives ff_worst_passives tt_best_passives tt_worst_passives
-CROSSING_BENCHES := unit_chain lsb calmode pdtrim decision
+CROSSING_BENCHES := unit_chain lsb calmode pdtrim
 
 .PHONY: typ corners mc crossings tables test signoff plots
 

@@ -1,7 +1,8 @@
-import pytest
-
 import math
 
+import pytest
+
+from wrasa.spice import SpiceError
 from wrasa.pdtrim import (BenchError, Session, bisect_flip, check_trim, edge_points, in_units, logic_level, parse_figures,
                           regeneration_tau, reset_time, search_code, settled, to_lsb, worst)
 
@@ -156,7 +157,7 @@ def test_settled_reads_each_output_and_waits_for_both():
 def test_session_refuses_a_deck_that_does_not_load(tmp_path):
     deck = tmp_path / "broken.cir"
     deck.write_text("broken deck\nxone a b missing_cell\n.end\n")
-    with pytest.raises(BenchError):
+    with pytest.raises(SpiceError):
         Session(deck, tmp_path)
 
 

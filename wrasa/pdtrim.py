@@ -3,9 +3,10 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from .spice import Session, SpiceError
 
 CODES = 8
 MSB = 2
@@ -27,7 +28,6 @@ SAMPLE_AT = 2.45e-9
 IDLE_AT = 4.0e-9
 STOP = 4.05e-9
 
-PROMPT_MARK = "@@done"
 FIGURE = re.compile(r"^@@\s+(\w+)\s+(\S+)\s*$")
 
 
@@ -252,43 +252,6 @@ rl sl lsb0 50
 """
 
 
-class Session:
-    """One ngspice process in pipe mode, so every trial keeps the same mismatch sample."""
-
-    def __init__(self, path, folder):
-        self.count = 0
-        try:
-            self.process = subprocess.Popen(["ngspice", "-p", str(Path(path).resolve())], cwd=folder, stdin=subprocess.PIPE,
-                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        except OSError as error:
-            raise BenchError(f"cannot start ngspice: {error}") from None
-        loaded = self.command("echo loaded")
-        if re.search(r"(?im)^\s*error|unknown subckt|simulation interrupted", loaded):
-            raise BenchError("ngspice could not load the deck:\n" + loaded.strip()[-400:])
-
-    def command(self, text):
-        self.count += 1
-        mark = f"{PROMPT_MARK}{self.count}"
-        self.process.stdin.write(f"{text}\necho {mark}\n")
-        self.process.stdin.flush()
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise BenchError("ngspice ended early:\n" + "".join(lines[-20:]))
-            if line.strip() == mark:
-                return "".join(lines)
-            lines.append(line)
-
-    def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-        except OSError:
-            pass
-        self.process.wait(timeout=30)
-
-
 class Bench:
     """Trials on the detector: one transient each, read back as the latch's decision and its timing."""
 
@@ -303,9 +266,7 @@ class Bench:
         return parse_figures(text, names)
 
     def start(self):
-        text = self.session.command("run")
-        if re.search(r"timestep too small|singular|aborted", text, re.IGNORECASE):
-            raise BenchError("first transient failed")
+        self.session.run()
         self.vdd = self.measure([f"meas tran vsup find v(vdd) at={SAMPLE_AT}"], ["vsup"])["vsup"]
         if not 0.9 < self.vdd < 1.5:
             raise BenchError(f"supply reads {self.vdd:.3f} V")
@@ -319,9 +280,10 @@ class Bench:
                  f"alter @vb[pwl] = [ {edge_points(RISE_AT + half, vdd)} ]",
                  f"alter vcal dc = {vdd * mode}"]
         lines += [f"alter vt{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(MSB + 1)]
-        text = self.session.command("\n".join(lines + ["run"]))
-        if re.search(r"timestep too small|singular|aborted|error", text, re.IGNORECASE):
-            raise BenchError(f"transient failed at {interval_ps:+.3f} ps, code {code}")
+        try:
+            self.session.run("\n".join(lines + ["run"]))
+        except SpiceError as error:
+            raise BenchError(f"at {interval_ps:+.3f} ps, code {code}: {error}") from None
         figures = self.measure(
             [f"meas tran oplevel find v(op) at={DECIDE_AT}",
              f"meas tran onlevel find v(on) at={DECIDE_AT}",
@@ -488,7 +450,7 @@ def run():
 def main():
     try:
         run()
-    except BenchError as error:
+    except (BenchError, SpiceError) as error:
         print(f"pdtrim: {error}", file=sys.stderr)
         return 1
     return 0
