@@ -153,3 +153,72 @@ Unequal tap loads add to every binary weight
    Cause: the reference tap drives the short MUX input and a unit, the long tap only the long
    MUX input, so each stage's step carries about 12 ps more than its units at tt.
    Fix: not made yet. The effect shows as a gain and linearity error in the converter's codes.
+
+Decision loop of the revised plan
+---------------------------------
+
+The rows ``cycle`` (ss and ss_cold), ``code_typ``, ``code_corners``, ``power`` and
+``step_error`` rest on the decision loop. Each attempt below gives what was changed, the run and
+the figure.
+
+Attempt 1: first cut
+   N_ref = 6, a detector taking 407 ps at a 2 ps interval at ss and a three-device MUX of about
+   190 ps. Sign-off run of 2026-12-22: the first full-scale conversion's ``dclk`` came 5.85 ns
+   after its earlier edge at ss, 3.96 ns at tt, and the converter drew 3.35 mW at tt.
+
+Attempt 2: select gates, two-branch MUX, flag, N_ref = 3 with the base detector
+   The detector gained select gates driven from its filter nodes, the MUX lost its head device
+   and calibration branch, each stage gained the late-decision flag, and the unit was cut to
+   about 15 fC. Run ``signoff sim signoff/wrasa.toml convert --corner tt`` of 2026-12-22 on that
+   commit: ``cycle_ns`` 3.66 ns, ``power_mw`` 1.49 (decision 0.55, units 0.36, clear 0.40,
+   periphery 0.18), but ``code_error_lsb`` 31. The detector's select came 5 to 7 units after the
+   later input at a 5 ps interval, so nearly every stage was flagged and the steps read 15.3, 8.67,
+   4.37, 2.08 and 1.23 LSB (``step_error_lsb`` 0.67). The slowest conversion's timeline from its
+   earlier edge, in units of 37.6 ps: fronts 1.7, stage 1 25.8, stage 2 41.3, stage 3 52.6,
+   stage 4 61.8, stage 5 70.2, stage-6 decision 76.8, ``clr`` 81.9, ``dclk`` 87.4, idle 94.6,
+   re-armed 97.5.
+   Cause: the detector's select at 1 LSB took 3.6 to 4.5 units against the 2.5 that N_ref = 3
+   needs.
+
+Attempt 3: resized detector and N_ref = 5
+   The detector's input devices, core and filter were widened and its idle detector removed.
+   ``pdtrim`` (``--samples 0``) gave the lagging short select 3.73, 3.77, 4.46 and 3.59 units
+   after the later input at 1 LSB (tt, ss, ss_cold, ff), and a reset of 10 to 12 units. N_ref was
+   raised to 5 so that the select beats the lagging short leg at every corner, and the MUX stayed
+   at about 2.5 units. With 7.5 units a stage the +31.5 LSB conversion needs about 32 + 1.3 +
+   5 x 7.5 + 2.5 + 1.3 + the clear, over 80 units, about 5 ns at ss. The converter figures of this
+   attempt are those of the CI run recorded in ``results/``.
+
+Detector variants that did not help
+   Two variants with about 3.9 um of gate on each input and an idle detector for the reset, one
+   with the trim on the core nodes and one on the input drains, gave 4.50 and 4.32 units at 1 LSB
+   and an unchanged 11.3-unit reset at tt in ``pdtrim``. They were not kept. The reset time is set
+   inside the detector after its inputs have fallen, not by the input-gated stacks.
+
+Analysis
+   A unit is two inverters skewed for one edge, about 19 ps an inversion at tt. The detector's
+   select path is four inversions with heavier loads (input device with the trim node, core,
+   filter, select gate), each about 1 unit, so a select 3.5 units after the earlier edge is near
+   what these devices give, and at 1 LSB that is 2.5 units after the later edge. The plan's probe
+   reached 2.0 units to the filter output with no trim, reset paths or select gate. Meeting N_ref
+   = 3 needs the trim off the timed node and a select gate merged into the filter.
+
+Stage steps above their weights
+   Cause: with N_ref = 5 on the schematic, stage 3's step reads 41.0 ps a unit against a 37.8 ps
+   unit at tt (``signoff sim signoff/wrasa_stage3.toml lsb``). The long leg carries the fold wire
+   and its MUX branch is about 3 ps slower than the short one.
+   Fix: not made yet. ``convert`` holds the steps to their weights within 0.25 LSB (row
+   ``step_error``).
+
+Calibration shift from interval compression
+   Cause: in calibration both short legs switch within half an LSB of each other, and the flag's
+   series stack on the two short legs couples them, so a half-LSB interval leaves stage 1 at about
+   half its size (``calmode`` at tt: 19.2 ps in, 10.7 ps out). The two signs then differ by
+   0.44 LSB against the 0.02 LSB row.
+   Fix: not made yet.
+
+Spurious conversion at power-up
+   Cause: a front's held output is bistable, and with a ramped supply it can come up high, so the
+   converter starts with one conversion that its own clear ends.
+   Fix: the benches start their edges after it (``lsb``, ``calmode``, ``convert``) or set every
+   bistable node idle with ``.ic`` (``decision``).
