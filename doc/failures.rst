@@ -222,3 +222,9 @@ Spurious conversion at power-up
    converter starts with one conversion that its own clear ends.
    Fix: the benches start their edges after it (``lsb``, ``calmode``, ``convert``) or set every
    bistable node idle with ``.ic`` (``decision``).
+
+MUX second attempt, not taken in
+   NMOS precharge of the input drains on ``clr``, an output-fed keeper, wider select and input
+   devices and a 5 um foot took the MUX from 2.6 to 2.9 units down to 2.1 to 2.3 units and the
+   long-less-short branch difference from 11 to 15 ps down to 1 to 8 ps in its design testbench,
+   but raised its charge to 75 to 106 fC. It was not yet run in the converter.
