@@ -63,14 +63,36 @@ def test_dclk_pairing_marks_late_lost_and_extra():
     firsts = convert.earlier_edges(frames)
     on_time = [edge + 3e-9 for edge in firsts]
     assert convert.pair_dclk(frames, on_time) == (on_time, ["ok"] * 4)
-    late = [on_time[0], firsts[2] + 0.1e-9, on_time[2], on_time[3]]
-    late = sorted(late)
-    paired, status = convert.pair_dclk(frames, late)
-    assert status == ["ok", "late", "ok", "ok"] and paired[1] == firsts[2] + 0.1e-9
     paired, status = convert.pair_dclk(frames, [on_time[0], on_time[2], on_time[3]])
     assert status == ["ok", "lost", "ok", "ok"] and paired[1] is None
     paired, status = convert.pair_dclk(frames, sorted(on_time + [on_time[3] + 0.2e-9]))
     assert status == ["ok", "ok", "ok", "extra dclk"]
+
+
+def test_a_conversion_past_its_frame_keeps_its_own_dclk():
+    frames = convert.plan_frames(40.0, convert.PARTS[0][:4])
+    firsts = convert.earlier_edges(frames)
+    starts = [edge + 0.1e-9 for edge in firsts]
+    clears = [edge + 2.9e-9 for edge in firsts]
+    dclk = [edge + 3e-9 for edge in firsts]
+
+    # conversion 1 runs 0.5 ns into frame 2, whose edges come while the fronts are still held, so frame 2 is lost
+    clears[1], dclk[1] = firsts[2] + 0.4e-9, firsts[2] + 0.5e-9
+    del starts[2], clears[2], dclk[2]
+    paired, status = convert.pair_dclk(frames, dclk, clears, starts)
+    assert status == ["ok", "late", "lost", "ok"]
+    assert paired[1] == firsts[2] + 0.5e-9 and paired[2] is None
+
+    # the windows alone would give the late dclk to frame 2
+    assert convert.pair_dclk(frames, dclk)[1] == ["ok", "lost", "ok", "ok"]
+
+    # a late clear whose dclk follows the next frame's own start belongs to the earlier conversion all the same
+    starts = [edge + 0.1e-9 for edge in firsts]
+    clears = [edge + 2.9e-9 for edge in firsts]
+    dclk = [edge + 3e-9 for edge in firsts]
+    clears[0], dclk[0] = firsts[1] - 0.05e-9, firsts[1] + 0.1e-9
+    paired, status = convert.pair_dclk(frames, sorted(dclk), clears, starts)
+    assert status == ["late", "ok", "ok", "ok"]
 
 
 def ideal_paths(probes, step, edge_a, edge_b, unit, clear, time):
@@ -168,12 +190,14 @@ def test_swapped_bit_order_is_an_error():
     assert [frame.code for frame in frames] != [frame.ideal for frame in frames]
 
 
-def test_missing_dclk_is_marked_lost():
+def test_missing_dclk_is_marked_lost_and_counts_as_a_wrong_code():
     lsb = 40.0
     frames = convert.plan_frames(lsb, convert.PARTS[0])
-    convert.analyse(synthetic(frames, lsb, drop_dclk=4), frames, 1.2, "tt")
+    power = convert.analyse(synthetic(frames, lsb, drop_dclk=4), frames, 1.2, "tt", power_frames=len(frames))
     assert frames[4].status == "lost" and frames[4].code is None
     assert all(frame.status == "ok" for index, frame in enumerate(frames) if index != 4)
+    results = convert.figures(frames, power, "tt")
+    assert results["unconverted"] == 1 and results["code_error_lsb"] == 64
 
 
 def test_missing_column_fails():

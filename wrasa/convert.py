@@ -167,21 +167,41 @@ def earlier_edges(frames):
     return [min(edge for edge in (a, b) if edge is not None) for a, b in zip(edges_a, edges_b)]
 
 
-def pair_dclk(frames, dclk_edges):
-    """Each frame's dclk edge and status; a frame with none whose successor has two is late, not lost."""
-    starts = [edge - 5e-12 for edge in earlier_edges(frames)] + [float("inf")]
-    windows = [[edge for edge in dclk_edges if starts[index] < edge <= starts[index + 1]] for index in range(len(frames))]
+def pair_dclk(frames, dclk_edges, clears=None, starts=None):
+    """Each frame's dclk edge and status.
+
+    A dclk belongs to the clear that precedes it, and a clear to the last front rise before it, so a conversion that
+    runs past its frame is paired with its own edges. Without clears and front rises each frame takes the dclk edges
+    in its own window."""
+    firsts = earlier_edges(frames)
+    bounds = [edge - 5e-12 for edge in firsts] + [float("inf")]
+
+    def window(moment):
+        for index in range(len(frames)):
+            if bounds[index] < moment <= bounds[index + 1]:
+                return index
+        return None
+
+    owned = [[] for _ in frames]
+    for edge in dclk_edges:
+        owner = window(edge)
+        if clears is not None and starts is not None:
+            clear = max((time for time in clears if time <= edge), default=None)
+            start = max((time for time in starts if clear is not None and time <= clear), default=None)
+            if start is not None:
+                owner = window(start)
+        if owner is not None:
+            owned[owner].append(edge)
     paired, status = [None] * len(frames), ["ok"] * len(frames)
-    for index, own in enumerate(windows):
-        own = list(own)
-        if index > 0 and status[index - 1] == "lost" and len(own) >= 2:
-            paired[index - 1], status[index - 1] = own.pop(0), "late"
+    for index, own in enumerate(owned):
         if not own:
             status[index] = "lost"
             continue
         paired[index] = own[0]
         if len(own) > 1:
             status[index] = "extra dclk"
+        elif own[0] > bounds[index + 1]:
+            status[index] = "late"
     return paired, status
 
 
@@ -198,8 +218,9 @@ def analyse(columns, frames, vdd, corner, power_frames=None):
     falls = lambda node: crossings(time, columns[node], level, "fall")
     firsts = earlier_edges(frames)
     ends = firsts[1:] + [time[-1]]
-    dclk, status = pair_dclk(frames, rises("v(dclk)").tolist())
-    clears = rises("v(xdut.clr)")
+    clears = rises("v(xdut.clr)").tolist()
+    starts = sorted(rises("v(xdut.a0)").tolist() + rises("v(xdut.b0)").tolist())
+    dclk, status = pair_dclk(frames, rises("v(dclk)").tolist(), clears, starts)
     idle_falls = sorted(edge for node in probes() for edge in falls(probe_column(node)))
     rearms = sorted(edge for node in REARM for edge in rises(f"v(xdut.{node})"))
     c0_edges = sorted(rises("v(xdut.c0)").tolist() + falls("v(xdut.c0)").tolist())
@@ -211,14 +232,17 @@ def analyse(columns, frames, vdd, corner, power_frames=None):
         frame.dclk = dclk[index]
         frame.code = read_code(time, bits, frame.dclk + CODE_READ, vdd)
         first = firsts[index]
-        clear = [edge for edge in clears if first < edge <= frame.dclk + 1e-9]
+        clear = [edge for edge in clears if first < edge <= frame.dclk]
         if not clear:
-            raise MeasureError(f"{frame.label}: no clear before its dclk")
+            frame.status = "no clear before its dclk"
+            continue
+        clear = clear[-1:]
         horizon = max(ends[index], frame.dclk) + 1.5e-9
         idle = last_after(idle_falls, clear[0], horizon)
         rearm = last_after(rearms, clear[0], horizon)
         if idle is None or rearm is None:
-            raise MeasureError(f"{frame.label}: {'no output returned to idle' if idle is None else 'fronts never re-armed'} after the clear")
+            frame.status = "no output returned to idle" if idle is None else "fronts never re-armed"
+            continue
         frame.cycle_ns = (max(frame.dclk, idle, rearm) - first) * 1e9
         changes = [edge for edge in c0_edges if first < edge < frame.dclk]
         frame.latch_to_dclk_ps = (frame.dclk - max(changes)) * 1e12 if changes else None
@@ -294,22 +318,27 @@ def in_range(frame):
 
 
 def figures(frames, power, corner):
-    done = [frame for frame in frames if frame.code is not None]
-    errors = [abs(frame.code - frame.ideal) for frame in done]
+    done = [frame for frame in frames if frame.status in ("ok", "late") and frame.cycle_ns is not None]
+    unconverted = [frame for frame in frames if frame not in done]
+
+    # a conversion without exactly one dclk of its own counts as a whole range wrong
+    errors = [abs(frame.code - frame.ideal) for frame in done] + [FULL_SCALE + 1] * len(unconverted)
     fitted = [(frame.delta_ps, frame.code) for frame in done if not frame.silent_b and 0 < frame.ideal < FULL_SCALE]
     margins = [frame.latch_to_dclk_ps for frame in done if frame.latch_to_dclk_ps is not None]
     if not margins:
         raise MeasureError("the stage-6 bit never reached its flip-flop before a dclk edge")
-    balance = [frame for frame in done if frame.label.startswith("PD1 ")]
+    balance = [frame for frame in frames if frame.label.startswith("PD1 ")]
     results = {
         "code_error_lsb": max(errors),
         "inexact_codes": sum(error > 0 for error in errors),
+        "unconverted": len(unconverted),
+        "late_conversions": sum(frame.status == "late" for frame in done),
         "cycle_ns": max(frame.cycle_ns for frame in done if in_range(frame)),
         "cycle_over_range_ns": max([frame.cycle_ns for frame in done if not in_range(frame)], default=float("nan")),
         "lsb_fit_ps": fit_lsb(*zip(*fitted)),
         "latch_to_dclk_ps": min(margins),
         "setup_margin_ps": min(margins) - FLOP_SETUP_PS[corner],
-        "balance_codes_off": sum(frame.code not in (31, 32) for frame in balance),
+        "balance_codes_off": sum(frame not in done or frame.code not in (31, 32) for frame in balance),
     }
     steps = stage_steps(done, frames[0].lsb_ps)
     for k, step in steps.items():
@@ -414,10 +443,7 @@ def main():
         counted = sum(count for _, count in outcomes)
         for part in SUPPLIES.values():
             power[part] = sum(part_power[part] * count for part_power, count in outcomes) / counted
-        lost = [frame.label for frame in frames if frame.status in ("lost", "extra dclk")]
         results = figures(frames, power, corner)
-        if lost:
-            failure = MeasureError(f"conversions without exactly one dclk of their own: {', '.join(lost)}")
     except (MeasureError, ValueError, SpiceError, BenchError) as error:
         failure = error
         frames = frames or []
