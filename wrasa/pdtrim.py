@@ -11,7 +11,7 @@ from .spice import Session, SpiceError
 CODES = 8
 MSB = 2
 RAW_CODE = 4
-BRACKET_PS = 40.0
+BRACKET_PS = 120.0
 TOLERANCE_PS = 0.05
 DECISION_INTERVAL_PS = 2.0
 WIDE_INTERVAL_PS = 40.0
@@ -245,7 +245,7 @@ vl sl 0 pwl(0 0 {RISE_AT - EDGE / 2} 0 {RISE_AT + EDGE / 2} {{vdd}})
 rl sl lsb0 50
 {units}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e10
 .save v(ip) v(in) {" ".join(f"v({name})" for name in OUTPUTS)} v(q) v(qb) v(vdd) v(lsb1) v(lsb{1 + LSB_UNITS})
 .tran 1p {STOP} 0 8p
 .end
