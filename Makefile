@@ -10,14 +10,14 @@ CROSSING_BENCHES := unit_chain lsb calmode pdtrim
 typ:
 	signoff sim $(CONFIG) convert --corner tt
 
-corners:
+corners: $(addprefix corner-,$(CORNERS))
+
+corner-%:
 	mkdir -p results/corners
-	for corner in $(CORNERS); do \
-		echo "signoff sim $(CONFIG) convert --corner $$corner" > results/corners/convert_$$corner.txt; \
-		signoff sim $(CONFIG) convert --corner $$corner >> results/corners/convert_$$corner.txt 2>&1 || echo "exit $$?" >> results/corners/convert_$$corner.txt; \
-		echo "signoff sim $(CONFIG) lsb --corner $$corner" > results/corners/lsb_$$corner.txt; \
-		signoff sim $(CONFIG) lsb --corner $$corner >> results/corners/lsb_$$corner.txt 2>&1 || echo "exit $$?" >> results/corners/lsb_$$corner.txt; \
-	done
+	echo "signoff sim $(CONFIG) convert --corner $*" > results/corners/convert_$*.txt
+	signoff sim $(CONFIG) convert --corner $* --out build/corners/convert_$* >> results/corners/convert_$*.txt 2>&1 || echo "exit $$?" >> results/corners/convert_$*.txt
+	echo "signoff sim $(CONFIG) lsb --corner $*" > results/corners/lsb_$*.txt
+	signoff sim $(CONFIG) lsb --corner $* --out build/corners/lsb_$* >> results/corners/lsb_$*.txt 2>&1 || echo "exit $$?" >> results/corners/lsb_$*.txt
 
 mc:
 	mkdir -p results/mc

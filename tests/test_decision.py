@@ -65,3 +65,38 @@ def test_deck_drives_the_stage_through_fronts_and_the_full_one_ends_at_dclk():
     full = decision.deck(3, "header.spice", "cells.spice", 1.2, full=True)
     assert "wrasa_stage6" in full and "wrasa_strobe" in full and "v(dclk)" in full
     assert "vclr" not in full
+
+
+class FakeStage:
+    """A detector balanced at 0.3 ps whose decision time follows 100 - 30 ln(residue); near the balance it picks at random."""
+
+    stage = 1
+
+    def __init__(self, wrong_outside=False):
+        self.wrong_outside = wrong_outside
+
+    def balance(self):
+        self.bracket_ps = 0.02
+        return 0.3
+
+    def trial(self, interval_ps, stop=None):
+        residue = interval_ps - 0.3
+        one = residue > 0
+        if abs(residue) < 0.002 or (self.wrong_outside and abs(residue) > 1.0):
+            one = not one
+        time = 100 - 30 * math.log(max(abs(residue), 1e-6))
+        return {"decision": one, "decision_ps": time, "select_ps": time + 20, "flag": abs(residue) < 5, "out": time}
+
+    def late_margin(self, interval_ps):
+        return 900.0, None
+
+
+def test_survey_takes_either_way_inside_the_balance_bracket_only():
+    figures, curve = decision.survey(FakeStage(), FakeStage(), 40.0, "tt")
+    assert figures["balance_ps"] == 0.3
+    assert figures["tau_ps"] == pytest.approx(30.0, rel=0.01)
+    assert figures["flags_at_1lsb"] == 0
+    assert 5 / 40 <= figures["flag_threshold_lsb"] < 10 / 40
+    assert figures["late_margin_ps"] == pytest.approx(900 - 112.5)
+    with pytest.raises(decision.BenchError):
+        decision.survey(FakeStage(wrong_outside=True), FakeStage(), 40.0, "tt")

@@ -191,3 +191,14 @@ def test_units_of_the_corner():
     assert in_units(97.5, 39.0) == pytest.approx(2.5)
     with pytest.raises(BenchError):
         in_units(97.5, 0.0)
+
+
+def test_unit_delay_of_the_chain_deck_is_read_once_in_picoseconds():
+    from wrasa.pdtrim import parse_unit
+    assert parse_unit("span = 1.2e-10\nunit                =  4.00000e-11\n") == pytest.approx(40.0)
+    with pytest.raises(BenchError):
+        parse_unit("span = 1.2e-10\n")
+    with pytest.raises(BenchError):
+        parse_unit("unit = failed\n")
+    with pytest.raises(BenchError):
+        parse_unit("unit = 4e-8\n")

@@ -199,6 +199,7 @@ class StageBench:
         low, high = bisect(self.decides_one, -BRACKET_PS, BRACKET_PS, BALANCE_STEPS)
         if high - low > 2 * BALANCE_PS:
             raise BenchError(f"balance bracket {high - low:.4f} ps wider than {2 * BALANCE_PS} ps")
+        self.bracket_ps = high - low
         return 0.5 * (low + high)
 
     def unit_ps(self):
@@ -233,7 +234,8 @@ def survey(bench, full, lsb_ps, corner):
             result = bench.trial(balance + sign * residue)
             if result["decision"] is None:
                 raise BenchError(f"stage {bench.stage}: no decision at {sign * residue:+.4f} ps from balance")
-            if result["decision"] != (sign > 0):
+            # inside the balance bracket either way is right, so only its time is kept
+            if result["decision"] != (sign > 0) and residue > 0.5 * bench.bracket_ps:
                 raise BenchError(f"stage {bench.stage}: decision at {sign * residue:+.4f} ps from balance went the other way")
             curve.append((sign * residue, result["decision_ps"], result["select_ps"], int(result["flag"])))
     by_residue = {row[0]: row for row in curve}

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from .spice import Session, SpiceError
+from .spice import Session, SpiceError, run_batch
 
 CODES = 8
 MSB = 2
@@ -185,8 +185,6 @@ OUTPUTS = ("op", "on") + SELECTS
 def deck(header, netlist):
     """The bench deck; each trial alters the edge sources, the trim bits and the mode line."""
     points = edge_points(RISE_AT, "{vdd}")
-    units = "\n".join(f"xlsb{index} lsb{index} lsb{index + 1} vss vdd vdd vss wrasa_unit"
-                      for index in range(LSB_UNITS + 3))
     selects = "\n".join(f"cwire_{name} {name} vss 3f" for name in SELECTS)
     return f"""pdtrim bench
 .include "{header}"
@@ -240,14 +238,41 @@ xmux_b vss vss long_b short_b clr clrb out_b vdd vss wrasa_mux
 xflag vss vss short_a short_b clr clrb flag flagb vdd vss wrasa_flag
 {selects}
 
-* unit chain for the LSB
+.option method=gear reltol=1e-4 rshunt=1e10
+.save v(ip) v(in) {" ".join(f"v({name})" for name in OUTPUTS)} v(q) v(qb) v(vdd)
+.tran 1p {STOP} 0 8p
+.end
+"""
+
+
+def parse_unit(log):
+    """The one unit delay, in ps, that the chain deck prints; a missing, garbled or implausible value raises."""
+    found = re.findall(r"(?m)^\s*unit\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise BenchError("the unit chain printed no single unit delay")
+    try:
+        unit_ps = float(found[0]) * 1e12
+    except ValueError:
+        raise BenchError(f"unit delay reads {found[0]!r}") from None
+    if not 5 < unit_ps < 200:
+        raise BenchError(f"unit delay {unit_ps:.2f} ps is not a unit delay")
+    return unit_ps
+
+
+def lsb_deck(header, netlist):
+    units = "\n".join(f"xlsb{index} lsb{index} lsb{index + 1} vss vdd vdd vss wrasa_unit" for index in range(LSB_UNITS + 3))
+    return f"""pdtrim unit chain
+.include "{header}"
+.include "{netlist}"
+.option method=gear reltol=1e-4 rshunt=1e10
+vdd vdd 0 {{vdd}}
+vss vss 0 0
 vl sl 0 pwl(0 0 {RISE_AT - EDGE / 2} 0 {RISE_AT + EDGE / 2} {{vdd}})
 rl sl lsb0 50
 {units}
-
-.option method=gear reltol=1e-4 rshunt=1e10
-.save v(ip) v(in) {" ".join(f"v({name})" for name in OUTPUTS)} v(q) v(qb) v(vdd) v(lsb1) v(lsb{1 + LSB_UNITS})
-.tran 1p {STOP} 0 8p
+.tran 1p 1.5n 0 5p
+.meas tran span trig v(lsb1) val={{vdd/2}} rise=1 targ v(lsb{1 + LSB_UNITS}) val={{vdd/2}} rise=1
+.meas tran unit param='span / {LSB_UNITS}'
 .end
 """
 
@@ -345,14 +370,13 @@ class Bench:
             result["latch"] = figures["latch"] * 1e12
         return result
 
-    def measure_lsb(self):
-        half = 0.5 * self.vdd
-        figures = self.measure([f"meas tran tfirst when v(lsb1)={half} rise=1",
-                                f"meas tran tlast when v(lsb{1 + LSB_UNITS})={half} rise=1",
-                                f"let unit = (tlast - tfirst) / {LSB_UNITS}"], ["unit"])
-        self.lsb_ps = figures["unit"] * 1e12
-        if not 5 < self.lsb_ps < 200:
-            raise BenchError(f"unit delay {self.lsb_ps:.2f} ps is not a unit delay")
+    def measure_lsb(self, header, netlist, folder):
+        """The corner's unit delay from a chain of units run on its own, so no trial carries the chain."""
+        try:
+            log = run_batch(lsb_deck(header, netlist), folder, "unit_chain")
+        except SpiceError as error:
+            raise BenchError(f"unit chain: {error}") from None
+        self.lsb_ps = parse_unit(log)
         return self.lsb_ps
 
     def flip(self, code):
@@ -385,7 +409,7 @@ def run():
 
         # raw offset and the corner's unit
         offsets[RAW_CODE] = bench.flip(RAW_CODE)
-        lsb_ps = bench.measure_lsb()
+        lsb_ps = bench.measure_lsb(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder)
 
         # calibration search at zero interval, in calibration mode
         code = search_code(lambda trial_code: bench.trial(0.0, trial_code, mode=1))
