@@ -27,6 +27,6 @@ Xarmed armed clr armedb vdd vss sg13g2_nor2_2
 Xarmedb armedb armed idle vdd vss sg13g2_nor2_1
 
 * flip-flop clock after the stage-6 latch and the setup time
-Xsetup dwait clr vdd vss sg13g2_buf_1
+Xsetup dwait clr vdd vss sg13g2_dlygate4sd1_1 $ the stage-6 latch and the correction gates settle within the setup time before dclk
 Xdclk dclk dwait vdd vss sg13g2_buf_4
 .ends wrasa_strobe

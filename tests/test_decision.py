@@ -100,3 +100,31 @@ def test_survey_takes_either_way_inside_the_balance_bracket_only():
     assert figures["late_margin_ps"] == pytest.approx(900 - 112.5)
     with pytest.raises(decision.BenchError):
         decision.survey(FakeStage(wrong_outside=True), FakeStage(), 40.0, "tt")
+
+
+class SlowStage(FakeStage):
+    """The same detector, undecided within the short run below 0.05 ps from its balance."""
+
+    def trial(self, interval_ps, stop=None):
+        result = super().trial(interval_ps, stop)
+        if abs(interval_ps - 0.3) < 0.05:
+            result["decision"] = None
+        return result
+
+    def decides_one(self, interval_ps):
+        return self.trial(interval_ps)["decision"]
+
+
+def test_undecided_trials_near_the_balance_are_kept_and_tau_uses_decided_ones():
+    figures, curve = decision.survey(SlowStage(), SlowStage(), 40.0, "tt")
+    assert figures["undecided_residues"] == 4
+    assert figures["tau_ps"] == pytest.approx(30.0, rel=0.01)
+    assert sum(math.isnan(row[1]) for row in curve) == 4
+
+
+def test_balance_stops_on_an_undecided_trial():
+    bench = decision.StageBench.__new__(decision.StageBench)
+    bench.stage = 1
+    bench.decides_one = lambda interval: None if abs(interval - 0.3) < 0.05 else interval > 0.3
+    assert abs(decision.StageBench.balance(bench) - 0.3) < 0.05
+    assert bench.bracket_ps == pytest.approx(2 * decision.BALANCE_PS)

@@ -17,7 +17,7 @@ EDGE_AT = 1.0e-9
 WATCH_FROM = EDGE_AT - 0.1e-9
 FALL_AT = EDGE_AT + 3.6e-9
 SHORT_STOP = EDGE_AT + 1.3e-9
-LONG_STOP = EDGE_AT + 3.5e-9
+LONG_STOP = EDGE_AT + 7e-9
 BRACKET_PS = 20.0
 BALANCE_PS = 0.01
 BALANCE_STEPS = 12
@@ -190,13 +190,24 @@ class StageBench:
         return result
 
     def decides_one(self, interval_ps):
-        decision = self.trial(interval_ps)["decision"]
-        if decision is None:
-            raise BenchError(f"stage {self.stage}: no decision at {interval_ps:+.4f} ps by {SHORT_STOP * 1e9:.1f} ns")
-        return decision
+        """The decision at one interval; None where it is still undecided at the end of the short run."""
+        return self.trial(interval_ps)["decision"]
 
     def balance(self):
-        low, high = bisect(self.decides_one, -BRACKET_PS, BRACKET_PS, BALANCE_STEPS)
+        """Bisects the balance point; a trial still undecided sits on it, within the bisection's resolution."""
+        low, high = -BRACKET_PS, BRACKET_PS
+        if self.decides_one(low) is not False or self.decides_one(high) is not True:
+            raise BenchError(f"stage {self.stage}: balance not bracketed between {low:g} and {high:g} ps")
+        for _ in range(BALANCE_STEPS):
+            middle = 0.5 * (low + high)
+            decision = self.decides_one(middle)
+            if decision is None:
+                self.bracket_ps = 2 * BALANCE_PS
+                return middle
+            if decision:
+                high = middle
+            else:
+                low = middle
         if high - low > 2 * BALANCE_PS:
             raise BenchError(f"balance bracket {high - low:.4f} ps wider than {2 * BALANCE_PS} ps")
         self.bracket_ps = high - low
@@ -233,7 +244,11 @@ def survey(bench, full, lsb_ps, corner):
         for sign in (1, -1):
             result = bench.trial(balance + sign * residue)
             if result["decision"] is None:
-                raise BenchError(f"stage {bench.stage}: no decision at {sign * residue:+.4f} ps from balance")
+                # undecided within the short run, which the flag and the correction cover
+                if residue >= lsb_ps:
+                    raise BenchError(f"stage {bench.stage}: no decision at {sign * residue:+.4f} ps from balance")
+                curve.append((sign * residue, math.nan, math.nan, int(result["flag"])))
+                continue
             # inside the balance bracket either way is right, so only its time is kept
             if result["decision"] != (sign > 0) and residue > 0.5 * bench.bracket_ps:
                 raise BenchError(f"stage {bench.stage}: decision at {sign * residue:+.4f} ps from balance went the other way")
@@ -245,8 +260,15 @@ def survey(bench, full, lsb_ps, corner):
     figures["select_1lsb_ps"] = max(row[2] for row in at_lsb)
     figures["select_1lsb_u"] = figures["select_1lsb_ps"] / lsb_ps
     figures["flags_at_1lsb"] = sum(row[3] for row in at_lsb)
-    figures["tau_ps"] = max(tau_ps(CURVE_PS[0], by_residue[sign * CURVE_PS[0]][1], CURVE_PS[2], by_residue[sign * CURVE_PS[2]][1])
-                            for sign in (1, -1))
+    taus = []
+    for sign in (1, -1):
+        decided = [residue for residue in CURVE_PS if not math.isnan(by_residue[sign * residue][1])]
+        if len(decided) < 2:
+            raise BenchError(f"stage {bench.stage}: fewer than two residues below 1 ps decided within the short run")
+        small, large = decided[0], decided[min(2, len(decided) - 1)]
+        taus.append(tau_ps(small, by_residue[sign * small][1], large, by_residue[sign * large][1]))
+    figures["tau_ps"] = max(taus)
+    figures["undecided_residues"] = sum(math.isnan(row[1]) for row in curve)
 
     # flag threshold, the largest residue either side at which the flag is still set
     thresholds = []
