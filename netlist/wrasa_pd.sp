@@ -52,7 +52,7 @@ xnlb2 long_b cal vss vss sg13_lv_nmos w=0.3u l=0.13u $ mirror of xnla2
 
 * short selects, decision or cal or flag
 xpsb1 short_b fp vdd vdd sg13_lv_pmos w=2u l=0.13u $ the timed edge, one mux select device, a flag input and wire
-xpsb2 short_b calb vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ static, calibration
+xpsb2 short_b calb vdd vdd sg13_lv_pmos w=6u l=0.13u $ static; holds the short select against the mux coupling in calibration, where a weak one let the decision side run 7 ps faster
 xpsb3 short_b flagb vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ flag releases the waiting mux within half a unit
 xnsb3 short_b flagb nsb1 vss sg13_lv_nmos w=0.8u l=0.13u $ next to the output, so a set flag leaves the stack nodes off short_b
 xnsb1 nsb1 fp nsb2 vss sg13_lv_nmos w=0.8u l=0.13u $ falls only at reset, three in series

@@ -202,3 +202,19 @@ def test_unit_delay_of_the_chain_deck_is_read_once_in_picoseconds():
         parse_unit("unit = failed\n")
     with pytest.raises(BenchError):
         parse_unit("unit = 4e-8\n")
+
+
+def test_a_mismatch_sample_is_told_by_its_model_sections(tmp_path):
+    from wrasa.pdtrim import mismatch_sample
+    nominal = tmp_path / "nominal.spice"
+    nominal.write_text(".lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerRES.lib res_wcs\n")
+    sample = tmp_path / "sample.spice"
+    sample.write_text(".lib /kit/cornerMOSlv.lib mos_ss_mismatch\n.lib /kit/cornerRES.lib res_wcs_mismatch\n")
+    assert not mismatch_sample(nominal)
+    assert mismatch_sample(sample)
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no models\n")
+    with pytest.raises(BenchError):
+        mismatch_sample(empty)
+    with pytest.raises(BenchError):
+        mismatch_sample(tmp_path / "missing.spice")

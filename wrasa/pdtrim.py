@@ -383,6 +383,18 @@ class Bench:
         return bisect_flip(lambda interval: self.trial(interval, code), -BRACKET_PS, BRACKET_PS)
 
 
+def mismatch_sample(header):
+    """True where the header loads the kit's mismatch model sections, as a mismatch sample's header does."""
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the header: {error}") from None
+    sections = re.findall(r"(?im)^\s*\.lib\s+\S+\s+(\S+)", text)
+    if not sections:
+        raise BenchError("the header loads no model section")
+    return any(section.lower().endswith("_mismatch") for section in sections)
+
+
 def environment():
     values = {}
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
@@ -415,6 +427,15 @@ def run():
         code = search_code(lambda trial_code: bench.trial(0.0, trial_code, mode=1))
         trimmed = offsets[code] if code in offsets else bench.flip(code)
         offsets[code] = trimmed
+
+        # a mismatch sample serves the offset rows only; trim range and timing come from the nominal run
+        if mismatch_sample(env["SIGNOFF_HEADER"]):
+            figures = {"offset_raw_lsb": to_lsb(offsets[RAW_CODE], lsb_ps), "offset_trimmed_lsb": to_lsb(trimmed, lsb_ps),
+                       "offset_raw_ps": offsets[RAW_CODE], "offset_trimmed_ps": trimmed, "trim_code": code,
+                       "lsb_unit_ps": lsb_ps, "pd_overlap_v": bench.overlap}
+            for name, value in figures.items():
+                print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+            return
 
         # trim range and polarity
         for end in (0, CODES - 1):
