@@ -52,13 +52,13 @@ xnlb2 long_b cal vss vss sg13_lv_nmos w=0.3u l=0.13u $ mirror of xnla2
 
 * short selects, decision or cal or flag
 xpsb1 short_b fp vdd vdd sg13_lv_pmos w=2u l=0.13u $ the timed edge, one mux select device, a flag input and wire
-xpsb2 short_b calb vdd vdd sg13_lv_pmos w=6u l=0.13u $ static; holds the short select against the mux coupling in calibration, where a weak one let the decision side run 7 ps faster
+xpsb2 short_b calb vdd vdd sg13_lv_pmos w=6u l=0.13u $ holds the short select against the mux coupling in calibration; at 0.3 um the decided side ran 7 ps faster
 xpsb3 short_b flagb vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ flag releases the waiting mux within half a unit
 xnsb3 short_b flagb nsb1 vss sg13_lv_nmos w=0.8u l=0.13u $ next to the output, so a set flag leaves the stack nodes off short_b
 xnsb1 nsb1 fp nsb2 vss sg13_lv_nmos w=0.8u l=0.13u $ falls only at reset, three in series
 xnsb2 nsb2 calb vss vss sg13_lv_nmos w=0.8u l=0.13u $ static, calibration
 xpsa1 short_a fn vdd vdd sg13_lv_pmos w=2u l=0.13u $ mirror of xpsb1
-xpsa2 short_a calb vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ mirror of xpsb2
+xpsa2 short_a calb vdd vdd sg13_lv_pmos w=6u l=0.13u $ mirror of xpsb2
 xpsa3 short_a flagb vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ mirror of xpsb3
 xnsa3 short_a flagb nsa1 vss sg13_lv_nmos w=0.8u l=0.13u $ mirror of xnsb3
 xnsa1 nsa1 fn nsa2 vss sg13_lv_nmos w=0.8u l=0.13u $ mirror of xnsb1
