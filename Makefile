@@ -29,13 +29,13 @@ mc:
 		done; \
 	done
 
-crossings:
+crossings: $(addprefix crossing-,$(CROSSINGS))
+
+crossing-%:
 	mkdir -p results/crossings
-	for corner in $(CROSSINGS); do \
-		echo "signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner" > results/crossings/$$corner.txt; \
-		signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner >> results/crossings/$$corner.txt 2>&1 \
-			|| echo "exit $$?" >> results/crossings/$$corner.txt; \
-	done
+	echo "signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $*" > results/crossings/$*.txt
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $* --out build/crossings/$* >> results/crossings/$*.txt 2>&1 \
+		|| echo "exit $$?" >> results/crossings/$*.txt
 
 tables:
 	for corner in $(CORNERS); do \

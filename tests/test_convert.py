@@ -209,14 +209,27 @@ def test_missing_column_fails():
         convert.analyse(columns, frames, 1.2, "tt")
 
 
-def test_deck_names_every_saved_node():
+def test_deck_names_every_saved_node(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt wrasa_unit in out clr clrb vdd vss\n.ends\n")
     frames = convert.plan_frames(40.0)
-    text = convert.deck(frames, 1.2, "header.spice", "cells.spice", 80e-9)
+    text = convert.deck(frames, 1.2, "header.spice", cells, 80e-9)
     for vector in convert.saved_vectors():
         assert vector in text
     assert "wrasa_tdc" in text and "rsa source_a in_a 50" in text
     for supply in convert.SUPPLIES:
         assert f"v{supply} {supply} 0" in text
+    assert "wrasa_stage3.sp" in text
+
+
+def test_a_drawn_stage_in_the_configured_netlist_is_not_included_again(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".SUBCKT wrasa_stage3 a_in b_in\n.ends\n")
+    text = convert.deck(convert.plan_frames(40.0), 1.2, "header.spice", cells, 80e-9)
+    assert "wrasa_stage3.sp" not in text and "wrasa_stage2.sp" in text and "wrasa_stage4.sp" in text
+    assert "wrasa_stage3.sp" not in convert.include_deck(convert.ROOT / "bench" / "lsb.sp", cells)
+    with pytest.raises(spice.SpiceError):
+        convert.deck(convert.plan_frames(40.0), 1.2, "header.spice", tmp_path / "missing.spice", 80e-9)
 
 
 def test_fatal_lines_of_an_ngspice_log():

@@ -56,13 +56,15 @@ def test_edges_of_a_trial():
         decision.edge_points(decision.FALL_AT, 1.2)
 
 
-def test_deck_drives_the_stage_through_fronts_and_the_full_one_ends_at_dclk():
-    light = decision.deck(3, "header.spice", "cells.spice", 1.2)
+def test_deck_drives_the_stage_through_fronts_and_the_full_one_ends_at_dclk(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* leaf cells\n")
+    light = decision.deck(3, "header.spice", cells, 1.2)
     assert "xdrv_a a0 vss vss vdd clrl clrb a2" in light
     assert "wrasa_stage4" in light and "wrasa_stage5" not in light and "wrasa_strobe" not in light
     assert "wrasa_stage2" not in light and "ra src_a in_a 50" in light
     assert "v(q3)=0" in light and "v(a0)=0" in light
-    full = decision.deck(3, "header.spice", "cells.spice", 1.2, full=True)
+    full = decision.deck(3, "header.spice", cells, 1.2, full=True)
     assert "wrasa_stage6" in full and "wrasa_strobe" in full and "v(dclk)" in full
     assert "vclr" not in full
 

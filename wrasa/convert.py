@@ -9,7 +9,7 @@ from pathlib import Path
 from .decision import BenchError, StageBench
 from .measure import (FLOP_SETUP_PS, FULL_SCALE, Frame, MeasureError, bin_centre, crossings, fit_lsb, ideal_code,
                       mean_power_mw, read_code, read_wrdata)
-from .spice import SpiceError, run_batch
+from .spice import SpiceError, defined_cells, level_includes, run_batch
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 4e-9
@@ -140,7 +140,7 @@ def deck(frames, vdd, header, netlist, stop):
     lines = [
         "* wrasa converter, one list of conversions",
         f'.include "{header}"', f'.include "{netlist}"',
-        *[f'.include "{ROOT / "netlist" / (name + ".sp")}"' for name in STAGES + ["wrasa_tdc"]],
+        *level_includes(netlist, STAGES + ["wrasa_tdc"]),
         *[f"v{supply} {supply} 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})" for supply in SUPPLIES],
         f"vsa source_a 0 {pwl(edges_a, falls, vdd)}", "rsa source_a in_a 50",
         f"vsb source_b 0 {pwl(edges_b, falls, vdd)}", "rsb source_b in_b 50",
@@ -351,12 +351,14 @@ def figures(frames, power, corner):
 
 
 def measure_lsb(header, netlist, folder):
-    text = "* corner LSB from the stage-3 bench\n" + f'.include "{header}"\n.include "{netlist}"\n' + include_deck(ROOT / "bench" / "lsb.sp") + "\n.end\n"
+    text = "* corner LSB from the stage-3 bench\n" + f'.include "{header}"\n.include "{netlist}"\n' + include_deck(ROOT / "bench" / "lsb.sp", netlist) + "\n.end\n"
     return parse_lsb(run_batch(text, folder, "lsb"))
 
 
-def include_deck(path):
-    """A plain bench deck without its title and .end, its .include paths made absolute."""
+def include_deck(path, netlist):
+    """A plain bench deck without its title and .end, its .include paths made absolute, and without the levels
+    that the configured netlist already holds."""
+    present = defined_cells(netlist)
     lines = Path(path).read_text().split("\n")[1:]
     body = []
     for line in lines:
@@ -364,7 +366,10 @@ def include_deck(path):
             break
         match = re.match(r"""(?i)\s*\.include\s+['"]?([^'"\s]+)""", line)
         if match:
-            line = f'.include "{(Path(path).parent / match[1]).resolve()}"'
+            included = (Path(path).parent / match[1]).resolve()
+            if included.stem.lower() in present:
+                continue
+            line = f'.include "{included}"'
         body.append(line)
     return "\n".join(body)
 

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .measure import FLOP_SETUP_PS
-from .spice import Session, SpiceError
+from .spice import Session, SpiceError, level_includes
 
 ROOT = Path(__file__).resolve().parent.parent
 STAGES = (1, 3)
@@ -54,7 +54,7 @@ def deck(stage, header, netlist, vdd, full=False):
     last = 6 if full else min(stage + 1, 6)
     trims = " ".join(("vdd" if (TRIM_CODE >> bit) & 1 else "vss") for bit in range(3))
     lines = [f"wrasa decision bench, stage {stage}", f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{ROOT / "netlist" / f"wrasa_stage{k}.sp"}"' for k in range(stage, last + 1)]
+    lines += level_includes(netlist, [f"wrasa_stage{k}" for k in range(stage, last + 1)])
     lines += [
         f"vdd vdd 0 {vdd}", "vss vss 0 0",
         f"va src_a 0 pwl({edge_points(EDGE_AT, vdd)})", f"vb src_b 0 pwl({edge_points(EDGE_AT, vdd)})",

@@ -10,6 +10,24 @@ FATAL = re.compile(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|fa
 
 PROMPT_MARK = "@@done"
 
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def defined_cells(netlist):
+    """Names of the subcircuits that a netlist file defines, in lower case."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise SpiceError(f"cannot read {netlist}: {error}") from None
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def level_includes(netlist, names):
+    """.include lines for the project's own levels above the leaf cells, except those that the configured
+    netlist already holds, such as a drawn stage given as its extracted netlist."""
+    present = defined_cells(netlist)
+    return [f'.include "{ROOT / "netlist" / (name + ".sp")}"' for name in names if name.lower() not in present]
+
 
 class SpiceError(Exception):
     """A simulation that did not run to its end, or a log that says it went wrong."""
