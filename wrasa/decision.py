@@ -86,7 +86,7 @@ def deck(stage, header, netlist, vdd, full=False):
               f".save v({first_a}) v({first_b}) v(xstage{stage}.op) v(xstage{stage}.on) v(xstage{stage}.short_a) "
               f"v(xstage{stage}.short_b) v(xstage{stage}.a_tap) v(xstage{stage}.a_long) v(f{stage}) v(q{stage})"
               + (" v(dclk)" if full else ""),
-              f".tran {STEP} {SHORT_STOP}", ".end"]
+              f".tran {STEP} {SHORT_STOP}" + (" uic" if full else ""), ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -132,7 +132,7 @@ class StageBench:
     """Trials on one stage in a pipe-mode session: each alters the edges and runs a new transient."""
 
     def __init__(self, stage, folder, header, netlist, vdd, full=False):
-        self.stage, self.vdd = stage, vdd
+        self.stage, self.vdd, self.full = stage, vdd, full
         path = Path(folder) / f"decision{stage}{'_full' if full else ''}.cir"
         path.write_text(deck(stage, header, netlist, vdd, full))
         self.session = Session(path, folder)
@@ -141,6 +141,13 @@ class StageBench:
 
     def close(self):
         self.session.close()
+
+    def run_trial(self, interval_ps, commands):
+        try:
+            self.session.run(commands)
+        except SpiceError as error:
+            deck = "full" if self.full else "light"
+            raise BenchError(f"stage {self.stage}, {deck} deck, {interval_ps:+.4f} ps: {error}") from None
 
     def measure(self, lines, names):
         text = self.session.command("\n".join(lines + [f'echo "@@ {name} $&{name}"' for name in names]))
@@ -151,9 +158,9 @@ class StageBench:
     def trial(self, interval_ps, stop=SHORT_STOP):
         """Runs one interval (positive: a leads) and returns the decision, its times in ps and the flag."""
         half = 0.5e-12 * interval_ps
-        self.session.run("\n".join([f"alter @va[pwl] = [ {edge_points(EDGE_AT - half, self.vdd)} ]",
+        self.run_trial(interval_ps, "\n".join([f"alter @va[pwl] = [ {edge_points(EDGE_AT - half, self.vdd)} ]",
                                     f"alter @vb[pwl] = [ {edge_points(EDGE_AT + half, self.vdd)} ]",
-                                    f"tran {STEP} {stop}"]))
+                                    f"tran {STEP} {stop}" + (" uic" if self.full else "")]))
         level = 0.5 * self.vdd
         end = stop - 10e-12
         idle = self.measure([f"meas tran aidle find v({self.first_a}) at={WATCH_FROM}",
