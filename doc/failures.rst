@@ -228,3 +228,58 @@ MUX second attempt, not taken in
    devices and a 5 um foot took the MUX from 2.6 to 2.9 units down to 2.1 to 2.3 units and the
    long-less-short branch difference from 11 to 15 ps down to 1 to 8 ps in its design testbench,
    but raised its charge to 75 to 106 fC. It was not yet run in the converter.
+
+Second conversion of the short decks inside the first one's clear
+   Cause: ``lsb`` and ``calmode`` started their second conversion 2.4 ns after the first, but at
+   ss_cold the first conversion's ``clr`` ended 2.27 ns after its edges, so front a was still
+   arming when its edge came and the interval at stage 3 read 5 ps instead of 40 ps. ``lsb`` read
+   7.5 ps at ss_cold and 51.6 ps at ss in the CI run of 2026-12-22.
+   Fix: the second conversion starts 3.2 ns after the first. ``signoff sim signoff/wrasa.toml lsb
+   --corner ss_cold`` then read 64.2 ps.
+
+Late conversion paired with the next frame
+   Cause: at ss every conversion ran past its 4 ns frame, so its ``dclk`` fell in the next
+   frame's window, whose own edges had come while the fronts were still held. ``convert`` paired
+   that ``dclk`` with the wrong frame and stopped on a frame with no clear before its ``dclk``.
+   Fix: a ``dclk`` belongs to the clear before it, and a clear to the last front edge before it.
+   ``convert`` at ss now marks 12 conversions late and 15 lost and prints every figure
+   (``make corners`` of 2026-12-22: ``cycle_ns`` 6.60 ns at ss, 6.64 ns at ss_cold).
+
+Trim ends outside the trim search's bracket at ss
+   Cause: the trim step is 11.3 ps at ss (``pdtrim --samples 0``), so code 7 flips at -43.6 ps,
+   outside the +/-40 ps bracket of the flip search.
+   Fix: a +/-120 ps bracket. A singular matrix in the unit chain that measured the LSB inside every
+   trial was avoided by measuring the unit on a chain deck of its own.
+
+Decision bench at the slow corners
+   Cause: the balance is known only to the bisection's 0.02 ps bracket, so a trial 0.001 ps from
+   its middle can go either way; at ss_cold a trial near the balance was still undecided 1.3 ns
+   after the edges; and the deck that runs on to ``dclk`` found no operating point at ss_cold.
+   Fix: inside the bracket either way is taken and its time kept, an undecided trial ends the
+   search where it stands and is kept in the curve, and the long deck starts from its initial
+   conditions.
+
+Calibration shift from the select's coupling
+   Cause: in calibration both short selects were held high only by 0.3 um pull-ups. When a MUX's
+   dynamic node and input drain fell, their coupling through the select device pulled the select
+   down, except on the side whose PD had decided, where the 2 um decision device also held it. The
+   decided side's MUX then ran about 7 ps faster, so a half-LSB interval left stage 1 compressed
+   (``calmode`` at tt: 19.7 ps in, 11.6 ps out, ``cal_shift_lsb`` 0.399). Cutting the flag's
+   stack, PD1's kickback, PD2's kickback or the clear lines' coupling out of the deck changed the
+   figure by less than 0.05 LSB.
+   Fix: 6 um pull-ups. ``calmode`` at tt read 0.139 LSB with 1 um, 0.059 with 2 um, 0.023 with
+   4 um, 0.014 with 6 um and 0.011 with 8 um; 6 um costs 7 ps on the select's rising edge at 1 LSB
+   (``pdtrim --samples 0`` at tt: 182.3 ps to 189.5 ps) and 1.6 units of reset.
+
+Flip-flop setup missed at tt and ff
+   Cause: ``dclk`` followed ``clr`` through two buffers, and the stage-6 latch with its correction
+   gate took longer than that less the setup time (``make corners`` of 2026-12-22: latch to
+   ``dclk`` 69.5 ps at tt against a setup of 112.5 ps, margin -43.0 ps; -1.2 ps at ff).
+   Fix: the first buffer became ``sg13g2_dlygate4sd1_1``, about 65 ps slower at tt. ``dclk`` still
+   comes before the return to idle, so the cycle does not grow.
+
+Detector reset, not taken in
+   Wider reset devices (output pull-downs 0.3 to 0.8 um, reset stacks 1 to 1.5 um) moved the reset
+   from 14.2 to 13.5 units at tt but the decision at 2 ps from 298.9 to 307.9 ps
+   (``pdtrim --samples 0``). The reset is set by the select gates' three-device pull-down stacks
+   and the filter nodes' recharge, not by the output devices alone.
