@@ -4,24 +4,58 @@ wrasa datasheet
 wrasa is a 6-bit symmetric successive-approximation time-to-digital converter on IHP SG13G2 at
 1.2 V. It converts the interval between the rising edges of ``in_a`` and ``in_b`` into the
 offset-binary code ``d = clamp(floor((t(in_b) - t(in_a)) / LSB) + 32, 0, 63)`` once every 4 ns.
-Every block is a hand-written SPICE netlist of sg13_lv transistors, apart from the six kit
-flip-flops that hold the code.
+Every block is a hand-written SPICE netlist of sg13_lv transistors, apart from the kit's
+flip-flops, delay gate and the few gates of the output correction. The delay unit and stage 3 are
+drawn.
 
 Operation
 ---------
 
 A conversion is one-shot. Each front passes the rising edge of its input (or of ``cal_edge`` in
-calibration) and then holds its output high. In stage k the phase detector (PD) compares the two
-arriving edges. The leading path is steered through a long leg of 2^(5-k) units and the lagging
-path through the short leg, so the interval shrinks by 2^(5-k) LSB at every stage and each PD's
-SR latch holds one bit. Stage 6 is a PD and its latch only. Once it has decided, the strobe raises
-the converter-wide clear ``clr``, which returns the fronts, every unit and every MUX to idle in
-parallel, and then raises ``dclk``, on which the six flip-flops capture ``d5`` (stage 1) to ``d0``
-(stage 6). Each PD resets once both of its inputs are low. The fronts re-arm only once both
-selected inputs are low, so an edge that arrives after the clear never starts a second conversion.
+calibration) and then holds its output high until the converter-wide clear ``clr``, so every node
+behind it rises once and holds. Stage k (1 to 5) delays each path by a reference chain of
+N_ref = 5 units, of which the last is a tap unit, and then either passes the tap's short leg or
+the long leg of 2^(5-k) further units through a dynamic 2:1 MUX. The phase detector (PD) at the
+stage's inputs sends the leading path through its long leg and the lagging path through its short
+leg, so the interval shrinks by 2^(5-k) LSB and the PD's SR latch holds one bit. Stage 6 is a PD
+and its latch only.
 
-The LSB is the rising delay of one unit: two inverters skewed for a fast rising edge, with a
-footer and clear devices so that no falling edge has to travel down a chain.
+Each PD drives its two paths' selects through select gates: long = decision and not ``cal``,
+short = decision or ``cal`` or the stage's late-decision flag. The reference chain hides the PD's
+decision at 1 LSB behind the lagging edge's own travel. An interval nearer the PD's threshold
+takes longer, as the decision time grows with the logarithm of the inverse interval, so each of
+stages 1 to 5 flags a late decision. The flag is set when both short legs are high and neither
+short select is. It raises both short selects, so the waiting MUX passes its short leg and the
+conversion goes on within its period. The flags are captured with the bits, and kit gates ahead of
+the output flip-flops force every bit below the highest flagged stage to the complement of that
+stage's bit. For a residue within 1 LSB of a threshold this gives the ideal code once the PD has
+resolved, whatever the later stages did.
+
+Once stage 6 has decided, or a timeout after both its inputs are high has passed, the strobe
+raises ``clr``. It resets the fronts, every unit and every MUX in parallel through each stage's
+local clear drivers, and each PD resets once its inputs are low. ``dclk`` follows ``clr``
+through a kit delay gate, so that the stage-6 latch and the correction gates settle within the
+flip-flops' setup time, and the six flip-flops capture ``d5`` (stage 1) to ``d0`` (stage 6). The
+fronts and the strobe re-arm once ``clr`` has ended, every PD output is low and both selected
+inputs are low, so an edge that arrives before then starts no conversion.
+
+In calibration (``cal`` high) both fronts take ``cal_edge``, every short select is forced high and
+every long select low, so both paths pass the same short-leg devices that a conversion uses, no
+flag is set, and the outputs carry each PD's own decision. A search then sets each PD's 3-bit
+trim code until its decisions on a zero interval split evenly.
+
+The unit is two inverters skewed for a fast rising edge: a strong NMOS pulls the middle node down
+and a wide PMOS raises the output. A falling edge never travels down a chain. The clear raises the
+middle node through a PMOS gated by ``clrb``, with the NMOS foot opened at the same time, and the
+output's small NMOS then pulls it low.
+
+Timing
+------
+
+The slowest conversion in the range is a full-scale one. Its marks from the earlier input edge at
+tt, in the run named under Results, are:
+
+@@TIMELINE@@
 
 Ports
 -----
@@ -34,26 +68,32 @@ Ports
      - Description
    * - ``in_a``, ``in_b``
      - in
-     - Edges; only the rising edge carries time. Low for at least 0.5 ns before the next rising
-       edge, and the two pulses of a conversion overlap.
+     - Edges; only the rising edge carries time. Both return low together, at least 0.5 ns
+       before the next earlier rising edge.
    * - ``cal_edge``, ``cal``
      - in
-     - Calibration edge, and the mode that sends it to both paths and forces every MUX to its
+     - Calibration edge, and the mode that sends it to both paths and forces every select to its
        short leg
    * - ``trim1_0`` to ``trim6_2``
      - in
      - Static trim code of each PD, bit 2 the most significant. A higher code makes ``q`` = 1
        (path a leading) more likely. The calibration logic's bus maps ``trim[3i+2:3i]`` to the
-       detector that makes ``d[i]``, so ``trim6`` is ``trim[2:0]``.
+       detector that makes ``d[i]``, so ``trim6`` (stage 6, ``d0``) is ``trim[2:0]``.
    * - ``rst_n``
      - in
      - Clears the output flip-flops
    * - ``d0`` to ``d5``, ``dclk``
      - out
-     - Code, valid after the rising edge of ``dclk`` (one edge a conversion)
-   * - ``vdd``, ``vss``
+     - Corrected code, valid 0.4 ns after the rising edge of ``dclk`` (one edge a conversion)
+   * - ``vdd``, ``vddl``, ``vddc``, ``vddp``
      - supply
-     - 1.08 to 1.32 V
+     - 1.08 to 1.32 V, joined outside the converter: ``vdd`` for the PDs, select gates, flags,
+       MUXes and latches, ``vddl`` for the delay lines, ``vddc`` for the strobe and the local clear
+       drivers, ``vddp`` for the fronts, correction gates and flip-flops. The split only serves
+       the power breakdown.
+   * - ``vss``
+     - supply
+     - Ground
 
 Blocks
 ------
@@ -64,66 +104,79 @@ Blocks
    * - Cell
      - Function
    * - ``wrasa_unit``
-     - Skewed two-inverter delay unit with an NMOS footer and clear devices on both nodes
+     - Skewed two-inverter delay unit with an NMOS foot and a clear PMOS on the middle node
    * - ``wrasa_pd``
-     - Latch-free arbiter. Each input drives a private node that carries the trim array and
-       sources the cross-coupled core, a threshold filter keeps both outputs low until one side
-       has won, and reset paths need both inputs low.
+     - Latch-free arbiter with its reset paths, a threshold filter on each side, and the select
+       gates of both paths. Each input device's drain carries the trim array and sources the
+       cross-coupled core.
    * - ``wrasa_trim``
      - 3-bit binary-weighted MOS capacitor array steered between the PD's trim nodes, with the
        same total load at every code
    * - ``wrasa_mux``
-     - Dynamic 2:1 MUX. Each branch has its input device under its select device, and the mode
-       is a static head device next to the dynamic node, with a separate calibration branch.
+     - Dynamic 2:1 MUX: a precharged node, two branches of an input device under its select
+       device, precharge pairs on the input drains, a clear PMOS on the dynamic node, a clear
+       NMOS on the output and a foot opened by the clear
+   * - ``wrasa_flag``
+     - Late-decision flag: a precharged node discharged through both short legs once neither
+       short select is high, held until the clear
    * - ``wrasa_latch``
-     - Ratioed SR latch, set by ``op`` and reset by ``on``
+     - Ratioed SR latch, set by ``op`` and reset by ``on``, equal load on both
    * - ``wrasa_front``
-     - Input selector, edge capture held until ``clr``, re-armed once both inputs are low
+     - Input selector, edge capture held until ``clr``, re-armed once both selected inputs are low
    * - ``wrasa_strobe``
-     - ``clr`` after the stage-6 decision or a timeout, ``dclk`` after the latch and the
-       flip-flop's setup
+     - ``clr`` after the stage-6 decision or a timeout, ``dclk`` after ``clr`` and a kit delay gate
    * - ``wrasa_stage1`` to ``5``
-     - PD, trim, latch, two reference chains of N_ref - 1 units, a short-tap unit and a long leg
-       of 2^(5-k) + 1 units for each path, two MUXes, local clear drivers, estimated wire loads.
-       Generated by ``tools/stages.py``.
+     - PD, trim, latch, flag and a dummy flag on the long legs, two reference chains of N_ref - 1
+       units, a tap unit on each short leg, a long leg of 2^(5-k) + 1 units on each path, two
+       MUXes and local clear drivers sized by unit count. Generated by ``tools/stages.py``.
    * - ``wrasa_stage6``
-     - PD, trim, latch and two MUXes as dummy select loads
+     - PD, trim, latch, and dummy MUX and flag loads so that every PD sees the same load
    * - ``wrasa_tdc``
-     - Two fronts, six stages, strobe and six ``sg13g2_dfrbpq_1``
+     - Two fronts, six stages, strobe, correction gates and six ``sg13g2_dfrbpq_1``
 
 Changes from the plan
 ---------------------
 
-The plan followed the 40 nm design with a 70 ps detector, a 40 ps MUX and three reference units.
-The detector decides in 227 ps at a 2 ps interval at tt and 407 ps at ss (``pdtrim`` in the
-sign-off run of 2026-12-22), and the MUX took about 120 ps at tt in its own design-time
-testbench, which is not committed. The design differs from the plan as follows.
+* N_ref is 5 units, not 3. The PD's lagging short select comes 3.6 to 4.5 units after the later
+  input at 1 LSB (``pdtrim``), against the 2.5 units that N_ref = 3 needs, and 5 is the smallest
+  count that keeps it ahead of the lagging short leg at every corner.
+* The correction gates sit ahead of the output flip-flops, between the PD latches and the flags
+  and the flip-flops' D inputs, so the six flip-flops capture the corrected code directly. The
+  plan's extra flag flip-flops are not needed, and only the stage-6 path (latch, one
+  ``sg13g2_mux2_1``) lies between the last decision and ``dclk``.
+* ``dclk`` follows ``clr`` through ``sg13g2_dlygate4sd1_1``. With two buffers it came 69.5 ps
+  after the stage-6 bit had settled at tt, 43 ps short of the flip-flop's 112.5 ps setup time.
+* The short selects' calibration pull-ups are 6 um wide. At 0.3 um the MUX's own coupling pulled
+  the select of the undecided side down while the PD's decision device held the other, so in
+  calibration the decided side's MUX ran 7 ps faster and a half-LSB interval left stage 1
+  compressed by about 40 %. The wider device costs about 7 ps on the select's rising edge at tt.
+* The MUX keeps a 3 um foot under both branches, because without it the dynamic node could not be
+  cleared at ss while a leg and its select were still high.
 
-* N_ref is 6 units, the smallest count that covers the detector's decision at a 2 ps interval
-  and the select setup at tt and ss. The short leg is the reference chain's fifth unit followed
-  by a tap unit that is loaded exactly as the last unit of the long leg, which carries one unit
-  more than its weight. Both MUX inputs then see equal loads, so each stage's step is its weight
-  in units.
-* The select logic is folded into each MUX's evaluation stacks. A static head device gated by
-  ``calb`` cuts both select branches from the dynamic node in calibration, and a separate
-  calibration branch with its own input device passes the short leg. The select function is
-  still long = select and not ``cal``, short = select or ``cal``, the PD sees the same load in
-  both modes, and no select gate delay is added to the timed path.
-* The trim array moved off the regenerative nodes onto private input-stage nodes of the PD.
+Changes from the 40 nm design
+-----------------------------
+
+* The step is about 40 ps at tt, set by the two-inverter unit in this process, and the rate
+  follows.
+* Conversions are one-shot with a converter-wide clear. A unit skewed for its rising edge falls
+  slower than it rises, so a return-to-zero pulse would grow along the chain and could not clear
+  within 4 ns at the slow corner.
+* The select lines pass through select gates at the PD in both modes, so calibration forces the
+  selects themselves and passes the devices that conversions use.
+* A late decision is flagged and corrected, as metastability detectors do in asynchronous SAR
+  ADCs. The 40 nm design leaves PD metastability to further work.
 
 Simulation
 ----------
 
-Every bench runs through ``signoff`` with the kit's corner libraries. Netlists carry no junction
-areas, because the kit's sg13_lv subcircuits compute them when ``as`` is 0 (an operating-point
-printout at tt reads as = ad = 0.51 um2 and ps = pd = 3.68 um for a 1.5 um NMOS). Estimated wire
-loads are explicit capacitors in the stage and top netlists. The converter bench ramps the supply
-from zero so that every hold latch settles to a rail, as at power-up, and drives ``in_a`` and
-``in_b`` through 50 ohm with 50 ps edges at bin centres of the LSB that it first measures at that
-corner.
-
-Testbenches
------------
+Every bench runs through ``signoff`` with the kit's corner libraries, ``method=gear`` and
+``reltol=1e-4`` at the default time step. Netlists carry no junction areas, because the kit's
+sg13_lv subcircuits compute them when ``as`` is 0. The converter bench ramps its supplies from
+zero, so that every hold latch settles to a rail, and starts its edges after the one spurious
+conversion that a front's held output can start at power-up. It drives ``in_a`` and ``in_b``
+through 50 ohm with 50 ps edges at bin centres of the LSB that it first measures with the ``lsb``
+deck at that corner. The drawn cells are simulated from Magic's extraction (capacitance only); the
+other stages carry estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -133,23 +186,36 @@ Testbenches
      - What it does
    * - ``convert``
      - command (``python3 -m wrasa.convert``)
-     - Measures the corner's LSB with the ``lsb`` deck, then runs 19 conversions in the
-       symmetric 4 ns frame: codes 63, 0, 63, 32, 31, 33, 1, 62, 21, 44, 37 and 26 at bin centres,
-       +/-33 LSB, ``in_b`` silent, 0.001 LSB above the 31/32 and 47/48 transitions, +1.8 ns and
-       code 0. It prints each code beside its ideal code, ``code_error_lsb``, ``cycle_ns``
-       (intervals up to 33 LSB), ``power_mw``, ``lsb_fit_ps`` and the setup margin, and fails on
-       a conversion without exactly one ``dclk``.
+     - The corner's LSB, PD1's balance point bisected on stage 1, then 27 conversions in three
+       independent transients run side by side: codes 63, 0, 1, 31, 32, 33, 62, 21, 44, 37 and 26
+       at bin centres, two 63s in a row, 63 and 0 back to back, intervals just past the 30/31,
+       31/32, 47/48 and 62/63 transitions, 0.001 and 0.01 ps either side of PD1's balance point,
+       +/-33 and +40 LSB, and ``in_b`` silent. Each ``dclk`` is paired with its own conversion
+       through the clear before it and the front edges before that, so a conversion that runs
+       into the next frame is marked late and the one it swallowed lost. Prints each code beside
+       its ideal code, the slowest conversion's timeline, ``code_error_lsb`` (a lost conversion
+       counts as 64), ``cycle_ns``, each stage's step, the setup margin and the power by supply.
    * - ``lsb``
      - deck
-     - Stage 3 driven by a stage-2 MUX and loaded by stage 4: ``lsb_ps``, the unit's rising and
-       falling delays
+     - Stage 3 driven by a stage-2 MUX and loaded by stage 4, its clear from a real stage-6 PD and
+       strobe: ``lsb_ps`` = ((long - short) of both paths) / 8, the unit's rising and falling
+       delays
    * - ``pdtrim``
      - command (``python3 -m wrasa.pdtrim``)
-     - One detector with its trim, latch and MUX loads: raw offset, the calibration search (one
-       trial a step), trimmed offset, trim step and span, polarity, decision and reset times
+     - One PD with its trim, latch, select loads and flag: raw offset, the calibration search,
+       trimmed offset, trim step, span and polarity, decision, select and reset times, τ. A
+       mismatch sample measures the offsets only.
+   * - ``decision``
+     - command (``python3 -m wrasa.decision``)
+     - Stages 1 and 3 with their neighbours: each PD's balance point to 0.01 ps, decision and
+       select times from 0.001 ps to 2 LSB either side, τ, the flag's threshold, and on a deck that
+       runs on to ``dclk`` the late margin at 0.001 ps
    * - ``calmode``
      - deck
-     - Stages 1 and 2 in calibration mode with PD1 driven each way: ``cal_shift_lsb``
+     - Stages 1 and 2 in calibration with PD1 driven each way: ``cal_shift_lsb``, ``cal_flag_v``
+   * - ``unit_chain``
+     - deck
+     - One unit driven and loaded by units: rising and falling delay, clear times, charge
    * - ``tables``
      - command (``python3 -m wrasa.tables``)
      - gm/ID, current density and inverter-delay tables for sizing
@@ -157,35 +223,19 @@ Testbenches
 Results
 -------
 
-All figures are from the schematic, in the sign-off run of 2026-12-22 recorded in
-``results/signoff-2026-12-22.md`` (``signoff run signoff/wrasa.toml -j 8``), and the CI run of
-the same day (``results/ci-2026-12-22.md``) gave the same figures. Nothing is drawn or extracted
-yet, and the model and the calibration logic are not built.
+@@RESULTS@@
 
-.. csv-table::
-   :header-rows: 1
+Power
+-----
 
-   "Figure", "Limit", "tt", "ss", "ss_cold", "ff", "Status"
-   "Code error, whole converter (LSB)", "1", "0", "conversions lost", "conversions lost", "0", "met at tt (``code_typ``); unmet at ss and ss_cold"
-   "Conversion with its clear, ``cycle_ns`` (ns)", "4", "3.96", "over 5.8", "over 5.8", "2.68", "unmet at ss and ss_cold"
-   "Power at 250 MS/s (mW)", "1.2", "3.35", "", "", "4.25", "unmet"
-   "LSB, stage 3 (long - short)/4 (ps)", "25 to 65", "40.2", "63.1", "62.6", "27.3", "met on the schematic"
-   "LSB fitted to the codes (ps)", "", "40.1", "", "", "27.2", ""
-   "Unit rising / falling delay (ps)", "", "39.3 / 167", "62.0 / 271", "61.7 / 276", "26.6 / 108", ""
-   "PD offset, raw, worst of 8 samples (LSB)", "", "0.156", "0.154", "0.142", "0.174", ""
-   "PD offset after trim, worst of 8 samples (LSB)", "0.25", "0.077", "0.086", "0.066", "0.090", "met"
-   "Trim step / span (ps)", "", "3.79 / 26.5", "5.74 / 40.2", "4.55 / 31.9", "2.87 / 20.1", ""
-   "PD decision at a 2 ps interval (ps)", "", "227", "407", "465", "142", ""
-   "Calibration shift at PD2 (LSB)", "0.02", "0.0014", "0.012", "0.0058", "0.0053", "met"
-   "Both PD outputs high together, worst (V)", "0.2", "0.025", "0.023", "0.020", "0.032", "met (CI run only)"
-   "Stage-6 latch to ``dclk`` less flip-flop setup (ps)", "0", "80.8", "", "", "54.1", "met at tt and ff"
-   "Stretch: ``cycle_ns`` for 400 MS/s (ns)", "2.5", "3.96", "", "", "", "missed"
+@@POWER@@
 
-The cycle time at ss and ss_cold is derived from the same run: the first full-scale
-conversion's ``dclk`` comes 5.85 ns after its earlier edge (5.82 ns at ss_cold), so every other conversion of
-the 4 ns frame is lost.
+Layout
+------
 
-.. image:: transfer_tt.png
+@@LAYOUT@@
 
-The plot shows the codes of the ``convert`` bench at tt against their ideal codes, from the same
-run (``make plots`` draws it from the run folder).
+Known limits
+------------
+
+@@LIMITS@@

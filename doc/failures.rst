@@ -254,10 +254,11 @@ Trim ends outside the trim search's bracket at ss
 Decision bench at the slow corners
    Cause: the balance is known only to the bisection's 0.02 ps bracket, so a trial 0.001 ps from
    its middle can go either way; at ss_cold a trial near the balance was still undecided 1.3 ns
-   after the edges; and the deck that runs on to ``dclk`` found no operating point at ss_cold.
+   after the edges; and with the 6 um calibration pull-ups neither deck found an operating point
+   at ss_cold.
    Fix: inside the bracket either way is taken and its time kept, an undecided trial ends the
-   search where it stands and is kept in the curve, and the long deck starts from its initial
-   conditions.
+   search where it stands and is kept in the curve, and both decks start from their initial
+   conditions (``uic``), which set every bistable node idle.
 
 Calibration shift from the select's coupling
    Cause: in calibration both short selects were held high only by 0.3 um pull-ups. When a MUX's

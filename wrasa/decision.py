@@ -86,7 +86,7 @@ def deck(stage, header, netlist, vdd, full=False):
               f".save v({first_a}) v({first_b}) v(xstage{stage}.op) v(xstage{stage}.on) v(xstage{stage}.short_a) "
               f"v(xstage{stage}.short_b) v(xstage{stage}.a_tap) v(xstage{stage}.a_long) v(f{stage}) v(q{stage})"
               + (" v(dclk)" if full else ""),
-              f".tran {STEP} {SHORT_STOP}" + (" uic" if full else ""), ".end"]
+              f".tran {STEP} {SHORT_STOP} uic", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -160,7 +160,7 @@ class StageBench:
         half = 0.5e-12 * interval_ps
         self.run_trial(interval_ps, "\n".join([f"alter @va[pwl] = [ {edge_points(EDGE_AT - half, self.vdd)} ]",
                                     f"alter @vb[pwl] = [ {edge_points(EDGE_AT + half, self.vdd)} ]",
-                                    f"tran {STEP} {stop}" + (" uic" if self.full else "")]))
+                                    f"tran {STEP} {stop} uic"]))
         level = 0.5 * self.vdd
         end = stop - 10e-12
         idle = self.measure([f"meas tran aidle find v({self.first_a}) at={WATCH_FROM}",
