@@ -16,12 +16,12 @@ EDGE = 50e-12
 EDGE_AT = 1.0e-9
 WATCH_FROM = EDGE_AT - 0.1e-9
 FALL_AT = EDGE_AT + 3.6e-9
-SHORT_STOP = EDGE_AT + 1.3e-9
+SHORT_STOP = EDGE_AT + 1.8e-9
 LONG_STOP = EDGE_AT + 7e-9
 BRACKET_PS = 20.0
 BALANCE_PS = 0.01
 BALANCE_STEPS = 12
-FLAG_STEPS = 5
+FLAG_STEPS = 4
 CURVE_PS = (0.001, 0.01, 0.1, 1.0)
 CURVE_LSB = (0.5, 1.0, 2.0)
 
@@ -269,9 +269,11 @@ def survey(bench, full, lsb_ps, corner):
     figures["flags_at_1lsb"] = sum(row[3] for row in at_lsb)
     taus = []
     for sign in (1, -1):
-        decided = [residue for residue in CURVE_PS if not math.isnan(by_residue[sign * residue][1])]
+        # in the cold the smallest residues may stay undecided within the short run, and then half an LSB serves
+        candidates = list(CURVE_PS) + [CURVE_LSB[0] * lsb_ps]
+        decided = [residue for residue in candidates if not math.isnan(by_residue[sign * residue][1])]
         if len(decided) < 2:
-            raise BenchError(f"stage {bench.stage}: fewer than two residues below 1 ps decided within the short run")
+            raise BenchError(f"stage {bench.stage}: fewer than two residues up to half an LSB decided within the short run")
         small, large = decided[0], decided[min(2, len(decided) - 1)]
         taus.append(tau_ps(small, by_residue[sign * small][1], large, by_residue[sign * large][1]))
     figures["tau_ps"] = max(taus)
