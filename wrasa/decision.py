@@ -17,6 +17,9 @@ EDGE_AT = 1.0e-9
 WATCH_FROM = EDGE_AT - 0.1e-9
 FALL_AT = EDGE_AT + 3.6e-9
 SHORT_STOP = EDGE_AT + 1.8e-9
+
+# the operating point is found at zero supply, where it always converges, and the .ic nodes hold their state up the ramp
+SUPPLY_RAMP = 0.2e-9
 LONG_STOP = EDGE_AT + 7e-9
 BRACKET_PS = 20.0
 BALANCE_PS = 0.01
@@ -56,7 +59,7 @@ def deck(stage, header, netlist, vdd, full=False):
     lines = [f"wrasa decision bench, stage {stage}", f'.include "{header}"', f'.include "{netlist}"']
     lines += level_includes(netlist, [f"wrasa_stage{k}" for k in range(stage, last + 1)])
     lines += [
-        f"vdd vdd 0 {vdd}", "vss vss 0 0",
+        f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})", "vss vss 0 0",
         f"va src_a 0 pwl({edge_points(EDGE_AT, vdd)})", f"vb src_b 0 pwl({edge_points(EDGE_AT, vdd)})",
         "ra src_a in_a 50", "rb src_b in_b 50",
         "xfront_a in_a vss vss clr sel_a sel_b a0 vdd vss wrasa_front",
@@ -86,7 +89,7 @@ def deck(stage, header, netlist, vdd, full=False):
               f".save v({first_a}) v({first_b}) v(xstage{stage}.op) v(xstage{stage}.on) v(xstage{stage}.short_a) "
               f"v(xstage{stage}.short_b) v(xstage{stage}.a_tap) v(xstage{stage}.a_long) v(f{stage}) v(q{stage})"
               + (" v(dclk)" if full else ""),
-              f".tran {STEP} {SHORT_STOP} uic", ".end"]
+              f".tran {STEP} {SHORT_STOP}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -160,7 +163,7 @@ class StageBench:
         half = 0.5e-12 * interval_ps
         self.run_trial(interval_ps, "\n".join([f"alter @va[pwl] = [ {edge_points(EDGE_AT - half, self.vdd)} ]",
                                     f"alter @vb[pwl] = [ {edge_points(EDGE_AT + half, self.vdd)} ]",
-                                    f"tran {STEP} {stop} uic"]))
+                                    f"tran {STEP} {stop}"]))
         level = 0.5 * self.vdd
         end = stop - 10e-12
         idle = self.measure([f"meas tran aidle find v({self.first_a}) at={WATCH_FROM}",
