@@ -66,7 +66,8 @@ def test_deck_drives_the_stage_through_fronts_and_the_full_one_ends_at_dclk(tmp_
     assert "v(q3)=0" in light and "v(a0)=0" in light
     full = decision.deck(3, "header.spice", cells, 1.2, full=True)
     assert "wrasa_stage6" in full and "wrasa_strobe" in full and "v(dclk)" in full
-    assert "vclr" not in full
+    assert "vclr" not in full and "spower vdd clr power 0" in full
+    assert "vclr clr 0 pwl(" in light
 
 
 class FakeStage:

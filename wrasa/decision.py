@@ -18,8 +18,10 @@ WATCH_FROM = EDGE_AT - 0.1e-9
 FALL_AT = EDGE_AT + 3.6e-9
 SHORT_STOP = EDGE_AT + 1.8e-9
 
-# the operating point is found at zero supply, where it always converges, and the .ic nodes hold their state up the ramp
+# the operating point is found at zero supply, where it always converges; clr is held high up the ramp and
+# released before the edges, so no front captures a spurious edge at power-up
 SUPPLY_RAMP = 0.2e-9
+CLEAR_RELEASE = 0.4e-9
 LONG_STOP = EDGE_AT + 7e-9
 BRACKET_PS = 20.0
 BALANCE_PS = 0.01
@@ -80,10 +82,14 @@ def deck(stage, header, netlist, vdd, full=False):
                   "xstrobe a5 b5 op6 on6 clr dclk vdd vss wrasa_strobe",
                   "xc0 c0 q6 vss vss vdd vss sg13g2_mux2_1 $ the correction gate ahead of the d0 flip-flop",
                   "xflop0 d0 dclk c0 vdd vdd vss sg13g2_dfrbpq_1",
-                  "cw_clr clr vss 20f", "cw_dclk dclk vss 10f"]
+                  "cw_clr clr vss 20f", "cw_dclk dclk vss 10f",
+                  "* bench switch that holds clr high up the supply ramp, open before the edges",
+                  f"vpower power 0 pwl(0 1 {CLEAR_RELEASE:.3e} 1 {CLEAR_RELEASE + 50e-12:.3e} 0)",
+                  "spower vdd clr power 0 power_clear", ".model power_clear sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
         states += ["v(q6)=0", f"v(qb6)={vdd}"]
     else:
-        lines.append("vclr clr 0 0 $ no clear within a trial")
+        lines.append(f"vclr clr 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd} {CLEAR_RELEASE:.3e} {vdd} {CLEAR_RELEASE + 50e-12:.3e} 0)"
+                     " $ power-up clear only, none within a trial")
     lines += [f".ic {' '.join(states)}",
               ".option method=gear reltol=1e-4 rshunt=1e10",
               f".save v({first_a}) v({first_b}) v(xstage{stage}.op) v(xstage{stage}.on) v(xstage{stage}.short_a) "
