@@ -257,10 +257,11 @@ Decision bench at the slow corners
    after the edges; and with the 6 um calibration pull-ups neither deck found an operating point
    at ss_cold.
    Fix: inside the bracket either way is taken and its time kept, an undecided trial ends the
-   search where it stands and is kept in the curve, and both decks ramp their supply from zero, so
-   the operating point is the trivial one and the initial conditions hold every bistable node idle
-   up the ramp. Starting from the initial conditions alone (``uic``) left every unit's middle node
-   low, so the unit outputs rose at once and stage 3's inputs were not idle.
+   search where it stands and is kept in the curve, and both decks ramp their supply from zero
+   with ``clr`` held high until 0.4 ns, so the operating point is the trivial one and no front
+   captures an edge at power-up. Starting from the initial conditions alone (``uic``) left every
+   unit's middle node low, so the unit outputs rose at once, and a ramp without the held clear
+   let a front come up high.
 
 Calibration shift from the select's coupling
    Cause: in calibration both short selects were held high only by 0.3 um pull-ups. When a MUX's
