@@ -71,12 +71,13 @@ class Drawing:
         self.rect((layer, 2), x0, y0, x1, y1)
         self.cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer, texttype=25))
 
-    def via(self, level, x, y):
-        """Via from metal level to level + 1 centred on (x, y), with end-capped pads on both metals."""
+    def via(self, level, x, y, upright=False):
+        """Via from metal level to level + 1 centred on (x, y), with pads end-capped along x (or y)."""
         h = 0.095
+        long, short = (0.01, 0.05) if upright else (0.05, 0.01)
         self.rect(VIA[level], x - h, y - h, x + h, y + h)
-        self.rect(METAL[level], x - h - 0.05, y - h - 0.01, x + h + 0.05, y + h + 0.01)
-        self.rect(METAL[level + 1], x - h - 0.05, y - h - 0.005, x + h + 0.05, y + h + 0.005)
+        self.rect(METAL[level], x - h - long, y - h - short, x + h + long, y + h + short)
+        self.rect(METAL[level + 1], x - h - long, y - h - short, x + h + long, y + h + short)
 
     def poly_contact(self, x, y):
         """Contact on a 0.3 um poly pad centred on (x, y), with its metal1 pad."""
@@ -89,7 +90,7 @@ class Drawing:
         self.rect(ACTIV, x0, y - 0.15, x1, y + 0.15)
         if not ntap:
             self.rect(PSD, x0 - 0.03, y - 0.18, x1 + 0.03, y + 0.18)
-        count = int((x1 - x0 - 0.16) // 0.48) + 1
+        count = int((x1 - x0 - 0.30) // 0.48) + 1
         start = (x0 + x1) / 2 - (count - 1) * 0.24
         for i in range(count):
             xc = start + i * 0.48
@@ -101,34 +102,33 @@ UNIT_DEVICES = {
     'xn1': ('nmos', 0.9, 0.13, 2), 'xnf': ('nmos', 1.5, 0.13, 1), 'xn2': ('nmos', 0.15, 0.13, 1),
     'xp1': ('pmos', 0.15, 0.13, 1), 'xpc': ('pmos', 0.6, 0.13, 1), 'xp2': ('pmos', 1.05, 0.15, 2),
 }
-UNIT_WIDTH = 3.84
-UNIT_HEIGHT = 4.14
+UNIT_WIDTH = 3.52
+UNIT_HEIGHT = 4.2
 
 
 def draw_unit(pcells):
-    """Every femtofarad on mid or out adds 8 to 10 ps to the unit at ss, and three times that between
-    in and mid or mid and out, so the finger straps sit on the far sides of the rows and the band
-    between the rows carries only the in, mid and out runs, spaced apart."""
+    """Every femtofarad on mid or out adds 8 to 10 ps to the unit at ss, and about three times that
+    between in and mid or mid and out. So xp1 shares its mid diffusion with xpc, the finger straps sit
+    on the far sides of the rows, and the band between the rows carries only the spaced in, mid and
+    out runs. The signal runs from right to left."""
     unit = Drawing('wrasa_unit')
     W, H = UNIT_WIDTH, UNIT_HEIGHT
     M1, M2 = METAL[1], METAL[2]
     cell = {name: pcells[mos_name(*device)] for name, device in UNIT_DEVICES.items()}
-    n_top = 1.87
+    n_top = 1.90
     band_mid, p_bottom = n_top + 0.31, n_top + 0.62
     run = (band_mid - 0.08, band_mid + 0.08)
-    clear_y = p_bottom + 1.09
+    clear_y = p_bottom + 1.1
 
-    # x of xn1 with xp1 over its first finger, then xpc, then xp2 with xn2 under its first finger
-    a = 0.3
-    c = a + 1.05
-    xp = a + 2.07
-    foot_x = a + 1.32
-    unit.place(cell['xn1'], a, n_top - 0.45)
-    unit.place(cell['xnf'], foot_x, 0.36, rotation=math.pi / 2)
-    unit.place(cell['xn2'], xp - 0.03, n_top - 0.3)
-    unit.place(cell['xp1'], a - 0.03, p_bottom)
+    # xpc, then xp1 on its drain; xn1 under them, xnf turned under xn1; xp2 and xn2 to the left
+    c = 1.72
+    foot_x = c + 1.35
     unit.place(cell['xpc'], c, p_bottom)
-    unit.place(cell['xp2'], xp, p_bottom)
+    unit.place(cell['xp1'], c + 0.51, p_bottom + 0.15)
+    unit.place(cell['xn1'], c + 0.03, n_top - 0.45)
+    unit.place(cell['xnf'], foot_x, 0.36, rotation=math.pi / 2)
+    unit.place(cell['xp2'], c - 1.57, p_bottom)
+    unit.place(cell['xn2'], c - 1.60, n_top - 0.3)
 
     # rails and taps
     unit.rect(M1, 0, -0.22, W, 0.22)
@@ -139,44 +139,41 @@ def draw_unit(pcells):
     unit.pin('vss', 1, 0, -0.22, W, 0.22)
     unit.pin('vdd', 1, 0, H - 0.22, W, H + 0.22)
 
-    # in: fingers joined under xn1, the first one runs up to xp1 and is contacted left of it
-    unit.rect(POLY, a + 0.34, 1.25, a + 0.98, 1.38)
-    unit.rect(POLY, a + 0.34, n_top, a + 0.47, p_bottom)
-    unit.rect(POLY, a + 0.10, band_mid - 0.065, a + 0.40, band_mid + 0.065)
-    unit.poly_contact(a - 0.05, band_mid)
-    unit.rect(M1, 0, run[0], a - 0.05, run[1])
-    unit.pin('in', 1, 0, run[0], a - 0.05, run[1])
+    # in: xn1 fingers joined under it, the second one runs up to xp1 and is contacted right of it
+    unit.rect(POLY, c + 0.37, 1.245, c + 1.01, 1.375)
+    unit.rect(POLY, c + 0.88, n_top, c + 1.01, p_bottom + 0.1)
+    unit.poly_contact(c + 1.16, band_mid)
+    unit.rect(M1, c + 1.16, run[0], W, run[1])
+    unit.pin('in', 1, W - 0.2, run[0], W, run[1])
 
     # foot: outer xn1 columns down to the top row of xnf
-    for x in (a + 0.07, a + 1.09):
-        unit.rect(M1, x, 0.94, x + 0.16, n_top - 0.4)
+    for x in (c + 0.10, c + 1.12):
+        unit.rect(M1, x, 0.94, x + 0.16, n_top - 0.43)
 
-    # mid: xn1 drain up to xp1 drain, over to xpc drain, and along the band to the mid gates
-    unit.rect(M1, a + 0.58, n_top - 0.45, a + 0.77, p_bottom + 0.28)
-    unit.rect(M1, a + 0.61, p_bottom + 0.07, c + 0.23, p_bottom + 0.23)
-    unit.rect(M1, a + 0.58, run[0], xp - 0.12, run[1])
-    unit.poly_contact(xp - 0.12, band_mid)
-    unit.rect(POLY, xp - 0.12, band_mid - 0.065, xp + 0.47, band_mid + 0.065)
-    unit.rect(POLY, xp + 0.34, n_top, xp + 0.47, p_bottom)
-    unit.rect(POLY, xp + 0.34, p_bottom + 0.7, xp + 1.02, p_bottom + 0.83)
+    # mid: xn1 drain up to the shared drain of xpc and xp1, then along the band to the mid gates
+    unit.rect(M1, c + 0.58, n_top - 0.45, c + 0.77, p_bottom + 0.1)
+    unit.rect(M1, c - 0.40, run[0], c + 0.77, run[1])
+    unit.poly_contact(c - 0.40, band_mid)
+    unit.rect(POLY, c - 0.70, band_mid - 0.065, c - 0.55, p_bottom)
+    unit.rect(POLY, c - 1.23, n_top - 0.1, c - 1.10, p_bottom)
+    unit.rect(POLY, c - 1.23, p_bottom + 0.7, c - 0.55, p_bottom + 0.83)
 
     # out: xn2 and xp2 drains, then along the band to the next unit
-    unit.rect(M1, xp + 0.585, n_top - 0.28, xp + 0.77, p_bottom + 0.525)
-    unit.rect(M1, xp + 0.585, run[0], W, run[1])
-    unit.pin('out', 1, W - 0.2, run[0], W, run[1])
+    unit.rect(M1, c - 0.97, n_top - 0.28, c - 0.80, p_bottom + 0.525)
+    unit.rect(M1, 0, run[0], c - 0.80, run[1])
+    unit.pin('out', 1, 0, run[0], 0.2, run[1])
 
     # clrb: xnf gate at its right end, xpc gate above it, joined on metal2
     unit.rect(POLY, foot_x + 0.16, 0.615, foot_x + 0.46, 0.915)
     unit.rect(CONT, foot_x + 0.23, 0.685, foot_x + 0.39, 0.845)
     unit.rect(M1, foot_x + 0.18, 0.585, foot_x + 0.44, 0.945)
-    unit.via(1, foot_x + 0.31, 0.765)
-    unit.rect(POLY, c + 0.34, p_bottom + 0.55, c + 0.47, clear_y - 0.07)
-    unit.rect(POLY, c + 0.10, clear_y - 0.15, c + 0.40, clear_y + 0.15)
-    unit.rect(CONT, c + 0.17, clear_y - 0.08, c + 0.33, clear_y + 0.08)
-    unit.rect(M1, c + 0.10, clear_y - 0.15, c + 0.40, clear_y + 0.15)
-    unit.via(1, c + 0.25, clear_y)
-    unit.rect(M2, 0.02, 0.665, foot_x + 0.41, 0.865)
-    unit.rect(M2, 0.02, 0.665, 0.22, clear_y + 0.1)
+    unit.via(1, foot_x + 0.31, 0.765, upright=True)
+    unit.rect(POLY, c + 0.34, p_bottom + 0.55, c + 0.47, clear_y)
+    unit.rect(POLY, c + 0.41, clear_y - 0.15, c + 0.71, clear_y + 0.15)
+    unit.rect(CONT, c + 0.48, clear_y - 0.08, c + 0.64, clear_y + 0.08)
+    unit.rect(M1, c + 0.41, clear_y - 0.15, c + 0.71, clear_y + 0.15)
+    unit.via(1, c + 0.56, clear_y)
+    unit.rect(M2, foot_x + 0.21, 0.665, foot_x + 0.41, clear_y + 0.1)
     unit.rect(M2, 0, clear_y - 0.1, W, clear_y + 0.1)
     unit.pin('clrb', 2, 0, clear_y - 0.1, W, clear_y + 0.1)
 
@@ -186,10 +183,10 @@ def draw_unit(pcells):
 
     # supplies
     unit.rect(M1, foot_x - 1.5, 0, foot_x, 0.59)
-    unit.rect(M1, xp + 0.04, 0, xp + 0.20, n_top - 0.28)
-    unit.rect(M1, a + 0.04, p_bottom + 0.28, a + 0.20, H)
-    unit.rect(M1, c + 0.58, p_bottom + 0.6, c + 0.74, H)
-    for x in (xp + 0.07, xp + 1.13):
+    unit.rect(M1, c - 1.53, 0, c - 1.37, n_top - 0.28)
+    unit.rect(M1, c + 0.07, p_bottom + 0.6, c + 0.23, H)
+    unit.rect(M1, c + 1.15, p_bottom + 0.43, c + 1.31, H)
+    for x in (c - 1.50, c - 0.44):
         unit.rect(M1, x, p_bottom + 0.525, x + 0.16, H)
     return unit
 
