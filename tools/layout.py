@@ -71,13 +71,19 @@ class Drawing:
         self.rect((layer, 2), x0, y0, x1, y1)
         self.cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer, texttype=25))
 
-    def via(self, level, x, y, upright=False):
-        """Via from metal level to level + 1 centred on (x, y), with pads end-capped along x (or y)."""
+    def via(self, level, x, y, upright=False, upper=None):
+        """Via from metal level to level + 1 centred on (x, y), with pads end-capped along x, or along y
+        when upright; upper sets the upper pad apart when the two metals run across each other."""
         h = 0.095
-        long, short = (0.01, 0.05) if upright else (0.05, 0.01)
+        for metal, along_y in ((level, upright), (level + 1, upright if upper is None else upper)):
+            dx, dy = (0.01, 0.05) if along_y else (0.05, 0.01)
+            self.rect(METAL[metal], x - h - dx, y - h - dy, x + h + dx, y + h + dy)
         self.rect(VIA[level], x - h, y - h, x + h, y + h)
-        self.rect(METAL[level], x - h - long, y - h - short, x + h + long, y + h + short)
-        self.rect(METAL[level + 1], x - h - long, y - h - short, x + h + long, y + h + short)
+
+    def stack(self, low, high, x, y, upright=False):
+        """Vias from metal low up to metal high at one point."""
+        for level in range(low, high):
+            self.via(level, x, y, upright)
 
     def poly_contact(self, x, y):
         """Contact on a 0.3 um poly pad centred on (x, y), with its metal1 pad."""
@@ -191,6 +197,376 @@ def draw_unit(pcells):
     return unit
 
 
+# blocks drawn from their netlists
+SUPPLY = {'nmos': 'vss', 'pmos': 'vdd'}
+FINGER = 1.3
+TRACK = 0.42
+SLOT_GAP = 0.6
+
+
+def read_devices(name):
+    """The MOS devices of a block netlist, as (name, kind, d, g, s, w, l, ng) with ng as drawn."""
+    devices, ports = [], []
+    for line in (ROOT / 'netlist' / f'{name}.sp').read_text().splitlines():
+        words = line.split('$')[0].split()
+        if not words:
+            continue
+        if words[0].lower() == '.subckt':
+            ports = words[2:]
+        if not words[0].lower().startswith('x') or not words[5].startswith('sg13_lv_'):
+            continue
+        values = dict(word.split('=') for word in words[6:])
+        w, l = float(values['w'].rstrip('u')), float(values['l'].rstrip('u'))
+        ng = int(values.get('ng', 1))
+        while ng == 1 and w > FINGER or round(w * 1000) % ng or round(w * 1000 / ng) % 5:
+            ng += 1
+        devices.append((words[0].lower(), words[5][8:], words[1], words[2], words[3], w, l, ng))
+    return ports, devices
+
+
+def pcell_shape(cell):
+    """Activ box, metal1 column centres and poly finger spans of a generated device."""
+    activ = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == ACTIV]
+    x0 = min(b[0][0] for b in activ)
+    x1 = max(b[1][0] for b in activ)
+    y0 = min(b[0][1] for b in activ)
+    y1 = max(b[1][1] for b in activ)
+    columns = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
+                      for p in cell.polygons if (p.layer, p.datatype) == METAL[1]})
+    fingers = sorted({(round(p.bounding_box()[0][0], 3), round(p.bounding_box()[1][0], 3))
+                      for p in cell.polygons if (p.layer, p.datatype) == POLY})
+    return (x0, y0, x1, y1), columns, fingers
+
+
+def block_order(name, devices):
+    """The trim capacitors go in a common-centroid row, with a dummy beside the single unit."""
+    if name != 'wrasa_trim':
+        return devices
+    caps = {d[0]: d for d in devices if d[0].startswith('xc')}
+    rest = [d for d in devices if not d[0].startswith('xc')]
+    dummy = lambda side: (f'xcd{side}', 'nmos', 'vss', 'vss', 'vss', 1.3, 0.3, 1)
+    half = ['xc2{s}0', 'xc1{s}0', 'xc2{s}1', 'xc0{s}', None, 'xc2{s}2', 'xc1{s}1', 'xc2{s}3']
+    row = [caps[n.format(s='p')] if n else dummy('p') for n in half]
+    row += [caps[n.format(s='n')] if n else dummy('n') for n in reversed(half)]
+    return rest + row
+
+
+def plan_block(name, pcells):
+    ports, devices = read_devices(name)
+    devices = block_order(name, devices)
+    heights = {'nmos': 0.3, 'pmos': 0.3}
+    x = 0.6
+    slots = []
+    for device in devices:
+        box, columns, fingers = pcell_shape(pcells[mos_name(device[1], device[5], device[6], device[7])])
+        heights[device[1]] = max(heights[device[1]], box[3] - box[1])
+        slots.append((device, x, box, columns, fingers))
+        x += box[2] - box[0] + SLOT_GAP
+    nets = {}
+    for device, x0, box, columns, fingers in slots:
+        kind, d, g, s = device[1], device[2], device[3], device[4]
+        for k, column in enumerate(columns):
+            net = s if k % 2 == 0 else d
+            if net != SUPPLY[kind]:
+                nets.setdefault(net, []).append(x0 + column)
+        if g != SUPPLY[kind]:
+            nets.setdefault(g, []).append(x0 - 0.30)
+    # left-edge packing of the channel tracks
+    spans = sorted((min(xs), max(xs), net) for net, xs in nets.items())
+    tracks, ends = {}, []
+    for low, high, net in spans:
+        high = max(high, low + 1.0)
+        for i, end in enumerate(ends):
+            if end + 0.6 < low:
+                ends[i] = high
+                tracks[net] = (i, low, high)
+                break
+        else:
+            tracks[net] = (len(ends), low, high)
+            ends.append(high)
+    return dict(name=name, ports=ports, slots=slots, tracks=tracks, count=len(ends), width=x - SLOT_GAP + 0.45,
+                heights=heights)
+
+
+def draw_block(plan, pcells, n_height, count, p_height):
+    """NMOS row over the vss rail, PMOS row under the vdd rail, one metal3 track a net between them.
+    Each terminal drops its own metal2 stub to its track, gates from a contact beside the device."""
+    block = Drawing(plan['name'])
+    M1, M2, M3 = METAL[1], METAL[2], METAL[3]
+    n_top = 0.68 + n_height
+    first = n_top + 0.35
+    p_bottom = max(first + (count - 1) * TRACK + 0.35, n_top + 0.62)
+    H = p_bottom + p_height + 0.68
+    W = plan['width']
+    track_y = {net: first + i * TRACK for net, (i, _, _) in plan['tracks'].items()}
+
+    block.rect(M1, 0, -0.22, W, 0.22)
+    block.rect(M1, 0, H - 0.22, W, H + 0.22)
+    block.taps(0, 0, W, ntap=False)
+    block.taps(H, 0, W, ntap=True)
+    block.rect(NWELL, -0.24, p_bottom - 0.31, W + 0.24, H + 0.39)
+
+    for device, x0, box, columns, fingers in plan['slots']:
+        name, kind, d, g, s, w, l, ng = device
+        cell = pcells[mos_name(kind, w, l, ng)]
+        n = kind == 'nmos'
+        height = box[3] - box[1]
+        bottom = n_top - height if n else p_bottom
+        block.place(cell, x0 - box[0], bottom - box[1])
+        inner = n_top if n else p_bottom
+        toward = 1 if n else -1
+        outer_edge = bottom if n else bottom + height
+        rail = 0 if n else H
+
+        # gate: fingers strapped on the far side, contacted left of the device
+        gy = outer_edge - toward * 0.135
+        block.rect(POLY, x0 - 0.30, gy - 0.065, x0 + fingers[-1][1] - box[0], gy + 0.065)
+        for left, right in fingers:
+            block.rect(POLY, x0 + left - box[0], gy, x0 + right - box[0], outer_edge)
+        block.poly_contact(x0 - 0.30, gy)
+        if g == SUPPLY[kind]:
+            block.rect(M1, x0 - 0.38, rail, x0 - 0.22, gy)
+        else:
+            block.via(1, x0 - 0.30, gy, upright=True)
+            block.rect(M2, x0 - 0.40, min(gy, track_y[g]), x0 - 0.20, max(gy, track_y[g]))
+            block.via(2, x0 - 0.30, track_y[g], upright=True, upper=False)
+
+        # sources and drains
+        for k, column in enumerate(columns):
+            net = s if k % 2 == 0 else d
+            cx = x0 + column - box[0]
+            if net == SUPPLY[kind]:
+                block.rect(M1, cx - 0.08, rail, cx + 0.08, bottom + height / 2)
+                continue
+            vy = inner - toward * 0.15
+            block.via(1, cx, vy, upright=True)
+            block.rect(M2, cx - 0.10, min(vy, track_y[net]), cx + 0.10, max(vy, track_y[net]))
+            block.via(2, cx, track_y[net], upright=True, upper=False)
+
+    for net, (i, low, high) in plan['tracks'].items():
+        y = track_y[net]
+        block.rect(M3, low - 0.15, y - 0.1, high + 0.15, y + 0.1)
+        if net in plan['ports']:
+            block.pin(net, 3, low - 0.15, y - 0.1, high + 0.15, y + 0.1)
+    block.pin('vss', 1, 0, -0.22, W, 0.22)
+    block.pin('vdd', 1, 0, H - 0.22, W, H + 0.22)
+    plan.update(height=H, track_y=track_y)
+    return block
+
+
+# stage 3
+BLOCKS = ['wrasa_pd', 'wrasa_trim', 'wrasa_latch', 'wrasa_flag', 'wrasa_mux']
+KIT_ROW = 3.78
+
+
+def kit_pins(cell):
+    """Pin rectangles of a kit cell, by label."""
+    rects = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == (8, 2)]
+    pins = {}
+    for label in cell.labels:
+        x, y = label.origin
+        for (x0, y0), (x1, y1) in rects:
+            if x0 <= x <= x1 and y0 <= y <= y1:
+                pins[label.text] = (x0, y0, x1, y1)
+    return pins
+
+
+class Placed:
+    """A cell placed in the stage, with its mirror about x or y."""
+
+    def __init__(self, cell, x, y, flip_x=False, flip_y=False):
+        self.cell, self.x, self.y, self.flip_x, self.flip_y = cell, x, y, flip_x, flip_y
+
+    def at(self, lx, ly):
+        return (self.x - lx if self.flip_x else self.x + lx, self.y - ly if self.flip_y else self.y + ly)
+
+    def put(self, drawing):
+        if self.flip_x and self.flip_y:
+            drawing.place(self.cell, self.x, self.y, rotation=math.pi)
+        elif self.flip_x:
+            drawing.place(self.cell, self.x, self.y, mirror=True, rotation=math.pi)
+        else:
+            drawing.place(self.cell, self.x, self.y, mirror=self.flip_y)
+
+
+def draw_stage(unit, blocks, plans, kit):
+    stage = Drawing('wrasa_stage3')
+    M1, M2, M4, M5 = METAL[1], METAL[2], METAL[4], METAL[5]
+    Hb = plans['wrasa_pd']['height']
+    row_a, row_b, row_u = KIT_ROW, KIT_ROW + 2 * Hb, KIT_ROW + 2 * Hb
+    width = {name: plans[name]['width'] for name in plans}
+    terminals = {}
+
+    def add(net, kind, *where):
+        terminals.setdefault(net, []).append((kind, *where))
+
+    def block_at(name, x, y, flip_x=False, flip_y=False, nets=None):
+        placed = Placed(blocks[name], x, y, flip_x, flip_y)
+        placed.put(stage)
+        for port, net in zip(plans[name]['ports'], nets):
+            if port in plans[name]['tracks'] and net != '-':
+                i, low, high = plans[name]['tracks'][port]
+                ly = plans[name]['track_y'][port]
+                xa, ya = placed.at(low, ly)
+                xb, _ = placed.at(high, ly)
+                add(net, 'track', min(xa, xb), max(xa, xb), ya)
+        return placed
+
+    # decision row under the units: muxes either side of the detector
+    gap = 1.2
+    pd_x = -width['wrasa_pd'] / 2
+    block_at('wrasa_pd', pd_x, row_b, flip_y=True,
+             nets='a_in b_in cal flagb op on long_a short_a long_b short_b tp tn vdd vss'.split())
+    mux_nets = lambda p: f'{p}_ref {p}_long long_{p} short_{p} clrl clrb {p}_out vdd vss'.split()
+    block_at('wrasa_mux', pd_x - gap - width['wrasa_mux'], row_b, flip_y=True, nets=mux_nets('a'))
+    block_at('wrasa_mux', -pd_x + gap + width['wrasa_mux'], row_b, flip_x=True, flip_y=True, nets=mux_nets('b'))
+    row_b_span = (pd_x - gap - width['wrasa_mux'], -pd_x + gap + width['wrasa_mux'])
+
+    # trim on the axis, flag left, latch and the flip-flop load right, the long-leg flag load far right
+    trim_x = -width['wrasa_trim'] / 2
+    block_at('wrasa_trim', trim_x, row_a, nets='tp tn trim_0 trim_1 trim_2 vdd vss'.split())
+    flag_x = trim_x - gap - width['wrasa_flag']
+    block_at('wrasa_flag', flag_x, row_a, nets='a_ref b_ref short_a short_b clrl clrb flag flagb vdd vss'.split())
+    latch_x = -trim_x + gap
+    block_at('wrasa_latch', latch_x, row_a, nets='op on q qb vdd vss'.split())
+    dff_x = latch_x + width['wrasa_latch'] + gap
+    dff = Placed(kit['sg13g2_dfrbpq_1'], dff_x, row_a)
+    dff.put(stage)
+    pins = kit_pins(kit['sg13g2_dfrbpq_1'])
+    for pin, net in (('D', 'qb'), ('CLK', 'vss'), ('RESET_B', 'vdd')):
+        x0, y0, x1, y1 = pins[pin]
+        add(net, 'kit', *dff.at((x0 + x1) / 2, (y0 + y1) / 2), x1 - x0 < y1 - y0)
+    load_x = dff_x + 12.96 + gap
+    block_at('wrasa_flag', load_x, row_a, nets='a_long b_long vdd vdd clrl clrb - - vdd vss'.split())
+    row_a_span = (flag_x, load_x + width['wrasa_flag'])
+
+    # local clear drivers on their own supply, under the decision rows
+    x = -4.0
+    inverters = [('sg13g2_inv_4', 'clr', 'clrb')] * 3 + [('sg13g2_inv_1', 'clr', 'clrn'), ('sg13g2_inv_2', 'clrn', 'clrl')]
+    for kind, a, y in inverters:
+        cell = kit[kind]
+        placed = Placed(cell, x, KIT_ROW, flip_y=True)
+        placed.put(stage)
+        pins = kit_pins(cell)
+        for pin, net in (('A', a), ('Y', y)):
+            x0, y0, x1, y1 = pins[pin]
+            add(net, 'kit', *placed.at((x0 + x1) / 2, (y0 + y1) / 2), x1 - x0 < y1 - y0)
+        x += cell.bounding_box()[1][0] - 0.24
+    kit_span = (-4.0, x)
+
+    # units: path a runs left from the axis, path b right, each with its short-leg unit past the long leg
+    W = UNIT_WIDTH
+    axis_gap = 0.6
+    chain = ['r1', 'r2', 'r3', 'r4', 'l1', 'l2', 'l3', 'l4', 'l5']
+    for path, sign in (('a', -1), ('b', 1)):
+        for i, name in enumerate(chain + ['s']):
+            slot = i if name != 's' else len(chain) + 0.5
+            left = axis_gap + slot * W
+            placed = Placed(unit, sign * (left + W), row_u, flip_x=sign > 0)
+            placed.put(stage)
+            if name == 'r1':
+                add(f'{path}_in', 'unit', *placed.at(W - 0.62, 2.21))
+            if name == 'l1':
+                add(f'{path}_tap', 'unit', *placed.at(W - 0.62, 2.21))
+            if name == 'l5':
+                add(f'{path}_long', 'unit', *placed.at(0.45, 2.21))
+            if name == 's':
+                add(f'{path}_tap', 'unit', *placed.at(W - 0.62, 2.21))
+                add(f'{path}_ref', 'unit', *placed.at(0.45, 2.21))
+    unit_span = axis_gap + (len(chain) + 1.5) * W
+    clear_y = row_u + 1.90 + 0.62 + 1.1
+
+    # fills between cells of a row: rails, well and the unit clear tracks
+    for (x0, x1), y, top in ((row_b_span, row_b, row_b - Hb), (row_a_span, row_a, row_a + Hb)):
+        stage.rect(M1, x0, y - 0.22, x1, y + 0.22)
+        stage.rect(M1, x0, top - 0.22, x1, top + 0.22)
+        stage.rect(NWELL, x0 - 0.24, top - 2.0, x1 + 0.24, top + 2.0)
+    stage.rect(NWELL, -unit_span, row_u + 2.21, unit_span, row_u + UNIT_HEIGHT + 0.39)
+    stage.rect(M1, -unit_span, row_u - 0.22, unit_span, row_u + 0.22)
+    stage.rect(M1, -unit_span, row_u + UNIT_HEIGHT - 0.22, unit_span, row_u + UNIT_HEIGHT + 0.22)
+    stage.rect(M2, -unit_span, clear_y - 0.1, unit_span, clear_y + 0.1)
+    stage.rect(M2, -unit_span, row_u - 0.1, unit_span, row_u + 0.1)
+    add('clrb', 'unit', -unit_span + 1.0, clear_y, 2)
+    add('clrl', 'unit', unit_span - 1.0, row_u, 2)
+    add('vdd', 'rail', (row_a_span[1] - 3.0), row_a + Hb)
+    add('vss', 'rail', (row_a_span[1] - 4.5), row_a)
+    add('vss', 'rail', (row_b_span[1] - 6.0), row_b)
+
+    # the flip-flop's own supply rail up to the row's
+    stage.rect(M1, dff_x, row_a + 3.56, dff_x + 12.96, row_a + Hb + 0.22)
+    route(stage, terminals)
+
+    # supply and port labels
+    stage.pin('vss', 1, row_a_span[0], row_a - 0.22, row_a_span[0] + 2, row_a + 0.22)
+    stage.pin('vdd', 1, row_a_span[0], row_a + Hb - 0.22, row_a_span[0] + 2, row_a + Hb + 0.22)
+    stage.pin('vddl', 1, -unit_span, row_u + UNIT_HEIGHT - 0.22, -unit_span + 2, row_u + UNIT_HEIGHT + 0.22)
+    stage.pin('vddc', 1, kit_span[0], -0.22, kit_span[0] + 1, 0.22)
+    return stage
+
+
+def route(stage, terminals):
+    """Metal5 along, metal4 across: each net gets one metal5 track, each terminal a metal4 drop to it."""
+    M4, M5 = METAL[4], METAL[5]
+    ys = [t[-1] if t[0] == 'track' else t[2] for ts in terminals.values() for t in ts]
+    low, high = min(ys) - 1.0, max(ys) + 1.0
+    candidates = [low + i * TRACK for i in range(int((high - low) / TRACK) + 1)]
+    used5, used4, lines = {}, [], {}
+    order = sorted(terminals, key=lambda n: -len(terminals[n]))
+    for net in order:
+        xs = [t[1] if t[0] != 'track' else (t[1] + t[2]) / 2 for t in terminals[net]]
+        centre_y = sum(t[-1] if t[0] == 'track' else t[2] for t in terminals[net]) / len(terminals[net])
+        x0, x1 = min(xs) - 0.5, max(xs) + 0.5
+        for y in sorted(candidates, key=lambda c: abs(c - centre_y)):
+            if all(not (a - 0.6 < x1 and x0 < b + 0.6) for a, b in used5.get(round(y, 3), [])):
+                used5.setdefault(round(y, 3), []).append((x0, x1))
+                lines[net] = y
+                break
+    for net in order:
+        for t in terminals[net]:
+            if t[0] != 'track':
+                free_x(used4, t[1], t[1], t[1], t[2], lines[net])
+    for net in order:
+        y5 = lines[net]
+        points = []
+        for t in terminals[net]:
+            kind = t[0]
+            if kind == 'track':
+                lo, hi, ty = t[1], t[2], t[3]
+                want = min(max(sum(p[0] for p in points) / len(points) if points else (lo + hi) / 2, lo + 0.2), hi - 0.2)
+                x = free_x(used4, want, lo + 0.2, hi - 0.2, ty, y5)
+                stage.via(3, x, ty, upright=True, upper=True)
+                y = ty
+            else:
+                x, y = t[1], t[2]
+                start = 1 if kind in ('kit', 'unit', 'rail') else 2
+                if kind == 'unit' and len(t) > 3:
+                    start = t[3]
+                upright = t[3] if kind == 'kit' else False
+                for level in range(start, 4):
+                    stage.via(level, x, y, upright=upright if level == 1 else False, upper=True if level == 3 else None)
+            stage.rect(M4, x - 0.1, min(y, y5), x + 0.1, max(y, y5))
+            stage.via(4, x, y5, upright=True, upper=False)
+            points.append((x, y))
+        xs = [p[0] for p in points]
+        stage.rect(M5, min(xs) - 0.15, y5 - 0.1, max(xs) + 0.15, y5 + 0.1)
+        if net in STAGE_PORTS:
+            stage.pin(net, 5, min(xs) - 0.15, y5 - 0.1, max(xs) + 0.15, y5 + 0.1)
+
+
+STAGE_PORTS = 'a_in b_in a_out b_out q qb flag trim_0 trim_1 trim_2 cal clr'.split()
+
+
+def free_x(used, want, lo, hi, y0, y1):
+    """The x nearest to want within lo..hi where a metal4 drop from y0 to y1 clears every other drop."""
+    a, b = min(y0, y1) - 0.4, max(y0, y1) + 0.4
+    steps = [want] + [want + sign * k * 0.05 for k in range(1, 2000) for sign in (1, -1)]
+    for x in steps:
+        if lo - 1e-9 <= x <= hi + 1e-9 and all(abs(x - u) >= 0.45 or b < v0 or v1 < a for u, v0, v1 in used):
+            used.append((x, a, b))
+            return round(x, 3)
+    raise RuntimeError(f'no free metal4 column near {want:.2f} between {y0:.2f} and {y1:.2f}')
+
+
 def write(drawing, path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(drawing.cell, *drawing.cell.dependencies(True))
@@ -201,9 +577,23 @@ def write(drawing, path):
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     devices = set(UNIT_DEVICES.values())
+    for name in BLOCKS:
+        devices |= {(d[1], d[5], d[6], d[7]) for d in block_order(name, read_devices(name)[1])}
     pcells = make_pcells(devices, OUT / 'pcells.gds')
     unit = draw_unit(pcells)
     write(unit, OUT / 'wrasa_unit.gds')
+
+    plans = {name: plan_block(name, pcells) for name in BLOCKS}
+    n_height = max(p['heights']['nmos'] for p in plans.values())
+    p_height = max(p['heights']['pmos'] for p in plans.values())
+    count = max(p['count'] for p in plans.values())
+    blocks = {name: draw_block(plans[name], pcells, n_height, count, p_height) for name in BLOCKS}
+    for name, block in blocks.items():
+        write(block, OUT / f'{name}.gds')
+    kit_library = gdstk.read_gds(str(STDCELLS))
+    kit = {cell.name: cell for cell in kit_library.cells}
+    stage = draw_stage(unit.cell, {n: b.cell for n, b in blocks.items()}, plans, kit)
+    write(stage, OUT / 'wrasa_stage3.gds')
 
 
 if __name__ == '__main__':
