@@ -53,6 +53,10 @@ def make_pcells(devices, path):
     return {cell.name: cell for cell in library.cells}
 
 
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
 class Drawing:
     """A gdstk cell with the few shapes this layout needs, in um."""
 
@@ -60,6 +64,7 @@ class Drawing:
         self.cell = gdstk.Cell(name)
 
     def rect(self, layer, x0, y0, x1, y1):
+        x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
         self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
                                       layer=layer[0], datatype=layer[1]))
 
@@ -75,15 +80,20 @@ class Drawing:
         """Via from metal level to level + 1 centred on (x, y), with pads end-capped along x, or along y
         when upright; upper sets the upper pad apart when the two metals run across each other."""
         h = 0.095
+        x, y = snap(x), snap(y)
         for metal, along_y in ((level, upright), (level + 1, upright if upper is None else upper)):
             dx, dy = (0.01, 0.05) if along_y else (0.05, 0.01)
             self.rect(METAL[metal], x - h - dx, y - h - dy, x + h + dx, y + h + dy)
         self.rect(VIA[level], x - h, y - h, x + h, y + h)
 
-    def stack(self, low, high, x, y, upright=False):
-        """Vias from metal low up to metal high at one point."""
+    def stack(self, low, high, x, y, upright=False, wide=False):
+        """Vias from metal low up to metal high at one point, with pads on the metals between large
+        enough for the minimum area, tall or wide."""
         for level in range(low, high):
-            self.via(level, x, y, upright)
+            self.via(level, x, y, upright if level == low else False, upper=True if level == high - 1 else None)
+        dx, dy = (0.28, 0.13) if wide else (0.13, 0.28)
+        for level in range(low + 1, high):
+            self.rect(METAL[level], x - dx, y - dy, x + dx, y + dy)
 
     def poly_contact(self, x, y):
         """Contact on a 0.3 um poly pad centred on (x, y), with its metal1 pad."""
@@ -142,6 +152,7 @@ def draw_unit(pcells):
     unit.taps(0, 0, W, ntap=False)
     unit.taps(H, 0, W, ntap=True)
     unit.rect(NWELL, -0.24, n_top + 0.31, W + 0.24, H + 0.39)
+    unit.rect(PSD, 0, p_bottom - 0.3, W, p_bottom + 0.9)
     unit.pin('vss', 1, 0, -0.22, W, 0.22)
     unit.pin('vdd', 1, 0, H - 0.22, W, H + 0.22)
 
@@ -305,6 +316,7 @@ def draw_block(plan, pcells, n_height, count, p_height):
     block.taps(0, 0, W, ntap=False)
     block.taps(H, 0, W, ntap=True)
     block.rect(NWELL, -0.24, p_bottom - 0.31, W + 0.24, H + 0.39)
+    block.rect(PSD, 0, p_bottom - 0.3, W, p_bottom + p_height + 0.3)
 
     for device, x0, box, columns, fingers in plan['slots']:
         name, kind, d, g, s, w, l, ng = device
@@ -324,6 +336,7 @@ def draw_block(plan, pcells, n_height, count, p_height):
         for left, right in fingers:
             block.rect(POLY, x0 + left - box[0], gy, x0 + right - box[0], outer_edge)
         block.poly_contact(x0 - 0.30, gy)
+        block.rect(M1, x0 - 0.46, gy - 0.145, x0 - 0.14, gy + 0.145)
         if g == SUPPLY[kind]:
             block.rect(M1, x0 - 0.38, rail, x0 - 0.22, gy)
         else:
@@ -340,14 +353,15 @@ def draw_block(plan, pcells, n_height, count, p_height):
                 continue
             vy = inner - toward * 0.15
             block.via(1, cx, vy, upright=True)
+            block.rect(M1, cx - 0.105, vy - 0.225, cx + 0.105, vy + 0.225)
             block.rect(M2, cx - 0.10, min(vy, track_y[net]), cx + 0.10, max(vy, track_y[net]))
             block.via(2, cx, track_y[net], upright=True, upper=False)
 
     for net, (i, low, high) in plan['tracks'].items():
         y = track_y[net]
-        block.rect(M3, low - 0.15, y - 0.1, high + 0.15, y + 0.1)
+        block.rect(M3, low - 0.15, y - 0.105, high + 0.15, y + 0.105)
         if net in plan['ports']:
-            block.pin(net, 3, low - 0.15, y - 0.1, high + 0.15, y + 0.1)
+            block.pin(net, 3, low - 0.15, y - 0.105, high + 0.15, y + 0.105)
     block.pin('vss', 1, 0, -0.22, W, 0.22)
     block.pin('vdd', 1, 0, H - 0.22, W, H + 0.22)
     plan.update(height=H, track_y=track_y)
@@ -393,11 +407,17 @@ def draw_stage(unit, blocks, plans, kit):
     stage = Drawing('wrasa_stage3')
     M1, M2, M4, M5 = METAL[1], METAL[2], METAL[4], METAL[5]
     Hb = plans['wrasa_pd']['height']
-    row_a, row_b, row_u = KIT_ROW, KIT_ROW + 2 * Hb, KIT_ROW + 2 * Hb
+    # rows sit a rail apart, so that no two tap rows overlap
+    G = 0.8
+    row_a = KIT_ROW + G
+    row_b = row_a + 2 * Hb + G
+    row_u = row_b + G
     width = {name: plans[name]['width'] for name in plans}
     terminals = {}
 
     def add(net, kind, *where):
+        if kind != 'track':
+            where = (snap(where[0]), snap(where[1])) + tuple(where[2:])
         terminals.setdefault(net, []).append((kind, *where))
 
     def block_at(name, x, y, flip_x=False, flip_y=False, nets=None):
@@ -464,15 +484,13 @@ def draw_stage(unit, blocks, plans, kit):
             left = axis_gap + slot * W
             placed = Placed(unit, sign * (left + W), row_u, flip_x=sign > 0)
             placed.put(stage)
-            if name == 'r1':
-                add(f'{path}_in', 'unit', *placed.at(W - 0.62, 2.21))
-            if name == 'l1':
-                add(f'{path}_tap', 'unit', *placed.at(W - 0.62, 2.21))
-            if name == 'l5':
-                add(f'{path}_long', 'unit', *placed.at(0.45, 2.21))
-            if name == 's':
-                add(f'{path}_tap', 'unit', *placed.at(W - 0.62, 2.21))
-                add(f'{path}_ref', 'unit', *placed.at(0.45, 2.21))
+            if name in ('r1', 'l1', 's'):
+                add(f'{path}_in' if name == 'r1' else f'{path}_tap', 'unit', *placed.at(W - 0.67, 2.21))
+            if name in ('l5', 's'):
+                add(f'{path}_long' if name == 'l5' else f'{path}_ref', 'unit', *placed.at(0.45, 2.21))
+                xa, ya = placed.at(0.305, 2.105)
+                xb, yb = placed.at(0.92, 2.315)
+                stage.rect(M1, xa, ya, xb, yb)
     unit_span = axis_gap + (len(chain) + 1.5) * W
     clear_y = row_u + 1.90 + 0.62 + 1.1
 
@@ -480,7 +498,12 @@ def draw_stage(unit, blocks, plans, kit):
     for (x0, x1), y, top in ((row_b_span, row_b, row_b - Hb), (row_a_span, row_a, row_a + Hb)):
         stage.rect(M1, x0, y - 0.22, x1, y + 0.22)
         stage.rect(M1, x0, top - 0.22, x1, top + 0.22)
-        stage.rect(NWELL, x0 - 0.24, top - 2.0, x1 + 0.24, top + 2.0)
+    both = (max(row_a_span[0], row_b_span[0]), min(row_a_span[1], row_b_span[1]))
+    stage.rect(M1, both[0], row_a + Hb, both[1], row_b - Hb)
+    stage.rect(NWELL, min(row_a_span[0], row_b_span[0]) - 0.24, row_a + Hb - 2.0,
+               max(row_a_span[1], row_b_span[1]) + 0.24, row_b - Hb + 2.0)
+    stage.rect(M1, kit_span[0], KIT_ROW, kit_span[1], row_a)
+    stage.rect(M1, -unit_span, row_b, unit_span, row_u)
     stage.rect(NWELL, -unit_span, row_u + 2.21, unit_span, row_u + UNIT_HEIGHT + 0.39)
     stage.rect(M1, -unit_span, row_u - 0.22, unit_span, row_u + 0.22)
     stage.rect(M1, -unit_span, row_u + UNIT_HEIGHT - 0.22, unit_span, row_u + UNIT_HEIGHT + 0.22)
@@ -507,18 +530,21 @@ def draw_stage(unit, blocks, plans, kit):
 def route(stage, terminals):
     """Metal5 along, metal4 across: each net gets one metal5 track, each terminal a metal4 drop to it."""
     M4, M5 = METAL[4], METAL[5]
-    ys = [t[-1] if t[0] == 'track' else t[2] for ts in terminals.values() for t in ts]
-    low, high = min(ys) - 1.0, max(ys) + 1.0
-    candidates = [low + i * TRACK for i in range(int((high - low) / TRACK) + 1)]
+    level = lambda t: t[3] if t[0] == 'track' else t[2]
+    ys = [level(t) for ts in terminals.values() for t in ts]
+    low, high = snap(min(ys) - 1.0), max(ys) + 1.0
+    candidates = [snap(low + i * TRACK) for i in range(int((high - low) / TRACK) + 1)]
     used5, used4, lines = {}, [], {}
     order = sorted(terminals, key=lambda n: -len(terminals[n]))
     for net in order:
         xs = [t[1] if t[0] != 'track' else (t[1] + t[2]) / 2 for t in terminals[net]]
-        centre_y = sum(t[-1] if t[0] == 'track' else t[2] for t in terminals[net]) / len(terminals[net])
+        centre_y = sum(level(t) for t in terminals[net]) / len(terminals[net])
         x0, x1 = min(xs) - 0.5, max(xs) + 0.5
         for y in sorted(candidates, key=lambda c: abs(c - centre_y)):
-            if all(not (a - 0.6 < x1 and x0 < b + 0.6) for a, b in used5.get(round(y, 3), [])):
-                used5.setdefault(round(y, 3), []).append((x0, x1))
+            if any(abs(y - level(t)) < 0.6 for t in terminals[net]):
+                continue
+            if all(not (a - 0.6 < x1 and x0 < b + 0.6) for a, b in used5.get(y, [])):
+                used5.setdefault(y, []).append((x0, x1))
                 lines[net] = y
                 break
     for net in order:
@@ -529,28 +555,23 @@ def route(stage, terminals):
         y5 = lines[net]
         points = []
         for t in terminals[net]:
-            kind = t[0]
-            if kind == 'track':
-                lo, hi, ty = t[1], t[2], t[3]
-                want = min(max(sum(p[0] for p in points) / len(points) if points else (lo + hi) / 2, lo + 0.2), hi - 0.2)
-                x = free_x(used4, want, lo + 0.2, hi - 0.2, ty, y5)
-                stage.via(3, x, ty, upright=True, upper=True)
-                y = ty
+            if t[0] == 'track':
+                lo, hi, y = t[1], t[2], t[3]
+                want = sum(p[0] for p in points) / len(points) if points else (lo + hi) / 2
+                x = free_x(used4, min(max(want, lo + 0.2), hi - 0.2), lo + 0.2, hi - 0.2, y, y5)
+                stage.via(3, x, y, upright=False, upper=True)
             else:
                 x, y = t[1], t[2]
-                start = 1 if kind in ('kit', 'unit', 'rail') else 2
-                if kind == 'unit' and len(t) > 3:
-                    start = t[3]
-                upright = t[3] if kind == 'kit' else False
-                for level in range(start, 4):
-                    stage.via(level, x, y, upright=upright if level == 1 else False, upper=True if level == 3 else None)
-            stage.rect(M4, x - 0.1, min(y, y5), x + 0.1, max(y, y5))
+                start = t[3] if t[0] == 'unit' and len(t) > 3 else 1
+                stage.stack(start, 4, x, y, upright=t[3] if t[0] == 'kit' else False, wide=t[0] == 'rail')
+            stage.rect(M4, x - 0.105, min(y, y5) - 0.15, x + 0.105, max(y, y5) + 0.15)
             stage.via(4, x, y5, upright=True, upper=False)
             points.append((x, y))
         xs = [p[0] for p in points]
-        stage.rect(M5, min(xs) - 0.15, y5 - 0.1, max(xs) + 0.15, y5 + 0.1)
+        left, right = min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.65)
+        stage.rect(M5, left, y5 - 0.105, right, y5 + 0.105)
         if net in STAGE_PORTS:
-            stage.pin(net, 5, min(xs) - 0.15, y5 - 0.1, max(xs) + 0.15, y5 + 0.1)
+            stage.pin(net, 5, left, y5 - 0.105, right, y5 + 0.105)
 
 
 STAGE_PORTS = 'a_in b_in a_out b_out q qb flag trim_0 trim_1 trim_2 cal clr'.split()
@@ -559,11 +580,12 @@ STAGE_PORTS = 'a_in b_in a_out b_out q qb flag trim_0 trim_1 trim_2 cal clr'.spl
 def free_x(used, want, lo, hi, y0, y1):
     """The x nearest to want within lo..hi where a metal4 drop from y0 to y1 clears every other drop."""
     a, b = min(y0, y1) - 0.4, max(y0, y1) + 0.4
-    steps = [want] + [want + sign * k * 0.05 for k in range(1, 2000) for sign in (1, -1)]
+    want = snap(want)
+    steps = [want] + [snap(want + sign * k * 0.05) for k in range(1, 2000) for sign in (1, -1)]
     for x in steps:
         if lo - 1e-9 <= x <= hi + 1e-9 and all(abs(x - u) >= 0.45 or b < v0 or v1 < a for u, v0, v1 in used):
             used.append((x, a, b))
-            return round(x, 3)
+            return x
     raise RuntimeError(f'no free metal4 column near {want:.2f} between {y0:.2f} and {y1:.2f}')
 
 
