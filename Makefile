@@ -5,7 +5,7 @@ SAMPLES ?= 30
 CROSSINGS := ff_hot_low ss_best_passives ff_worst_passives tt_best_passives tt_worst_passives
 CROSSING_BENCHES := unit_chain lsb calmode pdtrim
 
-.PHONY: typ corners mc crossings tables test signoff plots
+.PHONY: typ corners mc crossings tables test signoff plots layout
 
 typ:
 	signoff sim $(CONFIG) convert --corner tt
@@ -52,3 +52,6 @@ signoff:
 
 plots:
 	$(PYTHON) -m wrasa.plot build/signoff/wrasa/spec/convert/tt --corner tt --out doc/transfer_tt.png
+
+layout:
+	$(PYTHON) tools/layout.py

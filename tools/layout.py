@@ -589,6 +589,30 @@ def free_x(used, want, lo, hi, y0, y1):
     raise RuntimeError(f'no free metal4 column near {want:.2f} between {y0:.2f} and {y1:.2f}')
 
 
+PNG_SCRIPT = '''
+import os
+import pya
+view = pya.LayoutView()
+view.load_layout(os.environ['WRASA_GDS'], True)
+view.load_layer_props(os.environ['WRASA_LYP'])
+view.max_hier()
+view.zoom_fit()
+view.set_config('background-color', '#ffffff')
+width, height = (int(v) for v in os.environ['WRASA_SIZE'].split('x'))
+view.save_image(os.environ['WRASA_PNG'], width, height)
+'''
+
+
+def picture(gds, png, size):
+    """A PNG of a drawn cell with the kit's layer colours."""
+    with tempfile.NamedTemporaryFile('w', suffix='.py', delete=False) as script:
+        script.write(PNG_SCRIPT)
+    env = dict(os.environ, WRASA_GDS=str(gds), WRASA_PNG=str(png), WRASA_SIZE=size,
+               WRASA_LYP=str(KIT / 'libs.tech' / 'klayout' / 'tech' / 'sg13g2.lyp'))
+    subprocess.run(['klayout', '-zz', '-r', script.name], env=env, check=True)
+    os.unlink(script.name)
+
+
 def write(drawing, path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(drawing.cell, *drawing.cell.dependencies(True))
@@ -616,6 +640,10 @@ def main():
     kit = {cell.name: cell for cell in kit_library.cells}
     stage = draw_stage(unit.cell, {n: b.cell for n, b in blocks.items()}, plans, kit)
     write(stage, OUT / 'wrasa_stage3.gds')
+
+    if '--png' in sys.argv:
+        picture(OUT / 'wrasa_unit.gds', ROOT / 'doc' / 'layout_unit.png', '600x700')
+        picture(OUT / 'wrasa_stage3.gds', ROOT / 'doc' / 'layout_stage3.png', '1500x330')
 
 
 if __name__ == '__main__':
