@@ -211,7 +211,7 @@ def draw_unit(pcells):
 # blocks drawn from their netlists
 SUPPLY = {'nmos': 'vss', 'pmos': 'vdd'}
 FINGER = 1.3
-TRACK = 0.42
+TRACK = 0.5
 SLOT_GAP = 0.6
 
 
@@ -262,54 +262,78 @@ def block_order(name, devices):
     return rest + row
 
 
-def plan_block(name, pcells):
-    ports, devices = read_devices(name)
-    devices = block_order(name, devices)
-    heights = {'nmos': 0.3, 'pmos': 0.3}
-    x = 0.6
-    slots = []
-    for device in devices:
-        box, columns, fingers = pcell_shape(pcells[mos_name(device[1], device[5], device[6], device[7])])
-        heights[device[1]] = max(heights[device[1]], box[3] - box[1])
-        slots.append((device, x, box, columns, fingers))
-        x += box[2] - box[0] + SLOT_GAP
-    nets = {}
-    for device, x0, box, columns, fingers in slots:
-        kind, d, g, s = device[1], device[2], device[3], device[4]
-        for k, column in enumerate(columns):
-            net = s if k % 2 == 0 else d
-            if net != SUPPLY[kind]:
-                nets.setdefault(net, []).append(x0 + column)
-        if g != SUPPLY[kind]:
-            nets.setdefault(g, []).append(x0 - 0.30)
-    # left-edge packing of the channel tracks
-    spans = sorted((min(xs), max(xs), net) for net, xs in nets.items())
+def pack(spans):
+    """Left-edge packing of (low, high, net) spans into tracks: {net: (index, low, high)}, count."""
     tracks, ends = {}, []
-    for low, high, net in spans:
+    for low, high, net in sorted(spans):
         high = max(high, low + 1.0)
         for i, end in enumerate(ends):
-            if end + 0.6 < low:
+            if end + 1.0 < low:
                 ends[i] = high
                 tracks[net] = (i, low, high)
                 break
         else:
             tracks[net] = (len(ends), low, high)
             ends.append(high)
-    return dict(name=name, ports=ports, slots=slots, tracks=tracks, count=len(ends), width=x - SLOT_GAP + 0.45,
-                heights=heights)
+    return tracks, len(ends)
 
 
-def draw_block(plan, pcells, n_height, count, p_height):
-    """NMOS row over the vss rail, PMOS row under the vdd rail, one metal3 track a net between them.
+def plan_block(name, pcells):
+    """NMOS and PMOS rows each in netlist order, with a channel of metal3 tracks over each row;
+    a net on both rows joins its two tracks with a metal4 link."""
+    ports, devices = read_devices(name)
+    devices = block_order(name, devices)
+    heights = {'nmos': 0.3, 'pmos': 0.3}
+    cursor = {'nmos': 0.6, 'pmos': 0.6}
+    slots = []
+    stubs = {'nmos': {}, 'pmos': {}}
+    for device in devices:
+        kind, d, g, s = device[1], device[2], device[3], device[4]
+        box, columns, fingers = pcell_shape(pcells[mos_name(kind, device[5], device[6], device[7])])
+        x0 = cursor[kind]
+        heights[kind] = max(heights[kind], box[3] - box[1])
+        slots.append((device, x0, box, columns, fingers))
+        cursor[kind] = x0 + box[2] - box[0] + SLOT_GAP
+        for k, column in enumerate(columns):
+            net = s if k % 2 == 0 else d
+            if net != SUPPLY[kind]:
+                stubs[kind].setdefault(net, []).append(x0 + column - box[0])
+        if g != SUPPLY[kind]:
+            stubs[kind].setdefault(g, []).append(x0 - 0.30)
+
+    # links between the two channels, each at its own x
+    links, taken = {}, []
+    for net in sorted(set(stubs['nmos']) & set(stubs['pmos'])):
+        xs = sorted(stubs['nmos'][net] + stubs['pmos'][net])
+        want = snap(xs[len(xs) // 2])
+        x = next(snap(want + sign * k * 0.05) for k in range(4000) for sign in (1, -1)
+                 if all(abs(snap(want + sign * k * 0.05) - t) >= 0.5 for t in taken))
+        taken.append(x)
+        links[net] = x
+    tracks = {}
+    for kind in ('nmos', 'pmos'):
+        spans = []
+        for net, xs in stubs[kind].items():
+            xs = xs + ([links[net]] if net in links else [])
+            spans.append((min(xs), max(xs), net))
+        tracks[kind] = pack(spans)
+    width = max(cursor.values()) - SLOT_GAP + 0.45
+    return dict(name=name, ports=ports, slots=slots, tracks=tracks, links=links, width=width, heights=heights)
+
+
+def draw_block(plan, pcells, n_height, p_height, counts):
+    """NMOS row over the vss rail, PMOS row under the vdd rail, a channel of tracks over each row.
     Each terminal drops its own metal2 stub to its track, gates from a contact beside the device."""
     block = Drawing(plan['name'])
-    M1, M2, M3 = METAL[1], METAL[2], METAL[3]
+    M1, M2, M3, M4 = METAL[1], METAL[2], METAL[3], METAL[4]
     n_top = 0.68 + n_height
-    first = n_top + 0.35
-    p_bottom = max(first + (count - 1) * TRACK + 0.35, n_top + 0.62)
+    n_first = n_top + 0.35
+    p_bottom = n_first + (counts[0] - 1) * TRACK + 0.8 + (counts[1] - 1) * TRACK + 0.35
+    p_first = p_bottom - 0.35
     H = p_bottom + p_height + 0.68
     W = plan['width']
-    track_y = {net: first + i * TRACK for net, (i, _, _) in plan['tracks'].items()}
+    track_y = {'nmos': {net: n_first + i * TRACK for net, (i, _, _) in plan['tracks']['nmos'][0].items()},
+               'pmos': {net: p_first - i * TRACK for net, (i, _, _) in plan['tracks']['pmos'][0].items()}}
 
     block.rect(M1, 0, -0.22, W, 0.22)
     block.rect(M1, 0, H - 0.22, W, H + 0.22)
@@ -329,6 +353,7 @@ def draw_block(plan, pcells, n_height, count, p_height):
         toward = 1 if n else -1
         outer_edge = bottom if n else bottom + height
         rail = 0 if n else H
+        ys = track_y[kind]
 
         # gate: fingers strapped on the far side, contacted left of the device
         gy = outer_edge - toward * 0.135
@@ -341,8 +366,8 @@ def draw_block(plan, pcells, n_height, count, p_height):
             block.rect(M1, x0 - 0.38, rail, x0 - 0.22, gy)
         else:
             block.via(1, x0 - 0.30, gy, upright=True)
-            block.rect(M2, x0 - 0.40, min(gy, track_y[g]), x0 - 0.20, max(gy, track_y[g]))
-            block.via(2, x0 - 0.30, track_y[g], upright=True, upper=False)
+            block.rect(M2, x0 - 0.40, min(gy, ys[g]), x0 - 0.20, max(gy, ys[g]))
+            block.via(2, x0 - 0.30, ys[g], upright=True, upper=False)
 
         # sources and drains
         for k, column in enumerate(columns):
@@ -354,14 +379,20 @@ def draw_block(plan, pcells, n_height, count, p_height):
             vy = inner - toward * 0.15
             block.via(1, cx, vy, upright=True)
             block.rect(M1, cx - 0.105, vy - 0.225, cx + 0.105, vy + 0.225)
-            block.rect(M2, cx - 0.10, min(vy, track_y[net]), cx + 0.10, max(vy, track_y[net]))
-            block.via(2, cx, track_y[net], upright=True, upper=False)
+            block.rect(M2, cx - 0.10, min(vy, ys[net]), cx + 0.10, max(vy, ys[net]))
+            block.via(2, cx, ys[net], upright=True, upper=False)
 
-    for net, (i, low, high) in plan['tracks'].items():
-        y = track_y[net]
-        block.rect(M3, low - 0.15, y - 0.105, high + 0.15, y + 0.105)
-        if net in plan['ports']:
-            block.pin(net, 3, low - 0.15, y - 0.105, high + 0.15, y + 0.105)
+    for kind in ('nmos', 'pmos'):
+        for net, (i, low, high) in plan['tracks'][kind][0].items():
+            y = track_y[kind][net]
+            block.rect(M3, low - 0.15, y - 0.105, high + 0.15, y + 0.105)
+            if net in plan['ports']:
+                block.pin(net, 3, low - 0.15, y - 0.105, high + 0.15, y + 0.105)
+    for net, x in plan['links'].items():
+        y0, y1 = track_y['nmos'][net], track_y['pmos'][net]
+        block.via(3, x, y0, upright=False, upper=True)
+        block.via(3, x, y1, upright=False, upper=True)
+        block.rect(M4, x - 0.105, y0 - 0.15, x + 0.105, y1 + 0.15)
     block.pin('vss', 1, 0, -0.22, W, 0.22)
     block.pin('vdd', 1, 0, H - 0.22, W, H + 0.22)
     plan.update(height=H, track_y=track_y)
@@ -404,50 +435,57 @@ class Placed:
 
 
 def draw_stage(unit, blocks, plans, kit):
+    """Kit row of clear drivers at the bottom; the detector, trim, latch and flip-flop load above it;
+    the muxes and flags above those; then the units, whose long legs fold back in a second row so that
+    every leg ends near the axis."""
     stage = Drawing('wrasa_stage3')
-    M1, M2, M4, M5 = METAL[1], METAL[2], METAL[4], METAL[5]
+    M1, M2 = METAL[1], METAL[2]
     Hb = plans['wrasa_pd']['height']
-    # rows sit a rail apart, so that no two tap rows overlap
+    Hu = UNIT_HEIGHT
+    W = UNIT_WIDTH
     G = 0.8
     row_a = KIT_ROW + G
     row_b = row_a + 2 * Hb + G
-    row_u = row_b + G
+    row_u1 = row_b + G
+    row_u2 = row_u1 + 2 * Hu + G
     width = {name: plans[name]['width'] for name in plans}
-    terminals = {}
+    terminals, links = {}, []
 
     def add(net, kind, *where):
-        if kind != 'track':
+        if kind not in ('track', 'rail'):
             where = (snap(where[0]), snap(where[1])) + tuple(where[2:])
         terminals.setdefault(net, []).append((kind, *where))
 
     def block_at(name, x, y, flip_x=False, flip_y=False, nets=None):
         placed = Placed(blocks[name], x, y, flip_x, flip_y)
         placed.put(stage)
-        for port, net in zip(plans[name]['ports'], nets):
-            if port in plans[name]['tracks'] and net != '-':
-                i, low, high = plans[name]['tracks'][port]
-                ly = plans[name]['track_y'][port]
-                xa, ya = placed.at(low, ly)
-                xb, _ = placed.at(high, ly)
-                add(net, 'track', min(xa, xb), max(xa, xb), ya)
+        plan = plans[name]
+        for port, net in zip(plan['ports'], nets):
+            if net == '-':
+                continue
+            found = [(high - low, kind) for kind in ('nmos', 'pmos')
+                     for p, (i, low, high) in plan['tracks'][kind][0].items() if p == port]
+            if not found:
+                continue
+            kind = max(found)[1]
+            i, low, high = plan['tracks'][kind][0][port]
+            ly = plan['track_y'][kind][port]
+            xa, ya = placed.at(low, ly)
+            xb, _ = placed.at(high, ly)
+            add(net, 'track', min(xa, xb), max(xa, xb), ya)
+        for net, lx in plan['links'].items():
+            x, y0 = placed.at(lx, plan['track_y']['nmos'][net])
+            _, y1 = placed.at(lx, plan['track_y']['pmos'][net])
+            links.append((x, min(y0, y1) - 0.4, max(y0, y1) + 0.4))
         return placed
 
-    # decision row under the units: muxes either side of the detector
     gap = 1.2
+    # detector on the axis, trim left of it, latch and flip-flop load right
     pd_x = -width['wrasa_pd'] / 2
-    block_at('wrasa_pd', pd_x, row_b, flip_y=True,
-             nets='a_in b_in cal flagb op on long_a short_a long_b short_b tp tn vdd vss'.split())
-    mux_nets = lambda p: f'{p}_ref {p}_long long_{p} short_{p} clrl clrb {p}_out vdd vss'.split()
-    block_at('wrasa_mux', pd_x - gap - width['wrasa_mux'], row_b, flip_y=True, nets=mux_nets('a'))
-    block_at('wrasa_mux', -pd_x + gap + width['wrasa_mux'], row_b, flip_x=True, flip_y=True, nets=mux_nets('b'))
-    row_b_span = (pd_x - gap - width['wrasa_mux'], -pd_x + gap + width['wrasa_mux'])
-
-    # trim on the axis, flag left, latch and the flip-flop load right, the long-leg flag load far right
-    trim_x = -width['wrasa_trim'] / 2
+    block_at('wrasa_pd', pd_x, row_a, nets='a_in b_in cal flagb op on long_a short_a long_b short_b tp tn vdd vss'.split())
+    trim_x = pd_x - gap - width['wrasa_trim']
     block_at('wrasa_trim', trim_x, row_a, nets='tp tn trim_0 trim_1 trim_2 vdd vss'.split())
-    flag_x = trim_x - gap - width['wrasa_flag']
-    block_at('wrasa_flag', flag_x, row_a, nets='a_ref b_ref short_a short_b clrl clrb flag flagb vdd vss'.split())
-    latch_x = -trim_x + gap
+    latch_x = -pd_x + gap
     block_at('wrasa_latch', latch_x, row_a, nets='op on q qb vdd vss'.split())
     dff_x = latch_x + width['wrasa_latch'] + gap
     dff = Placed(kit['sg13g2_dfrbpq_1'], dff_x, row_a)
@@ -456,12 +494,26 @@ def draw_stage(unit, blocks, plans, kit):
     for pin, net in (('D', 'qb'), ('CLK', 'vss'), ('RESET_B', 'vdd')):
         x0, y0, x1, y1 = pins[pin]
         add(net, 'kit', *dff.at((x0 + x1) / 2, (y0 + y1) / 2), x1 - x0 < y1 - y0)
-    load_x = dff_x + 12.96 + gap
-    block_at('wrasa_flag', load_x, row_a, nets='a_long b_long vdd vdd clrl clrb - - vdd vss'.split())
-    row_a_span = (flag_x, load_x + width['wrasa_flag'])
+    stage.rect(M1, dff_x, row_a + 3.56, dff_x + 12.96, row_a + Hb + 0.22)
+    row_a_span = (trim_x, dff_x + 12.96)
 
-    # local clear drivers on their own supply, under the decision rows
-    x = -4.0
+    # muxes and flags either side of the axis
+    mux_nets = lambda p: f'{p}_ref {p}_long long_{p} short_{p} clrl clrb {p}_out vdd vss'.split()
+    total = 2 * width['wrasa_mux'] + 2 * width['wrasa_flag'] + 3 * gap
+    x = -total / 2
+    block_at('wrasa_mux', x, row_b, flip_y=True, nets=mux_nets('a'))
+    x += width['wrasa_mux'] + gap
+    block_at('wrasa_flag', x, row_b, flip_y=True, nets='a_ref b_ref short_a short_b clrl clrb flag flagb vdd vss'.split())
+    x += width['wrasa_flag'] + gap
+    block_at('wrasa_flag', x, row_b, flip_y=True, nets='a_long b_long vdd vdd clrl clrb - - vdd vss'.split())
+    x += width['wrasa_flag'] + gap
+    block_at('wrasa_mux', x + width['wrasa_mux'], row_b, flip_x=True, flip_y=True, nets=mux_nets('b'))
+    row_b_span = (-total / 2, total / 2)
+
+    # local clear drivers on their own supply, under the flip-flop where no block link runs, offset so
+    # that no pin sits under a flip-flop pin
+    x = dff_x + 0.6
+    kit_start = x
     inverters = [('sg13g2_inv_4', 'clr', 'clrb')] * 3 + [('sg13g2_inv_1', 'clr', 'clrn'), ('sg13g2_inv_2', 'clrn', 'clrl')]
     for kind, a, y in inverters:
         cell = kit[kind]
@@ -472,29 +524,46 @@ def draw_stage(unit, blocks, plans, kit):
             x0, y0, x1, y1 = pins[pin]
             add(net, 'kit', *placed.at((x0 + x1) / 2, (y0 + y1) / 2), x1 - x0 < y1 - y0)
         x += cell.bounding_box()[1][0] - 0.24
-    kit_span = (-4.0, x)
+    kit_span = (kit_start, x)
 
-    # units: path a runs left from the axis, path b right, each with its short-leg unit past the long leg
-    W = UNIT_WIDTH
-    axis_gap = 0.6
-    chain = ['r1', 'r2', 'r3', 'r4', 'l1', 'l2', 'l3', 'l4', 'l5']
+    # units: a reference row running out from the axis, and the rest of the long leg folding back above
+    axis_gap = 1.0
     for path, sign in (('a', -1), ('b', 1)):
-        for i, name in enumerate(chain + ['s']):
-            slot = i if name != 's' else len(chain) + 0.5
-            left = axis_gap + slot * W
-            placed = Placed(unit, sign * (left + W), row_u, flip_x=sign > 0)
+        for i, name in enumerate(['r1', 'r2', 'r3', 'r4', 'l1']):
+            outer = axis_gap + (i + 1) * W
+            placed = Placed(unit, sign * outer, row_u1, flip_x=sign > 0)
             placed.put(stage)
-            if name in ('r1', 'l1', 's'):
+            if name in ('r1', 'l1'):
                 add(f'{path}_in' if name == 'r1' else f'{path}_tap', 'unit', *placed.at(W - 0.67, 2.21))
-            if name in ('l5', 's'):
-                add(f'{path}_long' if name == 'l5' else f'{path}_ref', 'unit', *placed.at(0.45, 2.21))
-                xa, ya = placed.at(0.305, 2.105)
-                xb, yb = placed.at(0.92, 2.315)
-                stage.rect(M1, xa, ya, xb, yb)
-    unit_span = axis_gap + (len(chain) + 1.5) * W
-    clear_y = row_u + 1.90 + 0.62 + 1.1
+            if name == 'l1':
+                add(f'{path}_l1', 'unit', *placed.at(0.45, 2.21))
+                stage.rect(M1, *placed.at(0.305, 2.105), *placed.at(0.92, 2.315))
+        for j, name in enumerate(['s', 'l5', 'l4', 'l3', 'l2']):
+            inner = axis_gap + 1.0 + j * W + (1.0 if j else 0.0)
+            placed = Placed(unit, sign * inner, row_u2, flip_x=sign < 0, flip_y=True)
+            placed.put(stage)
+            if name in ('s', 'l2'):
+                add(f'{path}_tap' if name == 's' else f'{path}_l1', 'unit', *placed.at(W - 0.67, 2.21))
+            if name in ('s', 'l5'):
+                add(f'{path}_ref' if name == 's' else f'{path}_long', 'unit', *placed.at(0.45, 2.21))
+                stage.rect(M1, *placed.at(0.305, 2.105), *placed.at(0.92, 2.315))
+    span = axis_gap + 5 * W + 2.0
+    clear_local = 1.90 + 0.62 + 1.1
+    for base, flip in ((row_u1, 1), (row_u2, -1)):
+        stage.rect(M1, -span, base - 0.22, span, base + 0.22)
+        stage.rect(M1, -span, base + flip * Hu - 0.22, span, base + flip * Hu + 0.22)
+        stage.rect(M2, -span, base + flip * clear_local - 0.1, span, base + flip * clear_local + 0.1)
+        stage.rect(M2, -span, base - 0.1, span, base + 0.1)
+        add('clrb', 'unit', -0.75 if flip > 0 else 0.25, base + flip * clear_local, 2)
+        add('clrl', 'unit', -0.25 if flip > 0 else 0.75, base, 2)
+    stage.rect(M1, -span, row_u1 + Hu, span, row_u2 - Hu)
+    stage.rect(NWELL, -span - 0.24, row_u1 + 2.21, span + 0.24, row_u2 - 2.21)
+    for side in (-1, 1):
+        stage.rect(M1, side * span, row_u1 - 0.22, side * (span + 1.0), row_u1 + 0.22)
+        stage.rect(M1, side * span, row_u2 - 0.22, side * (span + 1.0), row_u2 + 0.22)
+        stage.rect(M1, side * (span + 0.6), row_u1 - 0.22, side * (span + 1.0), row_u2 + 0.22)
 
-    # fills between cells of a row: rails, well and the unit clear tracks
+    # rails and well across the gaps of each row, and straps between rows
     for (x0, x1), y, top in ((row_b_span, row_b, row_b - Hb), (row_a_span, row_a, row_a + Hb)):
         stage.rect(M1, x0, y - 0.22, x1, y + 0.22)
         stage.rect(M1, x0, top - 0.22, x1, top + 0.22)
@@ -503,63 +572,62 @@ def draw_stage(unit, blocks, plans, kit):
     stage.rect(NWELL, min(row_a_span[0], row_b_span[0]) - 0.24, row_a + Hb - 2.0,
                max(row_a_span[1], row_b_span[1]) + 0.24, row_b - Hb + 2.0)
     stage.rect(M1, kit_span[0], KIT_ROW, kit_span[1], row_a)
-    stage.rect(M1, -unit_span, row_b, unit_span, row_u)
-    stage.rect(NWELL, -unit_span, row_u + 2.21, unit_span, row_u + UNIT_HEIGHT + 0.39)
-    stage.rect(M1, -unit_span, row_u - 0.22, unit_span, row_u + 0.22)
-    stage.rect(M1, -unit_span, row_u + UNIT_HEIGHT - 0.22, unit_span, row_u + UNIT_HEIGHT + 0.22)
-    stage.rect(M2, -unit_span, clear_y - 0.1, unit_span, clear_y + 0.1)
-    stage.rect(M2, -unit_span, row_u - 0.1, unit_span, row_u + 0.1)
-    add('clrb', 'unit', -unit_span + 1.0, clear_y, 2)
-    add('clrl', 'unit', unit_span - 1.0, row_u, 2)
-    add('vdd', 'rail', (row_a_span[1] - 3.0), row_a + Hb)
-    add('vss', 'rail', (row_a_span[1] - 4.5), row_a)
-    add('vss', 'rail', (row_b_span[1] - 6.0), row_b)
+    stage.rect(M1, max(-span, row_b_span[0]), row_b, min(span, row_b_span[1]), row_u1)
+    add('vdd', 'rail', row_a_span[0] + 1.0, row_a_span[1] - 1.0, row_a + Hb)
+    add('vss', 'rail', row_a_span[0] + 1.0, row_a_span[1] - 1.0, row_a)
+    add('vss', 'rail', row_b_span[0] + 1.0, row_b_span[1] - 1.0, row_b)
+    route(stage, terminals, links)
 
-    # the flip-flop's own supply rail up to the row's
-    stage.rect(M1, dff_x, row_a + 3.56, dff_x + 12.96, row_a + Hb + 0.22)
-    route(stage, terminals)
-
-    # supply and port labels
+    # supply labels
     stage.pin('vss', 1, row_a_span[0], row_a - 0.22, row_a_span[0] + 2, row_a + 0.22)
     stage.pin('vdd', 1, row_a_span[0], row_a + Hb - 0.22, row_a_span[0] + 2, row_a + Hb + 0.22)
-    stage.pin('vddl', 1, -unit_span, row_u + UNIT_HEIGHT - 0.22, -unit_span + 2, row_u + UNIT_HEIGHT + 0.22)
+    stage.pin('vddl', 1, -span, row_u1 + Hu - 0.22, -span + 2, row_u1 + Hu + 0.22)
     stage.pin('vddc', 1, kit_span[0], -0.22, kit_span[0] + 1, 0.22)
     return stage
 
 
-def route(stage, terminals):
+def route(stage, terminals, obstacles=()):
     """Metal5 along, metal4 across: each net gets one metal5 track, each terminal a metal4 drop to it."""
     M4, M5 = METAL[4], METAL[5]
-    level = lambda t: t[3] if t[0] == 'track' else t[2]
+    level = lambda t: t[3] if t[0] in ('track', 'rail') else t[2]
     ys = [level(t) for ts in terminals.values() for t in ts]
     low, high = snap(min(ys) - 1.0), max(ys) + 1.0
     candidates = [snap(low + i * TRACK) for i in range(int((high - low) / TRACK) + 1)]
-    used5, used4, lines = {}, [], {}
+    used5, used4, lines = {}, list(obstacles), {}
     order = sorted(terminals, key=lambda n: -len(terminals[n]))
     for net in order:
-        xs = [t[1] if t[0] != 'track' else (t[1] + t[2]) / 2 for t in terminals[net]]
+        xs = [t[1] if t[0] not in ('track', 'rail') else (t[1] + t[2]) / 2 for t in terminals[net]]
         centre_y = sum(level(t) for t in terminals[net]) / len(terminals[net])
         x0, x1 = min(xs) - 0.5, max(xs) + 0.5
+        fixed = [t for t in terminals[net] if t[0] not in ('track', 'rail')]
         for y in sorted(candidates, key=lambda c: abs(c - centre_y)):
             if any(abs(y - level(t)) < 0.6 for t in terminals[net]):
                 continue
-            if all(not (a - 0.6 < x1 and x0 < b + 0.6) for a, b in used5.get(y, [])):
-                used5.setdefault(y, []).append((x0, x1))
-                lines[net] = y
-                break
-    for net in order:
-        for t in terminals[net]:
-            if t[0] != 'track':
-                free_x(used4, t[1], t[1], t[1], t[2], lines[net])
+            if any(a - 0.6 < x1 and x0 < b + 0.6 for a, b in used5.get(y, [])):
+                continue
+            if not all(is_free(used4, t[1], t[2], y) for t in fixed):
+                continue
+            used5.setdefault(y, []).append((x0, x1))
+            lines[net] = y
+            for t in fixed:
+                free_x(used4, t[1], t[1], t[1], t[2], y)
+            break
+        else:
+            raise RuntimeError(f'no metal5 line for {net}')
     for net in order:
         y5 = lines[net]
         points = []
         for t in terminals[net]:
-            if t[0] == 'track':
+            if t[0] in ('track', 'rail'):
                 lo, hi, y = t[1], t[2], t[3]
                 want = sum(p[0] for p in points) / len(points) if points else (lo + hi) / 2
-                x = free_x(used4, min(max(want, lo + 0.2), hi - 0.2), lo + 0.2, hi - 0.2, y, y5)
-                stage.via(3, x, y, upright=False, upper=True)
+                reach = 0.3 if t[0] == 'track' else 0.0
+                x = free_x(used4, min(max(want, lo + 0.2), hi - 0.2), lo + 0.2 - reach, hi - 0.2 + reach, y, y5)
+                if t[0] == 'track':
+                    stage.via(3, x, y, upright=False, upper=True)
+                    stage.rect(METAL[3], min(x, lo), y - 0.105, max(x, hi), y + 0.105)
+                else:
+                    stage.stack(1, 4, x, y, wide=True)
             else:
                 x, y = t[1], t[2]
                 start = t[3] if t[0] == 'unit' and len(t) > 3 else 1
@@ -575,6 +643,11 @@ def route(stage, terminals):
 
 
 STAGE_PORTS = 'a_in b_in a_out b_out q qb flag trim_0 trim_1 trim_2 cal clr'.split()
+
+
+def is_free(used, x, y0, y1):
+    a, b = min(y0, y1) - 0.4, max(y0, y1) + 0.4
+    return all(abs(x - u) >= 0.45 or b < v0 or v1 < a for u, v0, v1 in used)
 
 
 def free_x(used, want, lo, hi, y0, y1):
@@ -632,8 +705,8 @@ def main():
     plans = {name: plan_block(name, pcells) for name in BLOCKS}
     n_height = max(p['heights']['nmos'] for p in plans.values())
     p_height = max(p['heights']['pmos'] for p in plans.values())
-    count = max(p['count'] for p in plans.values())
-    blocks = {name: draw_block(plans[name], pcells, n_height, count, p_height) for name in BLOCKS}
+    counts = [max(p['tracks'][kind][1] for p in plans.values()) for kind in ('nmos', 'pmos')]
+    blocks = {name: draw_block(plans[name], pcells, n_height, p_height, counts) for name in BLOCKS}
     for name, block in blocks.items():
         write(block, OUT / f'{name}.gds')
     kit_library = gdstk.read_gds(str(STDCELLS))
