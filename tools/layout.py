@@ -211,7 +211,9 @@ def draw_unit(pcells):
 # blocks drawn from their netlists
 SUPPLY = {'nmos': 'vss', 'pmos': 'vdd'}
 FINGER = 1.3
-TRACK = 0.5
+TRACK = 1.0
+LINE = 1.0
+DROP = 0.5
 SLOT_GAP = 0.6
 
 
@@ -262,44 +264,109 @@ def block_order(name, devices):
     return rest + row
 
 
-def pack(spans):
-    """Left-edge packing of (low, high, net) spans into tracks: {net: (index, low, high)}, count."""
-    tracks, ends = {}, []
-    for low, high, net in sorted(spans):
+def pack(spans, weight):
+    """Tracks for (low, high, net) spans, the nets with most stubs nearest the row: {net: (index, low, high)}, count."""
+    tracks, rows = {}, []
+    for low, high, net in sorted(spans, key=lambda s: (-weight[s[2]], s[0])):
         high = max(high, low + 1.0)
-        for i, end in enumerate(ends):
-            if end + 1.0 < low:
-                ends[i] = high
+        for i, row in enumerate(rows):
+            if all(high + 1.4 < a or b + 1.4 < low for a, b in row):
+                row.append((low, high))
                 tracks[net] = (i, low, high)
                 break
         else:
-            tracks[net] = (len(ends), low, high)
-            ends.append(high)
-    return tracks, len(ends)
+            tracks[net] = (len(rows), low, high)
+            rows.append([(low, high)])
+    return tracks, len(rows)
+
+
+def room(tracks, net, width):
+    """How far a track may be drawn out for a via without nearing the tracks beside it on its row."""
+    i, low, high = tracks[net]
+    left = max([0.2] + [b + 0.505 for n, (j, a, b) in tracks.items() if j == i and b < low])
+    right = min([width - 0.2] + [a - 0.505 for n, (j, a, b) in tracks.items() if j == i and a > high])
+    return left, right
+
+
+def terminals_of(device, x0, box, columns):
+    """(net, x) of the stub of each non-supply net of a device whose Activ starts at x0: the gate, and
+    the first column of a source or drain, since the columns of one net are strapped together."""
+    kind, d, g, s = device[1], device[2], device[3], device[4]
+    found = {}
+    for k, column in enumerate(columns):
+        found.setdefault(s if k % 2 == 0 else d, x0 + column - box[0])
+    found.setdefault(g, x0 - 0.30)
+    return [(net, x) for net, x in found.items() if net != SUPPLY[kind]]
+
+
+def arrange(rows, shapes):
+    """Slots for the devices of each row in the given order: (device, x0, box, columns, fingers)."""
+    slots = []
+    for row in rows.values():
+        x = 0.6
+        for device in row:
+            box, columns, fingers = shapes[device[0]]
+            slots.append((device, x, box, columns, fingers))
+            x += box[2] - box[0] + SLOT_GAP
+    return slots
+
+
+# nets whose wiring sets the decision time weigh more when the rows are ordered, static ones less
+# the selects fall through 0.3 um devices at reset, so their wiring must stay light
+WEIGHT = {'xp': 4, 'xn': 4, 'fp': 4, 'fn': 4, 'x': 4, 'ip': 2, 'in': 2, 'tp': 2, 'tn': 2, 'op': 2, 'on': 2,
+          'long_a': 6, 'short_a': 6, 'long_b': 6, 'short_b': 6, 'sel_long': 6, 'sel_short': 6, 'flagb': 3,
+          'short': 2, 'long': 2, 'pl': 2, 'ps': 2, 'cal': 0.3, 'calb': 0.3}
+
+
+def wire_length(slots):
+    spans = {}
+    for device, x0, box, columns, fingers in slots:
+        for net, x in terminals_of(device, x0, box, columns):
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+    return sum(WEIGHT.get(net, 1) * (high - low) for net, (low, high) in spans.items())
+
+
+def improve(rows, shapes, fixed=()):
+    """Annealed swaps within each row to shorten the nets; the order of the fixed devices stays."""
+    random = __import__('random').Random(1)
+    cost = best = wire_length(arrange(rows, shapes))
+    kept = {kind: list(row) for kind, row in rows.items()}
+    steps = 30000
+    for step in range(steps):
+        heat = 3.0 * (1 - step / steps)
+        kind = random.choice(list(rows))
+        row = rows[kind]
+        i, j = random.randrange(len(row)), random.randrange(len(row))
+        if i == j or row[i][0] in fixed or row[j][0] in fixed:
+            continue
+        row[i], row[j] = row[j], row[i]
+        new = wire_length(arrange(rows, shapes))
+        if new < cost or random.random() < __import__('math').exp((cost - new) / max(heat, 1e-3)):
+            cost = new
+            if cost < best:
+                best, kept = cost, {k: list(r) for k, r in rows.items()}
+        else:
+            row[i], row[j] = row[j], row[i]
+    return kept
 
 
 def plan_block(name, pcells):
-    """NMOS and PMOS rows each in netlist order, with a channel of metal3 tracks over each row;
+    """NMOS and PMOS rows, each ordered for short nets, with a channel of metal3 tracks over each row;
     a net on both rows joins its two tracks with a metal4 link."""
     ports, devices = read_devices(name)
     devices = block_order(name, devices)
-    heights = {'nmos': 0.3, 'pmos': 0.3}
-    cursor = {'nmos': 0.6, 'pmos': 0.6}
-    slots = []
+    shapes = {d[0]: pcell_shape(pcells[mos_name(d[1], d[5], d[6], d[7])]) for d in devices}
+    rows = {kind: [d for d in devices if d[1] == kind] for kind in ('nmos', 'pmos')}
+    rows = improve(rows, shapes, fixed={d[0] for d in devices if d[0].startswith('xc')})
+    slots = arrange(rows, shapes)
+    heights = {kind: max([0.3] + [shapes[d[0]][0][3] - shapes[d[0]][0][1] for d in rows[kind]]) for kind in rows}
+    cursor = {kind: max([0.6] + [x0 + box[2] - box[0] + SLOT_GAP for device, x0, box, c, f in slots if device[1] == kind])
+              for kind in rows}
     stubs = {'nmos': {}, 'pmos': {}}
-    for device in devices:
-        kind, d, g, s = device[1], device[2], device[3], device[4]
-        box, columns, fingers = pcell_shape(pcells[mos_name(kind, device[5], device[6], device[7])])
-        x0 = cursor[kind]
-        heights[kind] = max(heights[kind], box[3] - box[1])
-        slots.append((device, x0, box, columns, fingers))
-        cursor[kind] = x0 + box[2] - box[0] + SLOT_GAP
-        for k, column in enumerate(columns):
-            net = s if k % 2 == 0 else d
-            if net != SUPPLY[kind]:
-                stubs[kind].setdefault(net, []).append(x0 + column - box[0])
-        if g != SUPPLY[kind]:
-            stubs[kind].setdefault(g, []).append(x0 - 0.30)
+    for device, x0, box, columns, fingers in slots:
+        for net, x in terminals_of(device, x0, box, columns):
+            stubs[device[1]].setdefault(net, []).append(x)
 
     # links between the two channels, each at its own x
     links, taken = {}, []
@@ -307,7 +374,7 @@ def plan_block(name, pcells):
         xs = sorted(stubs['nmos'][net] + stubs['pmos'][net])
         want = snap(xs[len(xs) // 2])
         x = next(snap(want + sign * k * 0.05) for k in range(4000) for sign in (1, -1)
-                 if all(abs(snap(want + sign * k * 0.05) - t) >= 0.5 for t in taken))
+                 if all(abs(snap(want + sign * k * 0.05) - t) >= 1.05 for t in taken))
         taken.append(x)
         links[net] = x
     tracks = {}
@@ -316,7 +383,7 @@ def plan_block(name, pcells):
         for net, xs in stubs[kind].items():
             xs = xs + ([links[net]] if net in links else [])
             spans.append((min(xs), max(xs), net))
-        tracks[kind] = pack(spans)
+        tracks[kind] = pack(spans, {net: WEIGHT.get(net, 1) * len(xs) for net, xs in stubs[kind].items()})
     width = max(cursor.values()) - SLOT_GAP + 0.45
     return dict(name=name, ports=ports, slots=slots, tracks=tracks, links=links, width=width, heights=heights)
 
@@ -326,11 +393,11 @@ def draw_block(plan, pcells, n_height, p_height, counts):
     Each terminal drops its own metal2 stub to its track, gates from a contact beside the device."""
     block = Drawing(plan['name'])
     M1, M2, M3, M4 = METAL[1], METAL[2], METAL[3], METAL[4]
-    n_top = 0.68 + n_height
-    n_first = n_top + 0.35
-    p_bottom = n_first + (counts[0] - 1) * TRACK + 0.8 + (counts[1] - 1) * TRACK + 0.35
-    p_first = p_bottom - 0.35
-    H = p_bottom + p_height + 0.68
+    n_top = 0.78 + n_height
+    n_first = n_top + 0.75
+    p_bottom = n_first + (counts[0] - 1) * TRACK + 0.8 + (counts[1] - 1) * TRACK + 0.75
+    p_first = p_bottom - 0.75
+    H = p_bottom + p_height + 0.78
     W = plan['width']
     track_y = {'nmos': {net: n_first + i * TRACK for net, (i, _, _) in plan['tracks']['nmos'][0].items()},
                'pmos': {net: p_first - i * TRACK for net, (i, _, _) in plan['tracks']['pmos'][0].items()}}
@@ -369,18 +436,37 @@ def draw_block(plan, pcells, n_height, p_height, counts):
             block.rect(M2, x0 - 0.40, min(gy, ys[g]), x0 - 0.20, max(gy, ys[g]))
             block.via(2, x0 - 0.30, ys[g], upright=True, upper=False)
 
-        # sources and drains
+        # sources and drains: supply columns to the rail, a signal net's columns strapped on the near
+        # side of the row (or, for the source when both are signals, on the far side), one stub a net
+        by_net = {}
         for k, column in enumerate(columns):
-            net = s if k % 2 == 0 else d
-            cx = x0 + column - box[0]
+            by_net.setdefault(s if k % 2 == 0 else d, []).append(x0 + column - box[0])
+        signals = [net for net in by_net if net != SUPPLY[kind]]
+        for net, xs in by_net.items():
             if net == SUPPLY[kind]:
-                block.rect(M1, cx - 0.08, rail, cx + 0.08, bottom + height / 2)
+                for cx in xs:
+                    block.rect(M1, cx - 0.08, rail, cx + 0.08, bottom + height / 2)
                 continue
-            vy = inner - toward * 0.15
-            block.via(1, cx, vy, upright=True)
-            block.rect(M1, cx - 0.105, vy - 0.225, cx + 0.105, vy + 0.225)
-            block.rect(M2, cx - 0.10, min(vy, ys[net]), cx + 0.10, max(vy, ys[net]))
-            block.via(2, cx, ys[net], upright=True, upper=False)
+            far = len(signals) == 2 and net == s and len(xs) > 1
+            near = len(xs) > 1 and not far
+            if far:
+                strap = outer_edge - toward * 0.26
+                for cx in xs:
+                    block.rect(M1, cx - 0.08, strap, cx + 0.08, bottom + height / 2)
+                block.rect(M1, xs[0] - 0.08, strap - 0.08, xs[-1] + 0.08, strap + 0.08)
+            if near:
+                strap = inner + toward * 0.335
+                for cx in xs:
+                    block.rect(M1, cx - 0.08, bottom + height / 2, cx + 0.08, strap)
+                block.rect(M1, xs[0] - 0.08, strap - 0.08, xs[-1] + 0.08, strap + 0.08)
+                block.via(1, xs[0], strap, upright=False)
+                vy = strap
+            else:
+                vy = inner - toward * 0.15
+                block.via(1, xs[0], vy, upright=True)
+                block.rect(M1, xs[0] - 0.105, vy - 0.225, xs[0] + 0.105, vy + 0.225)
+            block.rect(M2, xs[0] - 0.10, min(vy, ys[net]), xs[0] + 0.10, max(vy, ys[net]))
+            block.via(2, xs[0], ys[net], upright=True, upper=False)
 
     for kind in ('nmos', 'pmos'):
         for net, (i, low, high) in plan['tracks'][kind][0].items():
@@ -445,11 +531,11 @@ def draw_stage(unit, blocks, plans, kit):
     W = UNIT_WIDTH
     G = 0.8
     row_a = KIT_ROW + G
-    row_b = row_a + 2 * Hb + G
-    row_u1 = row_b + G
+    row_b = row_a + Hb + G
+    row_u1 = row_b + Hb + G
     row_u2 = row_u1 + 2 * Hu + G
     width = {name: plans[name]['width'] for name in plans}
-    terminals, links = {}, []
+    terminals, links, choices = {}, [], {}
 
     def add(net, kind, *where):
         if kind not in ('track', 'rail'):
@@ -463,16 +549,20 @@ def draw_stage(unit, blocks, plans, kit):
         for port, net in zip(plan['ports'], nets):
             if net == '-':
                 continue
-            found = [(high - low, kind) for kind in ('nmos', 'pmos')
-                     for p, (i, low, high) in plan['tracks'][kind][0].items() if p == port]
-            if not found:
-                continue
-            kind = max(found)[1]
-            i, low, high = plan['tracks'][kind][0][port]
-            ly = plan['track_y'][kind][port]
-            xa, ya = placed.at(low, ly)
-            xb, _ = placed.at(high, ly)
-            add(net, 'track', min(xa, xb), max(xa, xb), ya)
+            options = []
+            for kind in ('nmos', 'pmos'):
+                if port not in plan['tracks'][kind][0]:
+                    continue
+                i, low, high = plan['tracks'][kind][0][port]
+                left, right = room(plan['tracks'][kind][0], port, plan['width'])
+                ly = plan['track_y'][kind][port]
+                xa, ya = placed.at(low, ly)
+                xb, _ = placed.at(high, ly)
+                ra, _ = placed.at(left, ly)
+                rb, _ = placed.at(right, ly)
+                options.append(('track', min(xa, xb), max(xa, xb), ya, min(ra, rb), max(ra, rb)))
+            if options:
+                choices.setdefault(net, []).append(options)
         for net, lx in plan['links'].items():
             x, y0 = placed.at(lx, plan['track_y']['nmos'][net])
             _, y1 = placed.at(lx, plan['track_y']['pmos'][net])
@@ -501,13 +591,13 @@ def draw_stage(unit, blocks, plans, kit):
     mux_nets = lambda p: f'{p}_ref {p}_long long_{p} short_{p} clrl clrb {p}_out vdd vss'.split()
     total = 2 * width['wrasa_mux'] + 2 * width['wrasa_flag'] + 3 * gap
     x = -total / 2
-    block_at('wrasa_mux', x, row_b, flip_y=True, nets=mux_nets('a'))
+    block_at('wrasa_mux', x, row_b, nets=mux_nets('a'))
     x += width['wrasa_mux'] + gap
-    block_at('wrasa_flag', x, row_b, flip_y=True, nets='a_ref b_ref short_a short_b clrl clrb flag flagb vdd vss'.split())
+    block_at('wrasa_flag', x, row_b, nets='a_ref b_ref short_a short_b clrl clrb flag flagb vdd vss'.split())
     x += width['wrasa_flag'] + gap
-    block_at('wrasa_flag', x, row_b, flip_y=True, nets='a_long b_long vdd vdd clrl clrb - - vdd vss'.split())
+    block_at('wrasa_flag', x, row_b, nets='a_long b_long vdd vdd clrl clrb - - vdd vss'.split())
     x += width['wrasa_flag'] + gap
-    block_at('wrasa_mux', x + width['wrasa_mux'], row_b, flip_x=True, flip_y=True, nets=mux_nets('b'))
+    block_at('wrasa_mux', x + width['wrasa_mux'], row_b, flip_x=True, nets=mux_nets('b'))
     row_b_span = (-total / 2, total / 2)
 
     # local clear drivers on their own supply, under the flip-flop where no block link runs, offset so
@@ -554,8 +644,8 @@ def draw_stage(unit, blocks, plans, kit):
         stage.rect(M1, -span, base + flip * Hu - 0.22, span, base + flip * Hu + 0.22)
         stage.rect(M2, -span, base + flip * clear_local - 0.1, span, base + flip * clear_local + 0.1)
         stage.rect(M2, -span, base - 0.1, span, base + 0.1)
-        add('clrb', 'unit', -0.75 if flip > 0 else 0.25, base + flip * clear_local, 2)
-        add('clrl', 'unit', -0.25 if flip > 0 else 0.75, base, 2)
+        add('clrb', 'unit', -0.9 if flip > 0 else -0.3, base + flip * clear_local, 2)
+        add('clrl', 'unit', 0.3 if flip > 0 else 0.9, base, 2)
     stage.rect(M1, -span, row_u1 + Hu, span, row_u2 - Hu)
     stage.rect(NWELL, -span - 0.24, row_u1 + 2.21, span + 0.24, row_u2 - 2.21)
     for side in (-1, 1):
@@ -563,19 +653,26 @@ def draw_stage(unit, blocks, plans, kit):
         stage.rect(M1, side * span, row_u2 - 0.22, side * (span + 1.0), row_u2 + 0.22)
         stage.rect(M1, side * (span + 0.6), row_u1 - 0.22, side * (span + 1.0), row_u2 + 0.22)
 
-    # rails and well across the gaps of each row, and straps between rows
-    for (x0, x1), y, top in ((row_b_span, row_b, row_b - Hb), (row_a_span, row_a, row_a + Hb)):
+    # rails and well across the gaps of each row; the rows meet rail to rail only at the kit row
+    for (x0, x1), y in ((row_b_span, row_b), (row_a_span, row_a)):
         stage.rect(M1, x0, y - 0.22, x1, y + 0.22)
-        stage.rect(M1, x0, top - 0.22, x1, top + 0.22)
-    both = (max(row_a_span[0], row_b_span[0]), min(row_a_span[1], row_b_span[1]))
-    stage.rect(M1, both[0], row_a + Hb, both[1], row_b - Hb)
-    stage.rect(NWELL, min(row_a_span[0], row_b_span[0]) - 0.24, row_a + Hb - 2.0,
-               max(row_a_span[1], row_b_span[1]) + 0.24, row_b - Hb + 2.0)
+        stage.rect(M1, x0, y + Hb - 0.22, x1, y + Hb + 0.22)
+        stage.rect(NWELL, x0 - 0.24, y + Hb - 2.0, x1 + 0.24, y + Hb + 0.39)
     stage.rect(M1, kit_span[0], KIT_ROW, kit_span[1], row_a)
-    stage.rect(M1, max(-span, row_b_span[0]), row_b, min(span, row_b_span[1]), row_u1)
+    stage.rect(M1, span, row_u1 - 0.22, span + 5.0, row_u1 + 0.22)
     add('vdd', 'rail', row_a_span[0] + 1.0, row_a_span[1] - 1.0, row_a + Hb)
+    add('vdd', 'rail', row_b_span[0] + 1.0, row_b_span[1] - 1.0, row_b + Hb)
     add('vss', 'rail', row_a_span[0] + 1.0, row_a_span[1] - 1.0, row_a)
     add('vss', 'rail', row_b_span[0] + 1.0, row_b_span[1] - 1.0, row_b)
+    add('vss', 'rail', span + 1.3, span + 4.8, row_u1)
+
+    # each block port joins on the track nearest the other ends of its net
+    for net, options_list in choices.items():
+        for options in options_list:
+            others = [t[3] if t[0] in ('track', 'rail') else t[2] for t in terminals.get(net, [])]
+            others += [sum(o[3] for o in opts) / len(opts) for opts in options_list if opts is not options]
+            centre = sum(others) / len(others) if others else options[0][3]
+            terminals.setdefault(net, []).append(min(options, key=lambda o: abs(o[3] - centre)))
     route(stage, terminals, links)
 
     # supply labels
@@ -592,7 +689,7 @@ def route(stage, terminals, obstacles=()):
     level = lambda t: t[3] if t[0] in ('track', 'rail') else t[2]
     ys = [level(t) for ts in terminals.values() for t in ts]
     low, high = snap(min(ys) - 1.0), max(ys) + 1.0
-    candidates = [snap(low + i * TRACK) for i in range(int((high - low) / TRACK) + 1)]
+    candidates = [snap(low + i * LINE) for i in range(int((high - low) / LINE) + 1)]
     used5, used4, lines = {}, list(obstacles), {}
     order = sorted(terminals, key=lambda n: -len(terminals[n]))
     for net in order:
@@ -600,10 +697,12 @@ def route(stage, terminals, obstacles=()):
         centre_y = sum(level(t) for t in terminals[net]) / len(terminals[net])
         x0, x1 = min(xs) - 0.5, max(xs) + 0.5
         fixed = [t for t in terminals[net] if t[0] not in ('track', 'rail')]
-        for y in sorted(candidates, key=lambda c: abs(c - centre_y)):
+        # a line keeps 2 um from any other that runs alongside it, where it can
+        options = [(spread, y) for spread in (2.0, LINE) for y in sorted(candidates, key=lambda c: abs(c - centre_y))]
+        for spread, y in options:
             if any(abs(y - level(t)) < 0.6 for t in terminals[net]):
                 continue
-            if any(a - 0.6 < x1 and x0 < b + 0.6 for a, b in used5.get(y, [])):
+            if any(abs(y - v) < spread - 1e-6 and a - 0.6 < x1 and x0 < b + 0.6 for v, spans in used5.items() for a, b in spans):
                 continue
             if not all(is_free(used4, t[1], t[2], y) for t in fixed):
                 continue
@@ -621,8 +720,8 @@ def route(stage, terminals, obstacles=()):
             if t[0] in ('track', 'rail'):
                 lo, hi, y = t[1], t[2], t[3]
                 want = sum(p[0] for p in points) / len(points) if points else (lo + hi) / 2
-                reach = 0.3 if t[0] == 'track' else 0.0
-                x = free_x(used4, min(max(want, lo + 0.2), hi - 0.2), lo + 0.2 - reach, hi - 0.2 + reach, y, y5)
+                left, right = (t[4], t[5]) if t[0] == 'track' else (lo + 0.2, hi - 0.2)
+                x = free_x(used4, min(max(want, lo + 0.2), hi - 0.2), left, right, y, y5)
                 if t[0] == 'track':
                     stage.via(3, x, y, upright=False, upper=True)
                     stage.rect(METAL[3], min(x, lo), y - 0.105, max(x, hi), y + 0.105)
@@ -645,20 +744,21 @@ def route(stage, terminals, obstacles=()):
 STAGE_PORTS = 'a_in b_in a_out b_out q qb flag trim_0 trim_1 trim_2 cal clr'.split()
 
 
-def is_free(used, x, y0, y1):
+def is_free(used, x, y0, y1, clear=DROP):
     a, b = min(y0, y1) - 0.4, max(y0, y1) + 0.4
-    return all(abs(x - u) >= 0.45 or b < v0 or v1 < a for u, v0, v1 in used)
+    return all(abs(x - u) >= clear or b < v0 or v1 < a for u, v0, v1 in used)
 
 
 def free_x(used, want, lo, hi, y0, y1):
-    """The x nearest to want within lo..hi where a metal4 drop from y0 to y1 clears every other drop."""
-    a, b = min(y0, y1) - 0.4, max(y0, y1) + 0.4
+    """The x nearest to want within lo..hi where a metal4 drop from y0 to y1 clears every other drop,
+    by 1.5 um where it can, since long neighbouring drops couple strongly."""
     want = snap(want)
     steps = [want] + [snap(want + sign * k * 0.05) for k in range(1, 2000) for sign in (1, -1)]
-    for x in steps:
-        if lo - 1e-9 <= x <= hi + 1e-9 and all(abs(x - u) >= 0.45 or b < v0 or v1 < a for u, v0, v1 in used):
-            used.append((x, a, b))
-            return x
+    for clear in (1.5, DROP):
+        for x in steps:
+            if lo - 1e-9 <= x <= hi + 1e-9 and is_free(used, x, y0, y1, clear):
+                used.append((x, min(y0, y1) - 0.4, max(y0, y1) + 0.4))
+                return x
     raise RuntimeError(f'no free metal4 column near {want:.2f} between {y0:.2f} and {y1:.2f}')
 
 
