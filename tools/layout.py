@@ -159,8 +159,9 @@ def draw_unit(pcells):
     # in: xn1 fingers joined under it, the second one runs up to xp1 and is contacted right of it
     unit.rect(POLY, c + 0.37, 1.245, c + 1.01, 1.375)
     unit.rect(POLY, c + 0.88, n_top, c + 1.01, p_bottom + 0.1)
-    unit.poly_contact(c + 1.16, band_mid)
-    unit.rect(M1, c + 1.16, run[0], W, run[1])
+    unit.rect(POLY, c + 0.95, band_mid - 0.065, c + 1.25, band_mid + 0.065)
+    unit.poly_contact(c + 1.35, band_mid)
+    unit.rect(M1, c + 1.35, run[0], W, run[1])
     unit.pin('in', 1, W - 0.2, run[0], W, run[1])
 
     # foot: outer xn1 columns down to the top row of xnf
@@ -169,11 +170,14 @@ def draw_unit(pcells):
 
     # mid: xn1 drain up to the shared drain of xpc and xp1, then along the band to the mid gates
     unit.rect(M1, c + 0.58, n_top - 0.45, c + 0.77, p_bottom + 0.1)
-    unit.rect(M1, c - 0.40, run[0], c + 0.77, run[1])
-    unit.poly_contact(c - 0.40, band_mid)
+    unit.rect(M1, c - 0.25, run[0], c + 0.77, run[1])
+    unit.poly_contact(c - 0.25, band_mid)
+    unit.rect(POLY, c - 0.70, band_mid - 0.065, c - 0.35, band_mid + 0.065)
+    unit.rect(POLY, c - 0.55, band_mid - 0.15, c - 0.35, band_mid + 0.15)
     unit.rect(POLY, c - 0.70, band_mid - 0.065, c - 0.55, p_bottom)
-    unit.rect(POLY, c - 1.23, n_top - 0.1, c - 1.10, p_bottom)
-    unit.rect(POLY, c - 1.23, p_bottom + 0.7, c - 0.55, p_bottom + 0.83)
+    unit.rect(POLY, c - 1.23, n_top - 0.1, c - 1.10, band_mid)
+    unit.rect(POLY, c - 1.23, band_mid, c - 1.08, p_bottom)
+    unit.rect(POLY, c - 1.23, band_mid - 0.065, c - 0.55, band_mid + 0.065)
 
     # out: xn2 and xp2 drains, then along the band to the next unit
     unit.rect(M1, c - 0.97, n_top - 0.28, c - 0.80, p_bottom + 0.525)
