@@ -124,9 +124,9 @@ UNIT_HEIGHT = 4.2
 
 def draw_unit(pcells):
     """Every femtofarad on mid or out adds 8 to 10 ps to the unit at ss, and about three times that
-    between in and mid or mid and out. So xp1 shares its mid diffusion with xpc, the finger straps sit
-    on the far sides of the rows, and the band between the rows carries only the spaced in, mid and
-    out runs. The signal runs from right to left."""
+    between in and mid or mid and out. So xp1 shares its mid diffusion with xpc, the input fingers are
+    strapped under the NMOS row, and the contacts in the band between the rows sit away from the runs
+    of the other nets. The signal runs from right to left."""
     unit = Drawing('wrasa_unit')
     W, H = UNIT_WIDTH, UNIT_HEIGHT
     M1, M2 = METAL[1], METAL[2]
@@ -315,8 +315,8 @@ def arrange(rows, shapes):
     return slots
 
 
-# nets whose wiring sets the decision time weigh more when the rows are ordered, static ones less
-# the selects fall through 0.3 um devices at reset, so their wiring must stay light
+# nets whose wiring sets the decision time weigh more when the rows are ordered, static ones less;
+# the selects fall through 0.3 um devices at reset, so their wiring must stay lightest
 WEIGHT = {'xp': 4, 'xn': 4, 'fp': 4, 'fn': 4, 'x': 4, 'ip': 2, 'in': 2, 'tp': 2, 'tn': 2, 'op': 2, 'on': 2,
           'long_a': 6, 'short_a': 6, 'long_b': 6, 'short_b': 6, 'sel_long': 6, 'sel_short': 6, 'flagb': 3,
           'short': 2, 'long': 2, 'pl': 2, 'ps': 2, 'cal': 0.3, 'calb': 0.3}
@@ -620,12 +620,13 @@ def draw_stage(unit, blocks, plans, kit):
         x += cell.bounding_box()[1][0] - 0.24
     kit_span = (kit_start, x)
 
-    # units: a reference row running out from the axis, and the rest of the long leg folding back above
+    # units: the rest of the long leg and the short leg next to the muxes, the reference row running out
+    # from the axis above them, so that every leg ends near the axis and near the muxes
     axis_gap = 1.0
     for path, sign in (('a', -1), ('b', 1)):
         for i, name in enumerate(['r1', 'r2', 'r3', 'r4', 'l1']):
             outer = axis_gap + (i + 1) * W
-            placed = Placed(unit, sign * outer, row_u1, flip_x=sign > 0)
+            placed = Placed(unit, sign * outer, row_u2, flip_x=sign > 0, flip_y=True)
             placed.put(stage)
             if name in ('r1', 'l1'):
                 add(f'{path}_in' if name == 'r1' else f'{path}_tap', 'unit', *placed.at(W - 0.67, 2.21))
@@ -634,7 +635,7 @@ def draw_stage(unit, blocks, plans, kit):
                 stage.rect(M1, *placed.at(0.305, 2.105), *placed.at(0.92, 2.315))
         for j, name in enumerate(['s', 'l5', 'l4', 'l3', 'l2']):
             inner = axis_gap + 1.0 + j * W + (1.0 if j else 0.0)
-            placed = Placed(unit, sign * inner, row_u2, flip_x=sign < 0, flip_y=True)
+            placed = Placed(unit, sign * inner, row_u1, flip_x=sign < 0)
             placed.put(stage)
             if name in ('s', 'l2'):
                 add(f'{path}_tap' if name == 's' else f'{path}_l1', 'unit', *placed.at(W - 0.67, 2.21))
@@ -820,7 +821,7 @@ def main():
 
     if '--png' in sys.argv:
         picture(OUT / 'wrasa_unit.gds', ROOT / 'doc' / 'layout_unit.png', '600x700')
-        picture(OUT / 'wrasa_stage3.gds', ROOT / 'doc' / 'layout_stage3.png', '1500x330')
+        picture(OUT / 'wrasa_stage3.gds', ROOT / 'doc' / 'layout_stage3.png', '1000x560')
 
 
 if __name__ == '__main__':
