@@ -116,7 +116,7 @@ class Drawing:
 # delay unit
 UNIT_DEVICES = {
     'xn1': ('nmos', 0.9, 0.13, 2), 'xnf': ('nmos', 1.5, 0.13, 1), 'xn2': ('nmos', 0.15, 0.13, 1),
-    'xp1': ('pmos', 0.15, 0.13, 1), 'xpc': ('pmos', 0.6, 0.13, 1), 'xp2': ('pmos', 1.05, 0.15, 2),
+    'xp1': ('pmos', 0.15, 0.13, 1), 'xpc': ('pmos', 0.6, 0.13, 1), 'xp2': ('pmos', 1.6, 0.15, 2),
 }
 UNIT_WIDTH = 3.52
 UNIT_HEIGHT = 4.2
