@@ -253,10 +253,12 @@ measured figures. Findings F come from the reading of the first cut, D from that
      - An over-range conversion's frame overlapped the next in-range conversion, and a conversion
        running into the next frame was read as a lost conversion and a double ``dclk``.
      - major
-     - Frames wider than the range get the extra room they need; each frame's ``dclk`` is paired
-       with it even when late, and a late, lost or doubled conversion is marked in the table.
-     - ``tests/test_convert.py`` (frame spacing, pairing of late, lost and extra ``dclk``);
-       ``convert`` at every corner with ``reltol=1e-4`` and the 5 ps step.
+     - Frames wider than the range get the extra room they need. A ``dclk`` is paired with the
+       clear before it and that clear with the last front edge before it, so a late conversion
+       keeps its own ``dclk``, the conversion it swallowed is marked lost, and a lost conversion
+       counts as a whole range wrong in ``code_error_lsb``.
+     - ``tests/test_convert.py`` (frame spacing, pairing of late, lost and extra ``dclk``, a late
+       conversion past its frame); ``convert`` at every corner with ``reltol=1e-4``.
    * - D1
      - With the loop at zero, an interval 0.02 ps from PD1's threshold made the lagging MUX wait
        95 ps at tt, so the code read 34 against 32.
@@ -291,5 +293,8 @@ measured figures. Findings F come from the reading of the first cut, D from that
        against 61 ps units turns code 59 into 61 at ss.
      - major
      - The unit is drawn as its own cell so that every stage runs on the extracted unit.
-     - ``signoff/wrasa_unit.toml`` (row ``lsb_unit``); ``convert`` prints each stage's step
-       (row ``step_error``). The stage-3 drawing is not done yet.
+     - ``signoff/wrasa_unit.toml`` (row ``lsb_unit`` on the extracted unit);
+       ``signoff/wrasa_stage3.toml`` (DRC, LVS, extraction of the drawn stage 3); ``signoff/wrasa.toml``
+       runs ``convert``, ``lsb`` and ``decision`` on the extracted unit and stage 3, with the other
+       stages' wire loads taken from stage 3's extraction; ``convert`` prints each stage's step
+       (row ``step_error``).

@@ -287,3 +287,20 @@ Detector reset, not taken in
    from 14.2 to 13.5 units at tt but the decision at 2 ps from 298.9 to 307.9 ps
    (``pdtrim --samples 0``). The reset is set by the select gates' three-device pull-down stacks
    and the filter nodes' recharge, not by the output devices alone.
+
+Drawn unit slower than its schematic at the slow corners
+   Cause: the first drawing added 3.3 fF of wiring (0.85 fF on the middle node, 0.8 fF on the
+   output with the next unit's input), about 15 ps at ss, so the extracted unit read 66.5 ps at ss
+   and 66.1 ps at ss_cold against 65 ps.
+   Fix: the output PMOS went from 1.05 to 1.6 um. ``signoff run signoff/wrasa_unit.toml`` read
+   63.4 ps at ss and 26.7 ps at ff; 1.2 um gave 65.1 ps at ss, and 1.8 and 2.0 um gave 63.4 and
+   63.7 ps, because the output's own drain then loads it as much as it drives.
+
+Extracted stage 3 steps short of four units
+   Cause: the drawn stage carries 13.6 fF of wire on each short leg's end and 9.8 fF on each long
+   leg's end, against 1 fF estimated, so the short leg slows more than the long one. With the
+   1.6 um unit the ``lsb`` deck on the extracted stage read 25.5 ps at ff and 58.1 ps at ss
+   against units of 26.5 and 63.3 ps (``signoff sim signoff/wrasa.toml lsb``).
+   Fix: not made yet. The unit was left where both ``lsb_unit`` and ``lsb_range`` hold (about 2 %
+   of margin on each), and the other stages carry the same wire loads, so their steps shrink alike.
+   Equal wiring on both leg ends in the drawing is the fix.
