@@ -52,6 +52,7 @@ signoff:
 
 plots:
 	$(PYTHON) -m wrasa.plot build/signoff/wrasa/spec/convert/tt --corner tt --out doc/transfer_tt.png
+	$(PYTHON) tools/layout.py --png
 
 layout:
 	$(PYTHON) tools/layout.py
