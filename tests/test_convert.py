@@ -245,3 +245,14 @@ def test_lsb_is_read_once_and_in_picoseconds():
     for log in ("", "lsb_ps = failed\n", "lsb_ps = 4.0e-11\n", "lsb_ps = 40\nlsb_ps = 41\n"):
         with pytest.raises(MeasureError):
             convert.parse_lsb(log)
+
+
+def test_a_stage_no_conversion_passed_cleanly_leaves_step_error_unprinted():
+    lsb = 40.0
+    frames = convert.plan_frames(lsb, convert.PARTS[0])
+    power = convert.analyse(synthetic(frames, lsb), frames, 1.2, "tt", power_frames=len(frames))
+    for frame in frames:
+        frame.passages = [passage for passage in frame.passages or [] if passage[0] != 4]
+    results = convert.figures(frames, power, "tt")
+    assert "step_error_lsb" not in results and "stage4_step_lsb" not in results
+    assert results["stages_without_step"] == 1 and results["code_error_lsb"] == 0

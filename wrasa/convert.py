@@ -24,6 +24,9 @@ TRIM_CODE = 4
 # cycle time is held over intervals up to the saturation checks; wider ones get room of their own
 RANGE_LSB = 33.0
 
+# the last frame's transient runs on this long, so a conversion late by up to 3 ns is still read
+LATE_ROOM = 3e-9
+
 # with in_b silent, in_a comes where a full-scale conversion would have it
 SILENT_SPAN = 32
 
@@ -230,6 +233,9 @@ def analyse(columns, frames, vdd, corner, power_frames=None):
         if dclk[index] is None:
             continue
         frame.dclk = dclk[index]
+        if frame.dclk + CODE_READ > time[-1]:
+            frame.status = "dclk too late to read"
+            continue
         frame.code = read_code(time, bits, frame.dclk + CODE_READ, vdd)
         first = firsts[index]
         clear = [edge for edge in clears if first < edge <= frame.dclk]
@@ -307,7 +313,7 @@ def stage_steps(frames, lsb_ps):
                 longs.append(delay_a if a_long else delay_b)
                 shorts.append(delay_b if a_long else delay_a)
         if not longs:
-            raise MeasureError(f"no conversion passed stage {k} at least 1 LSB from its threshold")
+            continue
         steps[k] = sum(longs) / len(longs) - sum(shorts) / len(shorts)
     return steps
 
@@ -340,10 +346,13 @@ def figures(frames, power, corner):
         "setup_margin_ps": min(margins) - FLOP_SETUP_PS[corner],
         "balance_codes_off": sum(frame not in done or frame.code not in (31, 32) for frame in balance),
     }
+    # a stage that no conversion passed cleanly has no step, and then step_error_lsb is not printed
     steps = stage_steps(done, frames[0].lsb_ps)
     for k, step in steps.items():
         results[f"stage{k}_step_lsb"] = step / frames[0].lsb_ps
-    results["step_error_lsb"] = max(abs(step / frames[0].lsb_ps - 2 ** (5 - k)) for k, step in steps.items())
+    results["stages_without_step"] = 5 - len(steps)
+    if len(steps) == 5:
+        results["step_error_lsb"] = max(abs(step / frames[0].lsb_ps - 2 ** (5 - k)) for k, step in steps.items())
     if power:
         results["power_mw"] = sum(power.values())
         results.update({f"power_{part}_mw": value for part, value in power.items()})
@@ -399,7 +408,8 @@ def pd1_balance(header, netlist, folder, vdd):
 def run_part(index, frames, vdd, header, netlist, folder, corner):
     part_folder = Path(folder) / f"part{index + 1}"
     part_folder.mkdir(parents=True, exist_ok=True)
-    stop = frames[-1].centre + PERIOD
+    # room for the last conversion to run late and still be read
+    stop = frames[-1].centre + PERIOD + LATE_ROOM
     run_batch(deck(frames, vdd, header, netlist, stop), part_folder, "convert", timeout=6 * 3600)
     columns = read_wrdata(part_folder / "convert.dat", ["v(dclk)"] + [f"i(v{supply})" for supply in SUPPLIES])
     normal = next((count for count, frame in enumerate(frames) if not in_range(frame)), len(frames))
