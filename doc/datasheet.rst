@@ -233,7 +233,32 @@ Power
 Layout
 ------
 
-@@LAYOUT@@
+``make layout`` draws the unit and stage 3 with ``tools/layout.py``: each device is a kit PCell
+(``SG13_dev`` ``nmos`` and ``pmos``) generated on its own in KLayout, and the script places and
+wires them with gdstk. The kit's standard cells are placed as references to the kit's GDS.
+
+The unit is 3.52 um by 4.2 um (19.2 um2). Units chain by abutment, ``in`` on the right edge and
+``out`` on the left, with ``clrb`` on a metal2 track across the cell. ``xp1`` shares its middle-node
+drain with ``xpc``, the foot is turned under ``xn1``, and the input fingers are strapped under the
+NMOS row, so the middle node carries 0.85 fF of wire and the output 0.37 fF.
+
+.. image:: layout_unit.png
+
+Stage 3 is about 109 um by 60 um (6523 um2) and carries 486 fF of wiring. The PD, trim array, latch
+and load flip-flop sit on the axis, the MUXes and the two flags in the row above, and the units in
+two rows above those: each reference chain runs out from the axis and its long leg folds back, and
+path b mirrors path a. The trim capacitors form a common-centroid row of 16 units with two dummies
+tied to ``vss``. The clear drivers sit in their own row on ``vddc``. ``vdd``, ``vddl`` and ``vddc``
+have separate wells over one substrate ``vss``. The PD, trim, MUX, flag and latch are drawn from
+their netlists, each as an NMOS and a PMOS row with a metal3 channel over each, and the stage's
+wiring runs on metal4 and metal5.
+
+.. image:: layout_stage3.png
+
+Both cells pass the kit's KLayout DRC with zero errors and match their schematics in netgen
+(@@LAYOUT_RUN@@). The extracted wire on the leg ends (13.6 fF on each short leg's end and 9.8 fF on
+each long leg's end) shortens stage 3's step to about 3.7 units at ss; the other stages carry the
+same wire loads, taken from this extraction, so their steps shrink alike.
 
 Known limits
 ------------

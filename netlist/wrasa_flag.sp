@@ -14,7 +14,7 @@ xnrb na ref_b nb vss sg13_lv_nmos w=1.2u l=0.13u $ same as xnra
 xngs nb g vss vss sg13_lv_nmos w=2u l=0.13u
 
 * precharge and hold until the clear
-xpc flagb clrb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ the stack is shut by g during the clear, no fight
+xpc flagb clrb vdd vdd sg13_lv_pmos w=2u l=0.13u $ recharges flagb and about 14 fF of wire within the clear; the stack is shut by g then, no fight
 xpk flagb flag vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper of the idle level
 xnk flagb flag nk vss sg13_lv_nmos w=0.3u l=0.13u $ holds a set flag
 xnkc nk clrb vss vss sg13_lv_nmos w=0.3u l=0.13u $ opens the hold during the clear

@@ -45,7 +45,7 @@ Set up, draw the layout and run the converter at the typical corner, then the te
 
 | Target | What it runs |
 | --- | --- |
-| `make layout` | Draws `wrasa_unit` and `wrasa_stage3` into `build/gds/` and their pictures in `doc/` |
+| `make layout` | Draws `wrasa_unit` and `wrasa_stage3` into `build/gds/` |
 | `make typ` | The whole converter at tt, printing each code beside its ideal code |
 | `make corners` | `convert` and `lsb` at tt, ss, ss_cold and ff side by side (`-j4`), recorded in `results/corners/` |
 | `make mc` | `pdtrim` and `unit_chain` with `SAMPLES` mismatch samples a corner, recorded in `results/mc/` |
@@ -53,7 +53,7 @@ Set up, draw the layout and run the converter at the typical corner, then the te
 | `make tables` | The gm/ID and inverter-delay tables in `tables/` |
 | `make test` | The unit tests of the measurement code |
 | `make signoff` | `signoff run signoff/wrasa.toml` |
-| `make plots` | The transfer plot `doc/transfer_tt.png` from the last sign-off run's tt folder |
+| `make plots` | The transfer plot `doc/transfer_tt.png` from the last sign-off run's tt folder, and the layout pictures `doc/layout_*.png` |
 
 ## Files
 
