@@ -304,3 +304,22 @@ Extracted stage 3 steps short of four units
    Fix: not made yet. The unit was left where both ``lsb_unit`` and ``lsb_range`` hold (about 2 %
    of margin on each), and the other stages carry the same wire loads, so their steps shrink alike.
    Equal wiring on both leg ends in the drawing is the fix.
+
+Converter on the drawn wiring
+   Cause: with every stage carrying stage 3's extracted wire (about 14 fF on each flag's precharged
+   node and 65 fF on stage 3's ``clrb``), the flags' 0.6 um precharge could not restore their
+   nodes within the clear, so every flag stayed set from power-up. Every stage then took its short
+   leg and the codes read 31 or 32 (CI run of 2026-12-22 on commit 0fd1852: ``code_error_lsb``
+   64, 21 conversions without exactly one ``dclk`` at tt).
+   Fix: a 2 um precharge. ``signoff sim signoff/wrasa.toml convert --corner tt`` then converted 26
+   of 27 conversions, with codes up to 3 LSB off: stage 1 steps 17.7 LSB and stage 2 8.8 LSB of
+   the extracted stage 3's 36.6 ps LSB, because the lumped wire estimates load the other stages'
+   leg ends differently from stage 3's distributed wiring. With stage 3 extracted and the other
+   stages on the earlier 1 to 5 fF estimates the same bench read ``code_error_lsb`` 3 and stage 1
+   17.9 LSB, the gain error that drawing only one stage gives.
+
+Calibration deck on the drawn wiring
+   Cause: not found yet. In ``calmode`` on the extracted cells at tt the first conversion passes
+   stage 1 with a shift of -0.69 ps on a 19.9 ps interval, but in the second conversion stage 1's
+   first reference unit rises and the next ones do not, although ``clrb`` and the MUX's dynamic
+   node are restored before it.
