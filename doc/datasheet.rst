@@ -55,7 +55,41 @@ Timing
 The slowest conversion in the range is a full-scale one. Its marks from the earlier input edge at
 tt, in the run named under Results, are:
 
-@@TIMELINE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Mark
+     - ps
+     - units of 36.6 ps
+   * - later input edge
+     - 1152
+     - 31.5
+   * - both fronts
+     - 1235
+     - 33.8
+   * - stages 1 to 5 (later output of each)
+     - 1635, 2030, 2450, 2897, 3289
+     - 44.7, 55.5, 67.0, 79.2, 89.9
+   * - stage-6 decision
+     - 3526
+     - 96.4
+   * - ``clr``
+     - 3621
+     - 99.0
+   * - ``dclk``
+     - 3885
+     - 106.3
+   * - idle
+     - 5715
+     - 156.3
+   * - re-armed
+     - 6066
+     - 165.9
+
+Each stage takes 10.5 to 12 units, against the plan's 4.5, and the return to idle takes 2.1 ns
+after ``clr`` on the drawn wiring, against 4.5 units. This conversion (code 63 at tt in
+``results/corners/convert_tt.txt``) drew a second ``dclk``, so the bench's ``cycle_ns`` of 5.50 ns
+comes from another conversion.
 
 Ports
 -----
@@ -223,12 +257,73 @@ other stages carry estimated wire loads.
 Results
 -------
 
-@@RESULTS@@
+Figures from the schematic with the unit and stage 3 extracted, and the other stages carrying stage
+3's extracted wire loads. ``convert`` and ``decision`` are the runs of 2026-12-22 in
+``results/corners/`` (``signoff sim signoff/wrasa.toml BENCH --corner C``, design of commit
+e581547); the other rows are from the CI run of the same design recorded in
+``results/ci-2026-12-22-drawn.md``.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Figure", "Limit", "tt", "ss", "ss_cold", "ff", "Status"
+   "Code error (LSB); a lost conversion counts 64", "1", "64", "64", "64", "64", "unmet"
+   "Conversions without exactly one ``dclk`` of their own, of 27", "", "1", "17", "13", "17", ""
+   "``cycle_ns`` (ns)", "4", "5.50", "7.72", "7.88", "3.20", "unmet except at ff"
+   "Power at 250 MS/s (mW)", "1.2 at tt", "1.79", "0.93", "0.84", "3.28", "unmet"
+   "LSB, ``lsb`` deck on the extracted stage 3 (ps)", "25 to 65", "36.6", "57.7", "56.6", "25.2", "met"
+   "Stage steps 1 to 5 (LSB)", "weights within 0.25", "17.7, 8.8, 4.19, 1.98, 0.80", "17.9, 8.9, 4.25, 1.96, -6.9", "18.1, 9.0, 4.30, 2.00, 0.83", "17.2, 8.6, 4.12, 1.95, 0.79", "unmet"
+   "Stage-6 latch to ``dclk`` less setup (ps)", "0", "23.1", "81.1", "-11.0", "34.1", "unmet at ss_cold"
+   "Balance-point conversions off 31 and 32, of 4", "0", "2", "2", "2", "4", "unmet"
+   "PD1 balance point (ps)", "", "-4.43", "-5.70", "-5.48", "-3.33", ""
+   "PD1 / PD3 decision at 1 LSB (ps)", "", "169 / 223", "266 / 357", "307 / 403", "110 / 145", ""
+   "PD1 / PD3 lagging short select at 1 LSB (units)", "N_ref = 5", "4.05 / 4.53", "4.04 / 4.55", "4.67 / 5.21", "3.95 / 4.41", ""
+   "PD1 / PD3 regeneration constant tau (ps)", "", "59.8 / 64.5", "57.3 / 96.0", "178 / 173", "27.4 / 34.6", ""
+   "PD1 / PD3 flag threshold (LSB)", "", "0.010 / 0.081", "0.015 / 0.104", "0.076 / 0.135", "0.005 / 0.060", ""
+   "Flags set at 1 LSB", "0", "0", "0", "0", "0", "met"
+   "Late margin at 0.001 ps from the balance (ps)", "0", "1269", "2093", "942", "819", "met"
+   "PD offset after trim, worst of 8 samples (LSB)", "0.25", "", "", "", "0.138 (worst of all corners)", "met"
+   "PD raw offset, nominal (LSB)", "", "0.126", "0.128", "0.120", "0.141", ""
+   "Trim step / span (ps)", "span 20", "5.9 / 41.1", "8.5 / 59.3", "6.9 / 48.3", "4.4 / 31.0", "met"
+   "PD lagging short select at 1 LSB / reset, ``pdtrim`` (units)", "", "4.24 / 13.7", "4.22 / 14.1", "4.93 / 14.1", "4.09 / 13.6", ""
+   "Both PD outputs high together, worst (V)", "0.2", "", "", "", "0.072 (worst)", "met"
+   "``cal_shift_lsb``", "0.02", "no value", "2.27", "0.0020", "0.0116", "unmet"
+   "Unit rising delay, sigma/mean of 30 samples", "0.025", "0.0158", "0.0179", "", "", "met"
+
+The stage-5 step at ss comes from a conversion whose stage 5 was released by its flag, so the mean
+of the two clean passages is negative. The LSB fitted to the codes is not given, because lost
+conversions make it meaningless on this design.
 
 Power
 -----
 
-@@POWER@@
+Power is the mean of each supply pin's current over the in-range conversions of ``convert`` at
+tt (``results/corners/convert_tt.txt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (supply)
+     - Budget (mW)
+     - tt (mW)
+   * - Units (``vddl``)
+     - 0.46
+     - 0.41
+   * - Clear network: strobe and local clear drivers (``vddc``)
+     - 0.2
+     - 0.69
+   * - PDs, trims, select gates, flags, MUXes, latches (``vdd``)
+     - 0.3
+     - 0.52
+   * - Fronts, correction, flip-flops (``vddp``)
+     - 0.12
+     - 0.17
+   * - Total
+     - 1.08
+     - 1.79
+
+The clear network draws most above its budget: stage 3's drawn ``clrb`` carries 65 fF of wire, and
+the other stages carry the same wire per unit.
 
 Layout
 ------
@@ -256,11 +351,19 @@ wiring runs on metal4 and metal5.
 .. image:: layout_stage3.png
 
 Both cells pass the kit's KLayout DRC with zero errors and match their schematics in netgen
-(@@LAYOUT_RUN@@). The extracted wire on the leg ends (13.6 fF on each short leg's end and 9.8 fF on
+(CI run of 2026-12-22 recorded in ``results/ci-2026-12-22-drawn.md``). The extracted wire on the leg ends (13.6 fF on each short leg's end and 9.8 fF on
 each long leg's end) shortens stage 3's step to about 3.7 units at ss; the other stages carry the
 same wire loads, taken from this extraction, so their steps shrink alike.
 
 Known limits
 ------------
 
-@@LIMITS@@
+Every row that is not met stands in ``signoff/pending`` with its figure, and each attempt at it is
+in ``doc/failures.rst``. The converter misses its code, cycle and power rows at the slow corners,
+and on the drawn wiring at tt as well. The decision loop is the cause: the PD's lagging short select
+comes about 4 to 5 units after the later input at 1 LSB, against the 2.5 units that N_ref = 3 needs,
+the MUX takes about 2.5 units against 1.5, and the PD resets in 13 to 15 units against 2.5. The
+drawn stage 3 adds 8 to 15 fF to each leg end, select and flag, which a compact hand drawing of the
+PD, MUX and flag would remove. In calibration on the drawn wiring at tt the second conversion of the
+``calmode`` deck does not pass stage 1, so ``cal_shift`` and ``cal_flag`` have no value yet; on the
+schematic with 6 um calibration pull-ups ``cal_shift_lsb`` read 0.014 at tt.

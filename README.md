@@ -28,7 +28,29 @@ and the strobe clears the whole converter after stage 6 has decided.
 
 ## Results
 
-@@README_RESULTS@@
+The unit and stage 3 are drawn. The figures below come from the schematic with the unit and stage 3
+extracted and the other stages carrying stage 3's extracted wire loads: `convert` and `decision` from
+the runs of 2026-12-22 in `results/corners/` (design of commit e581547), the rest from the CI run of
+the same design recorded in `results/ci-2026-12-22-drawn.md`. The model and the calibration logic are
+not built. Rows that are not met stand in `signoff/pending`; `doc/datasheet.rst` has the full table.
+
+| Figure | Limit | tt | ss | ss_cold | ff | Status |
+| --- | --- | --- | --- | --- | --- | --- |
+| Code error (LSB), a lost conversion counting 64 | 1 | 64 | 64 | 64 | 64 | unmet |
+| Conversions lost or doubled, of 27 | | 1 | 17 | 13 | 17 | |
+| `cycle_ns` (ns) | 4 | 5.50 | 7.72 | 7.88 | 3.20 | unmet |
+| Power at 250 MS/s (mW) | 1.2 | 1.79 | | | | unmet |
+| LSB, stage 3 extracted (ps) | 25 to 65 | 36.6 | 57.7 | 56.6 | 25.2 | met |
+| Worst stage step off its weight (LSB) | 0.25 | 1.73 | 7.87 | 2.12 | 1.24 | unmet |
+| Stage-6 latch to `dclk` less setup (ps) | 0 | 23.1 | 81.1 | -11.0 | 34.1 | unmet at ss_cold |
+| PD1 lagging short select at 1 LSB (units) | | 4.05 | 4.04 | 4.67 | 3.95 | |
+| PD1 regeneration constant (ps) | | 59.8 | 57.3 | 178 | 27.4 | |
+| Flags at 1 LSB, stages 1 and 3 | 0 | 0 | 0 | 0 | 0 | met |
+| Late margin at 0.001 ps from the balance, stages 1 and 3 (ps) | 0 | 1269 | 2093 | 942 | 819 | met |
+| PD offset after trim, worst of 8 samples at 4 corners (LSB) | 0.25 | | | | 0.138 | met |
+| `cal_shift_lsb` | 0.02 | no value | 2.27 | 0.0020 | 0.0116 | unmet |
+| Unit rising delay sigma/mean, 30 samples | 0.025 | 0.0158 | 0.0179 | | | met |
+| Extracted unit rising delay (ps) | 25 to 65 | 39.9 | 63.4 | 62.9 | 26.7 | met |
 
 ## Tools
 
