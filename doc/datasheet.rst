@@ -289,6 +289,7 @@ e581547); the other rows are from the CI run of the same design recorded in
    "Both PD outputs high together, worst (V)", "0.2", "", "", "", "0.072 (worst)", "met"
    "``cal_shift_lsb``", "0.02", "no value", "2.27", "0.0020", "0.0116", "unmet"
    "Unit rising delay, sigma/mean of 30 samples", "0.025", "0.0158", "0.0179", "", "", "met"
+   "Extracted unit rising delay in a chain (ps)", "25 to 65", "39.9", "63.4", "62.9", "26.7", "met"
 
 The stage-5 step at ss comes from a conversion whose stage 5 was released by its flag, so the mean
 of the two clean passages is negative. The LSB fitted to the codes is not given, because lost
