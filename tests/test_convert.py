@@ -256,3 +256,15 @@ def test_a_stage_no_conversion_passed_cleanly_leaves_step_error_unprinted():
     results = convert.figures(frames, power, "tt")
     assert "step_error_lsb" not in results and "stage4_step_lsb" not in results
     assert results["stages_without_step"] == 1 and results["code_error_lsb"] == 0
+
+
+def test_timeline_is_that_of_a_conversion_counted_in_cycle_ns(capsys):
+    lsb = 40.0
+    frames = convert.plan_frames(lsb, convert.PARTS[0])
+    convert.analyse(synthetic(frames, lsb), frames, 1.2, "tt", power_frames=len(frames))
+    convert.print_timeline(frames, lsb)
+    assert "slowest conversion" in capsys.readouterr().out
+    for frame in frames:
+        frame.status = "extra dclk"
+    convert.print_timeline(frames, lsb)
+    assert capsys.readouterr().out == ""

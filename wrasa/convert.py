@@ -429,7 +429,8 @@ def print_table(corner, lsb, balance, frames):
 
 
 def print_timeline(frames, lsb):
-    timed = [frame for frame in frames if frame.cycle_ns is not None and in_range(frame)]
+    # the same conversions that cycle_ns is taken over, so the timeline printed is that figure's
+    timed = [frame for frame in frames if frame.status in ("ok", "late") and frame.cycle_ns is not None and in_range(frame)]
     if not timed:
         return
     slowest = max(timed, key=lambda frame: frame.cycle_ns)
