@@ -171,19 +171,20 @@ Blocks
 Changes from the plan
 ---------------------
 
-* N_ref is 5 units, not 3. The PD's lagging short select comes 3.6 to 4.5 units after the later
-  input at 1 LSB (``pdtrim``), against the 2.5 units that N_ref = 3 needs, and 5 is the smallest
+* N_ref is 5 units, not 3. The PD's lagging short select comes 4.1 to 4.9 units after the later
+  input at 1 LSB (``pdtrim`` in the CI run of 2026-12-22 on the drawn design), against the 2.5 units that N_ref = 3 needs, and 5 is the smallest
   count that keeps it ahead of the lagging short leg at every corner.
 * The correction gates sit ahead of the output flip-flops, between the PD latches and the flags
   and the flip-flops' D inputs, so the six flip-flops capture the corrected code directly. The
   plan's extra flag flip-flops are not needed, and only the stage-6 path (latch, one
   ``sg13g2_mux2_1``) lies between the last decision and ``dclk``.
 * ``dclk`` follows ``clr`` through ``sg13g2_dlygate4sd1_1``. With two buffers it came 69.5 ps
-  after the stage-6 bit had settled at tt, 43 ps short of the flip-flop's 112.5 ps setup time.
+  after the stage-6 bit had settled at tt (``make corners`` of 2026-12-22 on the schematic), 43 ps short of the flip-flop's 112.5 ps setup time.
 * The short selects' calibration pull-ups are 6 um wide. At 0.3 um the MUX's own coupling pulled
   the select of the undecided side down while the PD's decision device held the other, so in
   calibration the decided side's MUX ran 7 ps faster and a half-LSB interval left stage 1
-  compressed by about 40 %. The wider device costs about 7 ps on the select's rising edge at tt.
+  compressed by about 40 %. The wider device costs about 7 ps on the select's rising edge at tt
+  (``pdtrim --samples 0`` and ``calmode`` on the schematic at tt, ``doc/failures.rst``).
 * The MUX keeps a 3 um foot under both branches, because without it the dynamic node could not be
   cleared at ss while a leg and its select were still high.
 
@@ -367,4 +368,5 @@ the MUX takes about 2.5 units against 1.5, and the PD resets in 13 to 15 units a
 drawn stage 3 adds 8 to 15 fF to each leg end, select and flag, which a compact hand drawing of the
 PD, MUX and flag would remove. In calibration on the drawn wiring at tt the second conversion of the
 ``calmode`` deck does not pass stage 1, so ``cal_shift`` and ``cal_flag`` have no value yet; on the
-schematic with 6 um calibration pull-ups ``cal_shift_lsb`` read 0.014 at tt.
+schematic with 6 um calibration pull-ups ``cal_shift_lsb`` read 0.014 at tt (design runs of
+``calmode`` in ``doc/failures.rst``).
