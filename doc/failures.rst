@@ -323,3 +323,18 @@ Calibration deck on the drawn wiring
    stage 1 with a shift of -0.69 ps on a 19.9 ps interval, but in the second conversion stage 1's
    first reference unit rises and the next ones do not, although ``clrb`` and the MUX's dynamic
    node are restored before it.
+
+MUX fired again after the clear
+   Cause: the strobe ended ``clr`` about 230 ps after it rose, set only by its own arming loop. On the
+   drawn wiring the detectors' selects fell 550 to 750 ps after ``clr`` and the legs 430 ps after it,
+   so when ``clrb`` rose and opened the MUX feet, a MUX whose select and short leg were still high
+   fired again. Stage 4's output rose a second time, a second ``clr`` and ``dclk`` followed, and the
+   next conversion began before the converter was idle (``convert`` at tt on commit e581547: 21
+   conversions read 3 to 26 LSB off, one lost). The same early end left stage 1's units uncleared
+   before the second conversion of ``calmode``, so its reference chain stopped after one unit.
+   Fix: the strobe holds ``clr`` while any trigger (either stage-6 output or the timeout) is high,
+   and stage 6 carries the other stages' select wire, so its detector resets with them. In a
+   one-conversion deck at tt on the extracted stage 3 ``clr`` now falls 1054 ps after it rises and
+   ``clrb`` reaches the feet about 400 ps after the last select has fallen. ``signoff sim
+   signoff/wrasa.toml calmode --corner tt`` then read ``cal_shift_lsb`` 0.0032 and a flag level of
+   1.8 mV.

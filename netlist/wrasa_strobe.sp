@@ -5,15 +5,24 @@ Xboth bothb a6 b6 vdd vss sg13g2_nand2_1
 Xtwait twait bothb vdd vss sg13g2_buf_1
 Xtmo timeout twait vdd vss sg13g2_inv_2
 
-* fire = not(armed and (op or on or timeout))
+* fire = not((armed or clr) and (op or on or timeout) or clr and held)
+* clr is held until the triggers have fallen, because a mux whose select is still up when its foot opens fires
+* again; stage 6 carries the same select loads as the others, and the release takes about 400 ps after its reset at tt
 Xno fire op nt vss sg13_lv_nmos w=2.0u l=0.13u $ decision edge, small load on the pd output
 Xnn fire on nt vss sg13_lv_nmos w=2.0u l=0.13u $ same as op so both pd outputs see one load
 Xnt fire timeout nt vss sg13_lv_nmos w=2.0u l=0.13u
 Xna nt armed vss vss sg13_lv_nmos w=4.0u l=0.13u $ one clr a conversion
-Xpa fire armed vdd vdd sg13_lv_pmos w=6.0u l=0.13u $ ends the clr once armed falls, which sets its width
+Xnc1 nt clr vss vss sg13_lv_nmos w=1.0u l=0.13u $ holds fire low from the fall of armed until held is up
+Xnh fire clr nh vss sg13_lv_nmos w=1.0u l=0.13u
+Xnl nh held vss vss sg13_lv_nmos w=1.0u l=0.13u
+Xpa pc armed vdd vdd sg13_lv_pmos w=1.0u l=0.13u $ static, the release is xpr
+Xpc1 pa clr pc vdd sg13_lv_pmos w=1.0u l=0.13u
 Xpo po op vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 Xpn pt on po vdd sg13_lv_pmos w=1.0u l=0.13u
-Xpt fire timeout pt vdd sg13_lv_pmos w=1.0u l=0.13u
+Xpt pa timeout pt vdd sg13_lv_pmos w=1.0u l=0.13u
+Xph fire clr pa vdd sg13_lv_pmos w=1.0u l=0.13u
+Xpl fire held pa vdd sg13_lv_pmos w=1.0u l=0.13u
+Xpr fire release vdd vdd sg13_lv_pmos w=6.0u l=0.13u $ ends the clr, on only while the pull-down is off
 
 * clr driver
 Xpc clr fire vdd vdd sg13_lv_pmos w=10.0u l=0.13u $ one stage from fire keeps the decision-to-clr delay short
@@ -22,6 +31,8 @@ Xnc clr fire vss vss sg13_lv_nmos w=5.0u l=0.13u
 * rearm once the clr has ended and no trigger is left
 Xclrb clrb clr vdd vss sg13g2_inv_1
 Xtrig trigb op on timeout vdd vss sg13g2_nor3_1
+Xheld held trigb vdd vss sg13g2_inv_1
+Xrelease release clr trigb vdd vss sg13g2_nand2_1
 Xidle idle trigb clrb vdd vss sg13g2_and2_1
 Xarmed armed clr armedb vdd vss sg13g2_nor2_2
 Xarmedb armedb armed idle vdd vss sg13g2_nor2_1

@@ -109,6 +109,9 @@ def stage6():
     L += ['* estimated wire loads',
           f'cw_op op vss {STAGE3_WIRING["op"]}f $ same as the stages with legs',
           f'cw_on on vss {STAGE3_WIRING["op"]}f $ same as the stages with legs',
+          f'cw_long_a long_a vss {STAGE3_WIRING["long_select"]}f', f'cw_long_b long_b vss {STAGE3_WIRING["long_select"]}f',
+          f'cw_short_a short_a vss {STAGE3_WIRING["short_select"]}f $ the strobe ends clr on this detector\'s reset, so it resets like the others',
+          f'cw_short_b short_b vss {STAGE3_WIRING["short_select"]}f',
           '.ends wrasa_stage6']
     return '\n'.join(L) + '\n'
 

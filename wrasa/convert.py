@@ -68,6 +68,10 @@ def interval(value, unit, lsb_ps, balance_ps):
     raise ValueError(f"unknown interval unit {unit!r}")
 
 
+def needs_balance(part):
+    return any(unit == "balance" for _, _, unit in part)
+
+
 def plan_frames(lsb_ps, sequence=SEQUENCE, balance_ps=0.0):
     """Frames at bin centres of the corner's own LSB; a frame wider than the range gets the extra room it needs."""
     frames, centre, previous = [], FIRST_CENTRE, None
@@ -450,10 +454,18 @@ def main():
     power, results = {}, None
     try:
         lsb = measure_lsb(header, netlist, folder)
-        balance = pd1_balance(header, netlist, folder, vdd)
-        parts = [plan_frames(lsb, part, balance) for part in PARTS]
-        with ThreadPoolExecutor(max_workers=len(parts)) as pool:
-            jobs = [pool.submit(run_part, index, part, vdd, header, netlist, folder, corner) for index, part in enumerate(parts)]
+
+        # lists without a balance conversion run while PD1's balance is searched
+        parts, jobs = [None] * len(PARTS), [None] * len(PARTS)
+        with ThreadPoolExecutor(max_workers=len(PARTS) + 1) as pool:
+            search = pool.submit(pd1_balance, header, netlist, folder, vdd)
+            for waits in (False, True):
+                if waits:
+                    balance = search.result()
+                for index, part in enumerate(PARTS):
+                    if needs_balance(part) == waits:
+                        parts[index] = plan_frames(lsb, part, balance if waits else 0.0)
+                        jobs[index] = pool.submit(run_part, index, parts[index], vdd, header, netlist, folder, corner)
             outcomes = [job.result() for job in jobs]
         frames = [frame for part in parts for frame in part]
         counted = sum(count for _, count in outcomes)
