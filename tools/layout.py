@@ -120,6 +120,8 @@ UNIT_DEVICES = {
 }
 UNIT_WIDTH = 3.52
 UNIT_HEIGHT = 4.2
+# the short and long leg ends of a path sit this far apart, in the unit row and in the mux
+LEG_PITCH = UNIT_WIDTH + 1.0
 
 
 def draw_unit(pcells):
@@ -215,7 +217,7 @@ def draw_unit(pcells):
 # blocks drawn from their netlists
 SUPPLY = {'nmos': 'vss', 'pmos': 'vdd'}
 FINGER = 1.3
-TRACK = 1.0
+TRACK = 0.5
 LINE = 1.0
 DROP = 0.5
 SLOT_GAP = 0.6
@@ -268,13 +270,25 @@ def block_order(name, devices):
     return rest + row
 
 
-def pack(spans, weight):
-    """Tracks for (low, high, net) spans, the nets with most stubs nearest the row: {net: (index, low, high)}, count."""
+# the mux branches are drawn alike and start at the same x in both rows, so that the short and the
+# long input carry the same wire
+MUX_ORDER = {'nmos': ['xnis', 'xnss', 'xnil', 'xnsl', 'xnf', 'xno', 'xncl'],
+             'pmos': ['xppx2', 'xppl1', 'xpps2', 'xppx1', 'xpps1', 'xppl2', 'xpcx', 'xpo']}
+MUX_ALIGNED = ('xnil', 'xppx1')
+TWINS = {'long': 'short'}
+
+
+def pack(spans, weight, twins={}):
+    """Tracks for (low, high, net) spans, twins first and on one row, then the nets with most stubs
+    nearest the row: {net: (index, low, high)}, count."""
     tracks, rows = {}, []
-    for low, high, net in sorted(spans, key=lambda s: (-weight[s[2]], s[0])):
+    paired = set(twins) | set(twins.values())
+    for low, high, net in sorted(spans, key=lambda s: (s[2] not in paired, -weight[s[2]], s[0])):
         high = max(high, low + 1.0)
-        for i, row in enumerate(rows):
-            if all(high + 1.4 < a or b + 1.4 < low for a, b in row):
+        first = [tracks[twins[net]][0]] if twins.get(net) in tracks else []
+        for i in first + [i for i in range(len(rows)) if i not in first]:
+            row = rows[i]
+            if all(high + 1.0 < a or b + 1.0 < low for a, b in row):
                 row.append((low, high))
                 tracks[net] = (i, low, high)
                 break
@@ -287,8 +301,8 @@ def pack(spans, weight):
 def room(tracks, net, width):
     """How far a track may be drawn out for a via without nearing the tracks beside it on its row."""
     i, low, high = tracks[net]
-    left = max([0.2] + [b + 0.505 for n, (j, a, b) in tracks.items() if j == i and b < low])
-    right = min([width - 0.2] + [a - 0.505 for n, (j, a, b) in tracks.items() if j == i and a > high])
+    left = max([0.2, low - 1.0] + [b + 0.505 for n, (j, a, b) in tracks.items() if j == i and b < low])
+    right = min([width - 0.2, high + 1.0] + [a - 0.505 for n, (j, a, b) in tracks.items() if j == i and a > high])
     return left, right
 
 
@@ -303,13 +317,14 @@ def terminals_of(device, x0, box, columns):
     return [(net, x) for net, x in found.items() if net != SUPPLY[kind]]
 
 
-def arrange(rows, shapes):
+def arrange(rows, shapes, starts={}):
     """Slots for the devices of each row in the given order: (device, x0, box, columns, fingers)."""
     slots = []
     for row in rows.values():
         x = 0.6
         for device in row:
             box, columns, fingers = shapes[device[0]]
+            x = max(x, starts.get(device[0], 0))
             slots.append((device, x, box, columns, fingers))
             x += box[2] - box[0] + SLOT_GAP
     return slots
@@ -319,11 +334,17 @@ def arrange(rows, shapes):
 # the selects fall through 0.3 um devices at reset, so their wiring must stay lightest
 WEIGHT = {'xp': 4, 'xn': 4, 'fp': 4, 'fn': 4, 'x': 4, 'ip': 2, 'in': 2, 'tp': 2, 'tn': 2, 'op': 2, 'on': 2,
           'long_a': 6, 'short_a': 6, 'long_b': 6, 'short_b': 6, 'sel_long': 6, 'sel_short': 6, 'flagb': 3,
-          'short': 2, 'long': 2, 'pl': 2, 'ps': 2, 'cal': 0.3, 'calb': 0.3}
+          'short': 2, 'long': 2, 'pl': 2, 'ps': 2, 'ref_a': 6, 'ref_b': 6, 'cal': 0.3, 'calb': 0.3}
 
 
-def wire_length(slots):
-    spans = {}
+# where the stage wants each port, as a fraction of the block width; path a is on the left
+ANCHOR = {'wrasa_pd': {'ip': 0.3, 'in': 0.7,
+                       'flagb': 0.5, 'op': 1.0, 'on': 1.0, 'tp': 0.0, 'tn': 0.0},
+          'wrasa_flag': {'ref_a': 0.0, 'short_a': 0.0, 'ref_b': 1.0, 'short_b': 1.0, 'flagb': 0.5}}
+
+
+def wire_length(slots, anchors={}):
+    spans = {net: (x, x) for net, x in anchors.items()}
     for device, x0, box, columns, fingers in slots:
         for net, x in terminals_of(device, x0, box, columns):
             low, high = spans.get(net, (x, x))
@@ -331,10 +352,14 @@ def wire_length(slots):
     return sum(WEIGHT.get(net, 1) * (high - low) for net, (low, high) in spans.items())
 
 
-def improve(rows, shapes, fixed=()):
-    """Annealed swaps within each row to shorten the nets; the order of the fixed devices stays."""
+def improve(rows, shapes, fixed=(), anchors={}):
+    """Annealed swaps within each row to shorten the nets, each port drawn toward its anchor; the order
+    of the fixed devices stays."""
     random = __import__('random').Random(1)
-    cost = best = wire_length(arrange(rows, shapes))
+    slots = arrange(rows, shapes)
+    width = max(x0 + box[2] - box[0] for device, x0, box, columns, fingers in slots)
+    anchors = {net: 0.6 + share * (width - 0.6) for net, share in anchors.items()}
+    cost = best = wire_length(slots, anchors)
     kept = {kind: list(row) for kind, row in rows.items()}
     steps = 30000
     for step in range(steps):
@@ -345,7 +370,7 @@ def improve(rows, shapes, fixed=()):
         if i == j or row[i][0] in fixed or row[j][0] in fixed:
             continue
         row[i], row[j] = row[j], row[i]
-        new = wire_length(arrange(rows, shapes))
+        new = wire_length(arrange(rows, shapes), anchors)
         if new < cost or random.random() < __import__('math').exp((cost - new) / max(heat, 1e-3)):
             cost = new
             if cost < best:
@@ -362,8 +387,14 @@ def plan_block(name, pcells):
     devices = block_order(name, devices)
     shapes = {d[0]: pcell_shape(pcells[mos_name(d[1], d[5], d[6], d[7])]) for d in devices}
     rows = {kind: [d for d in devices if d[1] == kind] for kind in ('nmos', 'pmos')}
-    rows = improve(rows, shapes, fixed={d[0] for d in devices if d[0].startswith('xc')})
-    slots = arrange(rows, shapes)
+    if name == 'wrasa_mux':
+        named = {d[0]: d for d in devices}
+        rows = {kind: [named[n] for n in order] for kind, order in MUX_ORDER.items()}
+        start = max([x0 for device, x0, *_ in arrange(rows, shapes) if device[0] in MUX_ALIGNED] + [0.6 + LEG_PITCH])
+        slots = arrange(rows, shapes, dict.fromkeys(MUX_ALIGNED, start))
+    else:
+        rows = improve(rows, shapes, {d[0] for d in devices if d[0].startswith('xc')}, ANCHOR.get(name, {}))
+        slots = arrange(rows, shapes)
     heights = {kind: max([0.3] + [shapes[d[0]][0][3] - shapes[d[0]][0][1] for d in rows[kind]]) for kind in rows}
     cursor = {kind: max([0.6] + [x0 + box[2] - box[0] + SLOT_GAP for device, x0, box, c, f in slots if device[1] == kind])
               for kind in rows}
@@ -374,7 +405,7 @@ def plan_block(name, pcells):
 
     # links between the two channels, each at its own x
     links, taken = {}, []
-    for net in sorted(set(stubs['nmos']) & set(stubs['pmos'])):
+    for net in sorted(set(stubs['nmos']) & set(stubs['pmos']), key=lambda n: (n not in set(TWINS) | set(TWINS.values()), n in TWINS, n)):
         xs = sorted(stubs['nmos'][net] + stubs['pmos'][net])
         want = snap(xs[len(xs) // 2])
         x = next(snap(want + sign * k * 0.05) for k in range(4000) for sign in (1, -1)
@@ -387,7 +418,7 @@ def plan_block(name, pcells):
         for net, xs in stubs[kind].items():
             xs = xs + ([links[net]] if net in links else [])
             spans.append((min(xs), max(xs), net))
-        tracks[kind] = pack(spans, {net: WEIGHT.get(net, 1) * len(xs) for net, xs in stubs[kind].items()})
+        tracks[kind] = pack(spans, {net: WEIGHT.get(net, 1) * len(xs) for net, xs in stubs[kind].items()}, TWINS)
     width = max(cursor.values()) - SLOT_GAP + 0.45
     return dict(name=name, ports=ports, slots=slots, tracks=tracks, links=links, width=width, heights=heights)
 
@@ -490,7 +521,8 @@ def draw_block(plan, pcells, n_height, p_height, counts):
 
 
 # stage 3
-BLOCKS = ['wrasa_pd', 'wrasa_trim', 'wrasa_latch', 'wrasa_flag', 'wrasa_mux']
+ROWS = [['wrasa_pd', 'wrasa_trim', 'wrasa_latch'], ['wrasa_flag', 'wrasa_mux']]
+BLOCKS = [name for row in ROWS for name in row]
 KIT_ROW = 3.78
 
 
@@ -524,18 +556,18 @@ class Placed:
             drawing.place(self.cell, self.x, self.y, mirror=self.flip_y)
 
 
-def draw_stage(unit, blocks, plans, kit):
+def draw_stage(unit, blocks, plans, kit, trims):
     """Kit row of clear drivers at the bottom; the detector, trim, latch and flip-flop load above it;
     the muxes and flags above those; then the units, whose long legs fold back in a second row so that
     every leg ends near the axis."""
     stage = Drawing('wrasa_stage3')
     M1, M2 = METAL[1], METAL[2]
-    Hb = plans['wrasa_pd']['height']
+    Ha, Hb = plans['wrasa_pd']['height'], plans['wrasa_mux']['height']
     Hu = UNIT_HEIGHT
     W = UNIT_WIDTH
     G = 0.8
     row_a = KIT_ROW + G
-    row_b = row_a + Hb + G
+    row_b = row_a + Ha + G
     row_u1 = row_b + Hb + G
     row_u2 = row_u1 + 2 * Hu + G
     width = {name: plans[name]['width'] for name in plans}
@@ -588,21 +620,19 @@ def draw_stage(unit, blocks, plans, kit):
     for pin, net in (('D', 'qb'), ('CLK', 'vss'), ('RESET_B', 'vdd')):
         x0, y0, x1, y1 = pins[pin]
         add(net, 'kit', *dff.at((x0 + x1) / 2, (y0 + y1) / 2), x1 - x0 < y1 - y0)
-    stage.rect(M1, dff_x, row_a + 3.56, dff_x + 12.96, row_a + Hb + 0.22)
+    stage.rect(M1, dff_x, row_a + 3.56, dff_x + 12.96, row_a + Ha + 0.22)
     row_a_span = (trim_x, dff_x + 12.96)
 
-    # muxes and flags either side of the axis
+    # flag on the axis between the muxes, its load above it between the unit rows
     mux_nets = lambda p: f'{p}_ref {p}_long long_{p} short_{p} clrl clrb {p}_out vdd vss'.split()
-    total = 2 * width['wrasa_mux'] + 2 * width['wrasa_flag'] + 3 * gap
-    x = -total / 2
-    block_at('wrasa_mux', x, row_b, nets=mux_nets('a'))
-    x += width['wrasa_mux'] + gap
-    block_at('wrasa_flag', x, row_b, nets='a_ref b_ref short_a short_b clrl clrb flag flagb vdd vss'.split())
-    x += width['wrasa_flag'] + gap
-    block_at('wrasa_flag', x, row_b, nets='a_long b_long vdd vdd clrl clrb - - vdd vss'.split())
-    x += width['wrasa_flag'] + gap
-    block_at('wrasa_mux', x + width['wrasa_mux'], row_b, flip_x=True, nets=mux_nets('b'))
-    row_b_span = (-total / 2, total / 2)
+    flag_x = -width['wrasa_flag'] / 2
+    block_at('wrasa_flag', flag_x, row_b, nets='a_ref b_ref short_a short_b clrl clrb flag flagb vdd vss'.split())
+    block_at('wrasa_flag', flag_x, row_u1, nets='a_long b_long vdd vdd clrl clrb - - vdd vss'.split())
+    mux_x = -flag_x + gap
+    block_at('wrasa_mux', -mux_x, row_b, flip_x=True, nets=mux_nets('a'))
+    block_at('wrasa_mux', mux_x, row_b, nets=mux_nets('b'))
+    row_b_span = (-mux_x - width['wrasa_mux'], mux_x + width['wrasa_mux'])
+    add('vdd', 'rail', flag_x + 1.0, -flag_x - 1.0, row_u1 + Hb)
 
     # local clear drivers on their own supply, under the flip-flop where no block link runs, offset so
     # that no pin sits under a flip-flop pin
@@ -621,8 +651,8 @@ def draw_stage(unit, blocks, plans, kit):
     kit_span = (kit_start, x)
 
     # units: the rest of the long leg and the short leg next to the muxes, the reference row running out
-    # from the axis above them, so that every leg ends near the axis and near the muxes
-    axis_gap = 1.0
+    # from the flag load above them, so that every leg ends near the axis and near the muxes
+    axis_gap = -flag_x + 2.3
     for path, sign in (('a', -1), ('b', 1)):
         for i, name in enumerate(['r1', 'r2', 'r3', 'r4', 'l1']):
             outer = axis_gap + (i + 1) * W
@@ -634,7 +664,7 @@ def draw_stage(unit, blocks, plans, kit):
                 add(f'{path}_l1', 'unit', *placed.at(0.45, 2.21))
                 stage.rect(M1, *placed.at(0.305, 2.105), *placed.at(0.92, 2.315))
         for j, name in enumerate(['s', 'l5', 'l4', 'l3', 'l2']):
-            inner = axis_gap + 1.0 + j * W + (1.0 if j else 0.0)
+            inner = axis_gap + 1.0 + j * W + (LEG_PITCH - W if j else 0.0)
             placed = Placed(unit, sign * inner, row_u1, flip_x=sign < 0)
             placed.put(stage)
             if name in ('s', 'l2'):
@@ -642,30 +672,36 @@ def draw_stage(unit, blocks, plans, kit):
             if name in ('s', 'l5'):
                 add(f'{path}_ref' if name == 's' else f'{path}_long', 'unit', *placed.at(0.45, 2.21))
                 stage.rect(M1, *placed.at(0.305, 2.105), *placed.at(0.92, 2.315))
+
+    # unit rails, wells and clear tracks on each side, joined in the gap beside the flag load; the lower
+    # vss rails meet at the flag load's rail
     span = axis_gap + 5 * W + 2.0
     clear_local = 1.90 + 0.62 + 1.1
-    for base, flip in ((row_u1, 1), (row_u2, -1)):
-        stage.rect(M1, -span, base - 0.22, span, base + 0.22)
-        stage.rect(M1, -span, base + flip * Hu - 0.22, span, base + flip * Hu + 0.22)
-        stage.rect(M2, -span, base + flip * clear_local - 0.1, span, base + flip * clear_local + 0.1)
-        stage.rect(M2, -span, base - 0.1, span, base + 0.1)
-        add('clrb', 'unit', -0.9 if flip > 0 else -0.3, base + flip * clear_local, 2)
-        add('clrl', 'unit', 0.3 if flip > 0 else 0.9, base, 2)
-    stage.rect(M1, -span, row_u1 + Hu, span, row_u2 - Hu)
-    stage.rect(NWELL, -span - 0.24, row_u1 + 2.21, span + 0.24, row_u2 - 2.21)
     for side in (-1, 1):
+        near, edge = side * axis_gap, side * (-flag_x + 0.5)
+        for base, flip in ((row_u1, 1), (row_u2, -1)):
+            stage.rect(M1, side * -flag_x if flip > 0 else near, base - 0.22, side * span, base + 0.22)
+            stage.rect(M1, near, base + flip * Hu - 0.22, side * span, base + flip * Hu + 0.22)
+            stage.rect(M2, edge, base + flip * clear_local - 0.1, side * span, base + flip * clear_local + 0.1)
+            stage.rect(M2, edge, base - 0.1, side * span, base + 0.1)
+            add('clrl', 'unit', side * (axis_gap - (0.9 if flip > 0 else 1.5)), base, 2)
+        stage.rect(M2, near - side * 0.4, row_u1 + clear_local, near - side * 0.2, row_u2 - clear_local)
+        add('clrb', 'unit', near - side * 0.3, (row_u1 + row_u2) / 2, 2)
+        stage.rect(M1, near, row_u1 + Hu, side * span, row_u2 - Hu)
+        stage.rect(NWELL, near - side * 0.24, row_u1 + 2.21, side * (span + 0.24), row_u2 - 2.21)
         stage.rect(M1, side * span, row_u1 - 0.22, side * (span + 1.0), row_u1 + 0.22)
         stage.rect(M1, side * span, row_u2 - 0.22, side * (span + 1.0), row_u2 + 0.22)
         stage.rect(M1, side * (span + 0.6), row_u1 - 0.22, side * (span + 1.0), row_u2 + 0.22)
+        add('vddl', 'rail', *sorted((near + side * 1.0, side * (span - 1.0))), row_u1 + Hu)
 
     # rails and well across the gaps of each row; the rows meet rail to rail only at the kit row
-    for (x0, x1), y in ((row_b_span, row_b), (row_a_span, row_a)):
+    for (x0, x1), y, H in ((row_b_span, row_b, Hb), (row_a_span, row_a, Ha)):
         stage.rect(M1, x0, y - 0.22, x1, y + 0.22)
-        stage.rect(M1, x0, y + Hb - 0.22, x1, y + Hb + 0.22)
-        stage.rect(NWELL, x0 - 0.24, y + Hb - 2.0, x1 + 0.24, y + Hb + 0.39)
+        stage.rect(M1, x0, y + H - 0.22, x1, y + H + 0.22)
+        stage.rect(NWELL, x0 - 0.24, y + H - 2.0, x1 + 0.24, y + H + 0.39)
     stage.rect(M1, kit_span[0], KIT_ROW, kit_span[1], row_a)
     stage.rect(M1, span, row_u1 - 0.22, span + 5.0, row_u1 + 0.22)
-    add('vdd', 'rail', row_a_span[0] + 1.0, row_a_span[1] - 1.0, row_a + Hb)
+    add('vdd', 'rail', row_a_span[0] + 1.0, row_a_span[1] - 1.0, row_a + Ha)
     add('vdd', 'rail', row_b_span[0] + 1.0, row_b_span[1] - 1.0, row_b + Hb)
     add('vss', 'rail', row_a_span[0] + 1.0, row_a_span[1] - 1.0, row_a)
     add('vss', 'rail', row_b_span[0] + 1.0, row_b_span[1] - 1.0, row_b)
@@ -678,29 +714,34 @@ def draw_stage(unit, blocks, plans, kit):
             others += [sum(o[3] for o in opts) / len(opts) for opts in options_list if opts is not options]
             centre = sum(others) / len(others) if others else options[0][3]
             terminals.setdefault(net, []).append(min(options, key=lambda o: abs(o[3] - centre)))
-    route(stage, terminals, links)
+    route(stage, terminals, links, {(f'{path}_long', f'{path}_ref'): trims[path] for path in trims})
 
     # supply labels
     stage.pin('vss', 1, row_a_span[0], row_a - 0.22, row_a_span[0] + 2, row_a + 0.22)
-    stage.pin('vdd', 1, row_a_span[0], row_a + Hb - 0.22, row_a_span[0] + 2, row_a + Hb + 0.22)
+    stage.pin('vdd', 1, row_a_span[0], row_a + Ha - 0.22, row_a_span[0] + 2, row_a + Ha + 0.22)
     stage.pin('vddl', 1, -span, row_u1 + Hu - 0.22, -span + 2, row_u1 + Hu + 0.22)
     stage.pin('vddc', 1, kit_span[0], -0.22, kit_span[0] + 1, 0.22)
     return stage
 
 
-def route(stage, terminals, obstacles=()):
-    """Metal5 along, metal4 across: each net gets one metal5 track, each terminal a metal4 drop to it."""
+def route(stage, terminals, obstacles=(), trims={}):
+    """Metal5 along, metal4 across: each net gets one metal5 track, each terminal a metal4 drop to it.
+    trims: {(net, other): um}, the line of net drawn out away from the axis by that much where positive,
+    that of other where negative."""
     M4, M5 = METAL[4], METAL[5]
     level = lambda t: t[3] if t[0] in ('track', 'rail') else t[2]
     ys = [level(t) for ts in terminals.values() for t in ts]
     low, high = snap(min(ys) - 1.0), max(ys) + 1.0
     candidates = [snap(low + i * LINE) for i in range(int((high - low) / LINE) + 1)]
-    used5, used4, lines = {}, list(obstacles), {}
+    used5, used4, lines, drawn = {}, list(obstacles), {}, {}
+    trimmed = {net for pair in trims for net in pair}
     order = sorted(terminals, key=lambda n: -len(terminals[n]))
     for net in order:
-        xs = [t[1] if t[0] not in ('track', 'rail') else (t[1] + t[2]) / 2 for t in terminals[net]]
+        reach = [(t[4], t[5]) if t[0] == 'track' else (t[1], t[2]) if t[0] == 'rail' else (t[1], t[1]) for t in terminals[net]]
         centre_y = sum(level(t) for t in terminals[net]) / len(terminals[net])
-        x0, x1 = min(xs) - 0.5, max(xs) + 0.5
+        x0, x1 = min(r[0] for r in reach) - 0.5, max(r[1] for r in reach) + 0.5
+        if net in trimmed:
+            x0, x1 = (x0 - TRIM_ROOM, x1) if x0 + x1 < 0 else (x0, x1 + TRIM_ROOM)
         fixed = [t for t in terminals[net] if t[0] not in ('track', 'rail')]
         # a line keeps 2 um from any other that runs alongside it, where it can
         options = [(spread, y) for spread in (2.0, LINE) for y in sorted(candidates, key=lambda c: abs(c - centre_y))]
@@ -742,10 +783,19 @@ def route(stage, terminals, obstacles=()):
         xs = [p[0] for p in points]
         left, right = min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.65)
         stage.rect(M5, left, y5 - 0.105, right, y5 + 0.105)
+        drawn[net] = (left, right, y5)
         if net in STAGE_PORTS:
             stage.pin(net, 5, left, y5 - 0.105, right, y5 + 0.105)
+    for pair, length in trims.items():
+        left, right, y5 = drawn[pair[length < 0]]
+        extra = min(abs(length), TRIM_ROOM - 0.5)
+        if left + right < 0:
+            stage.rect(M5, left - extra, y5 - 0.105, left, y5 + 0.105)
+        else:
+            stage.rect(M5, right, y5 - 0.105, right + extra, y5 + 0.105)
 
 
+TRIM_ROOM = 16.0
 STAGE_PORTS = 'a_in b_in a_out b_out q qb flag trim_0 trim_1 trim_2 cal clr'.split()
 
 
@@ -791,6 +841,26 @@ def picture(gds, png, size):
     os.unlink(script.name)
 
 
+# metal5 trim along a leg end, fF per um
+TRIM_SLOPE = -0.08
+
+
+def leg_skew():
+    """Extracted capacitance of each path's short leg end less that of its long leg end, in fF."""
+    run = subprocess.run(['signoff', 'extract', 'signoff/wrasa_stage3.toml', 'wrasa_stage3'], cwd=ROOT,
+                         capture_output=True, text=True)
+    netlist = ROOT / 'build' / 'extracted' / 'wrasa_stage3.spice'
+    if run.returncode or 'FAIL' in run.stdout or not netlist.exists():
+        return None
+    total = {}
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in 'Cc':
+            for net in words[1:3]:
+                total[net] = total.get(net, 0) + float(words[3]) * 1e15
+    return {path: total[f'{path}_ref'] - total[f'{path}_long'] for path in 'ab'}
+
+
 def write(drawing, path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(drawing.cell, *drawing.cell.dependencies(True))
@@ -808,16 +878,36 @@ def main():
     write(unit, OUT / 'wrasa_unit.gds')
 
     plans = {name: plan_block(name, pcells) for name in BLOCKS}
-    n_height = max(p['heights']['nmos'] for p in plans.values())
-    p_height = max(p['heights']['pmos'] for p in plans.values())
-    counts = [max(p['tracks'][kind][1] for p in plans.values()) for kind in ('nmos', 'pmos')]
-    blocks = {name: draw_block(plans[name], pcells, n_height, p_height, counts) for name in BLOCKS}
+    blocks = {}
+    for row in ROWS:
+        group = [plans[name] for name in row]
+        n_height = max(p['heights']['nmos'] for p in group)
+        p_height = max(p['heights']['pmos'] for p in group)
+        counts = [max(p['tracks'][kind][1] for p in group) for kind in ('nmos', 'pmos')]
+        for name in row:
+            blocks[name] = draw_block(plans[name], pcells, n_height, p_height, counts)
     for name, block in blocks.items():
         write(block, OUT / f'{name}.gds')
     kit_library = gdstk.read_gds(str(STDCELLS))
     kit = {cell.name: cell for cell in kit_library.cells}
-    stage = draw_stage(unit.cell, {n: b.cell for n, b in blocks.items()}, plans, kit)
-    write(stage, OUT / 'wrasa_stage3.gds')
+
+    # the two leg ends of a path see different neighbours, so the lighter one is drawn out until the
+    # extraction finds both alike; without signoff the stage is left untrimmed
+    trims, tried = {'a': 0.0, 'b': 0.0}, []
+    for step in range(3):
+        write(draw_stage(unit.cell, {n: b.cell for n, b in blocks.items()}, plans, kit, trims), OUT / 'wrasa_stage3.gds')
+        skew = leg_skew()
+        if skew is None:
+            break
+        tried.append((dict(trims), skew))
+        print('leg ends, ref less long: ' + ', '.join(f'{path} {skew[path]:+.2f} fF' for path in skew))
+        if step == 2 or all(abs(v) < 0.05 for v in skew.values()):
+            break
+        for path in trims:
+            slope = TRIM_SLOPE
+            if len(tried) > 1 and tried[-1][0][path] != tried[-2][0][path]:
+                slope = (tried[-1][1][path] - tried[-2][1][path]) / (tried[-1][0][path] - tried[-2][0][path])
+            trims[path] = max(-TRIM_ROOM + 0.5, min(TRIM_ROOM - 0.5, trims[path] - skew[path] / slope))
 
     if '--png' in sys.argv:
         picture(OUT / 'wrasa_unit.gds', ROOT / 'doc' / 'layout_unit.png', '600x700')
