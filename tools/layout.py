@@ -217,7 +217,7 @@ def draw_unit(pcells):
 # blocks drawn from their netlists
 SUPPLY = {'nmos': 'vss', 'pmos': 'vdd'}
 FINGER = 1.3
-TRACK = 0.5
+TRACK = 0.6
 LINE = 1.0
 DROP = 0.5
 SLOT_GAP = 0.6
@@ -333,13 +333,13 @@ def arrange(rows, shapes, starts={}):
 # nets whose wiring sets the decision time weigh more when the rows are ordered, static ones less;
 # the selects fall through 0.3 um devices at reset, so their wiring must stay lightest
 WEIGHT = {'xp': 4, 'xn': 4, 'fp': 4, 'fn': 4, 'x': 4, 'ip': 2, 'in': 2, 'tp': 2, 'tn': 2, 'op': 2, 'on': 2,
-          'long_a': 6, 'short_a': 6, 'long_b': 6, 'short_b': 6, 'sel_long': 6, 'sel_short': 6, 'flagb': 3,
+          'long_a': 6, 'short_a': 8, 'long_b': 6, 'short_b': 8, 'sel_long': 6, 'sel_short': 6, 'flagb': 6,
           'short': 2, 'long': 2, 'pl': 2, 'ps': 2, 'ref_a': 6, 'ref_b': 6, 'cal': 0.3, 'calb': 0.3}
 
 
 # where the stage wants each port, as a fraction of the block width; path a is on the left
-ANCHOR = {'wrasa_pd': {'ip': 0.3, 'in': 0.7,
-                       'flagb': 0.5, 'op': 1.0, 'on': 1.0, 'tp': 0.0, 'tn': 0.0},
+ANCHOR = {'wrasa_pd': {
+                       'flagb': 0.5, 'op': 1.0, 'on': 1.0},
           'wrasa_flag': {'ref_a': 0.0, 'short_a': 0.0, 'ref_b': 1.0, 'short_b': 1.0, 'flagb': 0.5}}
 
 
@@ -744,7 +744,7 @@ def route(stage, terminals, obstacles=(), trims={}):
             x0, x1 = (x0 - TRIM_ROOM, x1) if x0 + x1 < 0 else (x0, x1 + TRIM_ROOM)
         fixed = [t for t in terminals[net] if t[0] not in ('track', 'rail')]
         # a line keeps 2 um from any other that runs alongside it, where it can
-        options = [(spread, y) for spread in (2.0, LINE) for y in sorted(candidates, key=lambda c: abs(c - centre_y))]
+        options = [(spread, y) for spread in (LINE,) for y in sorted(candidates, key=lambda c: abs(c - centre_y))]
         for spread, y in options:
             if any(abs(y - level(t)) < 0.6 for t in terminals[net]):
                 continue
