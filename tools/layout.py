@@ -338,8 +338,7 @@ WEIGHT = {'xp': 4, 'xn': 4, 'fp': 4, 'fn': 4, 'x': 4, 'ip': 2, 'in': 2, 'tp': 2,
 
 
 # where the stage wants each port, as a fraction of the block width; path a is on the left
-ANCHOR = {'wrasa_pd': {
-                       'flagb': 0.5, 'op': 1.0, 'on': 1.0},
+ANCHOR = {'wrasa_pd': {'flagb': 0.5, 'op': 1.0, 'on': 1.0},
           'wrasa_flag': {'ref_a': 0.0, 'short_a': 0.0, 'ref_b': 1.0, 'short_b': 1.0, 'flagb': 0.5}}
 
 
@@ -847,9 +846,12 @@ TRIM_SLOPE = -0.08
 
 def leg_skew():
     """Extracted capacitance of each path's short leg end less that of its long leg end, in fF."""
-    run = subprocess.run(['signoff', 'extract', 'signoff/wrasa_stage3.toml', 'wrasa_stage3'], cwd=ROOT,
-                         capture_output=True, text=True)
     netlist = ROOT / 'build' / 'extracted' / 'wrasa_stage3.spice'
+    try:
+        run = subprocess.run(['signoff', 'extract', 'signoff/wrasa_stage3.toml', 'wrasa_stage3'], cwd=ROOT,
+                             capture_output=True, text=True)
+    except OSError:
+        return None
     if run.returncode or 'FAIL' in run.stdout or not netlist.exists():
         return None
     total = {}

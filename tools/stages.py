@@ -10,8 +10,8 @@ DRAWN = 3
 # wiring of the drawn stage 3 in fF, each net's extracted capacitance with both paths averaged
 # (signoff extract signoff/wrasa_stage3.toml wrasa_stage3); the clear spines scale with the unit count,
 # the fold with the long leg, and out adds 5 fF of route to the next stage
-STAGE3_WIRING = {"clrb": 64.7, "clrl": 37.2, "op": 8.4, "in": 20.3, "ref": 13.6, "long": 9.8, "fold": 0.85,
-                 "long_select": 7.7, "short_select": 13.9, "flagb": 13.7, "flag": 3.7, "q": 5.1, "out": 9.8}
+STAGE3_WIRING = {"clrb": 59.4, "clrl": 33.4, "op": 6.8, "in": 17.9, "ref": 8.7, "long": 8.7, "fold": 0.85,
+                 "long_select": 6.4, "short_select": 11.7, "flagb": 12.7, "flag": 4.2, "q": 5.1, "out": 7.5}
 OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parents[1] / 'netlist'
 
 
