@@ -341,21 +341,25 @@ NMOS row, so the middle node carries 0.85 fF of wire and the output 0.37 fF.
 
 .. image:: layout_unit.png
 
-Stage 3 is about 109 um by 60 um (6523 um2) and carries 486 fF of wiring. The PD, trim array, latch
-and load flip-flop sit on the axis, the MUXes and the two flags in the row above, and the units in
-two rows above those: each reference chain runs out from the axis and its long leg folds back, and
-path b mirrors path a. The trim capacitors form a common-centroid row of 16 units with two dummies
-tied to ``vss``. The clear drivers sit in their own row on ``vddc``. ``vdd``, ``vddl`` and ``vddc``
-have separate wells over one substrate ``vss``. The PD, trim, MUX, flag and latch are drawn from
-their netlists, each as an NMOS and a PMOS row with a metal3 channel over each, and the stage's
-wiring runs on metal4 and metal5.
+Stage 3 is about 110 um by 51 um (5611 um2) and carries 460 fF of wiring. The PD, trim array, latch
+and load flip-flop sit on the axis, the flag on the axis in the row above with a MUX on each side,
+and the units in two rows above those: each reference chain runs out from the axis and its long leg
+folds back, and path b mirrors path a. The flag's load sits between the two halves of the unit rows,
+right above the flag. The two branches of each MUX are drawn alike and one unit pitch apart, as are
+the short and long leg ends above them. The trim capacitors form a common-centroid row of 16 units
+with two dummies tied to ``vss``. The clear drivers sit in their own row on ``vddc``. ``vdd``,
+``vddl`` and ``vddc`` have separate wells over one substrate ``vss``. The PD, trim, MUX, flag and
+latch are drawn from their netlists, each as an NMOS and a PMOS row with a metal3 channel over each,
+and the stage's wiring runs on metal4 and metal5.
 
 .. image:: layout_stage3.png
 
 Both cells pass the kit's KLayout DRC with zero errors and match their schematics in netgen
-(CI run of 2026-12-22 recorded in ``results/ci-2026-12-22-drawn.md``). The extracted wire on the leg ends (13.6 fF on each short leg's end and 9.8 fF on
-each long leg's end) shortens stage 3's step to about 3.7 units at ss; the other stages carry the
-same wire loads, taken from this extraction, so their steps shrink alike.
+(CI run of 2026-12-22 recorded in ``results/ci-2026-12-22-drawn.md``). The two leg ends of each path
+must carry the same wire, because any difference is taken off every step. ``tools/layout.py``
+therefore extracts the stage with ``signoff extract`` and draws the lighter end's metal5 line out
+until both agree within 0.05 fF, which leaves 8.3 to 9.1 fF on each leg end. The other stages carry
+the wire loads of this extraction, listed in ``tools/stages.py``.
 
 Known limits
 ------------
@@ -365,8 +369,8 @@ in ``doc/failures.rst``. The converter misses its code, cycle and power rows at 
 and on the drawn wiring at tt as well. The decision loop is the cause: the PD's lagging short select
 comes about 4 to 5 units after the later input at 1 LSB, against the 2.5 units that N_ref = 3 needs,
 the MUX takes about 2.5 units against 1.5, and the PD resets in 13 to 15 units against 2.5. The
-drawn stage 3 adds 8 to 15 fF to each leg end, select and flag, which a compact hand drawing of the
-PD, MUX and flag would remove. In calibration on the drawn wiring at tt the second conversion of the
+drawn stage 3 still carries 6 to 13 fF on each leg end, select and ``flagb``, which a compact hand
+drawing of the PD, MUX and flag would reduce. In calibration on the drawn wiring at tt the second conversion of the
 ``calmode`` deck does not pass stage 1, so ``cal_shift`` and ``cal_flag`` have no value yet; on the
 schematic with 6 um calibration pull-ups ``cal_shift_lsb`` read 0.014 at tt (design runs of
 ``calmode`` in ``doc/failures.rst``).

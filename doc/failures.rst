@@ -301,9 +301,11 @@ Extracted stage 3 steps short of four units
    leg's end, against 1 fF estimated, so the short leg slows more than the long one. With the
    1.6 um unit the ``lsb`` deck on the extracted stage read 25.5 ps at ff and 58.1 ps at ss
    against units of 26.5 and 63.3 ps (``signoff sim signoff/wrasa.toml lsb``).
-   Fix: not made yet. The unit was left where both ``lsb_unit`` and ``lsb_range`` hold (about 2 %
-   of margin on each), and the other stages carry the same wire loads, so their steps shrink alike.
-   Equal wiring on both leg ends in the drawing is the fix.
+   Fix: each MUX's two branches are drawn alike under their leg ends, and the lighter leg end of each
+   path is trimmed with metal5 until the extraction finds both within 0.05 fF (8.3 to 9.1 fF each).
+   ``signoff run signoff/wrasa_stage3.toml`` then read 41.2 ps at tt, 64.8 ps at ss, 63.6 ps at
+   ss_cold and 28.2 ps at ff. The ss figure is 0.2 ps inside the 65 ps limit, because the stage's
+   LSB is now the loaded unit's own delay.
 
 Converter on the drawn wiring
    Cause: with every stage carrying stage 3's extracted wire (about 14 fF on each flag's precharged
