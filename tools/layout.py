@@ -843,6 +843,9 @@ def picture(gds, png, size):
 # metal5 trim along a leg end, fF per um
 TRIM_SLOPE = -0.08
 
+# trim lengths in um found by --trim
+LEG_TRIMS = {'a': 11.291, 'b': -6.136}
+
 
 def leg_skew():
     """Extracted capacitance of each path's short leg end less that of its long leg end, in fF."""
@@ -850,10 +853,10 @@ def leg_skew():
     try:
         run = subprocess.run(['signoff', 'extract', 'signoff/wrasa_stage3.toml', 'wrasa_stage3'], cwd=ROOT,
                              capture_output=True, text=True)
-    except OSError:
-        return None
+    except OSError as error:
+        sys.exit(f'layout: cannot run signoff extract: {error}')
     if run.returncode or 'FAIL' in run.stdout or not netlist.exists():
-        return None
+        sys.exit('layout: signoff extract failed on wrasa_stage3:\n' + run.stdout[-2000:])
     total = {}
     for line in netlist.read_text().splitlines():
         words = line.split()
@@ -893,23 +896,25 @@ def main():
     kit_library = gdstk.read_gds(str(STDCELLS))
     kit = {cell.name: cell for cell in kit_library.cells}
 
-    # the two leg ends of a path see different neighbours, so the lighter one is drawn out until the
-    # extraction finds both alike; without signoff the stage is left untrimmed
-    trims, tried = {'a': 0.0, 'b': 0.0}, []
-    for step in range(3):
-        write(draw_stage(unit.cell, {n: b.cell for n, b in blocks.items()}, plans, kit, trims), OUT / 'wrasa_stage3.gds')
-        skew = leg_skew()
-        if skew is None:
-            break
-        tried.append((dict(trims), skew))
-        print('leg ends, ref less long: ' + ', '.join(f'{path} {skew[path]:+.2f} fF' for path in skew))
-        if step == 2 or all(abs(v) < 0.05 for v in skew.values()):
-            break
-        for path in trims:
-            slope = TRIM_SLOPE
-            if len(tried) > 1 and tried[-1][0][path] != tried[-2][0][path]:
-                slope = (tried[-1][1][path] - tried[-2][1][path]) / (tried[-1][0][path] - tried[-2][0][path])
-            trims[path] = max(-TRIM_ROOM + 0.5, min(TRIM_ROOM - 0.5, trims[path] - skew[path] / slope))
+    # the two leg ends of a path see different neighbours, so the lighter one is drawn out on metal5;
+    # --trim searches the lengths by extraction and prints them for LEG_TRIMS
+    trims = dict(LEG_TRIMS)
+    write(draw_stage(unit.cell, {n: b.cell for n, b in blocks.items()}, plans, kit, trims), OUT / 'wrasa_stage3.gds')
+    if '--trim' in sys.argv:
+        tried = []
+        for step in range(4):
+            skew = leg_skew()
+            tried.append((dict(trims), skew))
+            print('leg ends, ref less long: ' + ', '.join(f'{path} {skew[path]:+.2f} fF' for path in skew))
+            if all(abs(v) < 0.05 for v in skew.values()):
+                break
+            for path in trims:
+                slope = TRIM_SLOPE
+                if len(tried) > 1 and tried[-1][0][path] != tried[-2][0][path]:
+                    slope = (tried[-1][1][path] - tried[-2][1][path]) / (tried[-1][0][path] - tried[-2][0][path])
+                trims[path] = max(-TRIM_ROOM + 0.5, min(TRIM_ROOM - 0.5, trims[path] - skew[path] / slope))
+            write(draw_stage(unit.cell, {n: b.cell for n, b in blocks.items()}, plans, kit, trims), OUT / 'wrasa_stage3.gds')
+        print('LEG_TRIMS = {' + ', '.join(f"'{path}': {value:.3f}" for path, value in trims.items()) + '}')
 
     if '--png' in sys.argv:
         picture(OUT / 'wrasa_unit.gds', ROOT / 'doc' / 'layout_unit.png', '600x700')
