@@ -302,7 +302,8 @@ Extracted stage 3 steps short of four units
    1.6 um unit the ``lsb`` deck on the extracted stage read 25.5 ps at ff and 58.1 ps at ss
    against units of 26.5 and 63.3 ps (``signoff sim signoff/wrasa.toml lsb``).
    Fix: each MUX's two branches are drawn alike under their leg ends, and the lighter leg end of each
-   path is trimmed with metal5 until the extraction finds both within 0.05 fF (8.3 to 9.1 fF each).
+   path is drawn out on metal5 by a length that ``python3 tools/layout.py --trim`` found by
+   extraction, so both ends agree within 0.05 fF (8.3 to 9.1 fF each).
    ``signoff run signoff/wrasa_stage3.toml`` then read 41.2 ps at tt, 64.8 ps at ss, 63.6 ps at
    ss_cold and 28.2 ps at ff. The ss figure is 0.2 ps inside the 65 ps limit, because the stage's
    LSB is now the loaded unit's own delay.
@@ -321,10 +322,12 @@ Converter on the drawn wiring
    17.9 LSB, the gain error that drawing only one stage gives.
 
 Calibration deck on the drawn wiring
-   Cause: not found yet. In ``calmode`` on the extracted cells at tt the first conversion passes
-   stage 1 with a shift of -0.69 ps on a 19.9 ps interval, but in the second conversion stage 1's
-   first reference unit rises and the next ones do not, although ``clrb`` and the MUX's dynamic
-   node are restored before it.
+   Cause: in ``calmode`` on the extracted cells at tt the first conversion passed stage 1 with a
+   shift of -0.69 ps on a 19.9 ps interval, but in the second conversion stage 1's first reference
+   unit rose and the next ones did not. The clear had ended before stage 1's units were cleared,
+   which is the early end of ``clr`` described under the next heading.
+   Fix: the held clear below, and the second conversion 4.4 ns after the first, since the held
+   clear ends about 3.3 ns after the first edges at ss.
 
 MUX fired again after the clear
    Cause: the strobe ended ``clr`` about 230 ps after it rose, set only by its own arming loop. On the
@@ -335,8 +338,10 @@ MUX fired again after the clear
    conversions read 3 to 26 LSB off, one lost). The same early end left stage 1's units uncleared
    before the second conversion of ``calmode``, so its reference chain stopped after one unit.
    Fix: the strobe holds ``clr`` while any trigger (either stage-6 output or the timeout) is high,
-   and stage 6 carries the other stages' select wire, so its detector resets with them. In a
-   one-conversion deck at tt on the extracted stage 3 ``clr`` now falls 1054 ps after it rises and
-   ``clrb`` reaches the feet about 400 ps after the last select has fallen. ``signoff sim
-   signoff/wrasa.toml calmode --corner tt`` then read ``cal_shift_lsb`` 0.0032 and a flag level of
-   1.8 mV.
+   and stage 6 carries the other stages' select wire, so its detector resets with them. The clear
+   ends through three 2.5 um PMOS in series on the triggers. In a one-conversion deck at tt on the
+   extracted stage 3, ``clr`` now falls 1008 ps after it rises, and ``clrb`` reaches the feet about
+   380 ps after the last select has fallen (751 ps). ``signoff sim signoff/wrasa.toml calmode``
+   then read ``cal_shift_lsb`` 0.0032 at tt, -0.0152 and 0.0017 at ss and ss_cold, and 0.0117 at ff,
+   with flag levels of 1.4 to 2.0 mV. A first version that released the clear through kit gates
+   (``sg13g2_nor3_1``, an inverter and a NAND) ended it 460 ps after stage 6's reset.
