@@ -14,8 +14,8 @@ vdd vdd 0 pwl(0 0 0.2n {vdd})
 vss vss 0 0
 vcal cal 0 pwl(0 0 0.2n {vdd})
 
-* the corner's own unit, from a chain started with the supply
-vu src_u 0 pwl(0 0 0.3n 0 0.35n {vdd})
+* the corner's own unit, from a chain that has settled to idle after the supply ramp
+vu src_u 0 pwl(0 0 {t0} 0 {t0+50p} {vdd})
 ru src_u u0 50
 xu1 u0 u1 vss vdd vdd vss wrasa_unit
 xu2 u1 u2 vss vdd vdd vss wrasa_unit
@@ -47,7 +47,7 @@ cw_dclk dclk vss 10f
 .save v(a1) v(b1) v(a2) v(b2) v(q1) v(f1) v(f2) v(u1) v(u5)
 .tran 1p {second+2.2n} 0 5p
 
-.meas tran unit trig v(u1) val={vdd/2} rise=1 td=0.3n targ v(u5) val={vdd/2} rise=1 td=0.3n
+.meas tran unit trig v(u1) val={vdd/2} rise=1 td={t0-0.1n} targ v(u5) val={vdd/2} rise=1 td={t0-0.1n}
 .meas tran lsb_ps param='unit/4*1e12'
 .meas tran in_first trig v(a1) val={vdd/2} rise=1 td={t0-0.1n} targ v(b1) val={vdd/2} rise=1 td={t0-0.1n}
 .meas tran out_first trig v(a2) val={vdd/2} rise=1 td={t0-0.1n} targ v(b2) val={vdd/2} rise=1 td={t0-0.1n}
@@ -60,5 +60,6 @@ cw_dclk dclk vss 10f
 .meas tran cal_flag_v param='max(flag1_v, flag2_v)'
 .meas tran shift_first_ps param='(out_first-in_first)*1e12'
 .meas tran shift_second_ps param='(out_second-in_second)*1e12'
-.meas tran cal_shift_lsb param='abs((out_first-in_first)-(out_second-in_second))/(unit/4)'
+* four units outside 20 to 800 ps are no unit delays, and the row then reads 1e6 and fails
+.meas tran cal_shift_lsb param='(unit > 20e-12 && unit < 800e-12) ? abs((out_first-in_first)-(out_second-in_second))/(unit/4) : 1e6'
 .end
