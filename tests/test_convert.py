@@ -32,9 +32,7 @@ def test_frames_reach_both_ends_at_any_lsb(lsb):
 
 def test_near_transition_and_balance_frames():
     frames = {frame.label: frame for frame in convert.plan_frames(40.0, balance_ps=-2.5)}
-    assert frames["31/32 edge"].delta_ps == pytest.approx(0.04)
-    assert frames["31/32 edge"].ideal == 32
-    assert frames["47/48 edge"].ideal == 48
+    assert frames["30/31 edge"].delta_ps == pytest.approx(-39.96)
     assert frames["30/31 edge"].ideal == 31
     assert frames["62/63 edge"].ideal == 63
     assert frames["PD1 +0.001 ps"].delta_ps == pytest.approx(-2.499)
@@ -43,7 +41,7 @@ def test_near_transition_and_balance_frames():
 
 def test_wide_frames_get_room_and_never_shorten_their_neighbours():
     lsb = 40.0
-    frames = convert.plan_frames(lsb, convert.PARTS[2])
+    frames = convert.plan_frames(lsb, convert.PARTS[-1])
     firsts = convert.earlier_edges(frames)
     for index in range(1, len(frames)):
         # from one conversion's earlier edge to the next one's, at least a period less the range

@@ -218,3 +218,24 @@ def test_a_mismatch_sample_is_told_by_its_model_sections(tmp_path):
         mismatch_sample(empty)
     with pytest.raises(BenchError):
         mismatch_sample(tmp_path / "missing.spice")
+
+
+class FlipStub:
+    def __init__(self, flip_ps):
+        self.flip_ps, self.trials = flip_ps, []
+
+    def trial(self, interval, code):
+        self.trials.append(interval)
+        return interval > self.flip_ps
+
+
+def test_narrow_bracket_saves_trials_and_falls_back_to_the_full_one():
+    from wrasa.pdtrim import Bench, Unbracketed
+    near, far = FlipStub(3.7), FlipStub(-55.0)
+    assert Bench.flip(near, 4, 20.0) == pytest.approx(3.7, abs=0.05)
+    assert Bench.flip(far, 4, 20.0) == pytest.approx(-55.0, abs=0.05)
+    full = FlipStub(3.7)
+    Bench.flip(full, 4)
+    assert len(near.trials) < len(full.trials)
+    with pytest.raises(Unbracketed):
+        Bench.flip(FlipStub(150.0), 4, 20.0)

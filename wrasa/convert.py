@@ -40,10 +40,7 @@ SUPPLIES = {"vdd": "decision", "vddl": "units", "vddc": "clear", "vddp": "periph
 PARTS = [
     [("code 63", 63, "code"), ("code 0", 0, "code"), ("code 63", 63, "code"), ("code 63", 63, "code"),
      ("code 32", 32, "code"), ("code 31", 31, "code"), ("code 33", 33, "code"), ("code 1", 1, "code"),
-     ("code 62", 62, "code")],
-    [("code 21", 21, "code"), ("code 44", 44, "code"), ("code 37", 37, "code"), ("code 26", 26, "code"),
-     ("30/31 edge", -0.999, "lsb"), ("62/63 edge", 31.001, "lsb"), ("31/32 edge", 0.001, "lsb"),
-     ("47/48 edge", 16.001, "lsb"), ("code 0", 0, "code")],
+     ("code 62", 62, "code"), ("code 21", 21, "code"), ("30/31 edge", -0.999, "lsb"), ("62/63 edge", 31.001, "lsb")],
     [("PD1 -0.01 ps", -0.01, "balance"), ("PD1 +0.001 ps", 0.001, "balance"), ("PD1 -0.001 ps", -0.001, "balance"),
      ("PD1 +0.01 ps", 0.01, "balance"), ("+33 LSB", 33.0, "lsb"), ("-33 LSB", -33.0, "lsb"),
      ("+40 LSB", 40.0, "lsb"), ("in_b silent", None, "silent"), ("code 63", 63, "code")],

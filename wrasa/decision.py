@@ -23,11 +23,11 @@ SHORT_STOP = EDGE_AT + 1.8e-9
 SUPPLY_RAMP = 0.2e-9
 CLEAR_RELEASE = 0.4e-9
 LONG_STOP = EDGE_AT + 7e-9
-BRACKET_PS = 20.0
+BRACKET_PS = 10.0
 BALANCE_PS = 0.01
-BALANCE_STEPS = 12
+BALANCE_STEPS = 11
 FLAG_STEPS = 4
-CURVE_PS = (0.001, 0.01, 0.1, 1.0)
+CURVE_PS = (0.001, 0.01, 0.1)
 CURVE_LSB = (0.5, 1.0, 2.0)
 
 # print step, which ngspice also takes as its largest time step, as in the converter bench

@@ -12,6 +12,8 @@ CODES = 8
 MSB = 2
 RAW_CODE = 4
 BRACKET_PS = 120.0
+RAW_BRACKET_PS = 40.0
+TRIMMED_BRACKET_PS = 20.0
 TOLERANCE_PS = 0.05
 DECISION_INTERVAL_PS = 2.0
 WIDE_INTERVAL_PS = 40.0
@@ -35,6 +37,10 @@ class BenchError(Exception):
     """A simulation, a measure or a search that cannot give its figure."""
 
 
+class Unbracketed(BenchError):
+    """The flip point lies outside the search's bracket."""
+
+
 def bisect_flip(decides_one, low, high, tolerance=TOLERANCE_PS):
     """Interval where the decision turns from q = 0 (at low) to q = 1 (at high), to within tolerance.
 
@@ -43,9 +49,9 @@ def bisect_flip(decides_one, low, high, tolerance=TOLERANCE_PS):
     if not low < high:
         raise BenchError(f"bracket {low} to {high} is empty")
     if decides_one(low) is not False:
-        raise BenchError(f"q = 0 not reached at {low:+.3f} ps, flip point not bracketed")
+        raise Unbracketed(f"q = 0 not reached at {low:+.3f} ps, flip point not bracketed")
     if decides_one(high) is not True:
-        raise BenchError(f"q = 1 not reached at {high:+.3f} ps, flip point not bracketed")
+        raise Unbracketed(f"q = 1 not reached at {high:+.3f} ps, flip point not bracketed")
     while high - low > tolerance:
         middle = 0.5 * (low + high)
         decision = decides_one(middle)
@@ -379,8 +385,14 @@ class Bench:
         self.lsb_ps = parse_unit(log)
         return self.lsb_ps
 
-    def flip(self, code):
-        return bisect_flip(lambda interval: self.trial(interval, code), -BRACKET_PS, BRACKET_PS)
+    def flip(self, code, bracket_ps=BRACKET_PS):
+        """The flip point of one code, searched first within +/-bracket_ps and then within the full bracket."""
+        for span in sorted({bracket_ps, BRACKET_PS}):
+            try:
+                return bisect_flip(lambda interval: self.trial(interval, code), -span, span)
+            except Unbracketed:
+                if span == BRACKET_PS:
+                    raise
 
 
 def mismatch_sample(header):
@@ -420,12 +432,12 @@ def run():
         offsets = {}
 
         # raw offset and the corner's unit
-        offsets[RAW_CODE] = bench.flip(RAW_CODE)
+        offsets[RAW_CODE] = bench.flip(RAW_CODE, RAW_BRACKET_PS)
         lsb_ps = bench.measure_lsb(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder)
 
         # calibration search at zero interval, in calibration mode
         code = search_code(lambda trial_code: bench.trial(0.0, trial_code, mode=1))
-        trimmed = offsets[code] if code in offsets else bench.flip(code)
+        trimmed = offsets[code] if code in offsets else bench.flip(code, TRIMMED_BRACKET_PS)
         offsets[code] = trimmed
 
         # a mismatch sample serves the offset rows only; trim range and timing come from the nominal run
