@@ -189,6 +189,19 @@ Attempt 3: resized detector and N_ref = 5
    5 x 7.5 + 2.5 + 1.3 + the clear, over 80 units, about 5 ns at ss. The converter figures of this
    attempt are those of the CI run recorded in ``results/``.
 
+Attempt 4: held clear and a stage 3 drawn with equal leg ends
+   On the drawn wiring of attempt 3 every second conversion was lost, because MUXes fired again
+   after the clear (next part). The strobe now holds ``clr`` until stage 6 has reset, and stage 3 is
+   drawn with equal wire on both leg ends of each path. ``signoff sim signoff/wrasa.toml convert
+   --corner tt`` on commit 120531b: steps 16.08, 8.15, 4.25, 2.09 and 0.99 LSB (``step_error_lsb``
+   0.249), ``power_mw`` 1.33, but ``cycle_ns`` 4.88 ns, so 9 of 27 conversions came while the fronts
+   were still held and were lost (``code_error_lsb`` 64). The slowest conversion (+33 LSB) from its
+   earlier edge, in units of 41.2 ps, against the plan's table: later edge 33.0 (32), fronts 35.0,
+   stages 1 to 5 at 44.2, 53.2, 62.7, 71.9 and 80.9 (about 9.2 units a stage against 7.5), stage-6
+   decision 84.9, ``clr`` 88.8, ``dclk`` 96.7, idle 106.3, re-armed 118.7 (``clr`` to re-armed 29.9
+   units against 4.5). The held clear ends about 10 units after the detectors' reset, and the reset
+   itself takes 8 to 12 units after the stage inputs fall.
+
 Detector variants that did not help
    Two variants with about 3.9 um of gate on each input and an idle detector for the reset, one
    with the trim on the core nodes and one on the input drains, gave 4.50 and 4.32 units at 1 LSB
@@ -196,6 +209,12 @@ Detector variants that did not help
    inside the detector after its inputs have fallen, not by the input-gated stacks.
 
 Analysis
+   A conversion at tt needs about 2.5 ns for its five stages and the stage-6 decision and 1.2 ns
+   from ``clr`` to re-arming, so even a zero interval takes 4.2 ns and a full-scale one 4.9 ns. The
+   clear is set by the detector's reset, which waits for its inputs to fall, then for the trim
+   nodes, the core and the filter nodes to recharge, and then discharges each select through three
+   devices in series. Meeting the 4 ns period needs both the reset and the select within 2.5 units,
+   which is a redesign of the detector, not a resizing.
    A unit is two inverters skewed for one edge, about 19 ps an inversion at tt. The detector's
    select path is four inversions with heavier loads (input device with the trim node, core,
    filter, select gate), each about 1 unit, so a select 3.5 units after the earlier edge is near
