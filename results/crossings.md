@@ -7,27 +7,25 @@ corner is the first line of its file in `results/crossings/`, for example
 
     signoff sim bench/crossings.toml unit_chain lsb calmode pdtrim --corner ff_hot_low
 
-The run recorded here was made on 2026-12-22 on the schematic design of commit 21d9d0f: unit output
-PMOS 1.05 um, 0.3 um calibration pull-ups in the detector, no layout. It was not repeated on the later
-design (1.6 um unit, 6 um calibration pull-ups, extracted unit and stage 3), so it shows how the blocks
-behaved at the crossings then, not the figures of the design now.
+The run recorded here was made on 2026-12-22 on commit a88390f: the extracted unit and stage 3
+(its leg ends drawn equal), the other stages with stage 3's extracted wiring, and the strobe that holds
+`clr` until stage 6 has reset. The passive corners change nothing, since no block uses a resistor,
+capacitor or bipolar device of the kit, so the two tt rows are equal.
 
 | Corner | Unit rise (ps) | Stage-3 LSB (ps) | `cal_shift_lsb` | `cal_flag_v` (V) | Trimmed offset (LSB) | Trim span (ps) | Both detector outputs (V) | Unit charge (fC) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ff, 1.08 V, 125 C, best passives (`ff_hot_low`) | 39.8 | 42.2 | 0.324 | 0.0049 | 0.035 | 64.9 | 0.066 | 13.9 |
-| ss, 1.08 V, 125 C, best passives (`ss_best_passives`) | 60.0 | 63.7 | 0.400 | 0.0040 | no value | no value | no value | 13.0 |
-| ff, 1.32 V, -40 C, worst passives (`ff_worst_passives`) | 26.1 | 28.1 | 0.368 | 0.0052 | 0.022 | 41.2 | 0.072 | 17.2 |
-| tt, best passives (`tt_best_passives`) | 38.4 | 41.0 | 0.399 | 0.0043 | 0.013 | 55.2 | 0.061 | 15.0 |
-| tt, worst passives (`tt_worst_passives`) | 38.4 | 41.0 | 0.399 | 0.0043 | 0.013 | 55.2 | 0.060 | 15.0 |
+| ff, 1.08 V, 125 C, best passives (`ff_hot_low`) | 41.4 | 42.6 | 0.0052 | 0.0014 | 0.018 | 49.2 | 0.066 | 16.6 |
+| ss, 1.08 V, 125 C, best passives (`ss_best_passives`) | 63.4 | 61.7 | 0.0047 | 0.0014 | 0.004 | 59.3 | 0.056 | 15.9 |
+| ff, 1.32 V, -40 C, worst passives (`ff_worst_passives`) | 26.7 | 28.2 | 0.0073 | 0.0020 | 0.005 | 31.0 | 0.072 | 20.2 |
+| tt, best passives (`tt_best_passives`) | 39.9 | 41.2 | 0.0068 | 0.0017 | 0.001 | 41.1 | 0.060 | 17.9 |
+| tt, worst passives (`tt_worst_passives`) | 39.9 | 41.2 | 0.0068 | 0.0017 | 0.001 | 41.1 | 0.060 | 17.9 |
 
-Every block worked at every crossing, with two misses:
+Every block worked at every crossing, and every row that these benches measure was met: the LSB
+stayed inside 25 to 65 ps, `cal_shift_lsb` below 0.02 LSB, the flag level below 0.2 V and the
+trimmed offset below 0.25 LSB. The unit's charge, 15.9 to 20.2 fC a conversion, is above the unit's
+15 fC budget here as at the specification's corners; it is a block target, not a row.
 
-- `cal_shift_lsb` read 0.32 to 0.40 LSB against the 0.02 LSB row at every crossing, as it did at the
-  specification's corners then. The cause, the MUX's coupling on a weakly held short select, and the fix,
-  6 um calibration pull-ups, are in `doc/failures.rst`; the fix came after this run.
-- `pdtrim` stopped at `ss_best_passives` because code 7's flip point lay beyond the search's +/-40 ps
-  bracket. The bracket is +/-120 ps since commit 21d9d0f, and `pdtrim` at ss then read a trim span of
-  79 ps; this crossing was not rerun.
-
-The two tt crossings give equal figures because no block holds a resistor or a MIM capacitor, so only
-the extracted wiring, which this schematic run does not have, could see the passive corners.
+The earlier run of the schematic design of commit 21d9d0f (unit output PMOS 1.05 um, 0.3 um
+calibration pull-ups, no layout) read `cal_shift_lsb` 0.32 to 0.40 LSB at every crossing, and
+`pdtrim` stopped at `ss_best_passives` on a +/-40 ps flip bracket. Both were mended before this run
+(`doc/failures.rst`).
