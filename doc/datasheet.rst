@@ -178,8 +178,14 @@ Changes from the plan
   and the flip-flops' D inputs, so the six flip-flops capture the corrected code directly. The
   plan's extra flag flip-flops are not needed, and only the stage-6 path (latch, one
   ``sg13g2_mux2_1``) lies between the last decision and ``dclk``.
-* ``dclk`` follows ``clr`` through ``sg13g2_dlygate4sd1_1``. With two buffers it came 69.5 ps
-  after the stage-6 bit had settled at tt (``make corners`` of 2026-12-22 on the schematic), 43 ps short of the flip-flop's 112.5 ps setup time.
+* ``dclk`` follows ``clr`` through ``sg13g2_dlygate4sd2_1`` and a buffer. With two buffers it came
+  69.5 ps after the stage-6 bit had settled at tt (``make corners`` of 2026-12-22 on the schematic),
+  43 ps short of the flip-flop's 112.5 ps setup time, and with ``sg13g2_dlygate4sd1_1`` it was still
+  11 ps short at ss_cold on the drawn wiring.
+* The strobe holds ``clr`` until both stage-6 outputs and its timeout have fallen. A clear that
+  ended on the strobe's own arming loop, after about 230 ps, let a MUX fire again when its foot
+  opened while its select and short leg were still high, because the PDs reset 8 to 12 units after
+  their inputs fall. Stage 6 carries the other stages' select wire, so its PD resets with theirs.
 * The short selects' calibration pull-ups are 6 um wide. At 0.3 um the MUX's own coupling pulled
   the select of the undecided side down while the PD's decision device held the other, so in
   calibration the decided side's MUX ran 7 ps faster and a half-LSB interval left stage 1
@@ -221,15 +227,16 @@ other stages carry estimated wire loads.
      - What it does
    * - ``convert``
      - command (``python3 -m wrasa.convert``)
-     - The corner's LSB, PD1's balance point bisected on stage 1, then 27 conversions in three
-       independent transients run side by side: codes 63, 0, 1, 31, 32, 33, 62, 21, 44, 37 and 26
-       at bin centres, two 63s in a row, 63 and 0 back to back, intervals just past the 30/31,
-       31/32, 47/48 and 62/63 transitions, 0.001 and 0.01 ps either side of PD1's balance point,
-       +/-33 and +40 LSB, and ``in_b`` silent. Each ``dclk`` is paired with its own conversion
-       through the clear before it and the front edges before that, so a conversion that runs
-       into the next frame is marked late and the one it swallowed lost. Prints each code beside
-       its ideal code, the slowest conversion's timeline, ``code_error_lsb`` (a lost conversion
-       counts as 64), ``cycle_ns``, each stage's step, the setup margin and the power by supply.
+     - The corner's LSB, then 21 conversions in two independent transients run side by side. The
+       first runs while PD1's balance point is bisected on stage 1: codes 63, 0, 63, 63, 32, 31,
+       33, 1, 62 and 21 at bin centres (two 63s in a row, 63 and 0 back to back) and intervals just
+       past the 30/31 and 62/63 transitions. The second follows the bisection: 0.001 and 0.01 ps
+       either side of PD1's balance point, +/-33 and +40 LSB, ``in_b`` silent, and a 63 after it.
+       Each ``dclk`` is paired with its own conversion through the clear before it and the front
+       edges before that, so a conversion that runs into the next frame is marked late and the one
+       it swallowed lost. Prints each code beside its ideal code, the slowest conversion's
+       timeline, ``code_error_lsb`` (a lost conversion counts as 64), ``cycle_ns``, each stage's
+       step, the setup margin and the power by supply.
    * - ``lsb``
      - deck
      - Stage 3 driven by a stage-2 MUX and loaded by stage 4, its clear from a real stage-6 PD and
@@ -356,10 +363,11 @@ and the stage's wiring runs on metal4 and metal5.
 
 Both cells pass the kit's KLayout DRC with zero errors and match their schematics in netgen
 (CI run of 2026-12-22 recorded in ``results/ci-2026-12-22-drawn.md``). The two leg ends of each path
-must carry the same wire, because any difference is taken off every step. ``tools/layout.py``
-therefore extracts the stage with ``signoff extract`` and draws the lighter end's metal5 line out
-until both agree within 0.05 fF, which leaves 8.3 to 9.1 fF on each leg end. The other stages carry
-the wire loads of this extraction, listed in ``tools/stages.py``.
+must carry the same wire, because any difference is taken off every step. The lighter end's
+metal5 line is therefore drawn out by a fixed length for each path, found once by
+``python3 tools/layout.py --trim``, which extracts the stage with ``signoff extract`` until both ends
+agree within 0.05 fF. That leaves 8.3 to 9.1 fF on each leg end. The other stages carry the wire
+loads of this extraction, listed in ``tools/stages.py``.
 
 Known limits
 ------------
