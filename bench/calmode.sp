@@ -5,7 +5,7 @@ wrasa calmode: stages 1 and 2 in calibration, interval moved by the first decisi
 .include ../netlist/wrasa_stage6.sp
 
 * the converter powers up with one spurious conversion, which its own clear ends, so the edges start at t0
-.param t0=4n second={t0+4.4n}
+.param t0=6n second={t0+4.4n}
 * nodes between two off devices float in the cold, so every node gets a 10 gohm shunt
 .option method=gear reltol=1e-4 rshunt=1e10
 

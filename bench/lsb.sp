@@ -5,7 +5,7 @@ wrasa lsb: stage 3 between a stage-2 mux and stage 4
 .include ../netlist/wrasa_stage6.sp
 
 * the converter powers up with one spurious conversion, which its own clear ends, so the edges start at t0
-.param lead=40p t0=4n second={t0+4.4n}
+.param lead=40p t0=6n second={t0+4.4n}
 * nodes between two off devices float in the cold, so every node gets a 10 gohm shunt
 .option method=gear reltol=1e-4 rshunt=1e10
 

@@ -13,7 +13,8 @@ from .spice import SpiceError, defined_cells, level_includes, run_batch
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 4e-9
-FIRST_CENTRE = 5e-9
+# the spurious power-up conversion and its held clear are over by then, at ss_cold too
+FIRST_CENTRE = 7e-9
 EDGE = 50e-12
 INPUT_FALL = 2e-9
 CODE_READ = 0.4e-9
