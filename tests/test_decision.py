@@ -131,3 +131,22 @@ def test_balance_stops_on_an_undecided_trial():
     bench.decides_one = lambda interval: None if abs(interval - 0.3) < 0.05 else interval > 0.3
     assert abs(decision.StageBench.balance(bench) - 0.3) < 0.05
     assert bench.bracket_ps == pytest.approx(2 * decision.BALANCE_PS)
+
+
+@pytest.mark.parametrize("balance", [3.7, -25.3, 31.0])
+def test_balance_widens_its_bracket_and_resolves_to_a_hundredth(balance):
+    trials = []
+    bench = decision.StageBench.__new__(decision.StageBench)
+    bench.stage = 3
+    bench.decides_one = lambda interval: trials.append(interval) or interval > balance
+    assert decision.StageBench.balance(bench) == pytest.approx(balance, abs=decision.BALANCE_PS)
+    assert bench.bracket_ps <= decision.BALANCE_PS
+    assert len(trials) <= (13 if abs(balance) < decision.BRACKET_PS else 17)
+
+
+def test_balance_outside_the_wide_bracket_fails():
+    bench = decision.StageBench.__new__(decision.StageBench)
+    bench.stage = 3
+    bench.decides_one = lambda interval: interval > -55.0
+    with pytest.raises(decision.BenchError):
+        decision.StageBench.balance(bench)

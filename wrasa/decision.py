@@ -24,8 +24,8 @@ SUPPLY_RAMP = 0.2e-9
 CLEAR_RELEASE = 0.4e-9
 LONG_STOP = EDGE_AT + 7e-9
 BRACKET_PS = 10.0
+WIDE_BRACKET_PS = 40.0
 BALANCE_PS = 0.01
-BALANCE_STEPS = 11
 FLAG_STEPS = 4
 CURVE_PS = (0.001, 0.01, 0.1)
 CURVE_LSB = (0.5, 1.0, 2.0)
@@ -210,11 +210,16 @@ class StageBench:
         return self.trial(interval_ps)["decision"]
 
     def balance(self):
-        """Bisects the balance point; a trial still undecided sits on it, within the bisection's resolution."""
-        low, high = -BRACKET_PS, BRACKET_PS
-        if self.decides_one(low) is not False or self.decides_one(high) is not True:
+        """Bisects the balance point; a trial still undecided sits on it, within the bisection's resolution.
+
+        The search starts within +/-BRACKET_PS and widens to +/-WIDE_BRACKET_PS where the balance lies outside."""
+        for bracket in (BRACKET_PS, WIDE_BRACKET_PS):
+            low, high = -bracket, bracket
+            if self.decides_one(low) is False and self.decides_one(high) is True:
+                break
+        else:
             raise BenchError(f"stage {self.stage}: balance not bracketed between {low:g} and {high:g} ps")
-        for _ in range(BALANCE_STEPS):
+        for _ in range(math.ceil(math.log2(2 * bracket / BALANCE_PS))):
             middle = 0.5 * (low + high)
             decision = self.decides_one(middle)
             if decision is None:
