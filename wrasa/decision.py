@@ -27,7 +27,7 @@ BRACKET_PS = 10.0
 WIDE_BRACKET_PS = 40.0
 BALANCE_PS = 0.01
 FLAG_STEPS = 4
-CURVE_PS = (0.001, 0.01, 0.1)
+CURVE_PS = (0.001, 0.01, 0.1, 1.0)
 CURVE_LSB = (0.5, 1.0, 2.0)
 
 # print step, which ngspice also takes as its largest time step, as in the converter bench
