@@ -279,9 +279,11 @@ measured figures. Findings F come from the reading of the first cut, D from that
      - Nothing backed the clear line of the budget; the first cut's PD reset took 4.9 units at ss.
      - major
      - Clear line of 4.5 units split into block targets; local clear drivers on their own branch
-       for the heavy ``clrb``.
+       for the heavy ``clrb``. The strobe holds ``clr`` until stage 6 has reset, because a MUX
+       whose foot opened while its select and leg were still high fired again on the drawn wiring.
      - ``pdtrim`` ``pd_reset_u``; ``convert`` prints ``clr``, idle and re-arming in the
-       slowest conversion's timeline.
+       slowest conversion's timeline, and its ``unconverted`` count shows a second ``clr``;
+       ``calmode``'s second conversion passes stage 1 only after a full clear.
    * - D4
      - The fronts' re-arming was outside the input contract and outside ``cycle_ns``.
      - major
@@ -292,7 +294,9 @@ measured figures. Findings F come from the reading of the first cut, D from that
      - One drawn stage among schematic stages is a gain error: an extracted stage-3 LSB of 65 ps
        against 61 ps units turns code 59 into 61 at ss.
      - major
-     - The unit is drawn as its own cell so that every stage runs on the extracted unit.
+     - The unit is drawn as its own cell so that every stage runs on the extracted unit, and the
+       two leg ends of each path in stage 3 carry equal extracted wire, so no wire is taken off a
+       step.
      - ``signoff/wrasa_unit.toml`` (row ``lsb_unit`` on the extracted unit);
        ``signoff/wrasa_stage3.toml`` (DRC, LVS, extraction of the drawn stage 3); ``signoff/wrasa.toml``
        runs ``convert``, ``lsb`` and ``decision`` on the extracted unit and stage 3, with the other
