@@ -67,7 +67,7 @@ Set up, draw the layout and run the converter at the typical corner, then the te
 
 | Target | What it runs |
 | --- | --- |
-| `make layout` | Draws `wrasa_unit` and `wrasa_stage3` into `build/gds/` |
+| `make layout` | Draws `wrasa_unit` and `wrasa_stage3` into `build/gds/`; `python3 tools/layout.py --trim` searches the leg-end trim lengths by extraction and prints them for the script |
 | `make typ` | The whole converter at tt, printing each code beside its ideal code |
 | `make corners` | `convert` and `lsb` at tt, ss, ss_cold and ff side by side (`-j4`), recorded in `results/corners/` |
 | `make mc` | `pdtrim` and `unit_chain` with `SAMPLES` mismatch samples a corner, recorded in `results/mc/` |
