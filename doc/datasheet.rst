@@ -53,43 +53,43 @@ Timing
 ------
 
 The slowest conversion in the range is a full-scale one. Its marks from the earlier input edge at
-tt, in the run named under Results, are:
+tt, in the run named under Results (the +33 LSB conversion), are:
 
 .. list-table::
    :header-rows: 1
 
    * - Mark
      - ps
-     - units of 36.6 ps
+     - units of 41.2 ps
    * - later input edge
-     - 1152
-     - 31.5
+     - 1359
+     - 33.0
    * - both fronts
-     - 1235
-     - 33.8
+     - 1439
+     - 35.0
    * - stages 1 to 5 (later output of each)
-     - 1635, 2030, 2450, 2897, 3289
-     - 44.7, 55.5, 67.0, 79.2, 89.9
+     - 1818, 2191, 2580, 2959, 3330
+     - 44.2, 53.2, 62.7, 71.9, 80.9
    * - stage-6 decision
-     - 3526
-     - 96.4
+     - 3495
+     - 84.9
    * - ``clr``
-     - 3621
-     - 99.0
+     - 3655
+     - 88.8
    * - ``dclk``
-     - 3885
-     - 106.3
+     - 3980
+     - 96.7
    * - idle
-     - 5715
-     - 156.3
+     - 4373
+     - 106.3
    * - re-armed
-     - 6066
-     - 165.9
+     - 4885
+     - 118.7
 
-Each stage takes 10.5 to 12 units, against the plan's 4.5, and the return to idle takes 2.1 ns
-after ``clr`` on the drawn wiring, against 4.5 units. This conversion (code 63 at tt in
-``results/corners/convert_tt.txt``) drew a second ``dclk``, so the bench's ``cycle_ns`` of 5.50 ns
-comes from another conversion.
+Each stage takes about 9.2 units, against the plan's 7.5, and ``clr`` is held until stage 6's PD
+has reset, so the fronts re-arm 30 units after ``clr`` against the plan's 4.5. A conversion
+therefore takes 4.2 ns at a zero interval and 4.9 ns at full scale at tt, and the next
+conversion's edges come while the fronts are still held.
 
 Ports
 -----
@@ -266,48 +266,48 @@ Results
 -------
 
 Figures from the schematic with the unit and stage 3 extracted, and the other stages carrying stage
-3's extracted wire loads. ``convert`` and ``decision`` are the runs of 2026-12-22 in
-``results/corners/`` (``signoff sim signoff/wrasa.toml BENCH --corner C``, design of commit
-e581547); the other rows are from the CI run of the same design recorded in
-``results/ci-2026-12-22-drawn.md``.
+3's extracted wire loads, all from the CI run of commit 437dd95 recorded in
+``results/ci-2026-12-22-held-clear.md``. The output of ``convert`` and ``decision`` from that run
+is in ``results/corners/``.
 
 .. csv-table::
    :header-rows: 1
 
    "Figure", "Limit", "tt", "ss", "ss_cold", "ff", "Status"
-   "Code error (LSB); a lost conversion counts 64", "1", "64", "64", "64", "64", "unmet"
-   "Conversions without exactly one ``dclk`` of their own, of 27", "", "1", "17", "13", "17", ""
-   "``cycle_ns`` (ns)", "4", "5.50", "7.72", "7.88", "3.20", "unmet except at ff"
-   "Power at 250 MS/s (mW)", "1.2 at tt", "1.79", "0.93", "0.84", "3.28", "unmet"
-   "LSB, ``lsb`` deck on the extracted stage 3 (ps)", "25 to 65", "36.6", "57.7", "56.6", "25.2", "met"
-   "Stage steps 1 to 5 (LSB)", "weights within 0.25", "17.7, 8.8, 4.19, 1.98, 0.80", "17.9, 8.9, 4.25, 1.96, -6.9", "18.1, 9.0, 4.30, 2.00, 0.83", "17.2, 8.6, 4.12, 1.95, 0.79", "unmet"
-   "Stage-6 latch to ``dclk`` less setup (ps)", "0", "23.1", "81.1", "-11.0", "34.1", "unmet at ss_cold"
-   "Balance-point conversions off 31 and 32, of 4", "0", "2", "2", "2", "4", "unmet"
-   "PD1 balance point (ps)", "", "-4.43", "-5.70", "-5.48", "-3.33", ""
-   "PD1 / PD3 decision at 1 LSB (ps)", "", "169 / 223", "266 / 357", "307 / 403", "110 / 145", ""
-   "PD1 / PD3 lagging short select at 1 LSB (units)", "N_ref = 5", "4.05 / 4.53", "4.04 / 4.55", "4.67 / 5.21", "3.95 / 4.41", ""
-   "PD1 / PD3 regeneration constant tau (ps)", "", "59.8 / 64.5", "57.3 / 96.0", "178 / 173", "27.4 / 34.6", ""
-   "PD1 / PD3 flag threshold (LSB)", "", "0.010 / 0.081", "0.015 / 0.104", "0.076 / 0.135", "0.005 / 0.060", ""
+   "Code error (LSB); a lost conversion counts 64", "1", "64", "64", "64", "1", "unmet except at ff"
+   "Conversions lost / late, of 21", "", "8 / 1", "10 / 10", "10 / 10", "0 / 0", ""
+   "``cycle_ns`` (ns)", "4", "4.89", "7.71", "7.72", "3.31", "unmet except at ff"
+   "Power at 250 MS/s (mW)", "1.2 at tt", "1.34", "0.84", "0.84", "2.57", "unmet"
+   "LSB, ``lsb`` deck on the extracted stage 3 (ps)", "25 to 65", "41.2", "64.0", "60.1", "28.2", "met"
+   "LSB fitted to the converted codes (ps)", "", "41.6", "68.2", "67.8", "28.1", ""
+   "Stage steps 1 to 5 (LSB)", "weights within 0.25", "16.09, 8.14, 4.28, 2.10, 1.00", "16.46, 8.34, 4.38, 2.12, 1.07", "17.43, 8.84, 4.67, 2.27, 1.16", "15.73, 7.95, 4.18, 2.05, 0.98", "unmet"
+   "Stage-6 latch to ``dclk`` less setup (ps)", "0", "40.2", "42.0", "52.7", "47.8", "met"
+   "Balance-point conversions off 31 and 32, of 4", "0", "1", "4", "2", "0", "unmet except at ff"
+   "PD1 / PD3 balance point (ps)", "", "-4.31 / -7.91", "-5.53 / -11.80", "-5.33 / -11.56", "-3.25 / -5.48", ""
+   "PD1 / PD3 decision at 1 LSB (ps)", "", "162 / 205", "255 / 329", "296 / 366", "106 / 134", ""
+   "PD1 / PD3 lagging short select at 1 LSB (units)", "N_ref = 5", "3.95 / 4.51", "3.94 / 4.54", "4.56 / 5.07", "3.85 / 4.41", ""
+   "PD1 / PD3 regeneration constant tau (ps)", "", "33.8 / 47.5", "78.5 / 118", "178 / 177", "18.1 / 24.3", ""
+   "PD1 / PD3 flag threshold (LSB)", "", "0.014 / 0.141", "0.045 / 0.165", "0.076 / 0.196", "0.009 / 0.119", ""
    "Flags set at 1 LSB", "0", "0", "0", "0", "0", "met"
-   "Late margin at 0.001 ps from the balance (ps)", "0", "1269", "2093", "942", "819", "met"
-   "PD offset after trim, worst of 8 samples (LSB)", "0.25", "", "", "", "0.138 (worst of all corners)", "met"
+   "Late margin at 0.001 ps from the balance (ps)", "0", "1296", "2200", "2079", "864", "met"
+   "PD offset after trim, worst of 8 samples (LSB)", "0.25", "", "", "", "0.139 (worst of all corners)", "met"
    "PD raw offset, nominal (LSB)", "", "0.126", "0.128", "0.120", "0.141", ""
    "Trim step / span (ps)", "span 20", "5.9 / 41.1", "8.5 / 59.3", "6.9 / 48.3", "4.4 / 31.0", "met"
    "PD lagging short select at 1 LSB / reset, ``pdtrim`` (units)", "", "4.24 / 13.7", "4.22 / 14.1", "4.93 / 14.1", "4.09 / 13.6", ""
-   "Both PD outputs high together, worst (V)", "0.2", "", "", "", "0.072 (worst)", "met"
-   "``cal_shift_lsb``", "0.02", "no value", "2.27", "0.0020", "0.0116", "unmet"
+   "Both PD outputs high together (V)", "0.2", "0.060", "0.056", "0.053", "0.072", "met"
+   "``cal_shift_lsb``", "0.02", "0.0068", "0.0047", "0.0022", "0.0073", "met"
+   "Flag level in calibration (V)", "0.2", "0.0017", "0.0014", "0.0016", "0.0020", "met"
    "Unit rising delay, sigma/mean of 30 samples", "0.025", "0.0158", "0.0179", "", "", "met"
    "Extracted unit rising delay in a chain (ps)", "25 to 65", "39.9", "63.4", "62.9", "26.7", "met"
 
-The stage-5 step at ss comes from a conversion whose stage 5 was released by its flag, so the mean
-of the two clean passages is negative. The LSB fitted to the codes is not given, because lost
-conversions make it meaningless on this design.
+PD3's balance point lies 3.6 to 6.3 ps further from zero than PD1's, because the drawn stage 3 puts
+16.2 fF of wire on one detector input and 19.7 fF on the other. The trim covers it.
 
 Power
 -----
 
 Power is the mean of each supply pin's current over the in-range conversions of ``convert`` at
-tt (``results/corners/convert_tt.txt``).
+tt (``results/corners/convert_tt.txt``, from the CI run named under Results).
 
 .. list-table::
    :header-rows: 1
@@ -317,22 +317,23 @@ tt (``results/corners/convert_tt.txt``).
      - tt (mW)
    * - Units (``vddl``)
      - 0.46
-     - 0.41
+     - 0.35
    * - Clear network: strobe and local clear drivers (``vddc``)
      - 0.2
-     - 0.69
+     - 0.45
    * - PDs, trims, select gates, flags, MUXes, latches (``vdd``)
      - 0.3
-     - 0.52
+     - 0.42
    * - Fronts, correction, flip-flops (``vddp``)
      - 0.12
-     - 0.17
+     - 0.11
    * - Total
      - 1.08
-     - 1.79
+     - 1.34
 
-The clear network draws most above its budget: stage 3's drawn ``clrb`` carries 65 fF of wire, and
-the other stages carry the same wire per unit.
+Eight of the 21 conversions are lost at tt, so these figures lie below what a converter that
+converted every frame would draw. The clear network draws twice its budget, because every stage's
+``clrb`` carries the drawn stage's wire per unit.
 
 Layout
 ------
@@ -373,12 +374,12 @@ Known limits
 ------------
 
 Every row that is not met stands in ``signoff/pending`` with its figure, and each attempt at it is
-in ``doc/failures.rst``. The converter misses its code, cycle and power rows at the slow corners,
-and on the drawn wiring at tt as well. The decision loop is the cause: the PD's lagging short select
-comes about 4 to 5 units after the later input at 1 LSB, against the 2.5 units that N_ref = 3 needs,
-the MUX takes about 2.5 units against 1.5, and the PD resets in 13 to 15 units against 2.5. The
-drawn stage 3 still carries 6 to 13 fF on each leg end, select and ``flagb``, which a compact hand
-drawing of the PD, MUX and flag would reduce. In calibration on the drawn wiring at tt the second conversion of the
-``calmode`` deck does not pass stage 1, so ``cal_shift`` and ``cal_flag`` have no value yet; on the
-schematic with 6 um calibration pull-ups ``cal_shift_lsb`` read 0.014 at tt (design runs of
-``calmode`` in ``doc/failures.rst``).
+in ``doc/failures.rst``. The converter misses its code, cycle and power rows at tt and at the slow
+corners, and meets its code row at ff. The decision loop is the cause: each stage takes about 9.2
+units, and the clear is held for about 30 units until the PDs have reset, so a conversion takes
+4.2 to 4.9 ns at tt and the next one is lost. The PD's lagging short select comes about 4 to 5 units
+after the later input at 1 LSB, against the 2.5 units that N_ref = 3 needs, the MUX takes about
+3 units against 1.5, and the PD resets in 13 to 15 units against 2.5. The drawn stage 3 carries
+equal wire on both leg ends of each path, but still 6 to 13 fF on each select and ``flagb`` and
+unequal wire on the two detector inputs, which a compact hand drawing of the PD, MUX and flag would
+reduce.

@@ -29,28 +29,32 @@ and the strobe clears the whole converter after stage 6 has decided.
 ## Results
 
 The unit and stage 3 are drawn. The figures below come from the schematic with the unit and stage 3
-extracted and the other stages carrying stage 3's extracted wire loads: `convert` and `decision` from
-the runs of 2026-12-22 in `results/corners/` (design of commit e581547), the rest from the CI run of
-the same design recorded in `results/ci-2026-12-22-drawn.md`. The model and the calibration logic are
-not built. Rows that are not met stand in `signoff/pending`; `doc/datasheet.rst` has the full table.
+extracted and the other stages carrying stage 3's extracted wire loads, all from the CI run of
+commit 437dd95 recorded in `results/ci-2026-12-22-held-clear.md` (the `convert` and `decision`
+output of that run is in `results/corners/`). The model and the calibration logic are not built.
+Rows that are not met stand in `signoff/pending`; `doc/datasheet.rst` has the full table.
 
 | Figure | Limit | tt | ss | ss_cold | ff | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| Code error (LSB), a lost conversion counting 64 | 1 | 64 | 64 | 64 | 64 | unmet |
-| Conversions lost or doubled, of 27 | | 1 | 17 | 13 | 17 | |
-| `cycle_ns` (ns) | 4 | 5.50 | 7.72 | 7.88 | 3.20 | unmet |
-| Power at 250 MS/s (mW) | 1.2 | 1.79 | | | | unmet |
-| LSB, stage 3 extracted (ps) | 25 to 65 | 36.6 | 57.7 | 56.6 | 25.2 | met |
-| Worst stage step off its weight (LSB) | 0.25 | 1.73 | 7.87 | 2.12 | 1.24 | unmet |
-| Stage-6 latch to `dclk` less setup (ps) | 0 | 23.1 | 81.1 | -11.0 | 34.1 | unmet at ss_cold |
-| PD1 lagging short select at 1 LSB (units) | | 4.05 | 4.04 | 4.67 | 3.95 | |
-| PD1 regeneration constant (ps) | | 59.8 | 57.3 | 178 | 27.4 | |
+| Code error (LSB), a lost conversion counting 64 | 1 | 64 | 64 | 64 | 1 | unmet except at ff |
+| Conversions lost / late, of 21 | | 8 / 1 | 10 / 10 | 10 / 10 | 0 / 0 | |
+| `cycle_ns` (ns) | 4 | 4.89 | 7.71 | 7.72 | 3.31 | unmet except at ff |
+| Power at 250 MS/s (mW) | 1.2 | 1.34 | | | | unmet |
+| LSB, stage 3 extracted (ps) | 25 to 65 | 41.2 | 64.0 | 60.1 | 28.2 | met |
+| Worst stage step off its weight (LSB) | 0.25 | 0.28 | 0.46 | 1.43 | 0.27 | unmet |
+| Stage-6 latch to `dclk` less setup (ps) | 0 | 40.2 | 42.0 | 52.7 | 47.8 | met |
+| PD1 lagging short select at 1 LSB (units) | | 3.95 | 3.94 | 4.56 | 3.85 | |
+| PD1 regeneration constant (ps) | | 33.8 | 78.5 | 178 | 18.1 | |
 | Flags at 1 LSB, stages 1 and 3 | 0 | 0 | 0 | 0 | 0 | met |
-| Late margin at 0.001 ps from the balance, stages 1 and 3 (ps) | 0 | 1269 | 2093 | 942 | 819 | met |
-| PD offset after trim, worst of 8 samples at 4 corners (LSB) | 0.25 | | | | 0.138 | met |
-| `cal_shift_lsb` | 0.02 | no value | 2.27 | 0.0020 | 0.0116 | unmet |
+| Late margin at 0.001 ps from the balance, stages 1 and 3 (ps) | 0 | 1296 | 2200 | 2079 | 864 | met |
+| PD offset after trim, worst of 8 samples at 4 corners (LSB) | 0.25 | | | | 0.139 | met |
+| `cal_shift_lsb` | 0.02 | 0.0068 | 0.0047 | 0.0022 | 0.0073 | met |
 | Unit rising delay sigma/mean, 30 samples | 0.025 | 0.0158 | 0.0179 | | | met |
 | Extracted unit rising delay (ps) | 25 to 65 | 39.9 | 63.4 | 62.9 | 26.7 | met |
+
+A conversion takes 4.2 to 4.9 ns at tt, so the converter loses about every second conversion at
+250 MS/s except at ff; the converted ones read within 1 LSB of their ideal codes but for one late
+conversion at tt (code 33 read 31).
 
 ## Tools
 
