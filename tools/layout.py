@@ -742,12 +742,11 @@ def route(stage, terminals, obstacles=(), trims={}):
         if net in trimmed:
             x0, x1 = (x0 - TRIM_ROOM, x1) if x0 + x1 < 0 else (x0, x1 + TRIM_ROOM)
         fixed = [t for t in terminals[net] if t[0] not in ('track', 'rail')]
-        # a line keeps 2 um from any other that runs alongside it, where it can
-        options = [(spread, y) for spread in (LINE,) for y in sorted(candidates, key=lambda c: abs(c - centre_y))]
-        for spread, y in options:
+        # the nearest free line to the net's terminals, one pitch from any line alongside it
+        for y in sorted(candidates, key=lambda c: abs(c - centre_y)):
             if any(abs(y - level(t)) < 0.6 for t in terminals[net]):
                 continue
-            if any(abs(y - v) < spread - 1e-6 and a - 0.6 < x1 and x0 < b + 0.6 for v, spans in used5.items() for a, b in spans):
+            if any(abs(y - v) < LINE - 1e-6 and a - 0.6 < x1 and x0 < b + 0.6 for v, spans in used5.items() for a, b in spans):
                 continue
             if not all(is_free(used4, t[1], t[2], y) for t in fixed):
                 continue

@@ -9,9 +9,8 @@ from pathlib import Path
 from .decision import BenchError, StageBench
 from .measure import (FLOP_SETUP_PS, FULL_SCALE, Frame, MeasureError, bin_centre, crossings, fit_lsb, ideal_code,
                       mean_power_mw, read_code, read_wrdata)
-from .spice import SpiceError, defined_cells, level_includes, run_batch
+from .spice import ROOT, SpiceError, defined_cells, level_includes, run_batch
 
-ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 4e-9
 # the spurious power-up conversion and its held clear are over by then, at ss_cold too
 FIRST_CENTRE = 7e-9
