@@ -172,7 +172,7 @@ Changes from the plan
 ---------------------
 
 * N_ref is 5 units, not 3. The PD's lagging short select comes 4.1 to 4.9 units after the later
-  input at 1 LSB (``pdtrim`` in the CI run of 2026-12-22 on the drawn design), against the 2.5 units that N_ref = 3 needs, and 5 is the smallest
+  input at 1 LSB (``pdtrim`` in the CI run recorded in ``results/ci-2026-12-22-held-clear.md``), against the 2.5 units that N_ref = 3 needs, and 5 is the smallest
   count that keeps it ahead of the lagging short leg at every corner.
 * The correction gates sit ahead of the output flip-flops, between the PD latches and the flags
   and the flip-flops' D inputs, so the six flip-flops capture the corrected code directly. The
@@ -345,11 +345,14 @@ wires them with gdstk. The kit's standard cells are placed as references to the 
 The unit is 3.52 um by 4.2 um (19.2 um2). Units chain by abutment, ``in`` on the right edge and
 ``out`` on the left, with ``clrb`` on a metal2 track across the cell. ``xp1`` shares its middle-node
 drain with ``xpc``, the foot is turned under ``xn1``, and the input fingers are strapped under the
-NMOS row, so the middle node carries 0.85 fF of wire and the output 0.37 fF.
+NMOS row, so the middle node carries 0.87 fF of extracted capacitance and the output 0.43 fF
+(``signoff extract signoff/wrasa_unit.toml wrasa_unit`` on commit 1cbca66, coupling included).
 
 .. image:: layout_unit.png
 
-Stage 3 is about 110 um by 51 um (5611 um2) and carries 460 fF of wiring. The PD, trim array, latch
+Stage 3 is about 110 um by 51 um (5611 um2 in the CI run recorded in
+``results/ci-2026-12-22-held-clear.md``) and carries 460 fF of extracted wiring (``signoff extract
+signoff/wrasa_stage3.toml wrasa_stage3`` on the drawing of commit 120531b, the same as now). The PD, trim array, latch
 and load flip-flop sit on the axis, the flag on the axis in the row above with a MUX on each side,
 and the units in two rows above those: each reference chain runs out from the axis and its long leg
 folds back, and path b mirrors path a. The flag's load sits between the two halves of the unit rows,
@@ -363,7 +366,7 @@ and the stage's wiring runs on metal4 and metal5.
 .. image:: layout_stage3.png
 
 Both cells pass the kit's KLayout DRC with zero errors and match their schematics in netgen
-(CI run of 2026-12-22 recorded in ``results/ci-2026-12-22-drawn.md``). The two leg ends of each path
+(CI run recorded in ``results/ci-2026-12-22-held-clear.md``). The two leg ends of each path
 must carry the same wire, because any difference is taken off every step. The lighter end's
 metal5 line is therefore drawn out by a fixed length for each path, found once by
 ``python3 tools/layout.py --trim``, which extracts the stage with ``signoff extract`` until both ends
