@@ -364,3 +364,37 @@ MUX fired again after the clear
    then read ``cal_shift_lsb`` 0.0032 at tt, -0.0152 and 0.0017 at ss and ss_cold, and 0.0117 at ff,
    with flag levels of 1.4 to 2.0 mV. A first version that released the clear through kit gates
    (``sg13g2_nor3_1``, an inverter and a NAND) ended it 460 ps after stage 6's reset.
+
+Power-up conversion's held clear over the first edges at ss_cold
+   Cause: with ``clr`` held until stage 6 resets, the spurious power-up conversion clears for about
+   1.5 ns at ss_cold, so the ``lsb`` deck's first edges at 4 ns found the fronts still held. The
+   deck measured a later conversion against itself and printed ``lsb_ps`` 0 (``signoff run
+   signoff/wrasa.toml`` on commit a88390f), and ``convert``, which takes its LSB from that deck,
+   stopped at ss_cold.
+   Fix: the ``lsb`` and ``calmode`` decks start their edges at 6 ns and ``convert`` its first frame
+   at 7 ns. ``signoff sim signoff/wrasa.toml lsb convert calmode --corner ss_cold`` then read
+   60.1 ps and ran every conversion.
+
+Unit of the calibration deck from a chain still powering up
+   Cause: ``calmode`` timed its unit chain from an edge at 0.3 ns, while the chain was still
+   settling after the supply ramp. At ss the last unit rose before the first, the four-unit delay
+   read -58.5 ps, and ``cal_shift_lsb`` came out negative, which the row took as met (``signoff
+   sim signoff/wrasa.toml calmode --corner ss`` on commit ca50ebe).
+   Fix: the chain's edge comes at the deck's first conversion, and ``cal_shift_lsb`` reads 1e6, a
+   failing figure, when the four units do not take 20 to 800 ps. The same run then read 0.0047.
+
+Stage 3's balance outside the decision bench's bracket
+   Cause: the compact stage 3 puts 16.2 fF of wire on one detector input and 19.7 fF on the other,
+   so PD3's balance lies at -11.8 ps at ss, outside the +/-10 ps bracket that the search had been
+   narrowed to for CI time. ``decision`` stopped at ss and ss_cold (``signoff run
+   signoff/wrasa.toml`` on commit a88390f).
+   Fix: the search widens to +/-40 ps when the narrow bracket does not hold the balance. The
+   imbalance itself stays open in ``signoff/pending`` under the stage-3 wiring.
+
+Regeneration constant without its second residue in the cold
+   Cause: dropping the 1 ps residue from the decision curve, to save CI time, left only 0.001 to
+   0.1 ps and half an LSB, and at ss_cold the smallest residues stay undecided within the short
+   run, so fewer than two residues were left for tau (``signoff sim signoff/wrasa.toml decision
+   --corner ss,ss_cold`` on commit 4061f7d).
+   Fix: the 1 ps residue is back. ``signoff sim signoff/wrasa.toml decision --corner ss_cold``
+   then read tau 178 and 177 ps for PD1 and PD3.
