@@ -35,3 +35,11 @@ Faults: the unit output PMOS width fault was caught by `lsb_range`, and the unit
 | `late_decision` | at least 0 ps | 864 | ff | met |
 | `unit_sigma` | at most 0.025 | 0.0179 | ss, 30 samples | met |
 | `lsb_agreement`, `dnl`, `inl`, `ssp`, `cal_bench`, `cal_reset`, `cal_setup`, `cal_hold`, `cal_route` | | | | not measured, not built yet |
+
+## Repeat after the review
+
+A second clean clone, of commit 1cbca66 (the review's clean-ups of `tools/layout.py` and
+`wrasa/convert.py`, which leave the drawn shapes and the benches unchanged), ran `.ci/run` the same
+way and exited 0 in 2011 s (33.5 min), the specification taking 1874 s. The verdicts were the same,
+and every figure in `build/signoff/wrasa/spec/values.csv` was equal to this run's. Log:
+`results/ci-2026-12-22-review.log`.
