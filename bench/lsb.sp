@@ -4,14 +4,15 @@ wrasa lsb: stage 3 between a stage-2 mux and stage 4
 .include ../netlist/wrasa_stage4.sp
 .include ../netlist/wrasa_stage6.sp
 
-* the converter powers up with one spurious conversion, which its own clear ends, so the edges start at t0
-.param lead=40p t0=6n second={t0+4.4n}
+* rst_n holds the clear at power-up, so no front starts a conversion of its own
+.param lead=40p t0=3n second={t0+4n}
 * nodes between two off devices float in the cold, so every node gets a 10 gohm shunt
 .option method=gear reltol=1e-4 rshunt=1e10
 
 * the supply ramps from zero, so every latch powers up to a rail
 vdd vdd 0 pwl(0 0 0.2n {vdd})
 vss vss 0 0
+vrst rst_n 0 pwl(0 0 1.5n 0 1.55n {vdd})
 
 * edges: a leads, both fall together, then b leads
 va src_a 0 pwl(0 0 {t0} 0 {t0+50p} {vdd} {t0+1.6n} {vdd} {t0+1.65n} 0 {second+lead} 0 {second+lead+50p} {vdd} {second+1.6n} {vdd} {second+1.65n} 0)
@@ -24,20 +25,18 @@ xfront_a in_a vss vss clr sel_a sel_b a1 vdd vss wrasa_front
 xfront_b in_b vss vss clr sel_b sel_a b1 vdd vss wrasa_front
 
 * stage-2 muxes on the short leg, with their local clear
-xclrn clrn clr vdd vss sg13g2_inv_2
-xclrl clrl clrn vdd vss sg13g2_inv_2
-xclrb clrb clrl vdd vss sg13g2_inv_2
-xdrv_a a1 vss vss vdd clrl clrb a2 vdd vss wrasa_mux
-xdrv_b b1 vss vss vdd clrl clrb b2 vdd vss wrasa_mux
+xclrb clrb clr vdd vss sg13g2_inv_2
+xdrv_a a1 vss vss vdd clrb a2 vdd vss wrasa_mux
+xdrv_b b1 vss vss vdd clrb b2 vdd vss wrasa_mux
 cw_a2 a2 vss 5f
 cw_b2 b2 vss 5f
 
-xdut a2 b2 a3 b3 q3 qb3 f3 vss vss vdd vss clr vdd vdd vdd vss wrasa_stage3
-xload a3 b3 a4 b4 q4 qb4 f4 vss vss vdd vss clr vdd vdd vdd vss wrasa_stage4
+xdut a2 b2 a3 b3 q3 qb3 f3 vss vss vdd vss clr dclk vdd vdd vdd vss wrasa_stage3
+xload a3 b3 a4 b4 q4 qb4 f4 vss vss vdd vss clr dclk vdd vdd vdd vss wrasa_stage4
 
 * the clear comes from the strobe once a detector on stage 4's outputs has decided
 xlast a4 b4 op6 on6 q6 qb6 vss vss vdd vss clr vdd vdd vss wrasa_stage6
-xstrobe a4 b4 op6 on6 clr dclk vdd vss wrasa_strobe
+xstrobe a4 b4 op6 on6 rst_n clr dclk vdd vss wrasa_strobe
 cw_clr clr vss 20f
 cw_dclk dclk vss 10f
 

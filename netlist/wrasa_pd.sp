@@ -1,4 +1,4 @@
-.subckt wrasa_pd ip in cal flagb op on long_a short_a long_b short_b tp tn vdd vss
+.subckt wrasa_pd ip in cal relb op on long_a short_a long_b short_b tp tn clr clrb vdd vss
 
 * input devices, their drains carry the trim array and are the core's sources
 xnip tp ip vss vss sg13_lv_nmos w=4u l=0.13u $ discharges tp and its trim load within the input edge
@@ -30,6 +30,12 @@ xpfn fn xp vdd vdd sg13_lv_pmos w=0.2u l=0.13u $ mirror of xpfp
 xpgn1 gn ip vdd vdd sg13_lv_pmos w=1u l=0.13u $ mirror of xpgp1
 xpgn2 fn in gn vdd sg13_lv_pmos w=1u l=0.13u $ mirror of xpgp2
 
+* direct clear, so the detector never waits for its inputs to reset it
+xprp xp clrb vdd vdd sg13_lv_pmos w=1u l=0.13u $ fights the core only until the clear has pulled the inputs low
+xprn xn clrb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpfrp fp clrb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xpfrn fn clrb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+
 * outputs to the latch
 xpop op fp vdd vdd sg13_lv_pmos w=1u l=0.13u $ latch set device and wire, kept small to leave fp to the short select
 xnop op fp vss vss sg13_lv_nmos w=0.3u l=0.13u $ falls only at reset
@@ -52,15 +58,23 @@ xnlb2 long_b cal vss vss sg13_lv_nmos w=0.3u l=0.13u $ mirror of xnla2
 
 * short selects, decision or cal or flag
 xpsb1 short_b fp vdd vdd sg13_lv_pmos w=2u l=0.13u $ the timed edge, one mux select device, a flag input and wire
-xpsb2 short_b calb vdd vdd sg13_lv_pmos w=6u l=0.13u $ holds the short select against the mux coupling in calibration; at 0.3 um the decided side ran 7 ps faster
-xpsb3 short_b flagb vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ flag releases the waiting mux within half a unit
-xnsb3 short_b flagb nsb1 vss sg13_lv_nmos w=0.8u l=0.13u $ next to the output, so a set flag leaves the stack nodes off short_b
+xpsb2 short_b calb ksb vdd sg13_lv_pmos w=6u l=0.13u $ holds the short select against the mux coupling in calibration; at 0.3 um the decided side ran 7 ps faster
+xpsb4 ksb clr vdd vdd sg13_lv_pmos w=6u l=0.13u $ cut during the clear, so the select clear never fights it
+xpsb3 short_b relb vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ flag releases the waiting mux within half a unit
+xnsb3 short_b relb nsb1 vss sg13_lv_nmos w=0.8u l=0.13u $ next to the output, so a set flag leaves the stack nodes off short_b
 xnsb1 nsb1 fp nsb2 vss sg13_lv_nmos w=0.8u l=0.13u $ falls only at reset, three in series
 xnsb2 nsb2 calb vss vss sg13_lv_nmos w=0.8u l=0.13u $ static, calibration
 xpsa1 short_a fn vdd vdd sg13_lv_pmos w=2u l=0.13u $ mirror of xpsb1
-xpsa2 short_a calb vdd vdd sg13_lv_pmos w=6u l=0.13u $ mirror of xpsb2
-xpsa3 short_a flagb vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ mirror of xpsb3
-xnsa3 short_a flagb nsa1 vss sg13_lv_nmos w=0.8u l=0.13u $ mirror of xnsb3
+xpsa2 short_a calb ksa vdd sg13_lv_pmos w=6u l=0.13u
+xpsa4 ksa clr vdd vdd sg13_lv_pmos w=6u l=0.13u
+xpsa3 short_a relb vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ mirror of xpsb3
+xnsa3 short_a relb nsa1 vss sg13_lv_nmos w=0.8u l=0.13u $ mirror of xnsb3
 xnsa1 nsa1 fn nsa2 vss sg13_lv_nmos w=0.8u l=0.13u $ mirror of xnsb1
 xnsa2 nsa2 calb vss vss sg13_lv_nmos w=0.8u l=0.13u $ mirror of xnsb2
+
+* select clear
+xnlac long_a clr vss vss sg13_lv_nmos w=0.6u l=0.13u
+xnlbc long_b clr vss vss sg13_lv_nmos w=0.6u l=0.13u
+xnsac short_a clr vss vss sg13_lv_nmos w=1u l=0.13u $ the short select carries the most wire
+xnsbc short_b clr vss vss sg13_lv_nmos w=1u l=0.13u
 .ends wrasa_pd

@@ -20,13 +20,15 @@ def chain(path, n_long):
     prev = f'{path}_in'
     for i in range(1, N_REF):
         node = f'{path}_tap' if i == N_REF - 1 else f'{path}_r{i}'
-        lines.append(f'x{path}_r{i} {prev} {node} clrl clrb vddl vss wrasa_unit')
+        lines.append(f'x{path}_r{i} {prev} {node} clr clrb vddl vss wrasa_unit')
         prev = node
-    lines.append(f'x{path}_s {path}_tap {path}_ref clrl clrb vddl vss wrasa_unit $ short leg, loaded like the last long unit')
+    lines.append(f'x{path}_s {path}_tap {path}_ref clr clrb vddl vss wrasa_unit $ short leg, loaded like the last long unit')
     for i in range(1, n_long + 2):
         node = f'{path}_long' if i == n_long + 1 else f'{path}_l{i}'
-        lines.append(f'x{path}_l{i} {prev} {node} clrl clrb vddl vss wrasa_unit')
+        lines.append(f'x{path}_l{i} {prev} {node} clr clrb vddl vss wrasa_unit')
         prev = node
+    lines.append(f'x{path}_ref_clear {path}_ref clr vss vss sg13_lv_nmos w=0.5u l=0.13u $ leg ends clear within the pulse, equal on both legs')
+    lines.append(f'x{path}_long_clear {path}_long clr vss vss sg13_lv_nmos w=0.5u l=0.13u')
     return lines
 
 
@@ -35,13 +37,10 @@ def fold_node(n_long):
 
 
 def clear_drivers(units):
-    # clrb gets one kit inv_4 for every 8 units and clrl one inv_2 for every 20, each a fanout of about 4
+    # clrb gets one kit inv_4 for every 8 units, a fanout of about 4
     lines = ['* local clear']
     for i in range(-(-units // 8)):
-        lines.append(f'xclrb{i} clrb clr vdd vss sg13g2_inv_4 $ unit feet and clear pmos, mux and flag')
-    lines.append('xclrn clrn clr vdd vss sg13g2_inv_1 $ own branch, so clrl does not wait for the heavy clrb')
-    for i in range(-(-units // 20)):
-        lines.append(f'xclrl{i} clrl clrn vdd vss sg13g2_inv_2 $ unit and mux output clear nmos')
+        lines.append(f'xclrb{i} clrb clr vdd vss sg13g2_inv_4 $ unit feet and clear pmos, detector and mux restores')
     return lines
 
 
@@ -52,7 +51,7 @@ def on_supply(lines, supply):
 
 def core():
     return ['* decision',
-            'xpd a_in b_in cal flagb op on long_a short_a long_b short_b tp tn vdd vss wrasa_pd',
+            'xpd a_in b_in cal relb op on long_a short_a long_b short_b tp tn clr clrb vdd vss wrasa_pd',
             'xtrim tp tn trim_0 trim_1 trim_2 vdd vss wrasa_trim',
             'xlatch op on q qb vdd vss wrasa_latch',
             'xqb_load qb_load vss qb vdd vdd vss sg13g2_dfrbpq_1 $ same load on qb as the code flip-flop puts on q']
@@ -61,16 +60,16 @@ def core():
 def stage(k):
     n_long = 2 ** (5 - k)
     units = 2 * (N_REF + n_long + 1)
-    L = [HEADER, f'.subckt wrasa_stage{k} a_in b_in a_out b_out q qb flag trim_0 trim_1 trim_2 cal clr vdd vddl vddc vss', '']
+    L = [HEADER, f'.subckt wrasa_stage{k} a_in b_in a_out b_out q qb flag trim_0 trim_1 trim_2 cal clr dclk vdd vddl vddc vss', '']
     L += core() + ['']
     L += ['* late decision',
-          'xflag a_ref b_ref short_a short_b clrl clrb flag flagb vdd vss wrasa_flag',
-          'xflag_load a_long b_long vdd vdd clrl clrb flag_load flagb_load vdd vss wrasa_flag $ same load on the long legs', '']
+          'xflag a_ref b_ref short_a short_b clr dclk flag relb vdd vss wrasa_flag',
+          'xflag_load a_long b_long vdd vdd clr dclk flag_load relb_load vdd vss wrasa_flag $ same load on the long legs', '']
     L += chain('a', n_long) + ['']
     L += chain('b', n_long) + ['']
     L += ['* selection',
-          'xmux_a a_ref a_long long_a short_a clrl clrb a_out vdd vss wrasa_mux',
-          'xmux_b b_ref b_long long_b short_b clrl clrb b_out vdd vss wrasa_mux', '']
+          'xmux_a a_ref a_long long_a short_a clrb a_out vdd vss wrasa_mux',
+          'xmux_b b_ref b_long long_b short_b clrb b_out vdd vss wrasa_mux', '']
     L += on_supply(clear_drivers(units), 'vddc') + ['']
     if k == DRAWN:
         L += [f'.ends wrasa_stage{k}']
@@ -78,7 +77,6 @@ def stage(k):
     w = STAGE3_WIRING
     L += ['* wire loads from the drawn stage 3',
           f'cw_clrb clrb vss {w["clrb"] * units / 20:.1f}f $ spine along {units} units',
-          f'cw_clrl clrl vss {w["clrl"] * units / 20:.1f}f $ spine along {units} units',
           f'cw_op op vss {w["op"]}f', f'cw_on on vss {w["op"]}f',
           f'cw_a_in a_in vss {w["in"]}f', f'cw_b_in b_in vss {w["in"]}f',
           f'cw_a_ref a_ref vss {w["ref"]}f', f'cw_b_ref b_ref vss {w["ref"]}f',
@@ -87,7 +85,7 @@ def stage(k):
           f'cw_b_fold b_{fold_node(n_long)} vss {w["fold"] * n_long / 4:.2f}f $ long leg folds back at its middle',
           f'cw_long_a long_a vss {w["long_select"]}f', f'cw_long_b long_b vss {w["long_select"]}f',
           f'cw_short_a short_a vss {w["short_select"]}f', f'cw_short_b short_b vss {w["short_select"]}f',
-          f'cw_flagb flagb vss {w["flagb"]}f', f'cw_flag flag vss {w["flag"]}f',
+          f'cw_relb relb vss {w["flagb"]}f', f'cw_flag flag vss {w["flag"]}f',
           f'cw_q q vss {w["q"]}f', f'cw_qb qb vss {w["q"]}f',
           f'cw_a_out a_out vss {w["out"]}f $ inside the stage and on to the next one',
           f'cw_b_out b_out vss {w["out"]}f $ inside the stage and on to the next one',
@@ -97,20 +95,18 @@ def stage(k):
 
 def stage6():
     L = [HEADER, '.subckt wrasa_stage6 a_in b_in op on q qb trim_0 trim_1 trim_2 cal clr vdd vddc vss', '']
-    L += [line.replace(' flagb ', ' vdd ') for line in core()] + ['']
+    L += [line.replace(' relb ', ' vdd ') for line in core()] + ['']
     L += ['* select loads of the two muxes of a stage, legs held low',
-          'xload_a vss vss long_a short_a clrl clrb load_a vdd vss wrasa_mux',
-          'xload_b vss vss long_b short_b clrl clrb load_b vdd vss wrasa_mux',
-          'xflag_load vss vss short_a short_b clrl clrb flag_load flagb_load vdd vss wrasa_flag', '']
+          'xload_a vss vss long_a short_a clrb load_a vdd vss wrasa_mux',
+          'xload_b vss vss long_b short_b clrb load_b vdd vss wrasa_mux',
+          'xflag_load vss vss short_a short_b clr vss flag_load relb_load vdd vss wrasa_flag', '']
     L += on_supply(['* local clear',
-                    'xclrb clrb clr vdd vss sg13g2_inv_2 $ two mux loads and a flag load only',
-                    'xclrn clrn clr vdd vss sg13g2_inv_1',
-                    'xclrl clrl clrn vdd vss sg13g2_inv_1 $ two mux loads and a flag load only'], 'vddc') + ['']
+                    'xclrb clrb clr vdd vss sg13g2_inv_2 $ detector restores, two mux loads'], 'vddc') + ['']
     L += ['* estimated wire loads',
           f'cw_op op vss {STAGE3_WIRING["op"]}f $ same as the stages with legs',
           f'cw_on on vss {STAGE3_WIRING["op"]}f $ same as the stages with legs',
           f'cw_long_a long_a vss {STAGE3_WIRING["long_select"]}f', f'cw_long_b long_b vss {STAGE3_WIRING["long_select"]}f',
-          f'cw_short_a short_a vss {STAGE3_WIRING["short_select"]}f $ the strobe ends clr on this detector\'s reset, so it resets like the others',
+          f'cw_short_a short_a vss {STAGE3_WIRING["short_select"]}f',
           f'cw_short_b short_b vss {STAGE3_WIRING["short_select"]}f',
           '.ends wrasa_stage6']
     return '\n'.join(L) + '\n'
