@@ -7,10 +7,15 @@ Xcalb calb cal vdd vss sg13g2_inv_1
 Xselb selb in calb cal_edge cal vdd vss sg13g2_a22oi_1
 Xsel sel selb vdd vss sg13g2_inv_2
 
-* arming latch, cleared by clr, set once both selected inputs are low
+* arming latch, cleared by clr or a change of mode, set once both selected inputs are low
+* a change of cal with an input high would otherwise arm the other branch onto a high input
+Xcald cald cal vdd vss sg13g2_dlygate4sd1_1
+Xchg chg cal cald vdd vss sg13g2_xor2_1
 Xarm arm sel peer vdd vss sg13g2_nor2_1
-Xenin enin clr enb cal vdd vss sg13g2_nor3_2
-Xencal encal clr enb calb vdd vss sg13g2_nor3_2
+Xhin hin chg enb cal vdd vss sg13g2_or3_1
+Xhcal hcal chg enb calb vdd vss sg13g2_or3_1
+Xenin enin hin clr vdd vss sg13g2_nor2_2 $ clr nearest the output, to re-arm one gate after it ends
+Xencal encal hcal clr vdd vss sg13g2_nor2_2
 Xenb enb enin encal arm vdd vss sg13g2_nor3_1
 
 * capture gate x = not(in and enin or cal_edge and encal)

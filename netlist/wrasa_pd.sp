@@ -33,48 +33,51 @@ xpgn2 fn in gn vdd sg13_lv_pmos w=1u l=0.13u $ mirror of xpgp2
 * direct clear, so the detector never waits for its inputs to reset it
 xprp xp clrb vdd vdd sg13_lv_pmos w=1u l=0.13u $ fights the core only until the clear has pulled the inputs low
 xprn xn clrb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xptrp tp clrb vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ the trim nodes recharge directly, not through the core
+xptrn tn clrb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xpfrp fp clrb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xpfrn fn clrb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * outputs to the latch
 xpop op fp vdd vdd sg13_lv_pmos w=1u l=0.13u $ latch set device and wire, kept small to leave fp to the short select
-xnop op fp vss vss sg13_lv_nmos w=0.3u l=0.13u $ falls only at reset
+xnop op fp vss vss sg13_lv_nmos w=0.8u l=0.13u $ falls only at the clear, within its pulse
 xpon on fn vdd vdd sg13_lv_pmos w=1u l=0.13u $ mirror of xpop
-xnon on fn vss vss sg13_lv_nmos w=0.3u l=0.13u $ mirror of xnop
+xnon on fn vss vss sg13_lv_nmos w=0.8u l=0.13u $ mirror of xnop
 
 * mode line
 xpcal calb cal vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ static
 xncal calb cal vss vss sg13_lv_nmos w=0.3u l=0.13u $ static
 
-* long selects, decision and not cal
-xpla1 kla cal vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ static, off in calibration
-xpla2 long_a fp kla vdd sg13_lv_pmos w=1.5u l=0.13u $ one mux select device and wire
-xnla1 long_a fp vss vss sg13_lv_nmos w=0.3u l=0.13u $ falls only at reset
+* long selects, decision and not cal, pull-up cut by clr
+xhla hla clr vdd vdd sg13_lv_pmos w=3u l=0.13u
+xpla1 kla cal hla vdd sg13_lv_pmos w=3u l=0.13u
+xpla2 long_a fp kla vdd sg13_lv_pmos w=3u l=0.13u $ one mux select device and wire, after two series devices
+xnla1 long_a fp vss vss sg13_lv_nmos w=0.3u l=0.13u
 xnla2 long_a cal vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds the long select low in calibration
-xplb1 klb cal vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ mirror of xpla1
-xplb2 long_b fn klb vdd sg13_lv_pmos w=1.5u l=0.13u $ mirror of xpla2
-xnlb1 long_b fn vss vss sg13_lv_nmos w=0.3u l=0.13u $ mirror of xnla1
-xnlb2 long_b cal vss vss sg13_lv_nmos w=0.3u l=0.13u $ mirror of xnla2
-
-* short selects, decision or cal or flag
-xpsb1 short_b fp vdd vdd sg13_lv_pmos w=2u l=0.13u $ the timed edge, one mux select device, a flag input and wire
-xpsb2 short_b calb ksb vdd sg13_lv_pmos w=6u l=0.13u $ holds the short select against the mux coupling in calibration; at 0.3 um the decided side ran 7 ps faster
-xpsb4 ksb clr vdd vdd sg13_lv_pmos w=6u l=0.13u $ cut during the clear, so the select clear never fights it
-xpsb3 short_b relb vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ flag releases the waiting mux within half a unit
-xnsb3 short_b relb nsb1 vss sg13_lv_nmos w=0.8u l=0.13u $ next to the output, so a set flag leaves the stack nodes off short_b
-xnsb1 nsb1 fp nsb2 vss sg13_lv_nmos w=0.8u l=0.13u $ falls only at reset, three in series
-xnsb2 nsb2 calb vss vss sg13_lv_nmos w=0.8u l=0.13u $ static, calibration
-xpsa1 short_a fn vdd vdd sg13_lv_pmos w=2u l=0.13u $ mirror of xpsb1
-xpsa2 short_a calb ksa vdd sg13_lv_pmos w=6u l=0.13u
-xpsa4 ksa clr vdd vdd sg13_lv_pmos w=6u l=0.13u
-xpsa3 short_a relb vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ mirror of xpsb3
-xnsa3 short_a relb nsa1 vss sg13_lv_nmos w=0.8u l=0.13u $ mirror of xnsb3
-xnsa1 nsa1 fn nsa2 vss sg13_lv_nmos w=0.8u l=0.13u $ mirror of xnsb1
-xnsa2 nsa2 calb vss vss sg13_lv_nmos w=0.8u l=0.13u $ mirror of xnsb2
-
-* select clear
 xnlac long_a clr vss vss sg13_lv_nmos w=0.6u l=0.13u
+xhlb hlb clr vdd vdd sg13_lv_pmos w=3u l=0.13u
+xplb1 klb cal hlb vdd sg13_lv_pmos w=3u l=0.13u
+xplb2 long_b fn klb vdd sg13_lv_pmos w=3u l=0.13u
+xnlb1 long_b fn vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnlb2 long_b cal vss vss sg13_lv_nmos w=0.3u l=0.13u
 xnlbc long_b clr vss vss sg13_lv_nmos w=0.6u l=0.13u
-xnsac short_a clr vss vss sg13_lv_nmos w=1u l=0.13u $ the short select carries the most wire
-xnsbc short_b clr vss vss sg13_lv_nmos w=1u l=0.13u
+
+* short selects, decision or cal or flag, pull-up cut by clr
+xhsb hsb clr vdd vdd sg13_lv_pmos w=6u l=0.13u $ wide, so the timed edge barely feels it
+xpsb1 short_b fp hsb vdd sg13_lv_pmos w=2u l=0.13u $ the timed edge, one mux select device, a flag input and wire
+* the calibration pull-up is not cut: in calibration the select stays high through the clear, whose legs are cleared directly
+xpsb2 short_b calb vdd vdd sg13_lv_pmos w=6u l=0.13u $ holds the short select against the mux coupling in calibration
+xpsb3 short_b relb hsb vdd sg13_lv_pmos w=1.5u l=0.13u $ flag releases the waiting mux within half a unit
+xnsb3 short_b relb nsb1 vss sg13_lv_nmos w=0.8u l=0.13u $ next to the output, so a set flag leaves the stack nodes off short_b
+xnsb1 nsb1 fp nsb2 vss sg13_lv_nmos w=0.8u l=0.13u
+xnsb2 nsb2 calb vss vss sg13_lv_nmos w=0.8u l=0.13u
+xnsbc short_b clr vss vss sg13_lv_nmos w=0.6u l=0.13u
+xhsa hsa clr vdd vdd sg13_lv_pmos w=6u l=0.13u
+xpsa1 short_a fn hsa vdd sg13_lv_pmos w=2u l=0.13u
+xpsa2 short_a calb vdd vdd sg13_lv_pmos w=6u l=0.13u
+xpsa3 short_a relb hsa vdd sg13_lv_pmos w=1.5u l=0.13u
+xnsa3 short_a relb nsa1 vss sg13_lv_nmos w=0.8u l=0.13u
+xnsa1 nsa1 fn nsa2 vss sg13_lv_nmos w=0.8u l=0.13u
+xnsa2 nsa2 calb vss vss sg13_lv_nmos w=0.8u l=0.13u
+xnsac short_a clr vss vss sg13_lv_nmos w=0.6u l=0.13u
 .ends wrasa_pd

@@ -5,41 +5,49 @@ Xboth bothb a6 b6 vdd vss sg13g2_nand2_1
 Xtwait twait bothb vdd vss sg13g2_buf_1
 Xtmo timeout twait vdd vss sg13g2_inv_2
 
-* fire = not(armed and (op or on or timeout) or clr and not late or not rst_n)
-* clr is a pulse of fixed width: it holds itself until the delay line (late) has passed it, whatever the triggers do
-Xno fire op nt vss sg13_lv_nmos w=2.0u l=0.13u $ decision edge, small load on the pd output
-Xnn fire on nt vss sg13_lv_nmos w=2.0u l=0.13u $ same as op so both pd outputs see one load
-Xnt fire timeout nt vss sg13_lv_nmos w=2.0u l=0.13u
-Xna nt armed vss vss sg13_lv_nmos w=4.0u l=0.13u $ one clr a conversion
-Xnh fire clr nh vss sg13_lv_nmos w=1.0u l=0.13u
-Xnl nh lateb vss vss sg13_lv_nmos w=1.0u l=0.13u
-Xnr fire rstb vss vss sg13_lv_nmos w=1.0u l=0.13u $ clr held while rst_n is low
-Xpo po op vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-Xpn pt on po vdd sg13_lv_pmos w=1.0u l=0.13u
-Xpt pe timeout pt vdd sg13_lv_pmos w=1.0u l=0.13u
-Xpa pe armed vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-Xph pr clr pe vdd sg13_lv_pmos w=2.0u l=0.13u
-Xpl pr lateb pe vdd sg13_lv_pmos w=2.0u l=0.13u
-Xpr fire rstb pr vdd sg13_lv_pmos w=2.0u l=0.13u
-Xrstb rstb rst_n vdd vss sg13g2_inv_1
+* fire = not(armed and (op or on or timeout) or hold and not late)
+* the pulse holds itself until the delay line (late) has passed it, whatever the triggers do, and its loop
+* closes at hold, ahead of the clr driver's heavy load
+Xno fire op nt vss sg13_lv_nmos w=3.0u l=0.13u $ decision edge
+Xnn fire on nt vss sg13_lv_nmos w=3.0u l=0.13u $ same as op so both pd outputs see one load
+Xnt fire timeout nt vss sg13_lv_nmos w=3.0u l=0.13u
+Xna nt armed vss vss sg13_lv_nmos w=5.0u l=0.13u $ one clr a conversion
+Xnh fire hold nh vss sg13_lv_nmos w=1.5u l=0.13u
+Xnl nh lateb vss vss sg13_lv_nmos w=1.5u l=0.13u
+Xpo po op vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+Xpn pt on po vdd sg13_lv_pmos w=1.5u l=0.13u
+Xpt pe timeout pt vdd sg13_lv_pmos w=1.5u l=0.13u
+Xpa pe armed vdd vdd sg13_lv_pmos w=6.0u l=0.13u $ ends the pulse, with the two below
+Xph fire hold pe vdd sg13_lv_pmos w=3.0u l=0.13u
+Xpl fire lateb pe vdd sg13_lv_pmos w=6.0u l=0.13u
 
-* clr driver
-Xpc clr fire vdd vdd sg13_lv_pmos w=12.0u l=0.13u $ one stage from fire keeps the decision-to-clr delay short
-Xnc clr fire vss vss sg13_lv_nmos w=6.0u l=0.13u
+* clr driver, three stages at a fanout of about 3 into every stage's clear drivers and select clears
+Xp1 hold fire vdd vdd sg13_lv_pmos w=8u l=0.13u
+Xn1 hold fire vss vss sg13_lv_nmos w=4u l=0.13u
+Xp2 clrn hold vdd vdd sg13_lv_pmos w=24u l=0.13u
+Xn2 clrn hold vss vss sg13_lv_nmos w=12u l=0.13u
 
-* pulse width, kit gates that track the units' clear
-Xw1 w1 clr vdd vss sg13g2_dlygate4sd1_1
-Xw2 late w1 vdd vss sg13g2_buf_1
+* last stage, held high while rst_n is low
+Xp3 clr clrn vdd vdd sg13_lv_pmos w=64u l=0.13u
+Xpr clr rst_n vdd vdd sg13_lv_pmos w=4u l=0.13u
+Xn3 clr clrn nr vss sg13_lv_nmos w=40u l=0.13u
+Xnr nr rst_n vss vss sg13_lv_nmos w=40u l=0.13u
+
+* pulse width, a kit delay gate, which tracks the units' clear
+Xw1 late hold vdd vss sg13g2_dlygate4sd1_1
 Xlateb lateb late vdd vss sg13g2_inv_1
 
-* rearm once the clr has ended and no trigger is left
-Xclrb clrb clr vdd vss sg13g2_inv_1
-Xtrig trigb op on timeout vdd vss sg13g2_nor3_1
-Xidle idle trigb clrb vdd vss sg13g2_and2_1
-Xarmed armed clr armedb vdd vss sg13g2_nor2_2
+* rearm once the pulse has ended, both stage-6 inputs are low and the detector has reset
+* idle reads the inputs rather than the timeout, whose fall comes two gates later; it leaves the pulse out,
+* so a clear whose triggers fell early re-arms one gate after it ends
+Xidle idle op on a6 b6 vdd vss sg13g2_nor4_2
 Xarmedb armedb armed idle vdd vss sg13g2_nor2_1
+Xpm1 am armedb vdd vdd sg13_lv_pmos w=4u l=0.13u
+Xpm2 armed hold am vdd sg13_lv_pmos w=4u l=0.13u $ hold nearest the output, the last input to fall
+Xnm1 armed armedb vss vss sg13_lv_nmos w=1u l=0.13u
+Xnm2 armed hold vss vss sg13_lv_nmos w=1u l=0.13u
 
 * flip-flop clock once the stage-6 latch has settled by the setup time
-Xsetup dwait clr vdd vss sg13g2_dlygate4sd1_1
+Xsetup dwait clr vdd vss sg13g2_dlygate4sd2_1
 Xdclk dclk dwait vdd vss sg13g2_buf_4
 .ends wrasa_strobe

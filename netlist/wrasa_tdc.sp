@@ -33,27 +33,30 @@ xflop_f4 g4 dclk f4 rst_n vddp vss sg13g2_dfrbpq_1
 xflop_f5 g5 dclk f5 rst_n vddp vss sg13g2_dfrbpq_1
 
 * late-decision correction after the flip-flops
-* below the highest flagged stage every bit is forced to the complement of that stage's bit (v),
-* and m marks that some stage above is flagged; a late detector so reaches one flip-flop only
+* every bit below the highest flagged stage takes the complement of that stage's bit, so a detector that
+* resolves late reaches one flip-flop only; w_k is that complement for stage k, m_k marks a flag above it
 xrb1 rb1 r1 vddp vss sg13g2_inv_1
 xrb2 rb2 r2 vddp vss sg13g2_inv_1
 xrb3 rb3 r3 vddp vss sg13g2_inv_1
 xrb4 rb4 r4 vddp vss sg13g2_inv_1
 xrb5 rb5 r5 vddp vss sg13g2_inv_1
+xm3 m3 g1 g2 vddp vss sg13g2_or2_1
+xm4 m4 g1 g2 g3 vddp vss sg13g2_or3_1
+xm5 m5 g1 g2 g3 g4 vddp vss sg13g2_or4_1
+xm6 m6 m5 g5 vddp vss sg13g2_or2_1
+xw3 w3 rb2 rb1 g1 vddp vss sg13g2_mux2_1
+xw4 w4 rb3 w3 m3 vddp vss sg13g2_mux2_1
+xx4 x4 rb4 rb3 g3 vddp vss sg13g2_mux2_1
+xw5 w5 x4 w3 m3 vddp vss sg13g2_mux2_1
+xx5 x5 rb5 rb4 g4 vddp vss sg13g2_mux2_1
+xy5 y5 x5 rb3 g3 vddp vss sg13g2_mux2_1
+xw6 w6 y5 w3 m3 vddp vss sg13g2_mux2_1
 xd5 d5 r1 vddp vss sg13g2_buf_1
 xd4 d4 r2 rb1 g1 vddp vss sg13g2_mux2_1
-xm3 m3 g1 g2 vddp vss sg13g2_or2_1
-xv3 v3 rb2 rb1 g1 vddp vss sg13g2_mux2_1
-xd3 d3 r3 v3 m3 vddp vss sg13g2_mux2_1
-xm4 m4 m3 g3 vddp vss sg13g2_or2_1
-xv4 v4 rb3 v3 m3 vddp vss sg13g2_mux2_1
-xd2 d2 r4 v4 m4 vddp vss sg13g2_mux2_1
-xm5 m5 m4 g4 vddp vss sg13g2_or2_1
-xv5 v5 rb4 v4 m4 vddp vss sg13g2_mux2_1
-xd1 d1 r5 v5 m5 vddp vss sg13g2_mux2_1
-xm6 m6 m5 g5 vddp vss sg13g2_or2_1
-xv6 v6 rb5 v5 m5 vddp vss sg13g2_mux2_1
-xd0 d0 r6 v6 m6 vddp vss sg13g2_mux2_1
+xd3 d3 r3 w3 m3 vddp vss sg13g2_mux2_1
+xd2 d2 r4 w4 m4 vddp vss sg13g2_mux2_1
+xd1 d1 r5 w5 m5 vddp vss sg13g2_mux2_1
+xd0 d0 r6 w6 m6 vddp vss sg13g2_mux2_1
 
 * estimated wire loads
 cw_clr clr vss 20f $ clear spine along six stages, about 200 um

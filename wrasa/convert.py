@@ -128,7 +128,7 @@ def probe_column(node):
 
 
 def saved_vectors():
-    nodes = ["in_a", "in_b", "dclk", *OUTPUTS[:6], "xdut.clr", "xdut.c0"]
+    nodes = ["in_a", "in_b", "dclk", *OUTPUTS[:6], "xdut.clr", "xdut.q6"]
     vectors = [f"v({node})" for node in nodes] + [probe_column(node) for node in probes()]
     vectors += [f"v(xdut.{node})" for node in REARM]
     return vectors + [f"i(v{supply})" for supply in SUPPLIES]
@@ -227,7 +227,7 @@ def analyse(columns, frames, vdd, corner, power_frames=None):
     dclk, status = pair_dclk(frames, rises("v(dclk)").tolist(), clears, starts)
     idle_falls = sorted(edge for node in probes() for edge in falls(probe_column(node)))
     rearms = sorted(edge for node in REARM for edge in rises(f"v(xdut.{node})"))
-    c0_edges = sorted(rises("v(xdut.c0)").tolist() + falls("v(xdut.c0)").tolist())
+    c0_edges = sorted(rises("v(xdut.q6)").tolist() + falls("v(xdut.q6)").tolist())
     bits = [columns[f"v({name})"] for name in OUTPUTS[:6]]
     for index, frame in enumerate(frames):
         frame.status = status[index]
