@@ -121,7 +121,8 @@ UNIT_DEVICES = {
 UNIT_WIDTH = 3.52
 UNIT_HEIGHT = 4.2
 # the short and long leg ends of a path sit this far apart, in the unit row and in the mux
-LEG_PITCH = UNIT_WIDTH + 1.0
+LEG_GAP = 2.0
+LEG_PITCH = UNIT_WIDTH + LEG_GAP
 
 
 def draw_unit(pcells):
@@ -272,7 +273,7 @@ def block_order(name, devices):
 
 # the mux branches are drawn alike and start at the same x in both rows, so that the short and the
 # long input carry the same wire
-MUX_ORDER = {'nmos': ['xnis', 'xnss', 'xnil', 'xnsl', 'xnf', 'xno', 'xncl'],
+MUX_ORDER = {'nmos': ['xnis', 'xnss', 'xnil', 'xnsl', 'xno'],
              'pmos': ['xppx2', 'xppl1', 'xpps2', 'xppx1', 'xpps1', 'xppl2', 'xpcx', 'xpo']}
 MUX_ALIGNED = ('xnil', 'xppx1')
 TWINS = {'long': 'short'}
@@ -333,13 +334,13 @@ def arrange(rows, shapes, starts={}):
 # nets whose wiring sets the decision time weigh more when the rows are ordered, static ones less;
 # the selects fall through 0.3 um devices at reset, so their wiring must stay lightest
 WEIGHT = {'xp': 4, 'xn': 4, 'fp': 4, 'fn': 4, 'x': 4, 'ip': 2, 'in': 2, 'tp': 2, 'tn': 2, 'op': 2, 'on': 2,
-          'long_a': 6, 'short_a': 8, 'long_b': 6, 'short_b': 8, 'sel_long': 6, 'sel_short': 6, 'flagb': 6,
+          'long_a': 6, 'short_a': 8, 'long_b': 6, 'short_b': 8, 'sel_long': 6, 'sel_short': 6, 'relb': 6,
           'short': 2, 'long': 2, 'pl': 2, 'ps': 2, 'ref_a': 6, 'ref_b': 6, 'cal': 0.3, 'calb': 0.3}
 
 
 # where the stage wants each port, as a fraction of the block width; path a is on the left
-ANCHOR = {'wrasa_pd': {'flagb': 0.5, 'op': 1.0, 'on': 1.0},
-          'wrasa_flag': {'ref_a': 0.0, 'short_a': 0.0, 'ref_b': 1.0, 'short_b': 1.0, 'flagb': 0.5}}
+ANCHOR = {'wrasa_pd': {'relb': 0.5, 'op': 1.0, 'on': 1.0},
+          'wrasa_flag': {'ref_a': 0.0, 'short_a': 0.0, 'ref_b': 1.0, 'short_b': 1.0, 'relb': 0.5}}
 
 
 def wire_length(slots, anchors={}):
@@ -525,6 +526,43 @@ BLOCKS = [name for row in ROWS for name in row]
 KIT_ROW = 3.78
 
 
+def stage_words():
+    """The words of each instance line of the stage netlist."""
+    lines = (ROOT / 'netlist' / 'wrasa_stage3.sp').read_text().splitlines()
+    return [line.split('$')[0].split() for line in lines if line.lower().startswith('x')]
+
+
+def stage_units(path):
+    """Unit names of one path of the stage netlist in chain order, without the path prefix."""
+    names = [words[0][len(path) + 2:] for words in stage_words() if words[-1] == 'wrasa_unit' and words[0].startswith(f'x{path}_')]
+    return [n for n in names if n.startswith('r')] + [n for n in names if n.startswith('l')]
+
+
+def leg_clear_device():
+    sizes = {tuple(float(w.split('=')[1].rstrip('u')) for w in words[6:8]) for words in stage_words() if words[5] == 'sg13_lv_nmos'}
+    assert len(sizes) == 1, sizes
+    return ('nmos', *sizes.pop(), 1)
+
+
+def leg_clear(stage, cell, sign, edge, base):
+    """The clear NMOS of a leg end in the gap on the axis side of the unit whose output is at edge: drain
+    to the unit's output run, gate down to the clr track and source to the vss rail under it."""
+    M1, M2 = METAL[1], METAL[2]
+    frame = Placed(cell, sign * (edge - 0.45), base + 1.0, flip_x=sign > 0)
+    frame.put(stage)
+    at = lambda u, y: (sign * (edge - u), base + y)
+    box = lambda layer, u0, y0, u1, y1: stage.rect(layer, *at(u0, y0), *at(u1, y1))
+    box(M1, 0.52, 1.3, 0.68, 2.29)
+    box(M1, 0.0, 2.13, 0.68, 2.29)
+    box(M1, 1.03, 0.0, 1.19, 1.3)
+    box(POLY, 0.79, 0.47, 0.92, 0.85)
+    box(POLY, 0.45, 0.47, 0.92, 0.77)
+    box(CONT, 0.52, 0.54, 0.68, 0.70)
+    box(M1, 0.45, 0.44, 0.75, 0.80)
+    stage.via(1, *at(0.6, 0.62), upright=True)
+    box(M2, 0.5, -0.1, 0.7, 0.72)
+
+
 def kit_pins(cell):
     """Pin rectangles of a kit cell, by label."""
     rects = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == (8, 2)]
@@ -555,7 +593,7 @@ class Placed:
             drawing.place(self.cell, self.x, self.y, mirror=self.flip_y)
 
 
-def draw_stage(unit, blocks, plans, kit, trims):
+def draw_stage(unit, blocks, plans, kit, trims, pcells):
     """Kit row of clear drivers at the bottom; the detector, trim, latch and flip-flop load above it;
     the muxes and flags above those; then the units, whose long legs fold back in a second row so that
     every leg ends near the axis."""
@@ -607,7 +645,7 @@ def draw_stage(unit, blocks, plans, kit, trims):
     gap = 1.2
     # detector on the axis, trim left of it, latch and flip-flop load right
     pd_x = -width['wrasa_pd'] / 2
-    block_at('wrasa_pd', pd_x, row_a, nets='a_in b_in cal flagb op on long_a short_a long_b short_b tp tn vdd vss'.split())
+    block_at('wrasa_pd', pd_x, row_a, nets='a_in b_in cal relb op on long_a short_a long_b short_b tp tn clr clrb vdd vss'.split())
     trim_x = pd_x - gap - width['wrasa_trim']
     block_at('wrasa_trim', trim_x, row_a, nets='tp tn trim_0 trim_1 trim_2 vdd vss'.split())
     latch_x = -pd_x + gap
@@ -623,10 +661,10 @@ def draw_stage(unit, blocks, plans, kit, trims):
     row_a_span = (trim_x, dff_x + 12.96)
 
     # flag on the axis between the muxes, its load above it between the unit rows
-    mux_nets = lambda p: f'{p}_ref {p}_long long_{p} short_{p} clrl clrb {p}_out vdd vss'.split()
+    mux_nets = lambda p: f'{p}_ref {p}_long long_{p} short_{p} clrb {p}_out vdd vss'.split()
     flag_x = -width['wrasa_flag'] / 2
-    block_at('wrasa_flag', flag_x, row_b, nets='a_ref b_ref short_a short_b clrl clrb flag flagb vdd vss'.split())
-    block_at('wrasa_flag', flag_x, row_u1, nets='a_long b_long vdd vdd clrl clrb - - vdd vss'.split())
+    block_at('wrasa_flag', flag_x, row_b, nets='a_ref b_ref short_a short_b clr dclk flag relb vdd vss'.split())
+    block_at('wrasa_flag', flag_x, row_u1, nets='a_long b_long vdd vdd clr dclk - - vdd vss'.split())
     mux_x = -flag_x + gap
     block_at('wrasa_mux', -mux_x, row_b, flip_x=True, nets=mux_nets('a'))
     block_at('wrasa_mux', mux_x, row_b, nets=mux_nets('b'))
@@ -637,7 +675,7 @@ def draw_stage(unit, blocks, plans, kit, trims):
     # that no pin sits under a flip-flop pin
     x = dff_x + 0.6
     kit_start = x
-    inverters = [('sg13g2_inv_4', 'clr', 'clrb')] * 3 + [('sg13g2_inv_1', 'clr', 'clrn'), ('sg13g2_inv_2', 'clrn', 'clrl')]
+    inverters = [(words[5], words[2], words[1]) for words in stage_words() if words[5].startswith('sg13g2_inv')]
     for kind, a, y in inverters:
         cell = kit[kind]
         placed = Placed(cell, x, KIT_ROW, flip_y=True)
@@ -652,29 +690,35 @@ def draw_stage(unit, blocks, plans, kit, trims):
     # units: the rest of the long leg and the short leg next to the muxes, the reference row running out
     # from the flag load above them, so that every leg ends near the axis and near the muxes
     axis_gap = -flag_x + 2.3
+    references = [n for n in stage_units('a') if n.startswith('r')]
+    longs = [n for n in stage_units('a') if n.startswith('l')]
+    upper = references + ['l1']
+    lower = ['s'] + longs[:0:-1]
+    clear = pcells[mos_name(*leg_clear_device())]
     for path, sign in (('a', -1), ('b', 1)):
-        for i, name in enumerate(['r1', 'r2', 'r3', 'r4', 'l1']):
+        for i, name in enumerate(upper):
             outer = axis_gap + (i + 1) * W
             placed = Placed(unit, sign * outer, row_u2, flip_x=sign > 0, flip_y=True)
             placed.put(stage)
-            if name in ('r1', 'l1'):
-                add(f'{path}_in' if name == 'r1' else f'{path}_tap', 'unit', *placed.at(W - 0.67, 2.21))
+            if i == 0 or name == 'l1':
+                add(f'{path}_in' if i == 0 else f'{path}_tap', 'unit', *placed.at(W - 0.67, 2.21))
             if name == 'l1':
                 add(f'{path}_l1', 'unit', *placed.at(0.45, 2.21))
                 stage.rect(M1, *placed.at(0.305, 2.105), *placed.at(0.92, 2.315))
-        for j, name in enumerate(['s', 'l5', 'l4', 'l3', 'l2']):
-            inner = axis_gap + 1.0 + j * W + (LEG_PITCH - W if j else 0.0)
+        for j, name in enumerate(lower):
+            inner = axis_gap + LEG_GAP + j * W + (LEG_PITCH - W if j else 0.0)
             placed = Placed(unit, sign * inner, row_u1, flip_x=sign < 0)
             placed.put(stage)
             if name in ('s', 'l2'):
                 add(f'{path}_tap' if name == 's' else f'{path}_l1', 'unit', *placed.at(W - 0.67, 2.21))
-            if name in ('s', 'l5'):
+            if j < 2:
                 add(f'{path}_ref' if name == 's' else f'{path}_long', 'unit', *placed.at(0.45, 2.21))
                 stage.rect(M1, *placed.at(0.305, 2.105), *placed.at(0.92, 2.315))
+                leg_clear(stage, clear, sign, inner, row_u1)
 
     # unit rails, wells and clear tracks on each side, joined in the gap beside the flag load; the lower
     # vss rails meet at the flag load's rail
-    span = axis_gap + 5 * W + 2.0
+    span = axis_gap + max(len(upper) * W, LEG_GAP + LEG_PITCH + (len(lower) - 1) * W)
     clear_local = 1.90 + 0.62 + 1.1
     for side in (-1, 1):
         near, edge = side * axis_gap, side * (-flag_x + 0.5)
@@ -683,7 +727,7 @@ def draw_stage(unit, blocks, plans, kit, trims):
             stage.rect(M1, near, base + flip * Hu - 0.22, side * span, base + flip * Hu + 0.22)
             stage.rect(M2, edge, base + flip * clear_local - 0.1, side * span, base + flip * clear_local + 0.1)
             stage.rect(M2, edge, base - 0.1, side * span, base + 0.1)
-            add('clrl', 'unit', side * (axis_gap - (0.9 if flip > 0 else 1.5)), base, 2)
+            add('clr', 'unit', side * (axis_gap - (0.9 if flip > 0 else 1.5)), base, 2)
         stage.rect(M2, near - side * 0.4, row_u1 + clear_local, near - side * 0.2, row_u2 - clear_local)
         add('clrb', 'unit', near - side * 0.3, (row_u1 + row_u2) / 2, 2)
         stage.rect(M1, near, row_u1 + Hu, side * span, row_u2 - Hu)
@@ -794,7 +838,7 @@ def route(stage, terminals, obstacles=(), trims={}):
 
 
 TRIM_ROOM = 16.0
-STAGE_PORTS = 'a_in b_in a_out b_out q qb flag trim_0 trim_1 trim_2 cal clr'.split()
+STAGE_PORTS = 'a_in b_in a_out b_out q qb flag trim_0 trim_1 trim_2 cal clr dclk'.split()
 
 
 def is_free(used, x, y0, y1, clear=DROP):
@@ -874,7 +918,7 @@ def write(drawing, path):
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    devices = set(UNIT_DEVICES.values())
+    devices = set(UNIT_DEVICES.values()) | {leg_clear_device()}
     for name in BLOCKS:
         devices |= {(d[1], d[5], d[6], d[7]) for d in block_order(name, read_devices(name)[1])}
     pcells = make_pcells(devices, OUT / 'pcells.gds')
@@ -898,7 +942,7 @@ def main():
     # the two leg ends of a path see different neighbours, so the lighter one is drawn out on metal5;
     # --trim searches the lengths by extraction and prints them for LEG_TRIMS
     trims = dict(LEG_TRIMS)
-    write(draw_stage(unit.cell, {n: b.cell for n, b in blocks.items()}, plans, kit, trims), OUT / 'wrasa_stage3.gds')
+    write(draw_stage(unit.cell, {n: b.cell for n, b in blocks.items()}, plans, kit, trims, pcells), OUT / 'wrasa_stage3.gds')
     if '--trim' in sys.argv:
         tried = []
         for step in range(4):
@@ -912,7 +956,7 @@ def main():
                 if len(tried) > 1 and tried[-1][0][path] != tried[-2][0][path]:
                     slope = (tried[-1][1][path] - tried[-2][1][path]) / (tried[-1][0][path] - tried[-2][0][path])
                 trims[path] = max(-TRIM_ROOM + 0.5, min(TRIM_ROOM - 0.5, trims[path] - skew[path] / slope))
-            write(draw_stage(unit.cell, {n: b.cell for n, b in blocks.items()}, plans, kit, trims), OUT / 'wrasa_stage3.gds')
+            write(draw_stage(unit.cell, {n: b.cell for n, b in blocks.items()}, plans, kit, trims, pcells), OUT / 'wrasa_stage3.gds')
         print('LEG_TRIMS = {' + ', '.join(f"'{path}': {value:.3f}" for path, value in trims.items()) + '}')
 
     if '--png' in sys.argv:
