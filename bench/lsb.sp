@@ -3,6 +3,13 @@ wrasa lsb: stage 3 between a stage-2 mux and stage 4
 .include ../netlist/wrasa_stage3.sp
 .include ../netlist/wrasa_stage4.sp
 .include ../netlist/wrasa_stage6.sp
+.include ../netlist/wrasa_pd.sp
+.include ../netlist/wrasa_trim.sp
+.include ../netlist/wrasa_latch.sp
+.include ../netlist/wrasa_mux.sp
+.include ../netlist/wrasa_flag.sp
+.include ../netlist/wrasa_front.sp
+.include ../netlist/wrasa_strobe.sp
 
 * rst_n holds the clear at power-up, so no front starts a conversion of its own
 .param lead=40p t0=3n second={t0+4n}
