@@ -120,9 +120,6 @@ UNIT_DEVICES = {
 }
 UNIT_WIDTH = 3.52
 UNIT_HEIGHT = 4.2
-# the short and long leg ends of a path sit this far apart, in the unit row and in the mux
-LEG_GAP = 2.0
-LEG_PITCH = UNIT_WIDTH + LEG_GAP
 
 
 def draw_unit(pcells):
@@ -215,42 +212,42 @@ def draw_unit(pcells):
     return unit
 
 
-# blocks drawn from their netlists
+# rows of devices
 SUPPLY = {'nmos': 'vss', 'pmos': 'vdd'}
-FINGER = 1.3
-TRACK = 0.6
-LINE = 1.0
-DROP = 0.5
-SLOT_GAP = 0.6
+PITCH = 0.44
+GAP = 0.25
+PAD = 0.40
+HEIGHTS = (1.0, 1.25, 1.5)
+LANE = 0.52
+RULES = {METAL[1]: 0.18, METAL[2]: 0.21, METAL[3]: 0.21, METAL[4]: 0.21, METAL[5]: 0.21}
 
 
-def read_devices(name):
-    """The MOS devices of a block netlist, as (name, kind, d, g, s, w, l, ng) with ng as drawn."""
-    devices, ports = [], []
+def read_block(name):
+    """Ports and devices of a block netlist, each device as (kind, d, g, s, w, l)."""
+    ports, devices = [], {}
     for line in (ROOT / 'netlist' / f'{name}.sp').read_text().splitlines():
         words = line.split('$')[0].split()
-        if not words:
-            continue
-        if words[0].lower() == '.subckt':
+        if words and words[0].lower() == '.subckt':
             ports = words[2:]
-        if not words[0].lower().startswith('x') or not words[5].startswith('sg13_lv_'):
-            continue
-        values = dict(word.split('=') for word in words[6:])
-        w, l = float(values['w'].rstrip('u')), float(values['l'].rstrip('u'))
-        ng = int(values.get('ng', 1))
-        while ng == 1 and w > FINGER or round(w * 1000) % ng or round(w * 1000 / ng) % 5:
-            ng += 1
-        devices.append((words[0].lower(), words[5][8:], words[1], words[2], words[3], w, l, ng))
+        if len(words) > 5 and words[0].lower().startswith('x') and words[5].startswith('sg13_lv_'):
+            values = dict(word.split('=') for word in words[6:])
+            devices[words[0].lower()] = (words[5][8:], *words[1:4], float(values['w'].rstrip('u')), float(values['l'].rstrip('u')))
     return ports, devices
+
+
+def fingers(w, tallest):
+    """Fewest fingers no taller than tallest, each a whole number of 5 nm."""
+    ng = max(1, math.ceil(w / tallest - 1e-6))
+    while round(w * 1000) % ng or round(w * 1000 / ng) % 5:
+        ng += 1
+    return ng
 
 
 def pcell_shape(cell):
     """Activ box, metal1 column centres and poly finger spans of a generated device."""
     activ = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == ACTIV]
-    x0 = min(b[0][0] for b in activ)
-    x1 = max(b[1][0] for b in activ)
-    y0 = min(b[0][1] for b in activ)
-    y1 = max(b[1][1] for b in activ)
+    x0, y0 = min(b[0][0] for b in activ), min(b[0][1] for b in activ)
+    x1, y1 = max(b[1][0] for b in activ), max(b[1][1] for b in activ)
     columns = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
                       for p in cell.polygons if (p.layer, p.datatype) == METAL[1]})
     fingers = sorted({(round(p.bounding_box()[0][0], 3), round(p.bounding_box()[1][0], 3))
@@ -258,276 +255,611 @@ def pcell_shape(cell):
     return (x0, y0, x1, y1), columns, fingers
 
 
-def block_order(name, devices):
-    """The trim capacitors go in a common-centroid row, with a dummy beside the single unit."""
-    if name != 'wrasa_trim':
-        return devices
-    caps = {d[0]: d for d in devices if d[0].startswith('xc')}
-    rest = [d for d in devices if not d[0].startswith('xc')]
-    dummy = lambda side: (f'xcd{side}', 'nmos', 'vss', 'vss', 'vss', 1.3, 0.3, 1)
-    half = ['xc2{s}0', 'xc1{s}0', 'xc2{s}1', 'xc0{s}', None, 'xc2{s}2', 'xc1{s}1', 'xc2{s}3']
-    row = [caps[n.format(s='p')] if n else dummy('p') for n in half]
-    row += [caps[n.format(s='n')] if n else dummy('n') for n in reversed(half)]
-    return rest + row
-
-
-# the mux branches are drawn alike and start at the same x in both rows, so that the short and the
-# long input carry the same wire
-MUX_ORDER = {'nmos': ['xnis', 'xnss', 'xnil', 'xnsl', 'xno'],
-             'pmos': ['xppx2', 'xppl1', 'xpps2', 'xppx1', 'xpps1', 'xppl2', 'xpcx', 'xpo']}
-MUX_ALIGNED = ('xnil', 'xppx1')
-TWINS = {'long': 'short'}
-
-
-def pack(spans, weight, twins={}):
-    """Tracks for (low, high, net) spans, twins first and on one row, then the nets with most stubs
-    nearest the row: {net: (index, low, high)}, count."""
-    tracks, rows = {}, []
-    paired = set(twins) | set(twins.values())
-    for low, high, net in sorted(spans, key=lambda s: (s[2] not in paired, -weight[s[2]], s[0])):
-        high = max(high, low + 1.0)
-        first = [tracks[twins[net]][0]] if twins.get(net) in tracks else []
-        for i in first + [i for i in range(len(rows)) if i not in first]:
-            row = rows[i]
-            if all(high + 1.0 < a or b + 1.0 < low for a, b in row):
-                row.append((low, high))
-                tracks[net] = (i, low, high)
-                break
-        else:
-            tracks[net] = (len(rows), low, high)
-            rows.append([(low, high)])
-    return tracks, len(rows)
-
-
-def room(tracks, net, width):
-    """How far a track may be drawn out for a via without nearing the tracks beside it on its row."""
-    i, low, high = tracks[net]
-    left = max([0.2, low - 1.0] + [b + 0.505 for n, (j, a, b) in tracks.items() if j == i and b < low])
-    right = min([width - 0.2, high + 1.0] + [a - 0.505 for n, (j, a, b) in tracks.items() if j == i and a > high])
-    return left, right
-
-
-def terminals_of(device, x0, box, columns):
-    """(net, x) of the stub of each non-supply net of a device whose Activ starts at x0: the gate, and
-    the first column of a source or drain, since the columns of one net are strapped together."""
-    kind, d, g, s = device[1], device[2], device[3], device[4]
-    found = {}
-    for k, column in enumerate(columns):
-        found.setdefault(s if k % 2 == 0 else d, x0 + column - box[0])
-    found.setdefault(g, x0 - 0.30)
-    return [(net, x) for net, x in found.items() if net != SUPPLY[kind]]
-
-
-def arrange(rows, shapes, starts={}):
-    """Slots for the devices of each row in the given order: (device, x0, box, columns, fingers)."""
-    slots = []
-    for row in rows.values():
-        x = 0.6
-        for device in row:
-            box, columns, fingers = shapes[device[0]]
-            x = max(x, starts.get(device[0], 0))
-            slots.append((device, x, box, columns, fingers))
-            x += box[2] - box[0] + SLOT_GAP
-    return slots
-
-
-# nets whose wiring sets the decision time weigh more when the rows are ordered, static ones less;
-# the selects fall through 0.3 um devices at reset, so their wiring must stay lightest
-WEIGHT = {'xp': 4, 'xn': 4, 'fp': 4, 'fn': 4, 'x': 4, 'ip': 2, 'in': 2, 'tp': 2, 'tn': 2, 'op': 2, 'on': 2,
-          'long_a': 6, 'short_a': 8, 'long_b': 6, 'short_b': 8, 'sel_long': 6, 'sel_short': 6, 'relb': 6,
-          'short': 2, 'long': 2, 'pl': 2, 'ps': 2, 'ref_a': 6, 'ref_b': 6, 'cal': 0.3, 'calb': 0.3}
-
-
-# where the stage wants each port, as a fraction of the block width; path a is on the left
-ANCHOR = {'wrasa_pd': {'relb': 0.5, 'op': 1.0, 'on': 1.0},
-          'wrasa_flag': {'ref_a': 0.0, 'short_a': 0.0, 'ref_b': 1.0, 'short_b': 1.0, 'relb': 0.5}}
-
-
-def wire_length(slots, anchors={}):
-    spans = {net: (x, x) for net, x in anchors.items()}
-    for device, x0, box, columns, fingers in slots:
-        for net, x in terminals_of(device, x0, box, columns):
-            low, high = spans.get(net, (x, x))
-            spans[net] = (min(low, x), max(high, x))
-    return sum(WEIGHT.get(net, 1) * (high - low) for net, (low, high) in spans.items())
-
-
-def improve(rows, shapes, fixed=(), anchors={}):
-    """Annealed swaps within each row to shorten the nets, each port drawn toward its anchor; the order
-    of the fixed devices stays."""
-    random = __import__('random').Random(1)
-    slots = arrange(rows, shapes)
-    width = max(x0 + box[2] - box[0] for device, x0, box, columns, fingers in slots)
-    anchors = {net: 0.6 + share * (width - 0.6) for net, share in anchors.items()}
-    cost = best = wire_length(slots, anchors)
-    kept = {kind: list(row) for kind, row in rows.items()}
-    steps = 30000
-    for step in range(steps):
-        heat = 3.0 * (1 - step / steps)
-        kind = random.choice(list(rows))
-        row = rows[kind]
-        i, j = random.randrange(len(row)), random.randrange(len(row))
-        if i == j or row[i][0] in fixed or row[j][0] in fixed:
+def without_column(cell, x):
+    """A copy of a device without the contacts and metal1 of its column at x, for a shared diffusion."""
+    name = f'{cell.name}_x{round(x * 1000)}'
+    copy = gdstk.Cell(name)
+    for p in cell.polygons:
+        (a, _), (b, _) = p.bounding_box()
+        if (p.layer, p.datatype) in (CONT, METAL[1], (8, 2)) and abs((a + b) / 2 - x) < 0.01:
             continue
-        row[i], row[j] = row[j], row[i]
-        new = wire_length(arrange(rows, shapes), anchors)
-        if new < cost or random.random() < __import__('math').exp((cost - new) / max(heat, 1e-3)):
-            cost = new
-            if cost < best:
-                best, kept = cost, {k: list(r) for k, r in rows.items()}
+        copy.add(p.copy())
+    return copy
+
+
+class Sheet:
+    """A drawing in a frame moved by (dx, dy) and mirrored about x = 0 and y = 0 as asked, which
+    records the wiring it draws with its net so that shorts and spacing can be checked."""
+
+    def __init__(self, drawing, dx=0.0, dy=0.0, flip_x=False, flip_y=False, shapes=None):
+        self.drawing, self.dx, self.dy, self.flip_x, self.flip_y = drawing, dx, dy, flip_x, flip_y
+        self.shapes = [] if shapes is None else shapes
+
+    def at(self, x, y):
+        return (self.dx + (-x if self.flip_x else x), self.dy + (-y if self.flip_y else y))
+
+    def frame(self, dx=0.0, dy=0.0, flip_x=False, flip_y=False):
+        x, y = self.at(dx, dy)
+        return Sheet(self.drawing, x, y, self.flip_x != flip_x, self.flip_y != flip_y, self.shapes)
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        (a, b), (c, d) = self.at(x0, y0), self.at(x1, y1)
+        self.drawing.rect(layer, a, b, c, d)
+        if net and layer in RULES:
+            self.shapes.append((layer, snap(min(a, c)), snap(min(b, d)), snap(max(a, c)), snap(max(b, d)), net))
+
+    def place(self, cell, x, y):
+        x, y = self.at(x, y)
+        if self.flip_x and self.flip_y:
+            self.drawing.place(cell, x, y, rotation=math.pi)
+        elif self.flip_x:
+            self.drawing.place(cell, x, y, mirror=True, rotation=math.pi)
         else:
-            row[i], row[j] = row[j], row[i]
-    return kept
+            self.drawing.place(cell, x, y, mirror=self.flip_y)
+
+    def via(self, level, x, y, net, upright=False, upper=None):
+        h = 0.095
+        for metal, along_y in ((level, upright), (level + 1, upright if upper is None else upper)):
+            dx, dy = (0.01, 0.05) if along_y else (0.05, 0.01)
+            self.rect(METAL[metal], x - h - dx, y - h - dy, x + h + dx, y + h + dy, net)
+        self.rect(VIA[level], x - h, y - h, x + h, y + h)
+
+    def wire(self, level, x0, y0, x1, y1, net, width=0.2):
+        """A straight wire between two points, on the level's minimum width."""
+        h = width / 2
+        self.rect(METAL[level], min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h, net)
+
+    def label(self, net, level, x, y):
+        x, y = self.at(x, y)
+        self.drawing.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=METAL[level][0], texttype=25))
 
 
-def plan_block(name, pcells):
-    """NMOS and PMOS rows, each ordered for short nets, with a channel of metal3 tracks over each row;
-    a net on both rows joins its two tracks with a metal4 link."""
-    ports, devices = read_devices(name)
-    devices = block_order(name, devices)
-    shapes = {d[0]: pcell_shape(pcells[mos_name(d[1], d[5], d[6], d[7])]) for d in devices}
-    rows = {kind: [d for d in devices if d[1] == kind] for kind in ('nmos', 'pmos')}
-    if name == 'wrasa_mux':
-        named = {d[0]: d for d in devices}
-        rows = {kind: [named[n] for n in order] for kind, order in MUX_ORDER.items()}
-        start = max([x0 for device, x0, *_ in arrange(rows, shapes) if device[0] in MUX_ALIGNED] + [0.6 + LEG_PITCH])
-        slots = arrange(rows, shapes, dict.fromkeys(MUX_ALIGNED, start))
-    else:
-        rows = improve(rows, shapes, {d[0] for d in devices if d[0].startswith('xc')}, ANCHOR.get(name, {}))
-        slots = arrange(rows, shapes)
-    heights = {kind: max([0.3] + [shapes[d[0]][0][3] - shapes[d[0]][0][1] for d in rows[kind]]) for kind in rows}
-    cursor = {kind: max([0.6] + [x0 + box[2] - box[0] + SLOT_GAP for device, x0, box, c, f in slots if device[1] == kind])
-              for kind in rows}
-    stubs = {'nmos': {}, 'pmos': {}}
-    for device, x0, box, columns, fingers in slots:
-        for net, x in terminals_of(device, x0, box, columns):
-            stubs[device[1]].setdefault(net, []).append(x)
-
-    # links between the two channels, each at its own x
-    links, taken = {}, []
-    for net in sorted(set(stubs['nmos']) & set(stubs['pmos']), key=lambda n: (n not in set(TWINS) | set(TWINS.values()), n in TWINS, n)):
-        xs = sorted(stubs['nmos'][net] + stubs['pmos'][net])
-        want = snap(xs[len(xs) // 2])
-        x = next(snap(want + sign * k * 0.05) for k in range(4000) for sign in (1, -1)
-                 if all(abs(snap(want + sign * k * 0.05) - t) >= 1.05 for t in taken))
-        taken.append(x)
-        links[net] = x
-    tracks = {}
-    for kind in ('nmos', 'pmos'):
-        spans = []
-        for net, xs in stubs[kind].items():
-            xs = xs + ([links[net]] if net in links else [])
-            spans.append((min(xs), max(xs), net))
-        tracks[kind] = pack(spans, {net: WEIGHT.get(net, 1) * len(xs) for net, xs in stubs[kind].items()}, TWINS)
-    width = max(cursor.values()) - SLOT_GAP + 0.45
-    return dict(name=name, ports=ports, slots=slots, tracks=tracks, links=links, width=width, heights=heights)
+def check(shapes, where):
+    """Different nets on one metal must keep the metal's spacing."""
+    problems = []
+    for layer, space in RULES.items():
+        items = sorted((s for s in shapes if s[0] == layer), key=lambda s: s[1])
+        for i, (_, x0, y0, x1, y1, net) in enumerate(items):
+            for _, a0, b0, a1, b1, other in items[i + 1:]:
+                if a0 >= x1 + space - 1e-6:
+                    break
+                if other != net and b0 < y1 + space - 1e-6 and y0 < b1 + space - 1e-6:
+                    problems.append(f'{net}/{other} on {layer[0]} near ({a0:.3f}, {b0:.3f})')
+    if problems:
+        raise RuntimeError(f'{where}: ' + '; '.join(problems[:12]))
 
 
-def draw_block(plan, pcells, n_height, p_height, counts):
-    """NMOS row over the vss rail, PMOS row under the vdd rail, a channel of tracks over each row.
-    Each terminal drops its own metal2 stub to its track, gates from a contact beside the device."""
-    block = Drawing(plan['name'])
-    M1, M2, M3, M4 = METAL[1], METAL[2], METAL[3], METAL[4]
-    n_top = 0.78 + n_height
-    n_first = n_top + 0.75
-    p_bottom = n_first + (counts[0] - 1) * TRACK + 0.8 + (counts[1] - 1) * TRACK + 0.75
-    p_first = p_bottom - 0.75
-    H = p_bottom + p_height + 0.78
-    W = plan['width']
-    track_y = {'nmos': {net: n_first + i * TRACK for net, (i, _, _) in plan['tracks']['nmos'][0].items()},
-               'pmos': {net: p_first - i * TRACK for net, (i, _, _) in plan['tracks']['pmos'][0].items()}}
+class Row:
+    """NMOS over the vss rail at y = 0 and PMOS under the vdd rail at y = height, gates contacted on
+    a channel of metal2 tracks between them; every source or drain lands on the metal2 track of its
+    net over its own row, supplies run to their rails.
 
-    block.rect(M1, 0, -0.22, W, 0.22)
-    block.rect(M1, 0, H - 0.22, W, H + 0.22)
-    block.taps(0, 0, W, ntap=False)
-    block.taps(H, 0, W, ntap=True)
-    block.rect(NWELL, -0.24, p_bottom - 0.31, W + 0.24, H + 0.39)
-    block.rect(PSD, 0, p_bottom - 0.3, W, p_bottom + p_height + 0.3)
+    n, p: device names left to right; a tuple abuts its devices on shared diffusion, a number moves
+    on to that x. nets: {net: (n track, channel track, p track)} with None where the net has none.
+    With mirror ({left device: right device}), n and p are the left half and middle the devices on
+    the axis; the right half is the left one mirrored."""
 
-    for device, x0, box, columns, fingers in plan['slots']:
-        name, kind, d, g, s, w, l, ng = device
-        cell = pcells[mos_name(kind, w, l, ng)]
-        n = kind == 'nmos'
-        height = box[3] - box[1]
-        bottom = n_top - height if n else p_bottom
-        block.place(cell, x0 - box[0], bottom - box[1])
-        inner = n_top if n else p_bottom
-        toward = 1 if n else -1
-        outer_edge = bottom if n else bottom + height
-        rail = 0 if n else H
-        ys = track_y[kind]
-
-        # gate: fingers strapped on the far side, contacted left of the device
-        gy = outer_edge - toward * 0.135
-        block.rect(POLY, x0 - 0.30, gy - 0.065, x0 + fingers[-1][1] - box[0], gy + 0.065)
-        for left, right in fingers:
-            block.rect(POLY, x0 + left - box[0], gy, x0 + right - box[0], outer_edge)
-        block.poly_contact(x0 - 0.30, gy)
-        block.rect(M1, x0 - 0.46, gy - 0.145, x0 - 0.14, gy + 0.145)
-        if g == SUPPLY[kind]:
-            block.rect(M1, x0 - 0.38, rail, x0 - 0.22, gy)
+    def __init__(self, block, n, p, channel, nets, tallest=(1.25, 1.25), mirror=None, middle=None, where={}, contact={}):
+        self.block, self.nets, self.where = block, nets, where
+        self.devices, self.shared = {}, set()
+        self.tallest = dict(zip(('nmos', 'pmos'), tallest))
+        assert set(tallest) <= set(HEIGHTS), tallest
+        orders = {'nmos': n, 'pmos': p}
+        if mirror is None:
+            for kind, order in orders.items():
+                self.devices.update(self.arrange(kind, order, 0.3))
         else:
-            block.via(1, x0 - 0.30, gy, upright=True)
-            block.rect(M2, x0 - 0.40, min(gy, ys[g]), x0 - 0.20, max(gy, ys[g]))
-            block.via(2, x0 - 0.30, ys[g], upright=True, upper=False)
+            halves, middles = {}, {}
+            ends = {}
+            for kind, order in orders.items():
+                halves[kind] = self.arrange(kind, order, 0.0)
+                ends[id(halves[kind])] = self.end - GAP
+                middles[kind] = self.arrange(kind, (middle or {}).get(kind, []), 0.0)
+                ends[id(middles[kind])] = self.end - GAP
+            extent = lambda placed: ends.get(id(placed), max([0.0] + [d['x'] + d['width'] for d in placed.values()]))
+            axis = 0.3 + max(extent(halves[k]) + GAP + extent(middles[k]) / 2 for k in orders)
+            for kind in orders:
+                shift = axis - extent(middles[kind]) / 2 - GAP - extent(halves[kind])
+                for d in halves[kind].values():
+                    d['x'] += shift
+                    self.devices[d['name']] = d
+                    self.devices[mirror[d['name']]] = self.mirrored(d, mirror[d['name']], axis)
+                start = axis - extent(middles[kind]) / 2
+                for d in middles[kind].values():
+                    d['x'] += start
+                    self.devices[d['name']] = d
+            self.axis = axis
+        for name, finger in contact.items():
+            d = self.devices[name]
+            d['contact'] = finger
+            if mirror and name in mirror:
+                self.devices[mirror[name]]['contact'] = len(d['spans']) - 1 - finger
+        for d in self.devices.values():
+            base = d['cell']
+            for column in sorted(d['strip']):
+                base = self.block.variant(base, d['columns'][column])
+            d['cell'] = base
+            for k in d['strip_shared']:
+                self.shared.add((d['name'], k))
+        h = {kind: max([0.3] + [d['h'] for d in self.devices.values() if d['kind'] == kind]) for kind in SUPPLY}
+        self.a0 = 0.84
+        self.gate = {'nmos': self.a0 + h['nmos'] + PAD}
+        self.gate['pmos'] = self.gate['nmos'] + (channel - 1) * LANE
+        self.p1 = self.gate['pmos'] + PAD + h['pmos']
+        self.height = snap(self.p1 + 0.835)
+        self.h = h
+        self.width = max(d['x'] + d['width'] for d in self.devices.values()) + 0.3
+        self.tracks = {f'c{i}': self.gate['nmos'] + i * LANE for i in range(channel)}
+        for i in range(4):
+            self.tracks[f'n{i}'] = self.a0 + 0.15 + i * PITCH
+            self.tracks[f'p{i}'] = self.p1 - 0.15 - i * PITCH
+        self.tracks['nb'] = self.a0 - 0.29
+        self.tracks['pb'] = self.p1 + 0.29
 
-        # sources and drains: supply columns to the rail, a signal net's columns strapped on the near
-        # side of the row (or, for the source when both are signals, on the far side), one stub a net
-        by_net = {}
-        for k, column in enumerate(columns):
-            by_net.setdefault(s if k % 2 == 0 else d, []).append(x0 + column - box[0])
-        signals = [net for net in by_net if net != SUPPLY[kind]]
-        for net, xs in by_net.items():
-            if net == SUPPLY[kind]:
-                for cx in xs:
-                    block.rect(M1, cx - 0.08, rail, cx + 0.08, bottom + height / 2)
+    def device(self, name, kind, roles=None):
+        kind_, d, g, s, w, l = self.block.devices[name]
+        assert kind_ == kind, name
+        ng = fingers(w, self.tallest[kind])
+        cell = self.block.pcell(kind, w, l, ng)
+        box, columns, spans = pcell_shape(cell)
+        roles = roles or ['s' if k % 2 == 0 else 'd' for k in range(len(columns))]
+        return dict(name=name, kind=kind, g=g, roles=roles, terminals={'s': s, 'd': d}, cell=cell, box=box,
+                    x=0.0, h=box[3] - box[1], width=box[2] - box[0], columns=columns, spans=spans,
+                    contact=len(spans) // 2, strip=set(), strip_shared=set())
+
+    @staticmethod
+    def nets_of(device):
+        return [device['terminals'][role] for role in device['roles']]
+
+    def swap(self, device):
+        device['roles'] = ['d' if role == 's' else 's' for role in device['roles']]
+
+    def arrange(self, kind, order, x):
+        placed = {}
+        for item in order:
+            if isinstance(item, (int, float)):
+                x = item
                 continue
-            far = len(signals) == 2 and net == s and len(xs) > 1
-            near = len(xs) > 1 and not far
-            if far:
-                strap = outer_edge - toward * 0.26
-                for cx in xs:
-                    block.rect(M1, cx - 0.08, strap, cx + 0.08, bottom + height / 2)
-                block.rect(M1, xs[0] - 0.08, strap - 0.08, xs[-1] + 0.08, strap + 0.08)
-            if near:
-                strap = inner + toward * 0.335
-                for cx in xs:
-                    block.rect(M1, cx - 0.08, bottom + height / 2, cx + 0.08, strap)
-                block.rect(M1, xs[0] - 0.08, strap - 0.08, xs[-1] + 0.08, strap + 0.08)
-                block.via(1, xs[0], strap, upright=False)
-                vy = strap
-            else:
-                vy = inner - toward * 0.15
-                block.via(1, xs[0], vy, upright=True)
-                block.rect(M1, xs[0] - 0.105, vy - 0.225, xs[0] + 0.105, vy + 0.225)
-            block.rect(M2, xs[0] - 0.10, min(vy, ys[net]), xs[0] + 0.10, max(vy, ys[net]))
-            block.via(2, xs[0], ys[net], upright=True, upper=False)
+            if isinstance(item, str) and item.startswith('+'):
+                x += float(item)
+                continue
+            group = item if isinstance(item, tuple) else (item,)
+            previous = None
+            for i, name in enumerate(group):
+                device = self.device(name, kind)
+                nets = self.nets_of(device)
+                if previous is None and len(group) > 1:
+                    after = self.block.devices[group[1]]
+                    if nets[-1] not in (after[1], after[3]):
+                        self.swap(device)
+                    assert self.nets_of(device)[-1] in (after[1], after[3]), f'{name} and {group[1]} share no diffusion'
+                if previous is not None:
+                    shared = self.nets_of(previous)[-1]
+                    if nets[0] != shared:
+                        self.swap(device)
+                    assert self.nets_of(device)[0] == shared, f'{previous["name"]} and {name} share no diffusion'
+                    x = previous['x'] + (previous['columns'][-1] - previous['box'][0]) - (device['columns'][0] - device['box'][0])
+                    last = len(previous['columns']) - 1
+                    assert abs(device['h'] - previous['h']) < 1e-6, f'{previous["name"]} and {name} differ in width'
+                    device['strip'].add(0)
+                    if shared not in self.nets and shared not in SUPPLY.values():
+                        previous['strip'].add(last)
+                    device['strip_shared'].add(0)
+                    previous['strip_shared'].add(last)
+                device['x'] = x
+                placed[name] = device
+                previous = device
+                x += device['width'] + GAP
+        self.end = x
+        return placed
 
-    for kind in ('nmos', 'pmos'):
-        for net, (i, low, high) in plan['tracks'][kind][0].items():
-            y = track_y[kind][net]
-            block.rect(M3, low - 0.15, y - 0.105, high + 0.15, y + 0.105)
-            if net in plan['ports']:
-                block.pin(net, 3, low - 0.15, y - 0.105, high + 0.15, y + 0.105)
-    for net, x in plan['links'].items():
-        y0, y1 = track_y['nmos'][net], track_y['pmos'][net]
-        block.via(3, x, y0, upright=False, upper=True)
-        block.via(3, x, y1, upright=False, upper=True)
-        block.rect(M4, x - 0.105, y0 - 0.15, x + 0.105, y1 + 0.15)
-    block.pin('vss', 1, 0, -0.22, W, 0.22)
-    block.pin('vdd', 1, 0, H - 0.22, W, H + 0.22)
-    plan.update(height=H, track_y=track_y)
-    return block
+    def mirrored(self, left, name, axis):
+        device = self.device(name, left['kind'], list(reversed(left['roles'])))
+        assert device['width'] == left['width'] and device['h'] == left['h'], f'{name} differs from {left["name"]}'
+        last = len(left['columns']) - 1
+        device['x'] = 2 * axis - left['x'] - left['width']
+        device['strip'] = {last - k for k in left['strip']}
+        device['strip_shared'] = {last - k for k in left['strip_shared']}
+        device['contact'] = len(left['spans']) - 1 - left['contact']
+        return device
+
+    def shift(self, dx):
+        for d in self.devices.values():
+            d['x'] += dx
+        self.axis += dx
+        self.width += dx
+
+    def gate_x(self, name):
+        d = self.devices[name]
+        a, b = d['spans'][d['contact']]
+        return snap(d['x'] + (a + b) / 2 - d['box'][0])
+
+    def column_x(self, name, net):
+        d = self.devices[name]
+        return [snap(d['x'] + c - d['box'][0]) for c, n in zip(d['columns'], self.nets_of(d)) if n == net]
+
+    def track(self, net, kind):
+        """The y of a net's track for the terminals of one kind: 'nmos', 'pmos' or 'gate'."""
+        tracks = self.nets.get(net)
+        name = tracks and tracks[{'nmos': 0, 'gate': 1, 'pmos': 2}[kind]]
+        if not name:
+            raise KeyError(f'{self.block.name}: {net} has no {kind} track')
+        return self.tracks[name]
+
+    def draw(self, sheet, landings):
+        M1 = METAL[1]
+        W, H = self.width, self.height
+        sheet.rect(M1, 0, -0.22, W, 0.22, 'vss')
+        sheet.rect(M1, 0, H - 0.22, W, H + 0.22, 'vdd')
+        for y, ntap in ((0, False), (H, True)):
+            if ntap and getattr(self, 'bare', False):
+                continue
+            sheet.rect(ACTIV, 0, y - 0.15, W, y + 0.15)
+            if not ntap:
+                sheet.rect(PSD, -0.03, y - 0.18, W + 0.03, y + 0.18)
+            count = int((W - 0.30) // 0.48) + 1
+            start = W / 2 - (count - 1) * 0.24
+            for i in range(count):
+                xc = start + i * 0.48
+                sheet.rect(CONT, xc - 0.08, y - 0.08, xc + 0.08, y + 0.08)
+        p_low = self.p1 - self.h['pmos']
+        sheet.rect(NWELL, -0.24, p_low - 0.31, W + 0.24, H + 0.39)
+        sheet.rect(PSD, 0.0, p_low - 0.3, W, self.p1 + 0.3)
+
+        for device in self.devices.values():
+            n = device['kind'] == 'nmos'
+            x, box = device['x'], device['box']
+            y0 = self.a0 if n else self.p1 - device['h']
+            top = y0 + device['h']
+            sheet.place(device['cell'], x - box[0], y0 - box[1])
+            rail, supply = (0.0, 'vss') if n else (H, 'vdd')
+
+            # gate: fingers strapped at the pad level, contacted at the middle finger, jumper to its track
+            spans = [(x + a - box[0], x + b - box[0]) for a, b in device['spans']]
+            gy = self.gate[device['kind']]
+            edge = top if n else y0
+            for a, b in spans:
+                sheet.rect(POLY, a, min(edge, gy), b, max(edge, gy))
+            a, b = spans[device['contact']]
+            gx = (a + b) / 2
+            sheet.rect(POLY, spans[0][0], gy - 0.15, spans[-1][1], gy + 0.15)
+            sheet.rect(POLY, gx - 0.15, gy - 0.15, gx + 0.15, gy + 0.15)
+            sheet.rect(CONT, gx - 0.08, gy - 0.08, gx + 0.08, gy + 0.08)
+            sheet.rect(M1, gx - 0.13, gy - 0.18, gx + 0.13, gy + 0.18, device['g'])
+            spot = self.where.get(device['name'], '')
+            part = spot.partition('/')[2]
+            ty = self.tracks[spot.partition('/')[0]] if spot.partition('/')[0] else self.track(device['g'], 'gate')
+            if abs(ty - gy) > 1e-6:
+                sheet.rect(M1, gx - 0.08, min(ty, gy), gx + 0.08, max(ty, gy), device['g'])
+            sheet.via(1, gx, ty, device['g'], upright=True, upper=False)
+            landings.setdefault((ty, device['g'] + ('/' + part if part else '')), []).append(gx)
+
+            # sources and drains
+            for k, (column, net) in enumerate(zip(device['columns'], self.nets_of(device))):
+                cx = x + column - box[0]
+                if net not in self.nets and net != supply:
+                    assert (device['name'], k) in self.shared, f'{self.block.name}: {net} has no track'
+                    continue
+                if net == supply:
+                    sheet.rect(M1, cx - 0.08, min(rail, y0 + 0.1), cx + 0.08, max(rail, top - 0.1), net)
+                    continue
+                spot = self.where.get((device['name'], net), '')
+                part = spot.partition('/')[2]
+                ty = self.tracks[spot.partition('/')[0]] if spot.partition('/')[0] else self.track(net, device['kind'])
+                low, high = min(y0, ty - 0.145), max(top, ty + 0.145)
+                if high - low < 0.57:
+                    low, high = (high - 0.57, high) if n else (low, low + 0.57)
+                limit = self.gate['nmos'] - 0.36 if n else self.gate['pmos'] + 0.36
+                assert (high <= limit + 1e-6) if n else (low >= limit - 1e-6), f'{device["name"]}: {net} track too near the gates'
+                sheet.rect(M1, cx - 0.08, low, cx + 0.08, high, net)
+                sheet.via(1, cx, ty, net, upright=True, upper=False)
+                landings.setdefault((ty, net + ('/' + part if part else '')), []).append(cx)
+
+
+class Block:
+    """A block drawn as rows of devices from its netlist, the rows stacked and mirrored so that
+    neighbours share a rail. jumpers: (net, x, [(row, track), ...]) on metal3."""
+
+    def __init__(self, name, pcells, variants):
+        self.name = name
+        self.ports, self.devices = read_block(name)
+        self.pcells, self.variants = pcells, variants
+        self.cell = None
+
+    def pcell(self, kind, w, l, ng):
+        return self.pcells[mos_name(kind, round(w, 3), l, ng)]
+
+    def variant(self, cell, x):
+        name = f'{cell.name}_x{round(x * 1000)}'
+        if name not in self.variants:
+            self.variants[name] = without_column(cell, x)
+        return self.variants[name]
+
+    def build(self, rows, jumpers=(), pins={}, first_flip=False, links=(), bare=False):
+        drawing = Drawing(self.name)
+        top = Sheet(drawing)
+        self.rows, self.base = rows, []
+        y, width = 0.0, max(r.width for r in rows)
+        landings = {}
+        for i, row in enumerate(rows):
+            row.width = width
+            flip = (i % 2 == 1) != first_flip
+            base = y + row.height if flip else y
+            self.base.append((base, flip))
+            sheet = top.frame(0, base, flip_y=flip)
+            marks = {}
+            row.bare = bare and i == 0
+            row.draw(sheet, marks)
+            for (ty, net), xs in marks.items():
+                landings.setdefault((i, ty, net), []).extend(xs)
+            y += row.height
+        self.width, self.height = width, y
+        self.access = {}
+        for key, x, ends in jumpers:
+            net = key.partition('/')[0]
+            ys = []
+            for i, track in ends:
+                if i is None:
+                    ys.append(track)
+                    continue
+                base, flip = self.base[i]
+                ty = self.rows[i].tracks[track] if track not in ('vss', 'vdd') else (0.0 if track == 'vss' else self.rows[i].height)
+                yy = base - ty if flip else base + ty
+                ys.append(yy)
+                if track in ('vss', 'vdd'):
+                    top.via(1, x, yy, net)
+                    top.rect(METAL[2], x - 0.28, yy - 0.13, x + 0.28, yy + 0.13, net)
+                    top.via(2, x, yy, net, upright=False, upper=True)
+                else:
+                    landings.setdefault((i, ty, key), []).append(x)
+                    top.via(2, x, yy, net, upright=False, upper=True)
+            low, high = min(ys) - 0.145, max(ys) + 0.145
+            if high - low < 0.75:
+                low, high = (low + high) / 2 - 0.375, (low + high) / 2 + 0.375
+            top.rect(METAL[3], x - 0.105, low, x + 0.105, high, net)
+            self.access.setdefault(net, []).append((3, x, low, x, high))
+        def block_y(i, track):
+            base, flip = self.base[i]
+            ty = self.rows[i].tracks[track.partition('/')[0]]
+            return base - ty if flip else base + ty
+
+        for net, y, points in links:
+            if y is None:
+                y = block_y(points[0][1], points[0][2])
+            elif isinstance(y, tuple):
+                y = block_y(y[0], y[1]) + y[2]
+            xs = []
+            for x, i, track in points:
+                base, flip = self.base[i]
+                ty = self.rows[i].tracks[track.partition('/')[0]]
+                yy = base - ty if flip else base + ty
+                landings.setdefault((i, ty, net + ('/' + track.partition('/')[2] if '/' in track else '')), []).append(x)
+                top.via(2, x, yy, net, upright=False, upper=True)
+                low, high = min(yy, y) - 0.145, max(yy, y) + 0.145
+                if high - low < 0.69:
+                    low, high = (low + high) / 2 - 0.345, (low + high) / 2 + 0.345
+                top.rect(METAL[3], x - 0.105, low, x + 0.105, high, net)
+                top.via(3, x, y, net, upright=True, upper=False)
+                xs.append(x)
+            top.rect(METAL[4], min(xs) - 0.145, y - 0.105, max(xs) + 0.145, y + 0.105, net)
+            self.access.setdefault(net, []).append((4, min(xs), y, max(xs), y))
+        for (i, ty, key), xs in landings.items():
+            net = key.partition('/')[0]
+            base, flip = self.base[i]
+            yy = base - ty if flip else base + ty
+            low, high = min(xs) - 0.145, max(xs) + 0.145
+            if high - low < 0.75:
+                low, high = (low + high) / 2 - 0.375, (low + high) / 2 + 0.375
+            top.rect(METAL[2], low, yy - 0.105, high, yy + 0.105, net)
+            self.access.setdefault(net, []).append((2, low, yy, high, yy))
+        for net in self.ports:
+            if net in ('vdd', 'vss'):
+                continue
+            level, x0, y0, x1, y1 = pins.get(net) or max(self.access[net], key=lambda a: a[0])
+            if level == 3:
+                top.rect((METAL[3][0], 2), x0 - 0.1, y0, x1 + 0.1, y1)
+            else:
+                top.rect((METAL[level][0], 2), x0, y0 - 0.1, x1, y1 + 0.1)
+            top.label(net, level, (x0 + x1) / 2, (y0 + y1) / 2)
+        for i, (base, flip) in enumerate(self.base):
+            for rail, net in ((0.0, 'vss'), (self.rows[i].height, 'vdd')):
+                yy = base - rail if flip else base + rail
+                top.rect((METAL[1][0], 2), 0, yy - 0.22, min(2.0, width), yy + 0.22)
+                top.label(net, 1, min(1.0, width / 2), yy)
+        check(top.shapes, self.name)
+        self.shapes = top.shapes
+        self.cell = drawing.cell
+        return self
+
+
+# blocks
+def draw_mux(pcells, variants):
+    """Short leg end from the left onto the short gates, long gates on the right half; the selects
+    come from above."""
+    block = Block('wrasa_mux', pcells, variants)
+    row = Row(block,
+              n=['xnis', 'xnss', 'xnsl', 'xnil', 9.17, 'xno'],
+              p=['xpps2', 'xppx2', ('xppl1', 'xppl2'), 'xppx1', 5.52, 'xpps1', 'xpcx', 'xpo'],
+              channel=3,
+              nets={'short': (None, 'c1', None), 'long': (None, 'c1', None), 'sel_short': (None, 'c0', None),
+                    'sel_long': (None, 'c0', None), 'clrb': (None, 'c2', None), 'x': ('n1', 'c2', 'p2'),
+                    'ps': ('n0', None, 'p0'), 'pl': ('n0', None, 'p0'), 'out': ('n0', None, 'p0'),
+                    'kx': (None, None, 'p1'), 'ks': (None, None, 'pb')})
+    top = row.height
+    jumpers = [('ps', 1.3, [(0, 'n0'), (0, 'p0')]), ('pl', 3.9, [(0, 'n0'), (0, 'p0')]),
+               ('x', 3.3, [(0, 'n1'), (0, 'p2')]), ('x', 8.6, [(0, 'c2'), (0, 'p2')]),
+               ('out', 10.25, [(0, 'n0'), (0, 'p0')]),
+               ('sel_short', 2.785, [(0, 'c0'), (None, top)]), ('sel_long', 4.355, [(0, 'c0'), (None, top)])]
+    return block.build([row], jumpers)
+
+
+def draw_flag(pcells, variants):
+    """Select inputs on the left, the set stack with its two leg inputs next to them, the flag
+    store in the middle and the release on the right."""
+    block = Block('wrasa_flag', pcells, variants)
+    row = Row(block,
+              n=[('xng1', 'xng2', 'xng3'), ('xnra', 'xnrb'), 'xngs', ('xnk', 'xnkc', 'xnd'), 'xnf', 'xnb',
+                 ('xnr1', 'xnr2', 'xnr3')],
+              p=[('xpg1', 'xpg2', 'xpg3'), 'xpd', 'xpc', 5.305, 'xpk', 7.6, ('xpf', 'xpb'), 9.72, ('xpr1', 'xpr2', 'xpr3')],
+              channel=6,
+              nets={'short_a': (None, 'c1', None), 'short_b': (None, 'c2', None), 'clr': (None, 'c3', None),
+                    'ref_a': (None, 'c0', None), 'ref_b': (None, 'c1', None), 'dclk': (None, 'c0', None),
+                    'g': ('n0', 'c2', 'p0'), 'dclkb': ('n0', 'c3', 'p1'), 'flag': ('n0', 'c1', 'p0'),
+                    'flagb': ('n1', 'c2', 'p0'), 'rel': ('n0', 'c4', 'p0'), 'relb': ('n0', None, 'p1'),
+                    'nb': ('n0', None, None)},
+              where={'xpd': 'c5', 'xnr2': 'c3/right', 'xpr2': 'c3/right', 'xnd': 'c0/right', 'xnr3': 'c0/right',
+                     'xpr3': 'c0/right'})
+    jumpers = [('g', 2.25, [(0, 'n0'), (0, 'p0'), (0, 'c2')]), ('dclkb', 3.75, [(0, 'p1'), (0, 'c3')]),
+               ('dclkb', 7.0, [(0, 'n0'), (0, 'c3')]), ('flagb', 6.2, [(0, 'n1'), (0, 'p0'), (0, 'c2')]),
+               ('flag', 8.0, [(0, 'n0'), (0, 'p0'), (0, 'c1')]), ('relb', 9.0, [(0, 'n0'), (0, 'p1')]),
+               ('rel', 10.2, [(0, 'n0'), (0, 'p0'), (0, 'c4')])]
+    links = [('clr', None, [(1.725, 0, 'c3'), (10.635, 0, 'c3/right')]),
+             ('dclk', None, [(4.25, 0, 'c5'), (11.6, 0, 'c0/right')])]
+    return block.build([row], jumpers, links=links)
+
+
+def draw_latch(pcells, variants):
+    block = Block('wrasa_latch', pcells, variants)
+    row = Row(block,
+              n=['xns', ('xnqb', 'xnq'), 'xnr'],
+              p=[1.87, ('xpqb', 'xpq')],
+              channel=3,
+              nets={'s': (None, 'c0', None), 'r': (None, 'c0', None), 'q': ('n0', 'c1', 'p0'), 'qb': ('n0', 'c2', 'p0')})
+    jumpers = [('q', 3.5, [(0, 'n0'), (0, 'p0'), (0, 'c1')]), ('qb', 1.6, [(0, 'n0'), (0, 'p0'), (0, 'c2')])]
+    return block.build([row], jumpers)
+
+
+def draw_trim(pcells, variants):
+    """Each side's capacitors in one row sharing their grounded diffusion, 4, 2, 4, 1, dummy, 4, 2, 4,
+    so that the weights share a centroid; the switches inside them and the bit inverters on the axis,
+    joined to the switches over metal4."""
+    block = Block('wrasa_trim', pcells, variants)
+    kind, d, g, s, w, l = block.devices['xc0p']
+    for side in 'pn':
+        block.devices[f'xcd{side}'] = (kind, 'vss', 'vss', 'vss', w, l)
+    caps = ('xc2p0', 'xc1p0', 'xc2p1', 'xc0p', 'xcdp', 'xc2p2', 'xc1p1', 'xc2p3')
+    mirror = {name: name[:3] + 'n' + name[4:] for name in caps}
+    mirror.update({f'xsp{b}{k}': f'xsn{b}{k}' for b in '012' for k in 'np'})
+    row = Row(block,
+              n=[caps, 'xsp2n', 'xsp1n', 'xsp0n'],
+              p=['xsp2p', 'xsp1p', 'xsp0p', '+0.55'],
+              middle={'nmos': ['+0.9', 'xni2', '+0.3', 'xni1', '+0.3', 'xni0', '+0.9'],
+                      'pmos': ['+0.9', 'xpi2', '+0.3', 'xpi1', '+0.3', 'xpi0', '+0.9']},
+              mirror=mirror, channel=5, tallest=(1.5, 1.0),
+              nets={**{f'c{b}{k}': t for k in 'pn' for b, t in (('2', ('n0', 'c1', 'p0')), ('1', ('n2', 'c2', 'p1')),
+                                                                   ('0', ('n0', 'c3', 'p0')))},
+                    'tp': ('n1', None, 'pb'), 'tn': ('n1', None, 'pb'), 'vss': (None, 'c0', None),
+                    **{f't{b}': (None, 'c4', None) for b in '012'}, **{f't{b}b': ('n0', 'c0', 'p0') for b in '012'}},
+              where={**{f'xsp{b}p': f'c4/{b}' for b in '012'}, **{f'xsn{b}n': f'c0/{b}' for b in '012'},
+                     **{f'xsn{b}p': f'c4/{b}' for b in '012'}, 'xcdp': 'c0/p', 'xcdn': 'c0/n'})
+    axis = row.axis
+    left = lambda x: x
+    right = lambda x: snap(2 * axis - x)
+    jumpers = []
+    for side, at, cap in (('p', left, 'xsp'), ('n', right, 'xsn')):
+        jumpers += [(f'c2{side}', at(left(row.column_x('xsp2n', 'c2p')[0]) - 0.55), [(0, 'n0'), (0, 'p0'), (0, 'c1')]),
+                    (f'c1{side}', at(row.column_x('xsp2n', 'c2p')[0] - 1.05), [(0, 'n2'), (0, 'p1'), (0, 'c2')]),
+                    (f'c0{side}', at(row.column_x('xsp0n', 'c0p')[-1] + 0.68), [(0, 'n0'), (0, 'p0'), (0, 'c3')]),
+                    (f't{side}', at(row.column_x('xsp0n', 'c0p')[-1] + 1.18), [(0, 'n1'), (0, 'pb')]),
+                    (f'vss/{side}', at(row.gate_x('xcdp') + 0.3), [(0, 'c0'), (0, 'vss')])]
+    links = []
+    for k, b in enumerate('210'):
+        middle = row.gate_x(f'xni{b}')
+        drain = row.column_x(f'xni{b}', f't{b}b')[0]
+        links.append((f't{b}', (0, 'c4', 0.5 + 0.88 * k), [(row.gate_x(f'xsp{b}p'), 0, f'c4/{b}'), (middle - 0.3, 0, 'c4'),
+                                                 (row.gate_x(f'xsn{b}n'), 0, f'c0/{b}')]))
+        links.append((f't{b}b', (0, 'c4', 0.94 + 0.88 * k), [(row.gate_x(f'xsp{b}n'), 0, 'c0'), (drain + 0.1, 0, 'n0'),
+                                                        (drain + 0.1, 0, 'p0'), (row.gate_x(f'xsn{b}p'), 0, f'c4/{b}')]))
+    return block.build([row], jumpers, links=links)
+
+
+PD_MIRROR = {'xnip': 'xnin', 'xpip1': 'xpin1', 'xpip2': 'xpin2', 'xncp': 'xncn', 'xpcp': 'xpcn', 'xpsp1': 'xpsn1',
+             'xpsp2': 'xpsn2', 'xnfp': 'xnfn', 'xpfp': 'xpfn', 'xpgp1': 'xpgn1', 'xpgp2': 'xpgn2', 'xprp': 'xprn',
+             'xpfrp': 'xpfrn', 'xpop': 'xpon', 'xnop': 'xnon', 'xpla1': 'xplb1', 'xpla2': 'xplb2', 'xnla1': 'xnlb1',
+             'xnla2': 'xnlb2', 'xpsa1': 'xpsb1', 'xpsa2': 'xpsb2', 'xpsa4': 'xpsb4', 'xpsa3': 'xpsb3', 'xnsa3': 'xnsb3',
+             'xnsa1': 'xnsb1', 'xnsa2': 'xnsb2', 'xnlac': 'xnlbc', 'xnsac': 'xnsbc'}
+
+
+def draw_pd(pcells, variants):
+    """Select drivers in the lower row, each side's over its own MUX, with the cal inverter on the
+    axis; the arbiter core, its filter and resets in the upper row. Side a is on the left."""
+    block = Block('wrasa_pd', pcells, variants)
+    sides = lambda left, right: {**{name: left for name in ('xnsac', 'xnlac', 'xpsa4', 'xnsa3', 'xpsa3')},
+                                 **{PD_MIRROR[name]: right for name in ('xnsac', 'xnlac', 'xpsa4', 'xnsa3', 'xpsa3')}}
+    where = {**{n: 'c0/a' for n in ('xnsac', 'xnlac', 'xpsa4')}, **{PD_MIRROR[n]: 'c0/b' for n in ('xnsac', 'xnlac', 'xpsa4')},
+             **{n: 'c1/a' for n in ('xnsa3', 'xpsa3')}, **{PD_MIRROR[n]: 'c1/b' for n in ('xnsa3', 'xpsa3')}}
+    drivers = Row(block,
+                  n=['xnsac', ('xnsa2', 'xnsa1', 'xnsa3'), 'xnlac', ('xnla2', 'xnla1'), 'xnop'],
+                  p=[('xpsa4', 'xpsa2'), 'xpsa1', 'xpsa3', ('xpla1', 'xpla2'), 'xpop'],
+                  middle={'nmos': ['xncal'], 'pmos': ['xpcal']}, mirror=PD_MIRROR, channel=6, tallest=(1.0, 1.5),
+                  nets={'clr': (None, 'c0', None), 'relb': (None, 'c1', None), 'cal': (None, 'c2', None),
+                        'fn': (None, 'c3', None), 'fp': (None, 'c4', None), 'calb': ('n1', 'c5', 'p1'),
+                        'short_a': ('n0', None, 'p1'), 'short_b': ('n0', None, 'p1'), 'long_a': ('n0', None, 'p0'),
+                        'long_b': ('n0', None, 'p0'), 'op': ('n0', None, 'p0'), 'on': ('n0', None, 'p0'),
+                        'ksa': (None, None, 'p0'), 'ksb': (None, None, 'p0')},
+                  where=where)
+    # the inputs change tracks on the axis, so that each sees both tracks over one half
+    left = {'xnip', 'xpip1', 'xpip2', 'xpsp1', 'xpsp2', 'xpgp1', 'xpgp2'}
+    crossed = {}
+    for name in left:
+        gate = block.devices[name][2]
+        crossed[name] = 'c1/l' if gate == 'ip' else 'c0/l'
+        mate = PD_MIRROR[name]
+        crossed[mate] = 'c0/r' if block.devices[mate][2] == 'ip' else 'c1/r'
+    core = Row(block,
+               n=['xnip', 'xncp', 'xnfp', '+0.03'],
+               p=[('xpip1', 'xpip2'), ('xpsp1', 'xpsp2', 'xprp'), 'xpcp', ('xpgp1', 'xpgp2'), 'xpfrp', 'xpfp'],
+               mirror=PD_MIRROR, channel=4, tallest=(1.25, 1.0),
+               nets={'in': (None, 'c0', None), 'ip': (None, 'c1', None), 'xn': ('n1', 'c2', 'p0'), 'xp': ('n1', 'c2', 'p0'),
+                     'clrb': (None, 'c3', None), 'tp': ('n0', None, 'p0'), 'tn': ('n0', None, 'p0'),
+                     'fp': ('n0', None, 'p0'), 'fn': ('n0', None, 'p0')},
+               where=crossed)
+    axis = max(drivers.axis, core.axis)
+    for row in (drivers, core):
+        row.shift(axis - row.axis)
+    mirror = lambda x: snap(2 * axis - x)
+    jumpers = []
+    for a, b in (('a', 'b'), ('b', 'a')):
+        at = (lambda x: x) if a == 'a' else mirror
+        sa, la = f'short_{a}', f'long_{a}'
+        jumpers += [(sa, at(drivers.column_x('xnsa3', 'short_a')[0] + 0.5), [(0, 'n0'), (0, 'p1')]),
+                    (la, at(drivers.column_x('xnla2', 'long_a')[0] + 0.28), [(0, 'n0'), (0, 'p0')]),
+                    ('op' if a == 'a' else 'on', at(drivers.column_x('xnop', 'op')[0] + 0.21), [(0, 'n0'), (0, 'p0')]),
+                    ('tp' if a == 'a' else 'tn', at(core.column_x('xnip', 'tp')[0] - 2.2), [(1, 'n0'), (1, 'p0')]),
+                    ('xp' if a == 'a' else 'xn', at(core.column_x('xnip', 'tp')[-1] - 0.2), [(1, 'n1'), (1, 'p0')]),
+                    ('fp' if a == 'a' else 'fn', at(core.column_x('xnfp', 'fp')[0] - 0.36), [(1, 'n0'), (1, 'p0'), (0, 'c4' if a == 'a' else 'c3')])]
+    jumpers.append(('calb', axis, [(0, 'n1'), (0, 'p1'), (0, 'c5')]))
+    jumpers += [('vdd', x, [(0, 'vdd'), (1, 'vdd')]) for x in (1.0, mirror(1.0))]
+    drop = snap(core.column_x('xnip', 'tp')[-1] - 0.2)
+    cross = snap(core.gate_x('xncn') + 1.0)
+    links = [('xp', (1, 'c2', 0.5), [(drop, 1, 'n1'), (cross, 1, 'c2')]),
+             ('xn', (1, 'c2', 1.0), [(mirror(drop), 1, 'n1'), (mirror(cross), 1, 'c2')]),
+             ('clr', None, [(snap(drivers.gate_x('xnsac') - 1.2), 0, 'c0/a'), (mirror(drivers.gate_x('xnsac') - 1.2), 0, 'c0/b')]),
+             ('relb', None, [(snap(drivers.gate_x('xnsa3') + 0.05), 0, 'c1/a'), (mirror(drivers.gate_x('xnsa3') + 0.05), 0, 'c1/b')]),
+             ('ip', (1, 'c0', -0.5), [(axis - 0.25, 1, 'c1/l'), (axis + 0.7, 1, 'c0/r')]),
+             ('in', (1, 'c0', -0.95), [(axis - 0.7, 1, 'c0/l'), (axis + 0.25, 1, 'c1/r')])]
+    return block.build([drivers, core], jumpers, first_flip=True, links=links, bare=True)
+
+
+BLOCK_DRAWINGS = {'wrasa_pd': draw_pd, 'wrasa_trim': draw_trim, 'wrasa_mux': draw_mux, 'wrasa_flag': draw_flag, 'wrasa_latch': draw_latch}
+
+
+def block_devices():
+    """Every device variant a row of any allowed height may draw."""
+    wanted = set()
+    for name in ('wrasa_pd', 'wrasa_trim', 'wrasa_latch', 'wrasa_mux', 'wrasa_flag'):
+        for kind, d, g, s, w, l in read_block(name)[1].values():
+            wanted |= {(kind, w, l, fingers(w, tallest)) for tallest in HEIGHTS}
+    return wanted
 
 
 # stage 3
-ROWS = [['wrasa_pd', 'wrasa_trim', 'wrasa_latch'], ['wrasa_flag', 'wrasa_mux']]
-BLOCKS = [name for row in ROWS for name in row]
-KIT_ROW = 3.78
+LEG_GAP = 2.0
+WELL_GAP = 2.4
+DIRECTION = {2: False, 3: True, 4: False, 5: True}
 
 
 def stage_words():
-    """The words of each instance line of the stage netlist."""
     lines = (ROOT / 'netlist' / 'wrasa_stage3.sp').read_text().splitlines()
     return [line.split('$')[0].split() for line in lines if line.lower().startswith('x')]
 
@@ -544,27 +876,7 @@ def leg_clear_device():
     return ('nmos', *sizes.pop(), 1)
 
 
-def leg_clear(stage, cell, sign, edge, base):
-    """The clear NMOS of a leg end in the gap on the axis side of the unit whose output is at edge: drain
-    to the unit's output run, gate down to the clr track and source to the vss rail under it."""
-    M1, M2 = METAL[1], METAL[2]
-    frame = Placed(cell, sign * (edge - 0.45), base + 1.0, flip_x=sign > 0)
-    frame.put(stage)
-    at = lambda u, y: (sign * (edge - u), base + y)
-    box = lambda layer, u0, y0, u1, y1: stage.rect(layer, *at(u0, y0), *at(u1, y1))
-    box(M1, 0.52, 1.3, 0.68, 2.29)
-    box(M1, 0.0, 2.13, 0.68, 2.29)
-    box(M1, 1.03, 0.0, 1.19, 1.3)
-    box(POLY, 0.79, 0.47, 0.92, 0.85)
-    box(POLY, 0.45, 0.47, 0.92, 0.77)
-    box(CONT, 0.52, 0.54, 0.68, 0.70)
-    box(M1, 0.45, 0.44, 0.75, 0.80)
-    stage.via(1, *at(0.6, 0.62), upright=True)
-    box(M2, 0.5, -0.1, 0.7, 0.72)
-
-
 def kit_pins(cell):
-    """Pin rectangles of a kit cell, by label."""
     rects = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == (8, 2)]
     pins = {}
     for label in cell.labels:
@@ -575,288 +887,324 @@ def kit_pins(cell):
     return pins
 
 
-class Placed:
-    """A cell placed in the stage, with its mirror about x or y."""
+class Stage:
+    """The stage drawing with its placed blocks; every wire it draws is recorded with its net."""
 
-    def __init__(self, cell, x, y, flip_x=False, flip_y=False):
-        self.cell, self.x, self.y, self.flip_x, self.flip_y = cell, x, y, flip_x, flip_y
+    def __init__(self):
+        self.drawing = Drawing('wrasa_stage3')
+        self.top = Sheet(self.drawing)
 
-    def at(self, lx, ly):
-        return (self.x - lx if self.flip_x else self.x + lx, self.y - ly if self.flip_y else self.y + ly)
+    def put(self, item, x, y, flip_x=False, flip_y=False, name='', nets={}):
+        frame = self.top.frame(x, y, flip_x, flip_y)
+        frame.place(item.cell if isinstance(item, Block) else item, 0, 0)
+        frame.block = item if isinstance(item, Block) else None
+        if frame.block:
+            ports = set(item.ports)
+            rename = lambda net: nets.get(net, net) if net in ports else f'{name}.{net}'
+            for layer, x0, y0, x1, y1, net in item.shapes:
+                (a, b), (c, d) = frame.at(x0, y0), frame.at(x1, y1)
+                self.top.shapes.append((layer, min(a, c), min(b, d), max(a, c), max(b, d), rename(net)))
+        return frame
 
-    def put(self, drawing):
-        if self.flip_x and self.flip_y:
-            drawing.place(self.cell, self.x, self.y, rotation=math.pi)
-        elif self.flip_x:
-            drawing.place(self.cell, self.x, self.y, mirror=True, rotation=math.pi)
-        else:
-            drawing.place(self.cell, self.x, self.y, mirror=self.flip_y)
+    def access(self, frame, net, level=None):
+        """Where a placed block's net may be reached: (level, x0, y0, x1, y1) in stage units."""
+        found = []
+        for lev, x0, y0, x1, y1 in frame.block.access[net]:
+            if level is None or lev == level:
+                (a, b), (c, d) = frame.at(x0, y0), frame.at(x1, y1)
+                found.append((lev, min(a, c), min(b, d), max(a, c), max(b, d)))
+        return found
+
+    def pad(self, level, x, y, net):
+        """A pad on a metal between two vias, large enough for the minimum area: along the metal's
+        direction, but square on metal2, whose tracks in the blocks sit close."""
+        dx, dy = (0.19, 0.19) if level == 2 else (0.105, 0.345) if DIRECTION[level] else (0.345, 0.105)
+        self.top.rect(METAL[level], x - dx, y - dy, x + dx, y + dy, net)
+
+    def stack(self, x, y, low, high, net):
+        for level in range(low, high):
+            upright = DIRECTION.get(level, False)
+            self.top.via(level, x, y, net, upright=upright, upper=DIRECTION[level + 1])
+        for level in range(low + 1, high):
+            self.pad(level, x, y, net)
+
+    def path(self, net, *points):
+        """Wires between successive points (x, y, level), on one level or through a stack at one place."""
+        for (x0, y0, l0), (x1, y1, l1) in zip(points, points[1:]):
+            if l0 == l1:
+                assert x0 == x1 or y0 == y1, (net, x0, y0, x1, y1)
+                a, b, c, d = min(x0, x1) - 0.105, min(y0, y1) - 0.105, max(x0, x1) + 0.105, max(y0, y1) + 0.105
+                if l0 > 1 and max(c - a, d - b) < 0.69:
+                    grow = (0.69 - max(c - a, d - b)) / 2
+                    a, b, c, d = (a - grow, b, c + grow, d) if c - a > d - b else (a, b - grow, c, d + grow)
+                self.top.rect(METAL[l0], a, b, c, d, net)
+            else:
+                assert (x0, y0) == (x1, y1), (net, x0, y0, x1, y1)
+                self.stack(x0, y0, min(l0, l1), max(l0, l1), net)
+
+    def pin(self, net, level, x, y):
+        self.top.rect((METAL[level][0], 2), x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.top.label(net, level, x, y)
 
 
-def draw_stage(unit, blocks, plans, kit, trims, pcells):
-    """Kit row of clear drivers at the bottom; the detector, trim, latch and flip-flop load above it;
-    the muxes and flags above those; then the units, whose long legs fold back in a second row so that
-    every leg ends near the axis."""
-    stage = Drawing('wrasa_stage3')
+def leg_clear(top, cell, sign, edge, base, net):
+    """The clear NMOS of a leg end in the gap on the axis side of the unit whose output is at edge: drain
+    to the unit's output run, gate down to the clr track and source to the vss rail under it."""
     M1, M2 = METAL[1], METAL[2]
-    Ha, Hb = plans['wrasa_pd']['height'], plans['wrasa_mux']['height']
-    Hu = UNIT_HEIGHT
-    W = UNIT_WIDTH
-    G = 0.8
-    row_a = KIT_ROW + G
-    row_b = row_a + Ha + G
-    row_u1 = row_b + Hb + G
-    row_u2 = row_u1 + 2 * Hu + G
-    width = {name: plans[name]['width'] for name in plans}
-    terminals, links, choices = {}, [], {}
+    frame = top.frame(sign * (edge - 0.45), base + 1.0, flip_x=sign > 0)
+    frame.place(cell, 0, 0)
+    at = lambda u, y: (sign * (edge - u), base + y)
+    box = lambda layer, u0, y0, u1, y1, net=None: top.rect(layer, *at(u0, y0), *at(u1, y1), net)
+    box(M1, 0.52, 1.3, 0.68, 2.29, net)
+    box(M1, 0.0, 2.13, 0.68, 2.29, net)
+    box(M1, 1.03, 0.0, 1.19, 1.3, 'vss')
+    box(POLY, 0.79, 0.47, 0.92, 0.85)
+    box(POLY, 0.45, 0.47, 0.92, 0.77)
+    box(CONT, 0.52, 0.54, 0.68, 0.70)
+    box(M1, 0.45, 0.44, 0.75, 0.80, 'clr')
+    top.via(1, *at(0.6, 0.62), 'clr', upright=True)
+    box(M2, 0.5, -0.1, 0.7, 0.72, 'clr')
 
-    def add(net, kind, *where):
-        if kind not in ('track', 'rail'):
-            where = (snap(where[0]), snap(where[1])) + tuple(where[2:])
-        terminals.setdefault(net, []).append((kind, *where))
 
-    def block_at(name, x, y, flip_x=False, flip_y=False, nets=None):
-        placed = Placed(blocks[name], x, y, flip_x, flip_y)
-        placed.put(stage)
-        plan = plans[name]
-        for port, net in zip(plan['ports'], nets):
-            if net == '-':
-                continue
-            options = []
-            for kind in ('nmos', 'pmos'):
-                if port not in plan['tracks'][kind][0]:
-                    continue
-                i, low, high = plan['tracks'][kind][0][port]
-                left, right = room(plan['tracks'][kind][0], port, plan['width'])
-                ly = plan['track_y'][kind][port]
-                xa, ya = placed.at(low, ly)
-                xb, _ = placed.at(high, ly)
-                ra, _ = placed.at(left, ly)
-                rb, _ = placed.at(right, ly)
-                options.append(('track', min(xa, xb), max(xa, xb), ya, min(ra, rb), max(ra, rb)))
-            if options:
-                choices.setdefault(net, []).append(options)
-        for net, lx in plan['links'].items():
-            x, y0 = placed.at(lx, plan['track_y']['nmos'][net])
-            _, y1 = placed.at(lx, plan['track_y']['pmos'][net])
-            links.append((x, min(y0, y1) - 0.4, max(y0, y1) + 0.4))
-        return placed
+def draw_stage(unit, blocks, pcells, kit):
+    """The detector on the axis over the MUXes and the flag, its trim above and the flag load below;
+    each path's units in two rows beside them, the reference row running out from the detector and
+    the legs coming back, so that both leg ends meet their MUX. Paths a and b are mirror images."""
+    stage = Stage()
+    top = stage.top
+    path = stage.path
+    pd, mux, flag, trim, latch = (blocks[n] for n in ('wrasa_pd', 'wrasa_mux', 'wrasa_flag', 'wrasa_trim', 'wrasa_latch'))
+    W, Hu = UNIT_WIDTH, UNIT_HEIGHT
+    M1, M2 = METAL[1], METAL[2]
 
-    gap = 1.2
-    # detector on the axis, trim left of it, latch and flip-flop load right
-    pd_x = -width['wrasa_pd'] / 2
-    block_at('wrasa_pd', pd_x, row_a, nets='a_in b_in cal relb op on long_a short_a long_b short_b tp tn clr clrb vdd vss'.split())
-    trim_x = pd_x - gap - width['wrasa_trim']
-    block_at('wrasa_trim', trim_x, row_a, nets='tp tn trim_0 trim_1 trim_2 vdd vss'.split())
-    latch_x = -pd_x + gap
-    block_at('wrasa_latch', latch_x, row_a, nets='op on q qb vdd vss'.split())
-    dff_x = latch_x + width['wrasa_latch'] + gap
-    dff = Placed(kit['sg13g2_dfrbpq_1'], dff_x, row_a)
-    dff.put(stage)
-    pins = kit_pins(kit['sg13g2_dfrbpq_1'])
-    for pin, net in (('D', 'qb'), ('CLK', 'vss'), ('RESET_B', 'vdd')):
-        x0, y0, x1, y1 = pins[pin]
-        add(net, 'kit', *dff.at((x0 + x1) / 2, (y0 + y1) / 2), x1 - x0 < y1 - y0)
-    stage.rect(M1, dff_x, row_a + 3.56, dff_x + 12.96, row_a + Ha + 0.22)
-    row_a_span = (trim_x, dff_x + 12.96)
-
-    # flag on the axis between the muxes, its load above it between the unit rows
-    mux_nets = lambda p: f'{p}_ref {p}_long long_{p} short_{p} clrb {p}_out vdd vss'.split()
-    flag_x = -width['wrasa_flag'] / 2
-    block_at('wrasa_flag', flag_x, row_b, nets='a_ref b_ref short_a short_b clr dclk flag relb vdd vss'.split())
-    block_at('wrasa_flag', flag_x, row_u1, nets='a_long b_long vdd vdd clr dclk - - vdd vss'.split())
-    mux_x = -flag_x + gap
-    block_at('wrasa_mux', -mux_x, row_b, flip_x=True, nets=mux_nets('a'))
-    block_at('wrasa_mux', mux_x, row_b, nets=mux_nets('b'))
-    row_b_span = (-mux_x - width['wrasa_mux'], mux_x + width['wrasa_mux'])
-    add('vdd', 'rail', flag_x + 1.0, -flag_x - 1.0, row_u1 + Hb)
-
-    # local clear drivers on their own supply, under the flip-flop where no block link runs, offset so
-    # that no pin sits under a flip-flop pin
-    x = dff_x + 0.6
-    kit_start = x
+    # centre column: detector, its MUXes and flag under it, short MUX inputs facing the flag
+    f_pd = stage.put(pd, -pd.rows[0].axis, 0.0, name='xpd', nets={'ip': 'a_in', 'in': 'b_in'})
+    f_flag = stage.put(flag, -flag.width / 2, -flag.height, name='xflag', nets={'ref_a': 'a_ref', 'ref_b': 'b_ref'})
+    f_mux = {p: stage.put(mux, sign * flag.width / 2, -mux.height, flip_x=sign < 0, name=f'xmux_{p}',
+                          nets={'short': f'{p}_ref', 'long': f'{p}_long', 'sel_long': f'long_{p}', 'sel_short': f'short_{p}',
+                                'out': f'{p}_out'})
+             for p, sign in (('a', -1), ('b', 1))}
+    f_load = stage.put(flag, -flag.width / 2, -flag.height, flip_y=True, name='xflag_load',
+                       nets={'ref_a': 'a_long', 'ref_b': 'b_long', 'short_a': 'vdd', 'short_b': 'vdd', 'flag': 'flag_load',
+                             'relb': 'relb_load'})
+    f_trim = stage.put(trim, -trim.rows[0].axis, pd.height + 0.85, name='xtrim',
+                       nets={'t0': 'trim_0', 't1': 'trim_1', 't2': 'trim_2'})
+    right = pd.width - pd.rows[0].axis
+    middle = pd.rows[0].height
+    f_latch = stage.put(latch, right, middle, name='xlatch', nets={'s': 'op', 'r': 'on'})
+    dff = kit['sg13g2_dfrbpq_1']
+    dff_x = right + latch.width + 0.5
+    stage.put(dff, dff_x, middle)
     inverters = [(words[5], words[2], words[1]) for words in stage_words() if words[5].startswith('sg13g2_inv')]
+    inv_x = -right - 2.28 - sum(kit[kind].bounding_box()[1][0] - 0.24 for kind, a, y in inverters)
+    x = inv_x
+    inverter_pins = []
     for kind, a, y in inverters:
-        cell = kit[kind]
-        placed = Placed(cell, x, KIT_ROW, flip_y=True)
-        placed.put(stage)
-        pins = kit_pins(cell)
-        for pin, net in (('A', a), ('Y', y)):
-            x0, y0, x1, y1 = pins[pin]
-            add(net, 'kit', *placed.at((x0 + x1) / 2, (y0 + y1) / 2), x1 - x0 < y1 - y0)
-        x += cell.bounding_box()[1][0] - 0.24
-    kit_span = (kit_start, x)
+        stage.put(kit[kind], x, middle)
+        pins = kit_pins(kit[kind])
+        inverter_pins.append({pin: (x + (x0 + x1) / 2, middle + (y0 + y1) / 2) for pin, (x0, y0, x1, y1) in pins.items()})
+        x += kit[kind].bounding_box()[1][0] - 0.24
+    inv_end = x
 
-    # units: the rest of the long leg and the short leg next to the muxes, the reference row running out
-    # from the flag load above them, so that every leg ends near the axis and near the muxes
-    axis_gap = -flag_x + 2.3
+    def at(frame, net, level=None, index=0):
+        return stage.access(frame, net, level)[index]
+
+    # units beside the flag load, the legs in the upper row under the MUXes with the short leg innermost,
+    # the references in the lower row running out from the axis
+    top_rail = -flag.height
+    u2 = snap(top_rail - 2 * Hu - 0.8)
+    band1, band2 = top_rail - 2.21, u2 + 2.21
+    inner = snap(flag.width / 2 + 0.24 + 1.8 + 0.24 + 0.1)
     references = [n for n in stage_units('a') if n.startswith('r')]
     longs = [n for n in stage_units('a') if n.startswith('l')]
-    upper = references + ['l1']
-    lower = ['s'] + longs[:0:-1]
+    upper = references
+    lower = ['s'] + longs[::-1]
     clear = pcells[mos_name(*leg_clear_device())]
-    for path, sign in (('a', -1), ('b', 1)):
+    ends = {}
+    legs = top.frame(0.0, top_rail, flip_y=True)
+    for p, sign in (('a', -1), ('b', 1)):
         for i, name in enumerate(upper):
-            outer = axis_gap + (i + 1) * W
-            placed = Placed(unit, sign * outer, row_u2, flip_x=sign > 0, flip_y=True)
-            placed.put(stage)
-            if i == 0 or name == 'l1':
-                add(f'{path}_in' if i == 0 else f'{path}_tap', 'unit', *placed.at(W - 0.67, 2.21))
-            if name == 'l1':
-                add(f'{path}_l1', 'unit', *placed.at(0.45, 2.21))
-                stage.rect(M1, *placed.at(0.305, 2.105), *placed.at(0.92, 2.315))
+            outer = inner + (i + 1) * W
+            frame = top.frame(sign * outer, u2, flip_x=sign > 0)
+            frame.place(unit, 0, 0)
+            ends[p, name] = (frame.at(W - 0.67, 2.21), frame.at(0.45, 2.21))
+            if i == len(upper) - 1:
+                frame.rect(M1, 0.305, 2.105, 0.92, 2.315, f'{p}_tap')
         for j, name in enumerate(lower):
-            inner = axis_gap + LEG_GAP + j * W + (LEG_PITCH - W if j else 0.0)
-            placed = Placed(unit, sign * inner, row_u1, flip_x=sign < 0)
-            placed.put(stage)
-            if name in ('s', 'l2'):
-                add(f'{path}_tap' if name == 's' else f'{path}_l1', 'unit', *placed.at(W - 0.67, 2.21))
+            edge = inner + j * W + (LEG_GAP if j else 0.0)
+            frame = legs.frame(sign * edge, 0.0, flip_x=sign < 0)
+            frame.place(unit, 0, 0)
+            ends[p, name] = (frame.at(W - 0.67, 2.21), frame.at(0.45, 2.21))
             if j < 2:
-                add(f'{path}_ref' if name == 's' else f'{path}_long', 'unit', *placed.at(0.45, 2.21))
-                stage.rect(M1, *placed.at(0.305, 2.105), *placed.at(0.92, 2.315))
-                leg_clear(stage, clear, sign, inner, row_u1)
-
-    # unit rails, wells and clear tracks on each side, joined in the gap beside the flag load; the lower
-    # vss rails meet at the flag load's rail
-    span = axis_gap + max(len(upper) * W, LEG_GAP + LEG_PITCH + (len(lower) - 1) * W)
+                leg_clear(legs, clear, sign, edge, 0.0, f'{p}_ref' if j == 0 else f'{p}_long')
+    span = inner + max(len(upper) * W, LEG_GAP + len(lower) * W)
     clear_local = 1.90 + 0.62 + 1.1
     for side in (-1, 1):
-        near, edge = side * axis_gap, side * (-flag_x + 0.5)
-        for base, flip in ((row_u1, 1), (row_u2, -1)):
-            stage.rect(M1, side * -flag_x if flip > 0 else near, base - 0.22, side * span, base + 0.22)
-            stage.rect(M1, near, base + flip * Hu - 0.22, side * span, base + flip * Hu + 0.22)
-            stage.rect(M2, edge, base + flip * clear_local - 0.1, side * span, base + flip * clear_local + 0.1)
-            stage.rect(M2, edge, base - 0.1, side * span, base + 0.1)
-            add('clr', 'unit', side * (axis_gap - (0.9 if flip > 0 else 1.5)), base, 2)
-        stage.rect(M2, near - side * 0.4, row_u1 + clear_local, near - side * 0.2, row_u2 - clear_local)
-        add('clrb', 'unit', near - side * 0.3, (row_u1 + row_u2) / 2, 2)
-        stage.rect(M1, near, row_u1 + Hu, side * span, row_u2 - Hu)
-        stage.rect(NWELL, near - side * 0.24, row_u1 + 2.21, side * (span + 0.24), row_u2 - 2.21)
-        stage.rect(M1, side * span, row_u1 - 0.22, side * (span + 1.0), row_u1 + 0.22)
-        stage.rect(M1, side * span, row_u2 - 0.22, side * (span + 1.0), row_u2 + 0.22)
-        stage.rect(M1, side * (span + 0.6), row_u1 - 0.22, side * (span + 1.0), row_u2 + 0.22)
-        add('vddl', 'rail', *sorted((near + side * 1.0, side * (span - 1.0))), row_u1 + Hu)
+        near = side * inner
+        for frame, start in ((legs, side * (flag.width / 2)), (top.frame(0.0, u2), near)):
+            frame.rect(M1, start, -0.22, side * span, 0.22, 'vss')
+            frame.rect(M1, near, Hu - 0.22, side * span, Hu + 0.22, 'vddl')
+            frame.rect(M2, near, clear_local - 0.1, side * span, clear_local + 0.1, 'clrb')
+            frame.rect(M2, side * (inner - 1.4) if frame is legs else near, -0.1, side * span, 0.1, 'clr')
+        top.rect(M1, near, u2 + Hu, side * span, top_rail - Hu, 'vddl')
+        top.rect(NWELL, near - side * 0.24, u2 + 2.21, side * (span + 0.24), top_rail - 2.21)
+        top.rect(M1, side * span, u2 - 0.22, side * (span + 1.0), u2 + 0.22, 'vss')
+        top.rect(M1, side * span, top_rail - 0.22, side * (span + 1.0), top_rail + 0.22, 'vss')
+        top.rect(M1, side * (span + 0.6), u2 - 0.22, side * (span + 1.0), top_rail + 0.22, 'vss')
 
-    # rails and well across the gaps of each row; the rows meet rail to rail only at the kit row
-    for (x0, x1), y, H in ((row_b_span, row_b, Hb), (row_a_span, row_a, Ha)):
-        stage.rect(M1, x0, y - 0.22, x1, y + 0.22)
-        stage.rect(M1, x0, y + H - 0.22, x1, y + H + 0.22)
-        stage.rect(NWELL, x0 - 0.24, y + H - 2.0, x1 + 0.24, y + H + 0.39)
-    stage.rect(M1, kit_span[0], KIT_ROW, kit_span[1], row_a)
-    stage.rect(M1, span, row_u1 - 0.22, span + 5.0, row_u1 + 0.22)
-    add('vdd', 'rail', row_a_span[0] + 1.0, row_a_span[1] - 1.0, row_a + Ha)
-    add('vdd', 'rail', row_b_span[0] + 1.0, row_b_span[1] - 1.0, row_b + Hb)
-    add('vss', 'rail', row_a_span[0] + 1.0, row_a_span[1] - 1.0, row_a)
-    add('vss', 'rail', row_b_span[0] + 1.0, row_b_span[1] - 1.0, row_b)
-    add('vss', 'rail', span + 1.3, span + 4.8, row_u1)
+    # chains, leg ends and selects; b is the mirror image of a
+    for p, m in (('a', -1), ('b', 1)):
+        X = lambda x: snap(x if m < 0 else -x)
+        r_in = ends[p, upper[0]][0]
+        tap = ends[p, upper[-1]][1]
+        s_in = ends[p, 's'][0]
+        l1_in = ends[p, 'l1'][0]
+        ip = [a for a in stage.access(f_pd, 'ip' if p == 'a' else 'in', 2) if a[1] <= X(-7.8) <= a[3]][0]
+        path(f'{p}_in', (*r_in, 1), (*r_in, 5), (r_in[0], ip[2], 5), (r_in[0], ip[2], 4), (X(-7.8), ip[2], 4), (X(-7.8), ip[2], 2))
+        stage.pin(f'{p}_in', 5, r_in[0], 0.0)
+        tap_y = -10.2
+        path(f'{p}_tap', (*tap, 1), (*tap, 5), (tap[0], tap_y, 5), (tap[0], tap_y, 4))
+        path(f'{p}_tap', (*l1_in, 1), (*l1_in, 3), (l1_in[0], tap_y, 3), (l1_in[0], tap_y, 4), (s_in[0], tap_y, 4),
+             (s_in[0], tap_y, 3), (*s_in, 3), (*s_in, 1))
 
-    # each block port joins on the track nearest the other ends of its net
-    for net, options_list in choices.items():
-        for options in options_list:
-            others = [t[3] if t[0] in ('track', 'rail') else t[2] for t in terminals.get(net, [])]
-            others += [sum(o[3] for o in opts) / len(opts) for opts in options_list if opts is not options]
-            centre = sum(others) / len(others) if others else options[0][3]
-            terminals.setdefault(net, []).append(min(options, key=lambda o: abs(o[3] - centre)))
-    route(stage, terminals, links, {(f'{path}_long', f'{path}_ref'): trims[path] for path in trims})
+        # leg ends: straight up onto the MUX inputs, across to the flag and the flag load
+        short, long = at(f_mux[p], 'short'), at(f_mux[p], 'long')
+        ref_x = X(-(inner - 0.15))
+        long_x = X(-(inner + W + LEG_GAP - 0.15))
+        drop = f_flag.at(2.75 if p == 'a' else 3.25, 0)[0]
+        path(f'{p}_ref', (ref_x, band1, 1), (ref_x, band1, 3), (ref_x, short[2], 3), (ref_x, short[2], 2))
+        path(f'{p}_ref', (ref_x, -6.0, 3), (ref_x, -6.0, 4), (drop, -6.0, 4), (drop, -6.0, 3), (drop, at(f_flag, f'ref_{p}')[2], 3),
+             (drop, at(f_flag, f'ref_{p}')[2], 2))
+        mux_drop = X(-11.5)
+        load_y = at(f_load, f'ref_{p}')[2]
+        path(f'{p}_long', (long_x, band1, 1), (long_x, band1, 3), (long_x, -8.6, 3), (long_x, -8.6, 4), (drop, -8.6, 4),
+             (drop, -8.6, 3), (drop, load_y, 3), (drop, load_y, 2))
+        path(f'{p}_long', (mux_drop, -8.6, 4), (mux_drop, -8.6, 3), (mux_drop, long[2], 3), (mux_drop, long[2], 2))
 
-    # supply labels
-    stage.pin('vss', 1, row_a_span[0], row_a - 0.22, row_a_span[0] + 2, row_a + 0.22)
-    stage.pin('vdd', 1, row_a_span[0], row_a + Ha - 0.22, row_a_span[0] + 2, row_a + Ha + 0.22)
-    stage.pin('vddl', 1, -span, row_u1 + Hu - 0.22, -span + 2, row_u1 + Hu + 0.22)
-    stage.pin('vddc', 1, kit_span[0], -0.22, kit_span[0] + 1, 0.22)
-    return stage
-
-
-def route(stage, terminals, obstacles=(), trims={}):
-    """Metal5 along, metal4 across: each net gets one metal5 track, each terminal a metal4 drop to it.
-    trims: {(net, other): um}, the line of net drawn out away from the axis by that much where positive,
-    that of other where negative."""
-    M4, M5 = METAL[4], METAL[5]
-    level = lambda t: t[3] if t[0] in ('track', 'rail') else t[2]
-    ys = [level(t) for ts in terminals.values() for t in ts]
-    low, high = snap(min(ys) - 1.0), max(ys) + 1.0
-    candidates = [snap(low + i * LINE) for i in range(int((high - low) / LINE) + 1)]
-    used5, used4, lines, drawn = {}, list(obstacles), {}, {}
-    trimmed = {net for pair in trims for net in pair}
-    order = sorted(terminals, key=lambda n: -len(terminals[n]))
-    for net in order:
-        reach = [(t[4], t[5]) if t[0] == 'track' else (t[1], t[2]) if t[0] == 'rail' else (t[1], t[1]) for t in terminals[net]]
-        centre_y = sum(level(t) for t in terminals[net]) / len(terminals[net])
-        x0, x1 = min(r[0] for r in reach) - 0.5, max(r[1] for r in reach) + 0.5
-        if net in trimmed:
-            x0, x1 = (x0 - TRIM_ROOM, x1) if x0 + x1 < 0 else (x0, x1 + TRIM_ROOM)
-        fixed = [t for t in terminals[net] if t[0] not in ('track', 'rail')]
-        # the nearest free line to the net's terminals, one pitch from any line alongside it
-        for y in sorted(candidates, key=lambda c: abs(c - centre_y)):
-            if any(abs(y - level(t)) < 0.6 for t in terminals[net]):
-                continue
-            if any(abs(y - v) < LINE - 1e-6 and a - 0.6 < x1 and x0 < b + 0.6 for v, spans in used5.items() for a, b in spans):
-                continue
-            if not all(is_free(used4, t[1], t[2], y) for t in fixed):
-                continue
-            used5.setdefault(y, []).append((x0, x1))
-            lines[net] = y
-            for t in fixed:
-                free_x(used4, t[1], t[1], t[1], t[2], y)
-            break
+        # selects
+        sel_long, sel_short = at(f_mux[p], 'sel_long', 3), at(f_mux[p], 'sel_short', 3)
+        pd_long, pd_short = at(f_pd, f'long_{p}', 3), at(f_pd, f'short_{p}', 3)
+        path(f'long_{p}', (sel_long[1], sel_long[4], 3), (sel_long[1], 0.45, 3), (sel_long[1], 0.45, 4),
+             (pd_long[1], 0.45, 4), (pd_long[1], 0.45, 3), (pd_long[1], pd_long[2], 3))
+        pd_track = [a for a in stage.access(f_pd, f'short_{p}', 2) if a[2] < 3.0][0]
+        path(f'short_{p}', (sel_short[1], sel_short[4], 3), (sel_short[1], pd_track[2], 3), (sel_short[1], pd_track[2], 2),
+             (pd_track[1] if p == 'a' else pd_track[3], pd_track[2], 2))
+        path(f'short_{p}', (pd_short[1], pd_short[2], 3), (pd_short[1], 0.95, 3))
+        flag_sel = at(f_flag, f'short_{p}')
+        sel_x = f_flag.at(0.705 if p == 'a' else 1.215, 0)[0]
+        if p == 'a':
+            path('short_a', (pd_short[1], 0.95, 3), (pd_short[1], 0.95, 4), (sel_x, 0.95, 4), (sel_x, 0.95, 3),
+                 (sel_x, flag_sel[2], 3), (sel_x, flag_sel[2], 2))
         else:
-            raise RuntimeError(f'no metal5 line for {net}')
-    for net in order:
-        y5 = lines[net]
-        points = []
-        for t in terminals[net]:
-            if t[0] in ('track', 'rail'):
-                lo, hi, y = t[1], t[2], t[3]
-                want = sum(p[0] for p in points) / len(points) if points else (lo + hi) / 2
-                left, right = (t[4], t[5]) if t[0] == 'track' else (lo + 0.2, hi - 0.2)
-                x = free_x(used4, min(max(want, lo + 0.2), hi - 0.2), left, right, y, y5)
-                if t[0] == 'track':
-                    stage.via(3, x, y, upright=False, upper=True)
-                    stage.rect(METAL[3], min(x, lo), y - 0.105, max(x, hi), y + 0.105)
-                else:
-                    stage.stack(1, 4, x, y, wide=True)
-            else:
-                x, y = t[1], t[2]
-                start = t[3] if t[0] == 'unit' and len(t) > 3 else 1
-                stage.stack(start, 4, x, y, upright=t[3] if t[0] == 'kit' else False, wide=t[0] == 'rail')
-            stage.rect(M4, x - 0.105, min(y, y5) - 0.15, x + 0.105, max(y, y5) + 0.15)
-            stage.via(4, x, y5, upright=True, upper=False)
-            points.append((x, y))
-        xs = [p[0] for p in points]
-        left, right = min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.65)
-        stage.rect(M5, left, y5 - 0.105, right, y5 + 0.105)
-        drawn[net] = (left, right, y5)
-        if net in STAGE_PORTS:
-            stage.pin(net, 5, left, y5 - 0.105, right, y5 + 0.105)
-    for pair, length in trims.items():
-        left, right, y5 = drawn[pair[length < 0]]
-        extra = min(abs(length), TRIM_ROOM - 0.5)
-        if left + right < 0:
-            stage.rect(M5, left - extra, y5 - 0.105, left, y5 + 0.105)
-        else:
-            stage.rect(M5, right, y5 - 0.105, right + extra, y5 + 0.105)
+            path('short_b', (pd_short[1], 1.45, 3), (pd_short[1], 1.45, 4), (sel_x, 1.45, 4), (sel_x, 1.45, 3),
+                 (sel_x, flag_sel[2], 3), (sel_x, flag_sel[2], 2))
+        stage.pin(f'{p}_out', 3, at(f_mux[p], 'out', 3)[1], -3.0)
 
+        # local clear: the MUX, the unit tracks of both rows
+        clrb = at(f_mux[p], 'clrb')
+        path('clrb', (X(-13.4), 5.8, 4), (X(-13.4), 5.8, 5), (X(-13.4), -1.2, 5), (X(-13.4), -1.2, 3), (X(-13.4), clrb[2], 3),
+             (X(-13.4), clrb[2], 2))
+        path('clrb', (X(-21.5), 5.8, 4), (X(-21.5), 5.8, 5), (X(-21.5), u2 + clear_local, 5), (X(-21.5), u2 + clear_local, 2))
+        path('clrb', (X(-21.5), top_rail - clear_local, 5), (X(-21.5), top_rail - clear_local, 2))
+        load_clr = at(f_load, 'clr', 4)
+        path('clr', (load_clr[1] if p == 'a' else load_clr[3], load_clr[2], 4), (X(-20.0), load_clr[2], 4),
+             (X(-20.0), load_clr[2], 5), (X(-20.0), u2, 5), (X(-20.0), u2, 2))
+        path('clr', (X(-20.0), load_clr[2], 5), (X(-20.0), top_rail, 5), (X(-20.0), top_rail, 2))
+        path('clr', (X(-7.9), 5.335, 4), (X(-20.3), 5.335, 4))
 
-TRIM_ROOM = 16.0
-STAGE_PORTS = 'a_in b_in a_out b_out q qb flag trim_0 trim_1 trim_2 cal clr dclk'.split()
+        # supplies beside the MUX and the flag, and up to the trim
+        edge = X(-5.925)
+        top.rect(M1, edge + m * 0.375, -flag.height - 0.22, edge - m * 0.125, -mux.height + 0.22, 'vss')
+        path('vdd', (X(-10.3), pd.height, 1), (X(-10.3), pd.height, 3), (X(-10.3), f_trim.at(0, trim.height)[1], 3),
+             (X(-10.3), f_trim.at(0, trim.height)[1], 1))
 
+    # clear drivers: inputs on one line, outputs on another, to the units and the detector
+    a_pins = [p['A'] for p in inverter_pins]
+    y_pins = [p['Y'] for p in inverter_pins]
+    yy = snap(middle + 1.225)
+    xs = [snap(p[0]) for p in y_pins]
+    for x in xs:
+        path('clrb', (x, yy, 1), (x, yy, 2))
+    top.rect(M2, min(xs) - 0.105, yy - 0.105, max(xs) + 0.105, yy + 0.105, 'clrb')
+    path('clrb', (xs[0], yy, 2), (xs[0], yy, 5), (xs[0], 5.8, 5), (xs[0], 5.8, 4), (-21.5, 5.8, 4), (21.5, 5.8, 4))
+    pd_clrb = at(f_pd, 'clrb')
+    path('clrb', (xs[-1], yy, 2), (xs[-1], yy, 3), (xs[-1], pd_clrb[2], 3), (xs[-1], pd_clrb[2], 4), (-5.5, pd_clrb[2], 4),
+         (-5.5, pd_clrb[2], 2))
+    ay = snap(a_pins[0][1])
+    xa = [snap(p[0]) for p in a_pins]
+    for x in xa[1:]:
+        path('clr', (x, ay, 1), (x, ay, 2))
+    path('clr', (-20.3, 5.335, 4), (-20.3, 5.335, 5), (-20.3, ay, 5), (-20.3, ay, 1))
+    top.rect(M2, -20.3 - 0.105, ay - 0.105, max(xa) + 0.105, ay + 0.105, 'clr')
+    top.rect(M1, inv_end, middle - 0.22, -right, middle + 0.22, 'vss')
+    stage.pin('vddc', 1, snap(inverter_pins[0]['VDD'][0]), snap(inverter_pins[0]['VDD'][1]))
 
-def is_free(used, x, y0, y1, clear=DROP):
-    a, b = min(y0, y1) - 0.4, max(y0, y1) + 0.4
-    return all(abs(x - u) >= clear or b < v0 or v1 < a for u, v0, v1 in used)
+    # clear, sampling clock and release through the centre
+    path('clr', (4.4, at(f_load, 'clr', 4)[2], 4), (4.4, at(f_load, 'clr', 4)[2], 5), (4.4, 5.335, 5), (4.4, 5.335, 4))
+    path('clr', (4.4, at(f_flag, 'clr', 4)[2], 5), (4.4, at(f_flag, 'clr', 4)[2], 4))
+    stage.pin('clr', 5, 4.4, 2.0)
+    dclk = (at(f_load, 'dclk', 4)[2], at(f_flag, 'dclk', 4)[2])
+    path('dclk', (5.4, dclk[0], 4), (5.4, dclk[0], 5), (5.4, dclk[1], 5), (5.4, dclk[1], 4))
+    stage.pin('dclk', 5, 5.4, -5.0)
+    relb = at(f_flag, 'relb', 3)
+    path('relb', (relb[1], relb[4], 3), (relb[1], at(f_pd, 'relb', 4)[2], 3), (relb[1], at(f_pd, 'relb', 4)[2], 4))
+    stage.pin('flag', 3, at(f_flag, 'flag', 3)[1], -3.0)
+    stage.pin('cal', 2, 2.6, at(f_pd, 'cal')[2])
 
+    # decision to the latch and its flip-flop load
+    op, on = at(f_pd, 'op', 3), at(f_pd, 'on', 3)
+    s_in, r_in = at(f_latch, 's'), at(f_latch, 'r')
+    path('op', (op[1], op[4], 3), (op[1], 7.2, 3), (op[1], 7.2, 4), (11.6, 7.2, 4), (11.6, 7.2, 3), (11.6, s_in[2], 3), (11.6, s_in[2], 2))
+    path('on', (on[1], on[4], 3), (on[1], 7.7, 3), (on[1], 7.7, 4), (15.0, 7.7, 4), (15.0, 7.7, 3), (15.0, r_in[2], 3), (15.0, r_in[2], 2))
+    qb = at(f_latch, 'qb', 3)
+    pins = kit_pins(dff)
+    d = pins['D']
+    dx, dy = snap(dff_x + (d[0] + d[2]) / 2), snap(middle + (d[1] + d[3]) / 2)
+    path('qb', (qb[1], 11.9, 3), (qb[1], 11.9, 4), (dx, 11.9, 4), (dx, 11.9, 3), (dx, dy, 3), (dx, dy, 1))
+    stage.pin('q', 3, at(f_latch, 'q', 3)[1], 10.0)
+    stage.pin('qb', 3, qb[1], 10.0)
+    c = pins['CLK']
+    cx, cy = snap(dff_x + (c[0] + c[2]) / 2), snap(middle + (c[1] + c[3]) / 2)
+    path('vss', (cx, cy, 1), (cx, cy, 2), (cx, middle, 2), (cx, middle, 1))
+    r = pins['RESET_B']
+    rx, ry = snap(dff_x + (r[0] + r[2]) / 2), snap(middle + (r[1] + r[3]) / 2)
+    dff_top = snap(middle + dff.bounding_box()[1][1] - 0.39)
+    path('vdd', (rx, ry, 1), (rx, ry, 2), (rx, dff_top, 2), (rx, dff_top, 1))
+    top.rect(M1, right - 0.2, middle + latch.height - 0.22, right + 0.2, pd.height + 0.22, 'vdd')
+    top.rect(M1, right + latch.width - 0.2, middle - 0.22, dff_x + 0.2, middle + 0.22, 'vss')
+    top.rect(NWELL, right + latch.width - 0.3, f_latch.at(0, latch.rows[0].p1 - latch.rows[0].h['pmos'] - 0.31)[1],
+             dff_x + 0.3, snap(middle + dff.bounding_box()[1][1]))
+    top.rect(M1, dff_x - 0.9, dff_top - 0.22, dff_x + 0.25, middle + latch.height + 0.22, 'vdd')
 
-def free_x(used, want, lo, hi, y0, y1):
-    """The x nearest to want within lo..hi where a metal4 drop from y0 to y1 clears every other drop,
-    by 1.5 um where it can, since long neighbouring drops couple strongly."""
-    want = snap(want)
-    steps = [want] + [snap(want + sign * k * 0.05) for k in range(1, 2000) for sign in (1, -1)]
-    for clear in (1.5, DROP):
-        for x in steps:
-            if lo - 1e-9 <= x <= hi + 1e-9 and is_free(used, x, y0, y1, clear):
-                used.append((x, min(y0, y1) - 0.4, max(y0, y1) + 0.4))
-                return x
-    raise RuntimeError(f'no free metal4 column near {want:.2f} between {y0:.2f} and {y1:.2f}')
+    # trim
+    for p in 'pn':
+        t_pd, t_trim = at(f_pd, f't{p}', 3), at(f_trim, f't{p}', 3)
+        path(f't{p}', (t_pd[1], t_pd[4], 3), (t_pd[1], 14.2, 3), (t_pd[1], 14.2, 4), (t_trim[1], 14.2, 4), (t_trim[1], 14.2, 3),
+             (t_trim[1], t_trim[2], 3))
+    for k in range(3):
+        stage.pin(f'trim_{k}', 4, 0.0, at(f_trim, f't{k}', 4)[2])
+    path('vss', (-12.3, middle, 1), (-12.3, middle, 3), (-12.3, pd.height + 0.85, 3), (-12.3, pd.height + 0.85, 1))
+    path('vss', (10.9, middle, 1), (10.9, middle, 3), (10.9, pd.height + 0.85, 3), (10.9, pd.height + 0.85, 1))
+    path('vss', (-4.0, middle, 1), (-4.0, middle, 5), (-4.0, -flag.height, 5), (-4.0, -flag.height, 1))
+
+    # flag load: select inputs held high, its supply up to the detector's
+    low = f_load.at(0, flag.height)[1]
+    sa, sb = at(f_load, 'short_a'), at(f_load, 'short_b')
+    x_sa, x_sb = f_load.at(0.705, 0)[0], f_load.at(1.215, 0)[0]
+    path('vdd', (x_sa, sa[2], 2), (x_sa, sa[2], 3), (x_sa, low, 3), (x_sa, low, 1))
+    path('vdd', (x_sb, sb[2], 2), (x_sb, sb[2], 3), (x_sb, low + 1.55, 3), (x_sa, low + 1.55, 3))
+    path('vdd', (-5.75, low, 1), (-5.75, low, 5), (-5.75, 0.0, 5), (-5.75, 0.0, 1))
+    top.rect(M2, -5.75, low - 0.19, x_sa, low + 0.19, 'vdd')
+
+    # unit supply across both banks
+    fill = snap((u2 + Hu + top_rail - Hu) / 2)
+    path('vddl', (-23.0, fill, 1), (-23.0, fill, 4), (23.0, fill, 4), (23.0, fill, 1))
+    stage.pin('vddl', 4, 0.0, fill)
+    stage.pin('vdd', 1, 0.0, 0.0)
+    stage.pin('vss', 1, 0.0, middle)
+
+    check(top.shapes, 'wrasa_stage3')
+    return stage.drawing
 
 
 PNG_SCRIPT = '''
@@ -883,32 +1231,6 @@ def picture(gds, png, size):
     os.unlink(script.name)
 
 
-# metal5 trim along a leg end, fF per um
-TRIM_SLOPE = -0.08
-
-# trim lengths in um found by --trim
-LEG_TRIMS = {'a': 11.291, 'b': -6.136}
-
-
-def leg_skew():
-    """Extracted capacitance of each path's short leg end less that of its long leg end, in fF."""
-    netlist = ROOT / 'build' / 'extracted' / 'wrasa_stage3.spice'
-    try:
-        run = subprocess.run(['signoff', 'extract', 'signoff/wrasa_stage3.toml', 'wrasa_stage3'], cwd=ROOT,
-                             capture_output=True, text=True)
-    except OSError as error:
-        sys.exit(f'layout: cannot run signoff extract: {error}')
-    if run.returncode or 'FAIL' in run.stdout or not netlist.exists():
-        sys.exit('layout: signoff extract failed on wrasa_stage3:\n' + run.stdout[-2000:])
-    total = {}
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if words and words[0][0] in 'Cc':
-            for net in words[1:3]:
-                total[net] = total.get(net, 0) + float(words[3]) * 1e15
-    return {path: total[f'{path}_ref'] - total[f'{path}_long'] for path in 'ab'}
-
-
 def write(drawing, path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(drawing.cell, *drawing.cell.dependencies(True))
@@ -918,50 +1240,17 @@ def write(drawing, path):
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    devices = set(UNIT_DEVICES.values()) | {leg_clear_device()}
-    for name in BLOCKS:
-        devices |= {(d[1], d[5], d[6], d[7]) for d in block_order(name, read_devices(name)[1])}
+    devices = set(UNIT_DEVICES.values()) | block_devices() | {leg_clear_device()}
     pcells = make_pcells(devices, OUT / 'pcells.gds')
     unit = draw_unit(pcells)
     write(unit, OUT / 'wrasa_unit.gds')
-
-    plans = {name: plan_block(name, pcells) for name in BLOCKS}
-    blocks = {}
-    for row in ROWS:
-        group = [plans[name] for name in row]
-        n_height = max(p['heights']['nmos'] for p in group)
-        p_height = max(p['heights']['pmos'] for p in group)
-        counts = [max(p['tracks'][kind][1] for p in group) for kind in ('nmos', 'pmos')]
-        for name in row:
-            blocks[name] = draw_block(plans[name], pcells, n_height, p_height, counts)
-    for name, block in blocks.items():
-        write(block, OUT / f'{name}.gds')
-    kit_library = gdstk.read_gds(str(STDCELLS))
-    kit = {cell.name: cell for cell in kit_library.cells}
-
-    # the two leg ends of a path see different neighbours, so the lighter one is drawn out on metal5;
-    # --trim searches the lengths by extraction and prints them for LEG_TRIMS
-    trims = dict(LEG_TRIMS)
-    write(draw_stage(unit.cell, {n: b.cell for n, b in blocks.items()}, plans, kit, trims, pcells), OUT / 'wrasa_stage3.gds')
-    if '--trim' in sys.argv:
-        tried = []
-        for step in range(4):
-            skew = leg_skew()
-            tried.append((dict(trims), skew))
-            print('leg ends, ref less long: ' + ', '.join(f'{path} {skew[path]:+.2f} fF' for path in skew))
-            if all(abs(v) < 0.05 for v in skew.values()):
-                break
-            for path in trims:
-                slope = TRIM_SLOPE
-                if len(tried) > 1 and tried[-1][0][path] != tried[-2][0][path]:
-                    slope = (tried[-1][1][path] - tried[-2][1][path]) / (tried[-1][0][path] - tried[-2][0][path])
-                trims[path] = max(-TRIM_ROOM + 0.5, min(TRIM_ROOM - 0.5, trims[path] - skew[path] / slope))
-            write(draw_stage(unit.cell, {n: b.cell for n, b in blocks.items()}, plans, kit, trims, pcells), OUT / 'wrasa_stage3.gds')
-        print('LEG_TRIMS = {' + ', '.join(f"'{path}': {value:.3f}" for path, value in trims.items()) + '}')
-
+    variants = {}
+    blocks = {name: draw(pcells, variants) for name, draw in BLOCK_DRAWINGS.items()}
+    kit = {cell.name: cell for cell in gdstk.read_gds(str(STDCELLS)).cells}
+    write(draw_stage(unit.cell, blocks, pcells, kit), OUT / 'wrasa_stage3.gds')
     if '--png' in sys.argv:
         picture(OUT / 'wrasa_unit.gds', ROOT / 'doc' / 'layout_unit.png', '600x700')
-        picture(OUT / 'wrasa_stage3.gds', ROOT / 'doc' / 'layout_stage3.png', '1000x560')
+        picture(OUT / 'wrasa_stage3.gds', ROOT / 'doc' / 'layout_stage3.png', '1000x700')
 
 
 if __name__ == '__main__':
