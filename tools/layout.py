@@ -304,11 +304,6 @@ class Sheet:
             self.rect(METAL[metal], x - h - dx, y - h - dy, x + h + dx, y + h + dy, net)
         self.rect(VIA[level], x - h, y - h, x + h, y + h)
 
-    def wire(self, level, x0, y0, x1, y1, net, width=0.2):
-        """A straight wire between two points, on the level's minimum width."""
-        h = width / 2
-        self.rect(METAL[level], min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h, net)
-
     def label(self, net, level, x, y):
         x, y = self.at(x, y)
         self.drawing.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=METAL[level][0], texttype=25))
@@ -418,6 +413,7 @@ class Row:
         placed = {}
         for item in order:
             if isinstance(item, (int, float)):
+                assert item >= x - 1e-6, f'{self.block.name}: {kind} devices overlap at {item}'
                 x = item
                 continue
             if isinstance(item, str) and item.startswith('+'):
@@ -694,27 +690,24 @@ def draw_mux(pcells, variants):
 
 
 def draw_flag(pcells, variants):
-    """Select inputs on the left, the set stack with its two leg inputs next to them, the flag
-    store in the middle and the release on the right."""
+    """The two leg inputs on the axis, each select input at its own end, the store on the left and the
+    release on the right."""
     block = Block('wrasa_flag', pcells, variants)
     row = Row(block,
-              n=[('xng1', 'xng2', 'xng3'), ('xnra', 'xnrb'), 'xngs', ('xnk', 'xnkc', 'xnd'), 'xnf', 'xnb',
-                 ('xnr1', 'xnr2', 'xnr3')],
-              p=[('xpg1', 'xpg2', 'xpg3'), 'xpd', 'xpc', 5.305, 'xpk', 7.6, ('xpf', 'xpb'), 9.72, ('xpr1', 'xpr2', 'xpr3')],
+              n=['xng1', ('xnk', 'xnkc', 'xnd'), 'xnf', 'xnb', ('xnra', 'xnrb'), 'xngs', ('xnr1', 'xnr2', 'xnr3'),
+                 ('xng3', 'xng2')],
+              p=['xpg1', 2.38, 'xpd', 'xpc', 5.01, 'xpk', 6.5, ('xpf', 'xpb'), 8.7, ('xpr1', 'xpr2', 'xpr3'),
+                 ('xpg3', 'xpg2')],
               channel=6,
-              nets={'short_a': (None, 'c1', None), 'short_b': (None, 'c2', None), 'clr': (None, 'c3', None),
-                    'ref_a': (None, 'c0', None), 'ref_b': (None, 'c1', None), 'dclk': (None, 'c0', None),
-                    'g': ('n0', 'c2', 'p0'), 'dclkb': ('n0', 'c3', 'p1'), 'flag': ('n0', 'c1', 'p0'),
-                    'flagb': ('n1', 'c2', 'p0'), 'rel': ('n0', 'c4', 'p0'), 'relb': ('n0', None, 'p1'),
-                    'nb': ('n0', None, None)},
-              where={'xpd': 'c5', 'xnr2': 'c3/right', 'xpr2': 'c3/right', 'xnd': 'c0/right', 'xnr3': 'c0/right',
-                     'xpr3': 'c0/right'})
-    jumpers = [('g', 2.25, [(0, 'n0'), (0, 'p0'), (0, 'c2')]), ('dclkb', 3.75, [(0, 'p1'), (0, 'c3')]),
-               ('dclkb', 7.0, [(0, 'n0'), (0, 'c3')]), ('flagb', 6.2, [(0, 'n1'), (0, 'p0'), (0, 'c2')]),
-               ('flag', 8.0, [(0, 'n0'), (0, 'p0'), (0, 'c1')]), ('relb', 9.0, [(0, 'n0'), (0, 'p1')]),
-               ('rel', 10.2, [(0, 'n0'), (0, 'p0'), (0, 'c4')])]
-    links = [('clr', None, [(1.725, 0, 'c3'), (10.635, 0, 'c3/right')]),
-             ('dclk', None, [(4.25, 0, 'c5'), (11.6, 0, 'c0/right')])]
+              nets={'short_a': (None, 'c5', None), 'short_b': (None, 'c5', None), 'ref_a': (None, 'c0', None),
+                    'ref_b': (None, 'c1', None), 'flag': ('n0', 'c1', 'pb'), 'flagb': ('n2', 'c2', 'p0'),
+                    'dclkb': ('n0', 'c3', 'p0'), 'rel': ('n0', 'c3', 'p0'), 'g': ('n1', 'c4', 'pb'), 'clr': (None, 'c4', None),
+                    'dclk': (None, 'c0', None), 'relb': ('n0', None, 'p0'), 'nb': ('nb', None, None), 'g1': (None, None, 'p1')},
+              where={'xnd': 'c0/l', 'xpd': 'c0/l', 'xnr3': 'c0/r', 'xpr3': 'c0/r'})
+    jumpers = [('g', 8.6, [(0, 'n1'), (0, 'pb'), (0, 'c4')]), ('flag', 4.3, [(0, 'n0'), (0, 'pb'), (0, 'c1')]),
+               ('flagb', 5.0, [(0, 'n2'), (0, 'p0'), (0, 'c2')]), ('dclkb', 2.9, [(0, 'n0'), (0, 'p0'), (0, 'c3')]),
+               ('rel', 9.75, [(0, 'n0'), (0, 'p0'), (0, 'c3')]), ('relb', 7.4, [(0, 'n0'), (0, 'p0')])]
+    links = [('dclk', None, [(3.4, 0, 'c0/l'), (11.0, 0, 'c0/r')])]
     return block.build([row], jumpers, links=links)
 
 
@@ -791,9 +784,9 @@ def draw_pd(pcells, variants):
     drivers = Row(block,
                   n=['xnsac', ('xnsa2', 'xnsa1', 'xnsa3'), 'xnlac', ('xnla2', 'xnla1'), 'xnop'],
                   p=[('xpsa4', 'xpsa2'), 'xpsa1', 'xpsa3', ('xpla1', 'xpla2'), 'xpop'],
-                  middle={'nmos': ['xncal'], 'pmos': ['xpcal']}, mirror=PD_MIRROR, channel=6, tallest=(1.0, 1.5),
-                  nets={'clr': (None, 'c0', None), 'relb': (None, 'c1', None), 'cal': (None, 'c2', None),
-                        'fn': (None, 'c3', None), 'fp': (None, 'c4', None), 'calb': ('n1', 'c5', 'p1'),
+                  middle={'nmos': ['xncal'], 'pmos': ['xpcal']}, mirror=PD_MIRROR, channel=5, tallest=(1.0, 1.5),
+                  nets={'clr': (None, 'c0', None), 'relb': (None, 'c1', None), 'cal': (None, 'c1', None),
+                        'fn': (None, 'c2', None), 'fp': (None, 'c3', None), 'calb': ('n1', 'c4', 'p1'),
                         'short_a': ('n0', None, 'p1'), 'short_b': ('n0', None, 'p1'), 'long_a': ('n0', None, 'p0'),
                         'long_b': ('n0', None, 'p0'), 'op': ('n0', None, 'p0'), 'on': ('n0', None, 'p0'),
                         'ksa': (None, None, 'p0'), 'ksb': (None, None, 'p0')},
@@ -827,15 +820,16 @@ def draw_pd(pcells, variants):
                     ('op' if a == 'a' else 'on', at(drivers.column_x('xnop', 'op')[0] + 0.21), [(0, 'n0'), (0, 'p0')]),
                     ('tp' if a == 'a' else 'tn', at(core.column_x('xnip', 'tp')[0] - 2.2), [(1, 'n0'), (1, 'p0')]),
                     ('xp' if a == 'a' else 'xn', at(core.column_x('xnip', 'tp')[-1] - 0.2), [(1, 'n1'), (1, 'p0')]),
-                    ('fp' if a == 'a' else 'fn', at(core.column_x('xnfp', 'fp')[0] - 0.36), [(1, 'n0'), (1, 'p0'), (0, 'c4' if a == 'a' else 'c3')])]
-    jumpers.append(('calb', axis, [(0, 'n1'), (0, 'p1'), (0, 'c5')]))
+                    ('fp' if a == 'a' else 'fn', at(core.column_x('xnfp', 'fp')[0] - 0.36), [(1, 'n0'), (1, 'p0'), (0, 'c3' if a == 'a' else 'c2')])]
+    jumpers.append(('calb', axis, [(0, 'n1'), (0, 'p1'), (0, 'c4')]))
     jumpers += [('vdd', x, [(0, 'vdd'), (1, 'vdd')]) for x in (1.0, mirror(1.0))]
     drop = snap(core.column_x('xnip', 'tp')[-1] - 0.2)
     cross = snap(core.gate_x('xncn') + 1.0)
     links = [('xp', (1, 'c2', 0.5), [(drop, 1, 'n1'), (cross, 1, 'c2')]),
              ('xn', (1, 'c2', 1.0), [(mirror(drop), 1, 'n1'), (mirror(cross), 1, 'c2')]),
              ('clr', None, [(snap(drivers.gate_x('xnsac') - 1.2), 0, 'c0/a'), (mirror(drivers.gate_x('xnsac') - 1.2), 0, 'c0/b')]),
-             ('relb', None, [(snap(drivers.gate_x('xnsa3') + 0.05), 0, 'c1/a'), (mirror(drivers.gate_x('xnsa3') + 0.05), 0, 'c1/b')]),
+             ('relb', (0, 'c1', -1.6), [(snap(drivers.gate_x('xnsa3') + 0.05), 0, 'c1/a'),
+                                         (mirror(drivers.gate_x('xnsa3') + 0.05), 0, 'c1/b')]),
              ('ip', (1, 'c0', -0.5), [(axis - 0.25, 1, 'c1/l'), (axis + 0.7, 1, 'c0/r')]),
              ('in', (1, 'c0', -0.95), [(axis - 0.7, 1, 'c0/l'), (axis + 0.25, 1, 'c1/r')])]
     return block.build([drivers, core], jumpers, first_flip=True, links=links, bare=True)
@@ -855,7 +849,6 @@ def block_devices():
 
 # stage 3
 LEG_GAP = 2.0
-WELL_GAP = 2.4
 DIRECTION = {2: False, 3: True, 4: False, 5: True}
 
 
@@ -967,9 +960,9 @@ def leg_clear(top, cell, sign, edge, base, net):
 
 
 def draw_stage(unit, blocks, pcells, kit):
-    """The detector on the axis over the MUXes and the flag, its trim above and the flag load below;
-    each path's units in two rows beside them, the reference row running out from the detector and
-    the legs coming back, so that both leg ends meet their MUX. Paths a and b are mirror images."""
+    """The detector on the axis with its trim above and the MUXes and the flag below; under them the
+    flag load between the two banks of units, the legs in the upper row under their own MUX with the
+    short leg innermost, the references in the lower row. Paths a and b are mirror images."""
     stage = Stage()
     top = stage.top
     path = stage.path
@@ -977,7 +970,7 @@ def draw_stage(unit, blocks, pcells, kit):
     W, Hu = UNIT_WIDTH, UNIT_HEIGHT
     M1, M2 = METAL[1], METAL[2]
 
-    # centre column: detector, its MUXes and flag under it, short MUX inputs facing the flag
+    # centre column, the MUXes mirrored so that their short inputs face the flag
     f_pd = stage.put(pd, -pd.rows[0].axis, 0.0, name='xpd', nets={'ip': 'a_in', 'in': 'b_in'})
     f_flag = stage.put(flag, -flag.width / 2, -flag.height, name='xflag', nets={'ref_a': 'a_ref', 'ref_b': 'b_ref'})
     f_mux = {p: stage.put(mux, sign * flag.width / 2, -mux.height, flip_x=sign < 0, name=f'xmux_{p}',
@@ -1009,11 +1002,11 @@ def draw_stage(unit, blocks, pcells, kit):
     def at(frame, net, level=None, index=0):
         return stage.access(frame, net, level)[index]
 
-    # units beside the flag load, the legs in the upper row under the MUXes with the short leg innermost,
-    # the references in the lower row running out from the axis
+    # units: the long leg runs out and back in one row so that it has no fold, and the flag load's well
+    # keeps the bank's inner edge away
     top_rail = -flag.height
     u2 = snap(top_rail - 2 * Hu - 0.8)
-    band1, band2 = top_rail - 2.21, u2 + 2.21
+    band1 = top_rail - 2.21
     inner = snap(flag.width / 2 + 0.24 + 1.8 + 0.24 + 0.1)
     references = [n for n in stage_units('a') if n.startswith('r')]
     longs = [n for n in stage_units('a') if n.startswith('l')]
@@ -1052,6 +1045,9 @@ def draw_stage(unit, blocks, pcells, kit):
         top.rect(M1, side * span, top_rail - 0.22, side * (span + 1.0), top_rail + 0.22, 'vss')
         top.rect(M1, side * (span + 0.6), u2 - 0.22, side * (span + 1.0), top_rail + 0.22, 'vss')
 
+    clr_y = at(f_pd, 'clr', 4)[2]
+    clrb_y = snap(clr_y + 0.465)
+
     # chains, leg ends and selects; b is the mirror image of a
     for p, m in (('a', -1), ('b', 1)):
         X = lambda x: snap(x if m < 0 else -x)
@@ -1071,11 +1067,11 @@ def draw_stage(unit, blocks, pcells, kit):
         short, long = at(f_mux[p], 'short'), at(f_mux[p], 'long')
         ref_x = X(-(inner - 0.15))
         long_x = X(-(inner + W + LEG_GAP - 0.15))
-        drop = f_flag.at(2.75 if p == 'a' else 3.25, 0)[0]
+        drop = f_flag.at(6.1 if p == 'a' else 6.6, 0)[0]
         path(f'{p}_ref', (ref_x, band1, 1), (ref_x, band1, 3), (ref_x, short[2], 3), (ref_x, short[2], 2))
         path(f'{p}_ref', (ref_x, -6.0, 3), (ref_x, -6.0, 4), (drop, -6.0, 4), (drop, -6.0, 3), (drop, at(f_flag, f'ref_{p}')[2], 3),
              (drop, at(f_flag, f'ref_{p}')[2], 2))
-        mux_drop = X(-11.5)
+        mux_drop = f_mux[p].at(5.575, 0)[0]
         load_y = at(f_load, f'ref_{p}')[2]
         path(f'{p}_long', (long_x, band1, 1), (long_x, band1, 3), (long_x, -8.6, 3), (long_x, -8.6, 4), (drop, -8.6, 4),
              (drop, -8.6, 3), (drop, load_y, 3), (drop, load_y, 2))
@@ -1086,34 +1082,29 @@ def draw_stage(unit, blocks, pcells, kit):
         pd_long, pd_short = at(f_pd, f'long_{p}', 3), at(f_pd, f'short_{p}', 3)
         path(f'long_{p}', (sel_long[1], sel_long[4], 3), (sel_long[1], 0.45, 3), (sel_long[1], 0.45, 4),
              (pd_long[1], 0.45, 4), (pd_long[1], 0.45, 3), (pd_long[1], pd_long[2], 3))
-        pd_track = [a for a in stage.access(f_pd, f'short_{p}', 2) if a[2] < 3.0][0]
+        pd_track = min(stage.access(f_pd, f'short_{p}', 2), key=lambda a: a[2])
         path(f'short_{p}', (sel_short[1], sel_short[4], 3), (sel_short[1], pd_track[2], 3), (sel_short[1], pd_track[2], 2),
              (pd_track[1] if p == 'a' else pd_track[3], pd_track[2], 2))
         path(f'short_{p}', (pd_short[1], pd_short[2], 3), (pd_short[1], 0.95, 3))
         flag_sel = at(f_flag, f'short_{p}')
-        sel_x = f_flag.at(0.705 if p == 'a' else 1.215, 0)[0]
-        if p == 'a':
-            path('short_a', (pd_short[1], 0.95, 3), (pd_short[1], 0.95, 4), (sel_x, 0.95, 4), (sel_x, 0.95, 3),
-                 (sel_x, flag_sel[2], 3), (sel_x, flag_sel[2], 2))
-        else:
-            path('short_b', (pd_short[1], 1.45, 3), (pd_short[1], 1.45, 4), (sel_x, 1.45, 4), (sel_x, 1.45, 3),
-                 (sel_x, flag_sel[2], 3), (sel_x, flag_sel[2], 2))
+        sel_x = f_flag.at(0.705 if p == 'a' else 11.695, 0)[0]
+        path(f'short_{p}', (pd_short[1], 0.95, 3), (pd_short[1], 0.95, 4), (sel_x, 0.95, 4), (sel_x, 0.95, 3),
+             (sel_x, flag_sel[2], 3), (sel_x, flag_sel[2], 2))
         stage.pin(f'{p}_out', 3, at(f_mux[p], 'out', 3)[1], -3.0)
 
         # local clear: the MUX, the unit tracks of both rows
         clrb = at(f_mux[p], 'clrb')
-        path('clrb', (X(-13.4), 5.8, 4), (X(-13.4), 5.8, 5), (X(-13.4), -1.2, 5), (X(-13.4), -1.2, 3), (X(-13.4), clrb[2], 3),
-             (X(-13.4), clrb[2], 2))
-        path('clrb', (X(-21.5), 5.8, 4), (X(-21.5), 5.8, 5), (X(-21.5), u2 + clear_local, 5), (X(-21.5), u2 + clear_local, 2))
+        cx = f_mux[p].at(6.9, 0)[0]
+        path('clrb', (cx, clrb_y, 4), (cx, clrb_y, 5), (cx, -1.2, 5), (cx, -1.2, 3), (cx, clrb[2], 3), (cx, clrb[2], 2),
+             (clrb[3] if p == 'a' else clrb[1], clrb[2], 2))
+        path('clrb', (X(-21.5), clrb_y, 4), (X(-21.5), clrb_y, 5), (X(-21.5), u2 + clear_local, 5), (X(-21.5), u2 + clear_local, 2))
         path('clrb', (X(-21.5), top_rail - clear_local, 5), (X(-21.5), top_rail - clear_local, 2))
-        load_clr = at(f_load, 'clr', 4)
-        path('clr', (load_clr[1] if p == 'a' else load_clr[3], load_clr[2], 4), (X(-20.0), load_clr[2], 4),
-             (X(-20.0), load_clr[2], 5), (X(-20.0), u2, 5), (X(-20.0), u2, 2))
-        path('clr', (X(-20.0), load_clr[2], 5), (X(-20.0), top_rail, 5), (X(-20.0), top_rail, 2))
-        path('clr', (X(-7.9), 5.335, 4), (X(-20.3), 5.335, 4))
+        path('clr', (4.4, -10.9, 4), (X(-20.0), -10.9, 4), (X(-20.0), -10.9, 5), (X(-20.0), u2, 5), (X(-20.0), u2, 2))
+        path('clr', (X(-20.0), -10.9, 5), (X(-20.0), top_rail, 5), (X(-20.0), top_rail, 2))
+        path('clr', (X(-7.9), clr_y, 4), (X(-20.3), clr_y, 4))
 
         # supplies beside the MUX and the flag, and up to the trim
-        edge = X(-5.925)
+        edge = X(-flag.width / 2)
         top.rect(M1, edge + m * 0.375, -flag.height - 0.22, edge - m * 0.125, -mux.height + 0.22, 'vss')
         path('vdd', (X(-10.3), pd.height, 1), (X(-10.3), pd.height, 3), (X(-10.3), f_trim.at(0, trim.height)[1], 3),
              (X(-10.3), f_trim.at(0, trim.height)[1], 1))
@@ -1126,7 +1117,7 @@ def draw_stage(unit, blocks, pcells, kit):
     for x in xs:
         path('clrb', (x, yy, 1), (x, yy, 2))
     top.rect(M2, min(xs) - 0.105, yy - 0.105, max(xs) + 0.105, yy + 0.105, 'clrb')
-    path('clrb', (xs[0], yy, 2), (xs[0], yy, 5), (xs[0], 5.8, 5), (xs[0], 5.8, 4), (-21.5, 5.8, 4), (21.5, 5.8, 4))
+    path('clrb', (xs[0], yy, 2), (xs[0], yy, 5), (xs[0], clrb_y, 5), (xs[0], clrb_y, 4), (-21.5, clrb_y, 4), (21.5, clrb_y, 4))
     pd_clrb = at(f_pd, 'clrb')
     path('clrb', (xs[-1], yy, 2), (xs[-1], yy, 3), (xs[-1], pd_clrb[2], 3), (xs[-1], pd_clrb[2], 4), (-5.5, pd_clrb[2], 4),
          (-5.5, pd_clrb[2], 2))
@@ -1134,18 +1125,19 @@ def draw_stage(unit, blocks, pcells, kit):
     xa = [snap(p[0]) for p in a_pins]
     for x in xa[1:]:
         path('clr', (x, ay, 1), (x, ay, 2))
-    path('clr', (-20.3, 5.335, 4), (-20.3, 5.335, 5), (-20.3, ay, 5), (-20.3, ay, 1))
+    path('clr', (-20.3, clr_y, 4), (-20.3, clr_y, 5), (-20.3, ay, 5), (-20.3, ay, 1))
     top.rect(M2, -20.3 - 0.105, ay - 0.105, max(xa) + 0.105, ay + 0.105, 'clr')
     top.rect(M1, inv_end, middle - 0.22, -right, middle + 0.22, 'vss')
     stage.pin('vddc', 1, snap(inverter_pins[0]['VDD'][0]), snap(inverter_pins[0]['VDD'][1]))
 
     # clear, sampling clock and release through the centre
-    path('clr', (4.4, at(f_load, 'clr', 4)[2], 4), (4.4, at(f_load, 'clr', 4)[2], 5), (4.4, 5.335, 5), (4.4, 5.335, 4))
-    path('clr', (4.4, at(f_flag, 'clr', 4)[2], 5), (4.4, at(f_flag, 'clr', 4)[2], 4))
+    path('clr', (4.4, at(f_load, 'clr')[2], 2), (4.4, at(f_load, 'clr')[2], 5), (4.4, clr_y, 5), (4.4, clr_y, 4))
+    path('clr', (4.4, at(f_flag, 'clr')[2], 5), (4.4, at(f_flag, 'clr')[2], 2))
+    path('clr', (4.4, -10.9, 5), (4.4, -10.9, 4))
     stage.pin('clr', 5, 4.4, 2.0)
     dclk = (at(f_load, 'dclk', 4)[2], at(f_flag, 'dclk', 4)[2])
-    path('dclk', (5.4, dclk[0], 4), (5.4, dclk[0], 5), (5.4, dclk[1], 5), (5.4, dclk[1], 4))
-    stage.pin('dclk', 5, 5.4, -5.0)
+    path('dclk', (3.0, dclk[0], 4), (3.0, dclk[0], 5), (3.0, dclk[1], 5), (3.0, dclk[1], 4))
+    stage.pin('dclk', 5, 3.0, -6.5)
     relb = at(f_flag, 'relb', 3)
     path('relb', (relb[1], relb[4], 3), (relb[1], at(f_pd, 'relb', 4)[2], 3), (relb[1], at(f_pd, 'relb', 4)[2], 4))
     stage.pin('flag', 3, at(f_flag, 'flag', 3)[1], -3.0)
@@ -1154,13 +1146,15 @@ def draw_stage(unit, blocks, pcells, kit):
     # decision to the latch and its flip-flop load
     op, on = at(f_pd, 'op', 3), at(f_pd, 'on', 3)
     s_in, r_in = at(f_latch, 's'), at(f_latch, 'r')
-    path('op', (op[1], op[4], 3), (op[1], 7.2, 3), (op[1], 7.2, 4), (11.6, 7.2, 4), (11.6, 7.2, 3), (11.6, s_in[2], 3), (11.6, s_in[2], 2))
-    path('on', (on[1], on[4], 3), (on[1], 7.7, 3), (on[1], 7.7, 4), (15.0, 7.7, 4), (15.0, 7.7, 3), (15.0, r_in[2], 3), (15.0, r_in[2], 2))
+    oy, ny = snap(middle - 0.375), snap(middle + 0.125)
+    path('op', (op[1], op[4], 3), (op[1], oy, 3), (op[1], oy, 4), (11.6, oy, 4), (11.6, oy, 3), (11.6, s_in[2], 3), (11.6, s_in[2], 2))
+    path('on', (on[1], on[4], 3), (on[1], ny, 3), (on[1], ny, 4), (15.0, ny, 4), (15.0, ny, 3), (15.0, r_in[2], 3), (15.0, r_in[2], 2))
     qb = at(f_latch, 'qb', 3)
     pins = kit_pins(dff)
     d = pins['D']
     dx, dy = snap(dff_x + (d[0] + d[2]) / 2), snap(middle + (d[1] + d[3]) / 2)
-    path('qb', (qb[1], 11.9, 3), (qb[1], 11.9, 4), (dx, 11.9, 4), (dx, 11.9, 3), (dx, dy, 3), (dx, dy, 1))
+    qy = snap(qb[4] - 0.15)
+    path('qb', (qb[1], qy, 3), (qb[1], qy, 4), (dx, qy, 4), (dx, qy, 3), (dx, dy, 3), (dx, dy, 1))
     stage.pin('q', 3, at(f_latch, 'q', 3)[1], 10.0)
     stage.pin('qb', 3, qb[1], 10.0)
     c = pins['CLK']
@@ -1179,7 +1173,8 @@ def draw_stage(unit, blocks, pcells, kit):
     # trim
     for p in 'pn':
         t_pd, t_trim = at(f_pd, f't{p}', 3), at(f_trim, f't{p}', 3)
-        path(f't{p}', (t_pd[1], t_pd[4], 3), (t_pd[1], 14.2, 3), (t_pd[1], 14.2, 4), (t_trim[1], 14.2, 4), (t_trim[1], 14.2, 3),
+        ty = snap(pd.height + 0.34)
+        path(f't{p}', (t_pd[1], t_pd[4], 3), (t_pd[1], ty, 3), (t_pd[1], ty, 4), (t_trim[1], ty, 4), (t_trim[1], ty, 3),
              (t_trim[1], t_trim[2], 3))
     for k in range(3):
         stage.pin(f'trim_{k}', 4, 0.0, at(f_trim, f't{k}', 4)[2])
@@ -1190,16 +1185,18 @@ def draw_stage(unit, blocks, pcells, kit):
     # flag load: select inputs held high, its supply up to the detector's
     low = f_load.at(0, flag.height)[1]
     sa, sb = at(f_load, 'short_a'), at(f_load, 'short_b')
-    x_sa, x_sb = f_load.at(0.705, 0)[0], f_load.at(1.215, 0)[0]
+    x_sa, x_sb = f_load.at(0.705, 0)[0], f_load.at(11.695, 0)[0]
     path('vdd', (x_sa, sa[2], 2), (x_sa, sa[2], 3), (x_sa, low, 3), (x_sa, low, 1))
-    path('vdd', (x_sb, sb[2], 2), (x_sb, sb[2], 3), (x_sb, low + 1.55, 3), (x_sa, low + 1.55, 3))
-    path('vdd', (-5.75, low, 1), (-5.75, low, 5), (-5.75, 0.0, 5), (-5.75, 0.0, 1))
-    top.rect(M2, -5.75, low - 0.19, x_sa, low + 0.19, 'vdd')
+    path('vdd', (x_sb, sb[2], 2), (x_sb, sb[2], 3), (x_sb, low, 3), (x_sb, low, 1))
+    vx = snap(-flag.width / 2 + 0.175)
+    path('vdd', (vx, low, 1), (vx, low, 5), (vx, 0.0, 5), (vx, 0.0, 1))
+    top.rect(M2, vx, low - 0.19, x_sa, low + 0.19, 'vdd')
 
     # unit supply across both banks
     fill = snap((u2 + Hu + top_rail - Hu) / 2)
-    path('vddl', (-23.0, fill, 1), (-23.0, fill, 4), (23.0, fill, 4), (23.0, fill, 1))
-    stage.pin('vddl', 4, 0.0, fill)
+    path('vddl', (-23.0, fill, 1), (-23.0, fill, 3), (-23.0, -13.5, 3), (-23.0, -13.5, 4), (23.0, -13.5, 4), (23.0, -13.5, 3),
+         (23.0, fill, 3), (23.0, fill, 1))
+    stage.pin('vddl', 4, 0.0, -13.5)
     stage.pin('vdd', 1, 0.0, 0.0)
     stage.pin('vss', 1, 0.0, middle)
 
