@@ -1213,16 +1213,19 @@ view.load_layer_props(os.environ['WRASA_LYP'])
 view.max_hier()
 view.zoom_fit()
 view.set_config('background-color', '#ffffff')
+if os.environ.get('WRASA_PLAIN'):
+    view.set_config('text-visible', 'false')
+    view.set_config('grid-visible', 'false')
 width, height = (int(v) for v in os.environ['WRASA_SIZE'].split('x'))
 view.save_image(os.environ['WRASA_PNG'], width, height)
 '''
 
 
-def picture(gds, png, size):
-    """A PNG of a drawn cell with the kit's layer colours."""
+def picture(gds, png, size, plain=False):
+    """A PNG of a drawn cell with the kit's layer colours; plain leaves out the labels and the grid."""
     with tempfile.NamedTemporaryFile('w', suffix='.py', delete=False) as script:
         script.write(PNG_SCRIPT)
-    env = dict(os.environ, WRASA_GDS=str(gds), WRASA_PNG=str(png), WRASA_SIZE=size,
+    env = dict(os.environ, WRASA_GDS=str(gds), WRASA_PNG=str(png), WRASA_SIZE=size, WRASA_PLAIN='1' if plain else '',
                WRASA_LYP=str(KIT / 'libs.tech' / 'klayout' / 'tech' / 'sg13g2.lyp'))
     subprocess.run(['klayout', '-zz', '-r', script.name], env=env, check=True)
     os.unlink(script.name)
@@ -1247,7 +1250,7 @@ def main():
     write(draw_stage(unit.cell, blocks, pcells, kit), OUT / 'wrasa_stage3.gds')
     if '--png' in sys.argv:
         picture(OUT / 'wrasa_unit.gds', ROOT / 'doc' / 'layout_unit.png', '600x700')
-        picture(OUT / 'wrasa_stage3.gds', ROOT / 'doc' / 'layout_stage3.png', '1000x700')
+        picture(OUT / 'wrasa_stage3.gds', ROOT / 'doc' / 'layout_stage3.png', '800x500', plain=True)
 
 
 if __name__ == '__main__':
