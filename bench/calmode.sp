@@ -4,8 +4,8 @@ wrasa calmode: stages 1 and 2 in calibration, interval moved by the first decisi
 .include ../netlist/wrasa_stage3.sp
 .include ../netlist/wrasa_stage6.sp
 
-* the converter powers up with one spurious conversion, which its own clear ends, so the edges start at t0
-.param t0=6n second={t0+4.4n}
+* rst_n holds the clear at power-up, so no front starts a conversion of its own
+.param t0=3n second={t0+4n}
 * nodes between two off devices float in the cold, so every node gets a 10 gohm shunt
 .option method=gear reltol=1e-4 rshunt=1e10
 
@@ -13,6 +13,7 @@ wrasa calmode: stages 1 and 2 in calibration, interval moved by the first decisi
 vdd vdd 0 pwl(0 0 0.2n {vdd})
 vss vss 0 0
 vcal cal 0 pwl(0 0 0.2n {vdd})
+vrst rst_n 0 pwl(0 0 1.5n 0 1.55n {vdd})
 
 * the corner's own unit, from a chain that has settled to idle after the supply ramp
 vu src_u 0 pwl(0 0 {t0} 0 {t0+50p} {vdd})
@@ -34,13 +35,13 @@ rb src_b in_b 50
 xfront_a in_a vss vss clr sel_a sel_b a1 vdd vss wrasa_front
 xfront_b in_b vss vss clr sel_b sel_a b1 vdd vss wrasa_front
 
-xstage1 a1 b1 a2 b2 q1 qb1 f1 vss vss vdd cal clr vdd vdd vdd vss wrasa_stage1
-xstage2 a2 b2 a3 b3 q2 qb2 f2 vss vss vdd cal clr vdd vdd vdd vss wrasa_stage2
-xload a3 b3 a4 b4 q3 qb3 f3 vss vss vdd cal clr vdd vdd vdd vss wrasa_stage3
+xstage1 a1 b1 a2 b2 q1 qb1 f1 vss vss vdd cal clr dclk vdd vdd vdd vss wrasa_stage1
+xstage2 a2 b2 a3 b3 q2 qb2 f2 vss vss vdd cal clr dclk vdd vdd vdd vss wrasa_stage2
+xload a3 b3 a4 b4 q3 qb3 f3 vss vss vdd cal clr dclk vdd vdd vdd vss wrasa_stage3
 
 * the clear comes from the strobe once a detector on stage 3's outputs has decided
 xlast a4 b4 op6 on6 q6 qb6 vss vss vdd cal clr vdd vdd vss wrasa_stage6
-xstrobe a4 b4 op6 on6 clr dclk vdd vss wrasa_strobe
+xstrobe a4 b4 op6 on6 rst_n clr dclk vdd vss wrasa_strobe
 cw_clr clr vss 20f
 cw_dclk dclk vss 10f
 

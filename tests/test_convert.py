@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from wrasa import convert, spice
-from wrasa.measure import FULL_SCALE, MeasureError
+from wrasa.measure import FULL_SCALE, Frame, MeasureError, include_deck
 
 
 @pytest.mark.parametrize("lsb", [25.0, 65.0])
@@ -112,10 +112,12 @@ def ideal_paths(probes, step, edge_a, edge_b, unit, clear, time):
         a, b = a + 4.5 * unit + (weight if a_leads else 0), b + 4.5 * unit + (0 if a_leads else weight)
 
 
-def synthetic(frames, lsb, vdd=1.2, offset_codes=None, drop_dclk=None, swap_bits=False):
-    """A transient that a converter of exactly this LSB would give."""
+def synthetic(frames, lsb, vdd=1.2, offset_codes=None, drop_dclk=None, swap_bits=False, flags=None):
+    """A transient that a converter of exactly this LSB would give: raw bit k settles 0.1 ns earlier than bit k + 1,
+    the last one 0.3 ns before dclk, and a flag set in a conversion falls 80 ps after its dclk."""
     time = np.arange(0, frames[-1].centre + 3.2e-9, 2e-12)
-    names = ["v(in_a)", "v(in_b)", "v(dclk)", "v(xdut.clr)", "v(xdut.c0)"] + [f"v(xdut.{node})" for node in convert.REARM]
+    names = ["v(in_a)", "v(in_b)", "v(dclk)", "v(xdut.clr)"] + [f"v(xdut.{node})" for node in convert.REARM]
+    names += [f"v(xdut.{name})" for name in convert.FLOP_INPUTS + convert.SAMPLED_FLAGS]
     wave = {name: np.zeros_like(time) for name in names}
     bits = [np.zeros_like(time) for _ in range(6)]
     probes = {convert.probe_column(node): np.zeros_like(time) for node in convert.probes()}
@@ -131,12 +133,20 @@ def synthetic(frames, lsb, vdd=1.2, offset_codes=None, drop_dclk=None, swap_bits
         if edges_b[index] is not None:
             step(wave["v(in_b)"], edges_b[index], frame.centre + 2e-9)
         decided = max(edges_a[index], edges_b[index] or 0) + 1.5e-9
-        step(wave["v(xdut.c0)"], decided, decided + 2.5e-9) if code & 1 else None
+        dclk = decided + 0.2e-9
+        later = frames[index + 1].centre - 2e-9 if index + 1 < len(frames) else time[-1]
+        for k in range(1, 7):
+            wave[f"v(xdut.q{k})"][time >= dclk - (0.9 - 0.1 * k) * 1e-9] = vdd * ((code >> (6 - k)) & 1)
+        for k, flag in enumerate(flags[index] if flags else [0] * 5, start=1):
+            if flag:
+                step(wave[f"v(xdut.f{k})"], edges_a[index] + 0.4e-9, dclk + 80e-12)
+                step(wave[f"v(xdut.g{k})"], dclk + 0.1e-9, later + 2.3e-9)
         if index != drop_dclk:
-            step(wave["v(dclk)"], decided + 0.2e-9, decided + 0.6e-9)
+            step(wave["v(dclk)"], dclk, decided + 0.6e-9)
         step(wave["v(xdut.clr)"], decided + 0.05e-9, decided + 0.17e-9)
-        for column in probes.values():
-            step(column, edges_a[index] + 0.1e-9, decided + 0.25e-9)
+        for column in probes:
+            if not column.startswith("v(xdut.f"):
+                step(probes[column], edges_a[index] + 0.1e-9, decided + 0.25e-9)
         if edges_b[index] is not None:
             ideal_paths(probes, step, edges_a[index], edges_b[index], lsb * 1e-12, decided + 0.25e-9, time)
         for node in convert.REARM:
@@ -144,6 +154,8 @@ def synthetic(frames, lsb, vdd=1.2, offset_codes=None, drop_dclk=None, swap_bits
         for weight in range(6):
             if (code >> (5 - weight if swap_bits else weight)) & 1:
                 step(bits[weight], decided + 0.35e-9, decided + 2.5e-9)
+    for k in range(1, 6):
+        probes[f"v(xdut.f{k})"] = wave.pop(f"v(xdut.f{k})")
     columns = {"time": time, **wave, **probes, **currents}
     columns.update({f"v(d{weight})": bits[weight] for weight in range(6)})
     return columns
@@ -152,59 +164,184 @@ def synthetic(frames, lsb, vdd=1.2, offset_codes=None, drop_dclk=None, swap_bits
 def test_analysis_of_an_exact_converter():
     lsb = 40.0
     frames = convert.plan_frames(lsb, convert.PARTS[0])
-    power = convert.analyse(synthetic(frames, lsb), frames, 1.2, "tt", power_frames=len(frames))
+    columns = synthetic(frames, lsb)
+    charges = convert.analyse(columns, frames, 1.2, counted=len(frames))
     assert all(frame.status == "ok" for frame in frames)
     assert [frame.code for frame in frames] == [frame.ideal for frame in frames]
+    assert all(frame.flags == (False,) * 5 for frame in frames)
     slowest = max(frame.cycle_ns for frame in frames)
     assert slowest == pytest.approx(31.5 * lsb * 1e-3 + 1.8, abs=0.01)
     assert frames[0].timeline["clr"] == pytest.approx(31.5 * lsb + 1550, abs=3)
     assert frames[0].timeline["re-armed"] == pytest.approx(31.5 * lsb + 1800, abs=3)
-    assert frames[0].latch_to_dclk_ps == pytest.approx(200, abs=3)
-    assert power["decision"] == pytest.approx(0.12, rel=0.01)
-    assert power["periphery"] == pytest.approx(0.48, rel=0.01)
+
+    # code 63 then 0: every raw bit of frame 1 falls, q6 0.3 ns and q1 0.8 ns before its dclk
+    assert frames[1].timing["q6"][0] == pytest.approx(300, abs=3)
+    assert frames[1].timing["q1"][0] == pytest.approx(800, abs=3)
+
+    # the window runs from the first earlier edge to the end of the transient
+    window = columns["time"][-1] - (convert.earlier_edges(frames)[0] - convert.CHARGE_MARGIN)
+    assert charges["decision"] == pytest.approx(0.1e-3 * window * 1e12 / len(frames), rel=1e-3)
+    assert charges["periphery"] == pytest.approx(4 * charges["decision"], rel=1e-6)
 
 
-def test_figures_count_wrong_codes_and_need_an_over_range_frame_only_if_run():
+def test_figures_count_wrong_codes_and_price_the_charge():
     lsb = 40.0
     frames = convert.plan_frames(lsb, convert.PARTS[0])
     wrong = [frame.ideal for frame in frames]
     wrong[4] += 2
     wrong[5] -= 1
-    power = convert.analyse(synthetic(frames, lsb, offset_codes=wrong), frames, 1.2, "tt", power_frames=len(frames))
-    results = convert.figures(frames, power, "tt")
+    charges = convert.analyse(synthetic(frames, lsb, offset_codes=wrong), frames, 1.2, counted=len(frames))
+    results = convert.figures(frames, charges, 1.2, "tt")
     assert results["code_error_lsb"] == 2
     assert results["inexact_codes"] == 2
-    assert results["setup_margin_ps"] == pytest.approx(200 - 112.5, abs=3)
-    assert results["power_mw"] == pytest.approx(1.2, rel=0.01)
+    assert results["setup_margin_ps"] == pytest.approx(300 - 112.5, abs=3)
+    assert results["latch_to_dclk_ps"] == pytest.approx(300, abs=3)
+    assert results["charge_pc"] == pytest.approx(sum(charges.values()))
+    assert results["power_mw"] == pytest.approx(1.2 * results["charge_pc"] * 1e-12 / 4e-9 * 1e3)
+    assert results["power_units_mw"] == pytest.approx(1.2 * charges["units"] * 1e-12 / 4e-9 * 1e3)
     for k in range(1, 6):
         assert results[f"stage{k}_step_lsb"] == pytest.approx(2 ** (5 - k), abs=0.02)
     assert results["step_error_lsb"] < 0.02
 
 
+def test_flags_are_read_as_sampled_and_timed_for_hold():
+    lsb = 40.0
+    frames = convert.plan_frames(lsb, convert.PARTS[0])
+    flags = [[0] * 5 for _ in frames]
+    flags[3] = [0, 0, 1, 0, 0]
+    convert.analyse(synthetic(frames, lsb, flags=flags), frames, 1.2)
+    assert frames[3].flags == (False, False, True, False, False)
+    assert frames[2].flags == frames[4].flags == (False,) * 5
+    assert frames[3].timing["f3"][1] == pytest.approx(80, abs=3)
+    setup, hold, excused = convert.flop_margins(frames, "tt")
+    assert hold[0] == pytest.approx(80 + 34.2, abs=3) and hold[1:] == ("f3", frames[3].label)
+    assert excused == 4
+    assert convert.figures(frames, {}, 1.2, "tt")["flagged_bin_centres"] == 1
+
+
+def test_an_output_not_valid_at_its_time_fails_that_conversion():
+    lsb = 40.0
+    frames = convert.plan_frames(lsb, convert.PARTS[0])
+    columns = synthetic(frames, lsb)
+    columns["v(xdut.g2)"][:] = 0.6
+    dclk = frames[0].centre + 0.5 * frames[0].delta_ps * 1e-12 + 1.7e-9
+    late = (columns["time"] > dclk + 0.5e-9) & (columns["time"] < dclk + 0.7e-9)
+    columns["v(d3)"][late] = 0.55
+    charges = convert.analyse(columns, frames, 1.2, counted=len(frames))
+    assert all(frame.status.startswith("not valid 0.6 ns after dclk") for frame in frames)
+    assert "d3" in frames[0].status and "g2" in frames[1].status
+    assert convert.code_error(frames) == (64, len(frames))
+    with pytest.raises(MeasureError):
+        convert.figures(frames, charges, 1.2, "tt")
+
+
+def test_input_edges_keep_a_femtosecond_interval_late_in_a_list(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* leaf cells\n")
+    frames = convert.plan_frames(40.0, [("code 32", 32, "code")] * 8 + [("PD1 +0.001 ps", 0.001, "balance")], 0.0)
+    assert frames[-1].centre > 30e-9
+    text = convert.deck(frames, 1.2, "header.spice", cells, frames[-1].centre + 4e-9)
+    sources = {}
+    for name in ("vsa", "vsb"):
+        line = next(line for line in text.splitlines() if line.startswith(name + " "))
+        times = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()[::2]]
+        sources[name] = 0.5 * (times[-4] + times[-3])
+    assert sources["vsb"] - sources["vsa"] == pytest.approx(0.001e-12, abs=1e-19)
+
+
 def test_swapped_bit_order_is_an_error():
     lsb = 40.0
     frames = convert.plan_frames(lsb, convert.PARTS[0])
-    convert.analyse(synthetic(frames, lsb, swap_bits=True), frames, 1.2, "tt")
+    convert.analyse(synthetic(frames, lsb, swap_bits=True), frames, 1.2)
     assert [frame.code for frame in frames] != [frame.ideal for frame in frames]
 
 
-def test_missing_dclk_is_marked_lost_and_counts_as_a_wrong_code():
+def test_missing_dclk_is_marked_lost_counts_as_a_wrong_code_and_leaves_power_out():
     lsb = 40.0
     frames = convert.plan_frames(lsb, convert.PARTS[0])
-    power = convert.analyse(synthetic(frames, lsb, drop_dclk=4), frames, 1.2, "tt", power_frames=len(frames))
+    charges = convert.analyse(synthetic(frames, lsb, drop_dclk=4), frames, 1.2, counted=len(frames))
     assert frames[4].status == "lost" and frames[4].code is None
     assert all(frame.status == "ok" for index, frame in enumerate(frames) if index != 4)
-    results = convert.figures(frames, power, "tt")
+    results = convert.figures(frames, charges, 1.2, "tt")
     assert results["unconverted"] == 1 and results["code_error_lsb"] == 64
+    assert "power_mw" not in results and "charge_pc" not in results
+
+
+def test_a_late_conversion_leaves_power_out():
+    lsb = 40.0
+    frames = convert.plan_frames(lsb, convert.PARTS[0])
+    charges = convert.analyse(synthetic(frames, lsb), frames, 1.2, counted=len(frames))
+    assert "power_mw" in convert.figures(frames, charges, 1.2, "tt")
+    frames[7].status = "late"
+    results = convert.figures(frames, charges, 1.2, "tt")
+    assert "power_mw" not in results and results["late_conversions"] == 1 and results["code_error_lsb"] == 0
 
 
 def test_missing_column_fails():
     lsb = 40.0
     frames = convert.plan_frames(lsb, convert.PARTS[0])
-    columns = synthetic(frames, lsb)
-    del columns["v(xdut.clr)"]
-    with pytest.raises(KeyError):
-        convert.analyse(columns, frames, 1.2, "tt")
+    for name in ("v(xdut.clr)", "v(xdut.q3)", "v(xdut.g5)"):
+        columns = synthetic(frames, lsb)
+        del columns[name]
+        with pytest.raises(KeyError):
+            convert.analyse(columns, frames, 1.2)
+
+
+def judged(label, ideal, code, status="ok", flags=(False,) * 5, timing=None):
+    frame = Frame(0.0, 0.0, ideal, label, lsb_ps=40.0, code=code, status=status, flags=flags, timing=timing)
+    frame.cycle_ns = None if status == "lost" else 3.0
+    return frame
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_code_error_takes_the_worst_in_either_order(order):
+    frames = [judged("a", 10, 12), judged("b", 40, 39), judged("c", 20, 20)][::order]
+    assert convert.code_error(frames) == (2, 2)
+    frames.append(judged("d", 5, None, status="lost"))
+    assert convert.code_error(frames) == (64, 3)
+    with pytest.raises(MeasureError):
+        convert.code_error([])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_error_takes_the_worst_stage_in_either_order(order):
+    steps = dict(list({1: 16.12, 2: 7.7, 3: 4.05, 4: 2.2, 5: 0.9}.items())[::order])
+    assert convert.step_error(steps) == pytest.approx(0.3)
+    del steps[4]
+    with pytest.raises(MeasureError):
+        convert.step_error(steps)
+    with pytest.raises(MeasureError):
+        convert.step_error({1: 16.0, 2: 8.0, 3: float("nan"), 4: 2.0, 5: 1.0})
+
+
+def test_balance_codes_off_counts_other_codes_and_lost_conversions():
+    frames = [judged("PD1 -0.01 ps", 31, 31), judged("PD1 +0.001 ps", 32, 33), judged("PD1 -0.001 ps", 31, 32),
+              judged("PD1 +0.01 ps", 32, None, status="lost"), judged("code 21", 21, 25)]
+    assert convert.balance_codes_off(frames) == 2
+    assert convert.balance_codes_off(frames[::-1]) == 2
+    assert convert.balance_codes_off(frames[:1] + frames[4:]) == 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_flop_margins_take_the_worst_input_in_either_order(order):
+    first = judged("code 32", 32, 32, timing={"q1": (900.0, 3000.0), "q6": (300.0, 2500.0), "f1": (800.0, 90.0)})
+    second = judged("code 31", 31, 31, timing={"q1": (700.0, 2900.0), "q6": (180.0, 2400.0), "f1": (800.0, 40.0)})
+    flagged = judged("PD1 +0.001 ps", 32, 32, flags=(True, False, False, False, False),
+                     timing={"q1": (5.0, 20.0), "q6": (4.0, None), "f1": (600.0, 70.0)})
+    lost = judged("code 0", 0, None, status="lost", timing={"q6": (1.0, 1.0)})
+    setup, hold, excused = convert.flop_margins([first, second, flagged, lost][::order], "ss")
+    assert setup == (pytest.approx(180.0 - 190.7), "q6", "code 31")
+    assert hold == (pytest.approx(40.0 + 48.9), "f1", "code 31")
+    assert excused == 2
+    with pytest.raises(MeasureError):
+        convert.flop_margins([lost], "ss")
+
+
+def test_first_conversion_follows_the_reset_release():
+    for part in convert.PARTS:
+        frames = convert.plan_frames(40.0, part, balance_ps=1.5)
+        assert convert.earlier_edges(frames)[0] == pytest.approx(convert.FIRST_EDGE)
+    assert 0.5e-9 <= convert.FIRST_EDGE - convert.RESET_RELEASE <= 1.0e-9 + 1e-15
 
 
 def test_deck_names_every_saved_node(tmp_path):
@@ -225,7 +362,7 @@ def test_a_drawn_stage_in_the_configured_netlist_is_not_included_again(tmp_path)
     cells.write_text(".SUBCKT wrasa_stage3 a_in b_in\n.ends\n")
     text = convert.deck(convert.plan_frames(40.0), 1.2, "header.spice", cells, 80e-9)
     assert "wrasa_stage3.sp" not in text and "wrasa_stage2.sp" in text and "wrasa_stage4.sp" in text
-    assert "wrasa_stage3.sp" not in convert.include_deck(convert.ROOT / "bench" / "lsb.sp", cells)
+    assert "wrasa_stage3.sp" not in include_deck(spice.ROOT / "bench" / "lsb.sp", cells)
     with pytest.raises(spice.SpiceError):
         convert.deck(convert.plan_frames(40.0), 1.2, "header.spice", tmp_path / "missing.spice", 80e-9)
 
@@ -238,20 +375,13 @@ def test_fatal_lines_of_an_ngspice_log():
     assert not spice.FATAL.search("lsb_ps = 4.0e+01")
 
 
-def test_lsb_is_read_once_and_in_picoseconds():
-    assert convert.parse_lsb("long_a = 5.4e-10\nlsb_ps              =  4.02185e+01\n") == pytest.approx(40.2185)
-    for log in ("", "lsb_ps = failed\n", "lsb_ps = 4.0e-11\n", "lsb_ps = 40\nlsb_ps = 41\n"):
-        with pytest.raises(MeasureError):
-            convert.parse_lsb(log)
-
-
 def test_a_stage_no_conversion_passed_cleanly_leaves_step_error_unprinted():
     lsb = 40.0
     frames = convert.plan_frames(lsb, convert.PARTS[0])
-    power = convert.analyse(synthetic(frames, lsb), frames, 1.2, "tt", power_frames=len(frames))
+    charges = convert.analyse(synthetic(frames, lsb), frames, 1.2, counted=len(frames))
     for frame in frames:
         frame.passages = [passage for passage in frame.passages or [] if passage[0] != 4]
-    results = convert.figures(frames, power, "tt")
+    results = convert.figures(frames, charges, 1.2, "tt")
     assert "step_error_lsb" not in results and "stage4_step_lsb" not in results
     assert results["stages_without_step"] == 1 and results["code_error_lsb"] == 0
 
@@ -259,7 +389,7 @@ def test_a_stage_no_conversion_passed_cleanly_leaves_step_error_unprinted():
 def test_timeline_is_that_of_a_conversion_counted_in_cycle_ns(capsys):
     lsb = 40.0
     frames = convert.plan_frames(lsb, convert.PARTS[0])
-    convert.analyse(synthetic(frames, lsb), frames, 1.2, "tt", power_frames=len(frames))
+    convert.analyse(synthetic(frames, lsb), frames, 1.2)
     convert.print_timeline(frames, lsb)
     assert "slowest conversion" in capsys.readouterr().out
     for frame in frames:

@@ -60,14 +60,17 @@ def test_deck_drives_the_stage_through_fronts_and_the_full_one_ends_at_dclk(tmp_
     cells = tmp_path / "cells.spice"
     cells.write_text("* leaf cells\n")
     light = decision.deck(3, "header.spice", cells, 1.2)
-    assert "xdrv_a a0 vss vss vdd clrl clrb a2" in light
-    assert "wrasa_stage4" in light and "wrasa_stage5" not in light and "wrasa_strobe" not in light
+    assert "xdrv_a a0 vss vss vdd clrb a2 vdd vss wrasa_mux" in light and "xclrb clrb clr vdd vss sg13g2_inv_2" in light
+    assert "wrasa_stage4" in light and "wrasa_stage5" not in light and "xstage6" not in light
+    assert "xstrobe vss vss vss vss rst_n clr dclk vdd vss wrasa_strobe" in light
     assert "wrasa_stage2" not in light and "ra src_a in_a 50" in light
     assert "v(q3)=0" in light and "v(a0)=0" in light
+    assert "xstage3 a2 b2 a3 b3 q3 qb3 f3 vss vss vdd vss clr dclk vdd vdd vdd vss wrasa_stage3" in light
     full = decision.deck(3, "header.spice", cells, 1.2, full=True)
-    assert "wrasa_stage6" in full and "wrasa_strobe" in full and "v(dclk)" in full
-    assert "vclr" not in full and "spower vdd clr power 0" in full
-    assert "vclr clr 0 pwl(" in light
+    assert "wrasa_stage6" in full and "xstrobe a5 b5 op6 on6 rst_n clr dclk vdd vss wrasa_strobe" in full
+    assert "xflop_q3 r3 dclk q3 rst_n" in full and "xflop_f5 g5 dclk f5 rst_n" in full and "xflop_q2" not in full
+    for text in (light, full):
+        assert "vrst rst_n 0 pwl(" in text and "vclr" not in text and " sw " not in text
 
 
 class FakeStage:
@@ -92,6 +95,55 @@ class FakeStage:
 
     def late_margin(self, interval_ps):
         return 900.0, None
+
+
+class LopsidedStage(FakeStage):
+    """The same detector, slower on one side of its balance and with its flag set further out on the other."""
+
+    def __init__(self, slow_sign):
+        super().__init__()
+        self.slow_sign = slow_sign
+
+    def trial(self, interval_ps, stop=None):
+        result = super().trial(interval_ps, stop)
+        residue = interval_ps - 0.3
+        if residue * self.slow_sign > 0:
+            for name in ("decision_ps", "select_ps", "out"):
+                result[name] += 25.0 + 15.0 * math.log(max(abs(residue), 1e-6))
+        result["flag"] = abs(residue) < (9.0 if residue * self.slow_sign < 0 else 5.0)
+        return result
+
+    def late_margin(self, interval_ps):
+        return (700.0 if (interval_ps - 0.3) * self.slow_sign > 0 else 900.0), None
+
+
+@pytest.mark.parametrize("slow_sign", [1, -1])
+def test_survey_takes_the_worst_side_in_either_order(slow_sign):
+    figures, _ = decision.survey(LopsidedStage(slow_sign), LopsidedStage(slow_sign), 40.0, "tt")
+    # at 40 ps the slow side takes 100 - 30 ln 40 + 25 + 15 ln 40 and the other 100 - 30 ln 40
+    assert figures["decision_1lsb_ps"] == pytest.approx(125 - 15 * math.log(40.0))
+    assert figures["select_1lsb_ps"] == pytest.approx(145 - 15 * math.log(40.0))
+    assert figures["select_1lsb_u"] == pytest.approx((145 - 15 * math.log(40.0)) / 40.0)
+    # the slow side regenerates with 15 ps, the other with 30 ps
+    assert figures["tau_ps"] == pytest.approx(30.0, rel=0.01)
+    assert 9 / 40 <= figures["flag_threshold_lsb"] < 20 / 40
+    assert figures["late_margin_ps"] == pytest.approx(700 - 112.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stages_combine_to_their_worst_in_either_order(order):
+    one = {"flags_at_1lsb": 1, "late_margin_ps": 640.0, "select_1lsb_u": 3.1, "tau_ps": 30.0}
+    three = {"flags_at_1lsb": 0, "late_margin_ps": 910.0, "select_1lsb_u": 3.6, "tau_ps": 45.0}
+    results = decision.combine(dict([(1, one), (3, three)][::order]))
+    assert results["flags_at_1lsb"] == 1
+    assert results["late_margin_ps"] == 640.0 and results["select_1lsb_u"] == 3.6
+    assert results["pd1_tau_ps"] == 30.0 and results["pd3_late_margin_ps"] == 910.0
+    with pytest.raises(decision.BenchError):
+        decision.combine({1: one, 3: {**three, "late_margin_ps": float("nan")}})
+    with pytest.raises(KeyError):
+        decision.combine({1: one, 3: {"flags_at_1lsb": 0}})
+    with pytest.raises(decision.BenchError):
+        decision.combine({})
 
 
 def test_survey_takes_either_way_inside_the_balance_bracket_only():

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from wrasa.measure import (MeasureError, assign_edges, bin_centre, crossings, cycle_time, fit_lsb, ideal_code,
-                           mean_power_mw, read_code, read_wrdata)
+from wrasa.measure import (MeasureError, around, assign_edges, bin_centre, charge_pc, crossings, cycle_time, fit_lsb,
+                           ideal_code, include_deck, parse_lsb, read_code, read_levels, read_wrdata, worst_margin)
+from wrasa.spice import ROOT
 
 
 def ramp(t0, t1, rise=True):
@@ -78,14 +79,62 @@ def test_lsb_fit_recovers_the_slope_and_skips_clamped_codes():
         fit_lsb([100.0], [34])
 
 
-def test_power_of_a_known_current():
+def test_charge_of_a_known_current():
     time = np.linspace(0, 10e-9, 101)
     current = np.full_like(time, -1e-3)
-    assert mean_power_mw(time, current, 1.2, 1e-9, 9e-9) == pytest.approx(1.2)
+    assert charge_pc(time, current, 1e-9, 9e-9) == pytest.approx(8.0)
     current[time > 5e-9] = -3e-3
-    assert mean_power_mw(time, current, 1.2, 0.0, 10e-9) == pytest.approx(2.4, rel=0.02)
+    assert charge_pc(time, current, 0.0, 10e-9) == pytest.approx(20.0, rel=0.02)
+    assert charge_pc(time, -current, 0.0, 10e-9) == pytest.approx(-20.0, rel=0.02)
     with pytest.raises(MeasureError):
-        mean_power_mw(time, current, 1.2, 5e-9, 20e-9)
+        charge_pc(time, current, 5e-9, 20e-9)
+    with pytest.raises(MeasureError):
+        charge_pc(time, current, 5e-9, 5e-9)
+
+
+def test_levels_are_read_by_name_and_a_garbled_one_fails():
+    time = np.array([0.0, 1e-9])
+    high, low = np.full(2, 1.2), np.zeros(2)
+    assert read_levels(time, [low, high, low], 0.5e-9, 1.2, ["g1", "g2", "g3"]) == [False, True, False]
+    with pytest.raises(MeasureError, match="g2"):
+        read_levels(time, [low, np.full(2, 0.5), low], 0.5e-9, 1.2, ["g1", "g2", "g3"])
+    with pytest.raises(MeasureError):
+        read_levels(time, [low, high], 0.5e-9, 1.2, ["g1", "g2", "g3"])
+
+
+def test_setup_and_hold_of_an_input_about_a_clock_edge():
+    changes = [1.0e-9, 2.7e-9, 3.15e-9, 5.0e-9]
+    setup, hold = around(changes, 3.0e-9)
+    assert setup == pytest.approx(300.0) and hold == pytest.approx(150.0)
+    assert around(list(reversed(changes)), 3.0e-9) == (setup, hold)
+    assert around([], 3.0e-9) == (None, None)
+    assert around([3.5e-9], 3.0e-9) == (None, pytest.approx(500.0))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_margin_picks_the_smallest_in_either_order(order):
+    times = dict(list({("q6", "code 1"): 300.0, ("f2", "code 32"): 130.0, ("q1", "code 0"): None,
+                       ("f4", "code 63"): 700.0}.items())[::order])
+    margin, key = worst_margin(times, 112.5)
+    assert margin == pytest.approx(17.5) and key == ("f2", "code 32")
+    assert worst_margin({"q1": None}, 112.5) is None
+    with pytest.raises(MeasureError):
+        worst_margin({"q1": float("nan"), "q2": 300.0}, 112.5)
+
+
+def test_lsb_is_read_once_and_in_picoseconds():
+    assert parse_lsb("long_a = 5.4e-10\nlsb_ps              =  4.02185e+01\n") == pytest.approx(40.2185)
+    for log in ("", "lsb_ps = failed\n", "lsb_ps = 4.0e-11\n", "lsb_ps = 40\nlsb_ps = 41\n"):
+        with pytest.raises(MeasureError):
+            parse_lsb(log)
+
+
+def test_an_included_deck_drops_the_levels_that_the_netlist_holds(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".SUBCKT wrasa_stage3 a_in b_in\n.ends\n")
+    body = include_deck(ROOT / "bench" / "lsb.sp", cells)
+    assert "wrasa_stage3.sp" not in body and str(ROOT / "netlist" / "wrasa_stage2.sp") in body
+    assert ".end\n" not in body and "wrasa lsb" not in body
 
 
 def test_frames_take_their_own_edges():

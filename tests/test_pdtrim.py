@@ -239,3 +239,42 @@ def test_narrow_bracket_saves_trials_and_falls_back_to_the_full_one():
     assert len(near.trials) < len(full.trials)
     with pytest.raises(Unbracketed):
         Bench.flip(FlipStub(150.0), 4, 20.0)
+
+
+def test_stage_wiring_is_read_from_the_generator_without_running_it(tmp_path, monkeypatch):
+    from wrasa import pdtrim
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "stages.py").write_text(
+        'OUT = "written"\n'
+        'STAGE3_WIRING = {"in": 17.5, "op": 6.1, "q": 5.0, "long_select": 6.4, "short_select": 11.2, "flagb": 12.0,\n'
+        '                 "flag": 4.0, "out": 7.5, "clrb": 59.4}\n'
+        'open(OUT, "w").write("netlists")\n')
+    monkeypatch.setattr(pdtrim, "ROOT", tmp_path)
+    monkeypatch.chdir(tmp_path)
+    wiring = pdtrim.stage3_wiring()
+    assert wiring["in"] == 17.5 and wiring["short_select"] == 11.2
+    assert not (tmp_path / "written").exists()
+    (tools / "stages.py").write_text('STAGE3_WIRING = {"in": 17.5, "op": 6.1}\n')
+    with pytest.raises(BenchError, match="short_select"):
+        pdtrim.stage3_wiring()
+    (tools / "stages.py").write_text('WIRING = {"in": 17.5}\n')
+    with pytest.raises(BenchError):
+        pdtrim.stage3_wiring()
+    (tools / "stages.py").unlink()
+    with pytest.raises(BenchError):
+        pdtrim.stage3_wiring()
+
+
+def test_deck_loads_the_detector_like_the_drawn_stage_and_clears_it_from_the_strobe():
+    from wrasa import pdtrim
+    wiring = pdtrim.stage3_wiring()
+    text = pdtrim.deck("header.spice", "cells.spice", wiring)
+    for line in (f"cw_ip ip vss {wiring['in']}f", f"cw_on on vss {wiring['op']}f",
+                 f"cw_short_b short_b vss {wiring['short_select']}f", f"cw_long_a long_a vss {wiring['long_select']}f",
+                 f"cw_relb relb vss {wiring['flagb']}f", f"cw_qb qb vss {wiring['q']}f"):
+        assert line in text
+    assert "xpd ip in cal relb op on long_a short_a long_b short_b tp tn clr clrb vdd vss wrasa_pd" in text
+    assert "xstrobe vss vss op on rst_n clr dclk vdd vss wrasa_strobe" in text
+    assert "xfront_a ga vss vss clr sel_a sel_b ip vdd vss wrasa_front" in text
+    assert "vclr" not in text and " 3f" not in text

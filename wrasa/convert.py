@@ -1,22 +1,22 @@
 """Whole-converter bench: the corner's LSB and PD1's balance point, then a fixed list of conversions in the symmetric 4 ns frame."""
 
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .decision import BenchError, StageBench
-from .measure import (FLOP_SETUP_PS, FULL_SCALE, Frame, MeasureError, bin_centre, crossings, fit_lsb, ideal_code,
-                      mean_power_mw, read_code, read_wrdata)
-from .spice import ROOT, SpiceError, defined_cells, level_includes, run_batch
+from .measure import (FLOP_HOLD_PS, FLOP_SETUP_PS, FULL_SCALE, Frame, MeasureError, around, bin_centre, charge_pc,
+                      crossings, fit_lsb, ideal_code, include_deck, measure_lsb, parse_lsb, read_code, read_levels,
+                      read_wrdata, worst_margin)
+from .spice import ROOT, SpiceError, level_includes, run_batch
 
 PERIOD = 4e-9
-# the spurious power-up conversion and its held clear are over by then, at ss_cold too
-FIRST_CENTRE = 7e-9
 EDGE = 50e-12
 INPUT_FALL = 2e-9
-CODE_READ = 0.4e-9
+
+# the code is valid this long after dclk
+CODE_READ = 0.6e-9
 HALF_SPAN = 1.5e-9
 STAGES = [f"wrasa_stage{k}" for k in range(1, 7)]
 TRIM_CODE = 4
@@ -30,11 +30,21 @@ LATE_ROOM = 3e-9
 # with in_b silent, in_a comes where a full-scale conversion would have it
 SILENT_SPAN = 32
 
-# the supply ramps up so every hold latch settles to a rail, as it does at power-up
+# the supply ramps up so every hold latch settles to a rail, as it does at power-up; rst_n holds the converter
+# cleared until it has settled, and the first conversion follows its release once the strobe has ended clr and
+# dclk, which takes up to 1.05 ns at ss_cold
 SUPPLY_RAMP = 1e-9
+RESET_RELEASE = 1.5e-9
+FIRST_EDGE = RESET_RELEASE + 1.0e-9
 
 # supplies of the converter and the part of the power budget that each carries
 SUPPLIES = {"vdd": "decision", "vddl": "units", "vddc": "clear", "vddp": "periphery"}
+
+# charge a conversion at tt by part: PDs and MUXes on vdd, units, clear network, fronts, strobe and flip-flops
+CHARGE_BUDGET_PC = {"decision": 1.04, "units": 1.40, "clear": 0.90, "periphery": 0.26}
+
+# a supply's charge is counted from just before a list's first input edge to just before the first wide interval
+CHARGE_MARGIN = 50e-12
 
 # conversion lists, each an independent transient; "lsb" intervals are in the measured LSB, "balance" ones in ps from PD1's balance
 PARTS = [
@@ -48,6 +58,10 @@ PARTS = [
 SEQUENCE = [entry for part in PARTS for entry in part]
 
 OUTPUTS = ["d0", "d1", "d2", "d3", "d4", "d5", "dclk"]
+
+# flip-flop inputs at the top level: raw bits and late-decision flags, and the flags as the flip-flops took them
+FLOP_INPUTS = [f"q{k}" for k in range(1, 7)] + [f"f{k}" for k in range(1, 6)]
+SAMPLED_FLAGS = [f"g{k}" for k in range(1, 6)]
 
 # nodes whose rise marks the fronts and the strobe as armed again
 REARM = ["xfront_a.enin", "xfront_b.enin", "xstrobe.armed"]
@@ -70,15 +84,18 @@ def needs_balance(part):
 
 
 def plan_frames(lsb_ps, sequence=SEQUENCE, balance_ps=0.0):
-    """Frames at bin centres of the corner's own LSB; a frame wider than the range gets the extra room it needs."""
-    frames, centre, previous = [], FIRST_CENTRE, None
+    """Frames at bin centres of the corner's own LSB, the first edge soon after reset; a frame wider than the range
+    gets the extra room it needs."""
+    frames, centre, previous = [], None, None
     for label, value, unit in sequence:
         if unit == "silent":
             delta, ideal, silent = SILENT_SPAN * lsb_ps, FULL_SCALE, True
         else:
             delta = interval(value, unit, lsb_ps, balance_ps)
             ideal, silent = ideal_code(delta, lsb_ps), False
-        if previous is not None:
+        if previous is None:
+            centre = FIRST_EDGE + 0.5e-12 * abs(delta)
+        else:
             excess = 0.5 * (abs(previous) + abs(delta)) - RANGE_LSB * lsb_ps
             centre += PERIOD + max(0.0, excess) * 1e-12
         frames.append(Frame(centre, delta, ideal, label, silent_b=silent, lsb_ps=lsb_ps))
@@ -107,7 +124,8 @@ def pwl(rises, falls, vdd):
         points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
     if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
         raise ValueError("input pulses overlap")
-    return "pwl(" + " ".join(f"{time:.6e} {volts:g}" for time, volts in points) + ")"
+    # times carry attoseconds, so a 0.001 ps interval stays exact late in a list
+    return "pwl(" + " ".join(f"{time:.12e} {volts:g}" for time, volts in points) + ")"
 
 
 def stage_outputs():
@@ -128,7 +146,8 @@ def probe_column(node):
 
 
 def saved_vectors():
-    nodes = ["in_a", "in_b", "dclk", *OUTPUTS[:6], "xdut.clr", "xdut.c0"]
+    nodes = ["in_a", "in_b", "dclk", *OUTPUTS[:6], "xdut.clr"]
+    nodes += [f"xdut.{name}" for name in FLOP_INPUTS + SAMPLED_FLAGS if name not in probes()]
     vectors = [f"v({node})" for node in nodes] + [probe_column(node) for node in probes()]
     vectors += [f"v(xdut.{node})" for node in REARM]
     return vectors + [f"i(v{supply})" for supply in SUPPLIES]
@@ -149,7 +168,7 @@ def deck(frames, vdd, header, netlist, stop):
         f"vsa source_a 0 {pwl(edges_a, falls, vdd)}", "rsa source_a in_a 50",
         f"vsb source_b 0 {pwl(edges_b, falls, vdd)}", "rsb source_b in_b 50",
         "vcal cal 0 0", "vcal_edge cal_edge 0 0",
-        f"vrst source_rst 0 pwl(0 0 2n 0 2.05n {vdd})", "rrst source_rst rst_n 50",
+        f"vrst source_rst 0 pwl(0 0 {RESET_RELEASE - EDGE / 2:.4e} 0 {RESET_RELEASE + EDGE / 2:.4e} {vdd})", "rrst source_rst rst_n 50",
         *trim_sources,
         f"xdut in_a in_b cal_edge cal {trims} rst_n d0 d1 d2 d3 d4 d5 dclk {supplies} 0 wrasa_tdc",
         *[f"cload_{name} {name} 0 5f" for name in OUTPUTS],
@@ -214,8 +233,9 @@ def last_after(times, start, stop):
     return max(inside) if inside else None
 
 
-def analyse(columns, frames, vdd, corner, power_frames=None):
-    """Codes, cycle times, timelines and power from one transient; lost or late conversions are reported, not paired."""
+def analyse(columns, frames, vdd, *, counted=0):
+    """Codes, flags, flip-flop timing, cycle times and timelines from one transient, and the charge a conversion
+    by part over its first counted conversions; lost or late conversions are reported, not paired."""
     time = columns["time"]
     level = vdd / 2
     rises = lambda node: crossings(time, columns[node], level, "rise")
@@ -227,8 +247,9 @@ def analyse(columns, frames, vdd, corner, power_frames=None):
     dclk, status = pair_dclk(frames, rises("v(dclk)").tolist(), clears, starts)
     idle_falls = sorted(edge for node in probes() for edge in falls(probe_column(node)))
     rearms = sorted(edge for node in REARM for edge in rises(f"v(xdut.{node})"))
-    c0_edges = sorted(rises("v(xdut.c0)").tolist() + falls("v(xdut.c0)").tolist())
+    changes = {name: sorted(rises(f"v(xdut.{name})").tolist() + falls(f"v(xdut.{name})").tolist()) for name in FLOP_INPUTS}
     bits = [columns[f"v({name})"] for name in OUTPUTS[:6]]
+    sampled = [columns[f"v(xdut.{name})"] for name in SAMPLED_FLAGS]
     for index, frame in enumerate(frames):
         frame.status = status[index]
         if dclk[index] is None:
@@ -237,7 +258,14 @@ def analyse(columns, frames, vdd, corner, power_frames=None):
         if frame.dclk + CODE_READ > time[-1]:
             frame.status = "dclk too late to read"
             continue
-        frame.code = read_code(time, bits, frame.dclk + CODE_READ, vdd)
+        try:
+            frame.code = read_code(time, bits, frame.dclk + CODE_READ, vdd)
+            frame.flags = tuple(read_levels(time, sampled, frame.dclk + CODE_READ, vdd, SAMPLED_FLAGS))
+        except MeasureError as error:
+            frame.code = frame.flags = None
+            frame.status = f"not valid {CODE_READ * 1e9:.1f} ns after dclk: {error}"
+            continue
+        frame.timing = {name: around(edges, frame.dclk) for name, edges in changes.items()}
         first = firsts[index]
         clear = [edge for edge in clears if first < edge <= frame.dclk]
         if not clear:
@@ -251,18 +279,16 @@ def analyse(columns, frames, vdd, corner, power_frames=None):
             frame.status = "no output returned to idle" if idle is None else "fronts never re-armed"
             continue
         frame.cycle_ns = (max(frame.dclk, idle, rearm) - first) * 1e9
-        changes = [edge for edge in c0_edges if first < edge < frame.dclk]
-        frame.latch_to_dclk_ps = (frame.dclk - max(changes)) * 1e12 if changes else None
         frame.timeline = timeline(columns, time, level, first, clear[0], frame.dclk, idle, rearm)
         if not frame.silent_b:
             frame.passages = passages(columns, time, level, first, clear[0])
-    power = {}
-    if power_frames:
-        start = frames[0].centre - PERIOD / 2
-        stop = frames[power_frames - 1].centre + PERIOD / 2
+    charges = {}
+    if counted:
+        start = firsts[0] - CHARGE_MARGIN
+        stop = firsts[counted] - CHARGE_MARGIN if counted < len(frames) else time[-1]
         for supply, part in SUPPLIES.items():
-            power[part] = mean_power_mw(time, columns[f"i(v{supply})"], vdd, start, stop)
-    return power
+            charges[part] = charge_pc(time, columns[f"i(v{supply})"], start, stop) / counted
+    return charges
 
 
 def timeline(columns, time, level, first, clear, dclk, idle, rearm):
@@ -324,78 +350,103 @@ def in_range(frame):
     return abs(frame.delta_ps) <= RANGE_LSB * frame.lsb_ps + 1e-9
 
 
-def figures(frames, power, corner):
-    done = [frame for frame in frames if frame.status in ("ok", "late") and frame.cycle_ns is not None]
-    unconverted = [frame for frame in frames if frame not in done]
+def converted(frame):
+    return frame.status in ("ok", "late") and frame.cycle_ns is not None
 
-    # a conversion without exactly one dclk of its own counts as a whole range wrong
-    errors = [abs(frame.code - frame.ideal) for frame in done] + [FULL_SCALE + 1] * len(unconverted)
-    fitted = [(frame.delta_ps, frame.code) for frame in done if not frame.silent_b and 0 < frame.ideal < FULL_SCALE]
-    margins = [frame.latch_to_dclk_ps for frame in done if frame.latch_to_dclk_ps is not None]
-    if not margins:
-        raise MeasureError("the stage-6 bit never reached its flip-flop before a dclk edge")
+
+def code_error(frames):
+    """Worst code error in LSB, a conversion without exactly one dclk of its own counting as a whole range wrong."""
+    if not frames:
+        raise MeasureError("no conversion to judge")
+    errors = [abs(frame.code - frame.ideal) if converted(frame) else FULL_SCALE + 1 for frame in frames]
+    return max(errors), sum(error > 0 for error in errors)
+
+
+def step_error(steps):
+    """Worst distance of a stage's step from its weight, in LSB, from steps in LSB by stage; all five are needed."""
+    if sorted(steps) != [1, 2, 3, 4, 5]:
+        raise MeasureError(f"steps of stages {sorted(steps)} cannot give the worst of five")
+    errors = [abs(step - 2 ** (5 - k)) for k, step in steps.items()]
+    if any(error != error for error in errors):
+        raise MeasureError("a stage step is not a number")
+    return max(errors)
+
+
+def balance_codes_off(frames):
+    """PD1 balance conversions that gave neither 31 nor 32, or none at all."""
     balance = [frame for frame in frames if frame.label.startswith("PD1 ")]
+    return sum(not converted(frame) or frame.code not in (31, 32) for frame in balance)
+
+
+def excused(name, flags):
+    """A raw bit at or below a flagged stage, whose late decision the correction after the flip-flops covers."""
+    if not name.startswith("q"):
+        return False
+    stage = int(name[1:])
+    return any(flags[:stage])
+
+
+def flop_margins(frames, corner):
+    """Worst setup and hold margins over every flip-flop input of every converted conversion, each as
+    (margin in ps, input, conversion label), and how many inputs the correction excused."""
+    setups, holds, excuses = {}, {}, 0
+    for frame in frames:
+        if not converted(frame) or frame.timing is None or frame.flags is None:
+            continue
+        for name, (setup, hold) in frame.timing.items():
+            if excused(name, frame.flags):
+                excuses += 1
+                continue
+            setups[name, frame.label] = setup
+            holds[name, frame.label] = hold
+    setup = worst_margin(setups, FLOP_SETUP_PS[corner])
+    if setup is None:
+        raise MeasureError("no flip-flop input settled before a dclk edge")
+    hold = worst_margin(holds, FLOP_HOLD_PS[corner])
+    return (setup[0], *setup[1]), None if hold is None else (hold[0], *hold[1]), excuses
+
+
+def figures(frames, charges, vdd, corner):
+    done = [frame for frame in frames if converted(frame)]
+    worst_code, inexact = code_error(frames)
+    fitted = [(frame.delta_ps, frame.code) for frame in done if not frame.silent_b and 0 < frame.ideal < FULL_SCALE]
+    setup, hold, excuses = flop_margins(frames, corner)
+    stage6 = [frame.timing["q6"][0] for frame in done if frame.timing and frame.timing["q6"][0] is not None
+              and not excused("q6", frame.flags)]
     results = {
-        "code_error_lsb": max(errors),
-        "inexact_codes": sum(error > 0 for error in errors),
-        "unconverted": len(unconverted),
+        "code_error_lsb": worst_code,
+        "inexact_codes": inexact,
+        "unconverted": len(frames) - len(done),
         "late_conversions": sum(frame.status == "late" for frame in done),
         "cycle_ns": max(frame.cycle_ns for frame in done if in_range(frame)),
         "cycle_over_range_ns": max([frame.cycle_ns for frame in done if not in_range(frame)], default=float("nan")),
         "lsb_fit_ps": fit_lsb(*zip(*fitted)),
-        "latch_to_dclk_ps": min(margins),
-        "setup_margin_ps": min(margins) - FLOP_SETUP_PS[corner],
-        "balance_codes_off": sum(frame not in done or frame.code not in (31, 32) for frame in balance),
+        "setup_margin_ps": setup[0],
+        "excused_flop_inputs": excuses,
+        "balance_codes_off": balance_codes_off(frames),
+        "flagged_bin_centres": sum(any(frame.flags) for frame in done if frame.label.startswith("code ")),
     }
+    if hold is not None:
+        results["hold_margin_ps"] = hold[0]
+    if stage6:
+        results["latch_to_dclk_ps"] = min(stage6)
+
     # a stage that no conversion passed cleanly has no step, and then step_error_lsb is not printed
-    steps = stage_steps(done, frames[0].lsb_ps)
+    steps = {k: step / frames[0].lsb_ps for k, step in stage_steps(done, frames[0].lsb_ps).items()}
     for k, step in steps.items():
-        results[f"stage{k}_step_lsb"] = step / frames[0].lsb_ps
+        results[f"stage{k}_step_lsb"] = step
     results["stages_without_step"] = 5 - len(steps)
     if len(steps) == 5:
-        results["step_error_lsb"] = max(abs(step / frames[0].lsb_ps - 2 ** (5 - k)) for k, step in steps.items())
-    if power:
+        results["step_error_lsb"] = step_error(steps)
+
+    # power counts only when every conversion of every list converted in its own frame
+    if charges and all(frame.status == "ok" for frame in frames):
+        power = {part: vdd * charge * 1e-12 / PERIOD * 1e3 for part, charge in charges.items()}
         results["power_mw"] = sum(power.values())
         results.update({f"power_{part}_mw": value for part, value in power.items()})
+        results["charge_pc"] = sum(charges.values())
+        results.update({f"charge_{part}_pc": value for part, value in charges.items()})
     return results
-
-
-def measure_lsb(header, netlist, folder):
-    text = "* corner LSB from the stage-3 bench\n" + f'.include "{header}"\n.include "{netlist}"\n' + include_deck(ROOT / "bench" / "lsb.sp", netlist) + "\n.end\n"
-    return parse_lsb(run_batch(text, folder, "lsb"))
-
-
-def include_deck(path, netlist):
-    """A plain bench deck without its title and .end, its .include paths made absolute, and without the levels
-    that the configured netlist already holds."""
-    present = defined_cells(netlist)
-    lines = Path(path).read_text().split("\n")[1:]
-    body = []
-    for line in lines:
-        if line.strip().lower() == ".end":
-            break
-        match = re.match(r"""(?i)\s*\.include\s+['"]?([^'"\s]+)""", line)
-        if match:
-            included = (Path(path).parent / match[1]).resolve()
-            if included.stem.lower() in present:
-                continue
-            line = f'.include "{included}"'
-        body.append(line)
-    return "\n".join(body)
-
-
-def parse_lsb(log):
-    """The one lsb_ps that the LSB deck prints, in ps; a missing, garbled or implausible value raises."""
-    found = re.findall(r"(?m)^\s*lsb_ps\s*=\s*(\S+)", log)
-    if len(found) != 1:
-        raise MeasureError("the LSB deck printed no single lsb_ps")
-    try:
-        lsb = float(found[0])
-    except ValueError:
-        raise MeasureError(f"lsb_ps reads {found[0]!r}") from None
-    if not 5 < lsb < 200:
-        raise MeasureError(f"lsb_ps of {lsb:g} is no unit delay in ps")
-    return lsb
 
 
 def pd1_balance(header, netlist, folder, vdd):
@@ -406,38 +457,62 @@ def pd1_balance(header, netlist, folder, vdd):
         bench.close()
 
 
-def run_part(index, frames, vdd, header, netlist, folder, corner):
+def run_part(index, frames, vdd, header, netlist, folder):
     part_folder = Path(folder) / f"part{index + 1}"
     part_folder.mkdir(parents=True, exist_ok=True)
     # room for the last conversion to run late and still be read
     stop = frames[-1].centre + PERIOD + LATE_ROOM
     run_batch(deck(frames, vdd, header, netlist, stop), part_folder, "convert", timeout=6 * 3600)
-    columns = read_wrdata(part_folder / "convert.dat", ["v(dclk)"] + [f"i(v{supply})" for supply in SUPPLIES])
+    columns = read_wrdata(part_folder / "convert.dat", saved_vectors())
     normal = next((count for count, frame in enumerate(frames) if not in_range(frame)), len(frames))
-    return analyse(columns, frames, vdd, corner, power_frames=normal), normal
+    return analyse(columns, frames, vdd, counted=normal), normal
 
 
 def print_table(corner, lsb, balance, frames):
     print(f"corner {corner}, LSB {lsb:.2f} ps, PD1 balance {balance:+.4f} ps, every stage's trim code {TRIM_CODE:03b}")
-    print(f"{'conversion':<16}{'interval ps':>14}{'ideal':>7}{'code':>6}{'cycle ns':>10}  status")
+    print(f"{'conversion':<16}{'interval ps':>14}{'ideal':>7}{'code':>6}{'f1..f5':>8}{'cycle ns':>10}  status")
     for frame in frames:
         shown = "silent b" if frame.silent_b else f"{frame.delta_ps:.4f}"
         code = "-" if frame.code is None else frame.code
+        flags = "-" if frame.flags is None else "".join("1" if flag else "0" for flag in frame.flags)
         cycle = "-" if frame.cycle_ns is None else f"{frame.cycle_ns:.3f}"
         status = {"ok": "", "late": "late: its dclk came in the next frame", "lost": "lost: no dclk of its own",
                   "extra dclk": "more than one dclk"}.get(frame.status, frame.status or "not run")
-        print(f"{frame.label:<16}{shown:>14}{frame.ideal:>7}{code:>6}{cycle:>10}  {status}")
+        print(f"{frame.label:<16}{shown:>14}{frame.ideal:>7}{code:>6}{flags:>8}{cycle:>10}  {status}")
 
 
 def print_timeline(frames, lsb):
     # the same conversions that cycle_ns is taken over, so the timeline printed is that figure's
-    timed = [frame for frame in frames if frame.status in ("ok", "late") and frame.cycle_ns is not None and in_range(frame)]
+    timed = [frame for frame in frames if converted(frame) and in_range(frame)]
     if not timed:
         return
     slowest = max(timed, key=lambda frame: frame.cycle_ns)
     print(f"slowest conversion: {slowest.label}, from its earlier input edge (ps, units of {lsb:.2f} ps)")
     for mark, value in slowest.timeline.items():
         print(f"  {mark:<18}" + ("-" if value is None else f"{value:9.1f} {value / lsb:7.2f}"))
+
+
+def print_margins(frames, corner):
+    setup, hold, excuses = flop_margins(frames, corner)
+    print(f"worst flip-flop setup: {setup[1]} in {setup[2]}, {setup[0] + FLOP_SETUP_PS[corner]:.1f} ps before dclk "
+          f"against {FLOP_SETUP_PS[corner]:.1f} ps")
+    if hold is None:
+        print("worst flip-flop hold: no input changed after its dclk")
+    else:
+        print(f"worst flip-flop hold: {hold[1]} in {hold[2]}, {hold[0] + FLOP_HOLD_PS[corner]:.1f} ps after dclk "
+              f"against {FLOP_HOLD_PS[corner]:.1f} ps")
+    if excuses:
+        print(f"{excuses} raw bits at or below a flagged stage left out, the correction covers them")
+
+
+def print_charge(charges, frames):
+    print("charge a conversion (pC) by supply, against the budget at tt")
+    for supply, part in SUPPLIES.items():
+        print(f"  {supply:<5} {part:<10}{charges[part]:8.3f}{CHARGE_BUDGET_PC[part]:8.2f}")
+    print(f"  {'sum':<16}{sum(charges.values()):8.3f}{sum(CHARGE_BUDGET_PC.values()):8.2f}")
+    missed = sum(frame.status != "ok" for frame in frames)
+    if missed:
+        print(f"  {missed} conversions did not convert in their own frames, so no power figure is given")
 
 
 def main():
@@ -447,8 +522,11 @@ def main():
     except KeyError as missing:
         print(f"convert: environment variable {missing} is not set", file=sys.stderr)
         return 2
+    if corner not in FLOP_SETUP_PS:
+        print(f"convert: no flip-flop timing for corner {corner}", file=sys.stderr)
+        return 2
     frames, failure, lsb, balance = [], None, None, None
-    power, results = {}, None
+    charges, results = {}, None
     try:
         lsb = measure_lsb(header, netlist, folder)
 
@@ -462,13 +540,13 @@ def main():
                 for index, part in enumerate(PARTS):
                     if needs_balance(part) == waits:
                         parts[index] = plan_frames(lsb, part, balance if waits else 0.0)
-                        jobs[index] = pool.submit(run_part, index, parts[index], vdd, header, netlist, folder, corner)
+                        jobs[index] = pool.submit(run_part, index, parts[index], vdd, header, netlist, folder)
             outcomes = [job.result() for job in jobs]
         frames = [frame for part in parts for frame in part]
         counted = sum(count for _, count in outcomes)
         for part in SUPPLIES.values():
-            power[part] = sum(part_power[part] * count for part_power, count in outcomes) / counted
-        results = figures(frames, power, corner)
+            charges[part] = sum(part_charges[part] * count for part_charges, count in outcomes) / counted
+        results = figures(frames, charges, vdd, corner)
     except (MeasureError, ValueError, SpiceError, BenchError) as error:
         failure = error
         frames = frames or []
@@ -476,6 +554,8 @@ def main():
         print_table(corner, lsb, balance, frames)
         print_timeline(frames, lsb)
     if results is not None:
+        print_margins(frames, corner)
+        print_charge(charges, frames)
         for name, value in results.items():
             print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     if failure is not None:

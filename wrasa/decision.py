@@ -6,22 +6,21 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .measure import FLOP_SETUP_PS
+from .measure import FLOP_SETUP_PS, MeasureError, measure_lsb
 from .spice import Session, SpiceError, level_includes
 
-ROOT = Path(__file__).resolve().parent.parent
 STAGES = (1, 3)
 TRIM_CODE = 4
 EDGE = 50e-12
-EDGE_AT = 1.0e-9
+
+# the operating point is found at zero supply, where it always converges; rst_n holds the strobe's clr up the
+# ramp, and the edges come once dclk, which follows clr by a delay gate, has fallen at ss_cold too
+SUPPLY_RAMP = 0.2e-9
+RESET_RELEASE = 0.25e-9
+EDGE_AT = 1.4e-9
 WATCH_FROM = EDGE_AT - 0.1e-9
 FALL_AT = EDGE_AT + 3.6e-9
 SHORT_STOP = EDGE_AT + 1.8e-9
-
-# the operating point is found at zero supply, where it always converges; clr is held high up the ramp and
-# released before the edges, so no front captures a spurious edge at power-up
-SUPPLY_RAMP = 0.2e-9
-CLEAR_RELEASE = 0.4e-9
 LONG_STOP = EDGE_AT + 7e-9
 BRACKET_PS = 10.0
 WIDE_BRACKET_PS = 40.0
@@ -47,11 +46,13 @@ def edge_points(rise, vdd):
     if not EDGE < rise < FALL_AT - EDGE:
         raise BenchError(f"input edge at {rise * 1e12:.1f} ps does not fit the trial")
     points = [(0.0, 0.0), (rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (FALL_AT - EDGE / 2, vdd), (FALL_AT + EDGE / 2, 0.0)]
-    return " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
+    return " ".join(f"{time:.12e} {volts:g}" for time, volts in points)
 
 
 def deck(stage, header, netlist, vdd, full=False):
-    """Fronts, the stage (after a stage-2 MUX for stage 3) and its next stage as load; in full, every later stage and the strobe, so dclk is real.
+    """Fronts, the stage (after a stage-2 MUX for stage 3) and its next stage as load; in full, every later stage
+    with the strobe on stage 6 and the flip-flops, so dclk is real. In the light deck the strobe has no trigger and
+    only clears the converter while rst_n is low.
 
     Every bistable node starts idle through .ic, so no spurious power-up conversion has to be waited out.
     """
@@ -62,39 +63,35 @@ def deck(stage, header, netlist, vdd, full=False):
     lines += level_includes(netlist, [f"wrasa_stage{k}" for k in range(stage, last + 1)])
     lines += [
         f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})", "vss vss 0 0",
+        f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + EDGE:.3e} {vdd})",
         f"va src_a 0 pwl({edge_points(EDGE_AT, vdd)})", f"vb src_b 0 pwl({edge_points(EDGE_AT, vdd)})",
         "ra src_a in_a 50", "rb src_b in_b 50",
         "xfront_a in_a vss vss clr sel_a sel_b a0 vdd vss wrasa_front",
         "xfront_b in_b vss vss clr sel_b sel_a b0 vdd vss wrasa_front",
         "cw_a0 a0 vss 3f", "cw_b0 b0 vss 3f",
+        "cw_clr clr vss 20f", "cw_dclk dclk vss 15f",
     ]
     if stage > 1:
-        lines += ["xclrn clrn clr vdd vss sg13g2_inv_2", "xclrl clrl clrn vdd vss sg13g2_inv_2", "xclrb clrb clrl vdd vss sg13g2_inv_2",
-                  f"xdrv_a a0 vss vss vdd clrl clrb {first_a} vdd vss wrasa_mux",
-                  f"xdrv_b b0 vss vss vdd clrl clrb {first_b} vdd vss wrasa_mux",
+        lines += ["xclrb clrb clr vdd vss sg13g2_inv_2",
+                  f"xdrv_a a0 vss vss vdd clrb {first_a} vdd vss wrasa_mux",
+                  f"xdrv_b b0 vss vss vdd clrb {first_b} vdd vss wrasa_mux",
                   f"cw_{first_a} {first_a} vss 5f", f"cw_{first_b} {first_b} vss 5f"]
     states = ["v(a0)=0", "v(b0)=0"]
     for k in range(stage, min(last, 5) + 1):
-        lines.append(f"xstage{k} a{k - 1} b{k - 1} a{k} b{k} q{k} qb{k} f{k} {trims} vss clr vdd vdd vdd vss wrasa_stage{k}")
+        lines.append(f"xstage{k} a{k - 1} b{k - 1} a{k} b{k} q{k} qb{k} f{k} {trims} vss clr dclk vdd vdd vdd vss wrasa_stage{k}")
         states += [f"v(q{k})=0", f"v(qb{k})={vdd}", f"v(f{k})=0"]
     if full:
         lines += [f"xstage6 a5 b5 op6 on6 q6 qb6 {trims} vss clr vdd vdd vss wrasa_stage6",
-                  "xstrobe a5 b5 op6 on6 clr dclk vdd vss wrasa_strobe",
-                  "xc0 c0 q6 vss vss vdd vss sg13g2_mux2_1 $ the correction gate ahead of the d0 flip-flop",
-                  "xflop0 d0 dclk c0 vdd vdd vss sg13g2_dfrbpq_1",
-                  "cw_clr clr vss 20f", "cw_dclk dclk vss 10f",
-                  "* bench switch that holds clr high up the supply ramp, open before the edges",
-                  f"vpower power 0 pwl(0 1 {CLEAR_RELEASE:.3e} 1 {CLEAR_RELEASE + 50e-12:.3e} 0)",
-                  "spower vdd clr power 0 power_clear", ".model power_clear sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
+                  "xstrobe a5 b5 op6 on6 rst_n clr dclk vdd vss wrasa_strobe"]
+        lines += [f"xflop_q{k} r{k} dclk q{k} rst_n vdd vss sg13g2_dfrbpq_1" for k in range(stage, 7)]
+        lines += [f"xflop_f{k} g{k} dclk f{k} rst_n vdd vss sg13g2_dfrbpq_1" for k in range(stage, 6)]
         states += ["v(q6)=0", f"v(qb6)={vdd}"]
     else:
-        lines.append(f"vclr clr 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd} {CLEAR_RELEASE:.3e} {vdd} {CLEAR_RELEASE + 50e-12:.3e} 0)"
-                     " $ power-up clear only, none within a trial")
+        lines.append("xstrobe vss vss vss vss rst_n clr dclk vdd vss wrasa_strobe")
     lines += [f".ic {' '.join(states)}",
               ".option method=gear reltol=1e-4 rshunt=1e10",
               f".save v({first_a}) v({first_b}) v(xstage{stage}.op) v(xstage{stage}.on) v(xstage{stage}.short_a) "
-              f"v(xstage{stage}.short_b) v(xstage{stage}.a_tap) v(xstage{stage}.a_long) v(f{stage}) v(q{stage})"
-              + (" v(dclk)" if full else ""),
+              f"v(xstage{stage}.short_b) v(f{stage}) v(q{stage}) v(dclk)",
               f".tran {STEP} {SHORT_STOP}", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -173,9 +170,12 @@ class StageBench:
         level = 0.5 * self.vdd
         end = stop - 10e-12
         idle = self.measure([f"meas tran aidle find v({self.first_a}) at={WATCH_FROM}",
-                             f"meas tran bidle find v({self.first_b}) at={WATCH_FROM}"], ["aidle", "bidle"])
-        if max(idle.values()) > 0.2 * self.vdd:
+                             f"meas tran bidle find v({self.first_b}) at={WATCH_FROM}",
+                             f"meas tran clkidle find v(dclk) at={WATCH_FROM}"], ["aidle", "bidle", "clkidle"])
+        if max(idle["aidle"], idle["bidle"]) > 0.2 * self.vdd:
             raise BenchError(f"stage {self.stage}: its inputs are not idle when the trial starts")
+        if idle["clkidle"] > 0.2 * self.vdd:
+            raise BenchError(f"stage {self.stage}: dclk is still high from reset when the trial starts, so no flag can set")
         values = self.measure([f"meas tran opmax max v({self.node}.op) from={WATCH_FROM} to={end}",
                                f"meas tran onmax max v({self.node}.on) from={WATCH_FROM} to={end}",
                                f"meas tran flagmax max v(f{self.stage}) from={WATCH_FROM} to={end}"],
@@ -233,18 +233,6 @@ class StageBench:
             raise BenchError(f"balance bracket {high - low:.4f} ps wider than {2 * BALANCE_PS} ps")
         self.bracket_ps = high - low
         return 0.5 * (low + high)
-
-    def unit_ps(self):
-        """The corner's unit from this stage's own long leg: path a's tap to its long-leg end, four units or more."""
-        self.trial(40.0, stop=LONG_STOP)
-        length = 2 ** (5 - self.stage)
-        level = 0.5 * self.vdd
-        values = self.measure([f"meas tran ttap when v({self.node}.a_tap)={level} rise=1 td={WATCH_FROM}",
-                               f"meas tran tlong when v({self.node}.a_long)={level} rise=1 td={WATCH_FROM}"], ["ttap", "tlong"])
-        unit = (values["tlong"] - values["ttap"]) * 1e12 / (length + 1)
-        if not 5 < unit < 200:
-            raise BenchError(f"unit delay {unit:.2f} ps is not a unit delay")
-        return unit
 
     def late_margin(self, interval_ps):
         """dclk less the latched decision and the flip-flop setup, for one interval run to the end of the conversion."""
@@ -325,10 +313,9 @@ def write_curve(path, curve):
             handle.write(f"{row[0]:.6g},{row[1]:.4f},{row[2]:.4f},{row[3]}\n")
 
 
-def stage_figures(stage, folder, header, netlist, vdd, corner):
+def stage_figures(stage, folder, header, netlist, vdd, lsb, corner):
     light = StageBench(stage, folder, header, netlist, vdd)
     try:
-        lsb = light.unit_ps()
         full = StageBench(stage, folder, header, netlist, vdd, full=True)
         try:
             figures, curve = survey(light, full, lsb, corner)
@@ -337,7 +324,22 @@ def stage_figures(stage, folder, header, netlist, vdd, corner):
     finally:
         light.close()
     write_curve(Path(folder) / f"decision_stage{stage}.csv", curve)
-    return lsb, figures
+    return figures
+
+
+def combine(outcomes):
+    """Each stage's figures under its own name, and the worst of the stages for the rows."""
+    if not outcomes:
+        raise BenchError("no stage to combine")
+    results = {}
+    for stage, figures in outcomes.items():
+        results.update({f"pd{stage}_{name}": value for name, value in figures.items()})
+    for name, pick in (("flags_at_1lsb", sum), ("late_margin_ps", min), ("select_1lsb_u", max)):
+        values = [figures[name] for figures in outcomes.values()]
+        if any(value != value for value in values):
+            raise BenchError(f"{name} is not a number for every stage")
+        results[name] = pick(values)
+    return results
 
 
 def run():
@@ -348,16 +350,11 @@ def run():
         raise BenchError(f"environment variable {missing} is not set") from None
     if corner not in FLOP_SETUP_PS:
         raise BenchError(f"no flip-flop setup time for corner {corner}")
+    lsb = measure_lsb(header, netlist, folder)
     with ThreadPoolExecutor(max_workers=len(STAGES)) as pool:
-        jobs = {stage: pool.submit(stage_figures, stage, folder, header, netlist, vdd, corner) for stage in STAGES}
+        jobs = {stage: pool.submit(stage_figures, stage, folder, header, netlist, vdd, lsb, corner) for stage in STAGES}
         outcomes = {stage: job.result() for stage, job in jobs.items()}
-    results = {}
-    for stage, (lsb, figures) in outcomes.items():
-        results[f"unit{stage}_ps"] = lsb
-        results.update({f"pd{stage}_{name}": value for name, value in figures.items()})
-    results["flags_at_1lsb"] = sum(results[f"pd{stage}_flags_at_1lsb"] for stage in STAGES)
-    results["late_margin_ps"] = min(results[f"pd{stage}_late_margin_ps"] for stage in STAGES)
-    results["select_1lsb_u"] = max(results[f"pd{stage}_select_1lsb_u"] for stage in STAGES)
+    results = {"lsb_ps": lsb, **combine(outcomes)}
     for name, value in results.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
@@ -365,7 +362,7 @@ def run():
 def main():
     try:
         run()
-    except (BenchError, SpiceError) as error:
+    except (BenchError, SpiceError, MeasureError) as error:
         print(f"decision: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,15 +1,20 @@
-"""Figures of a converter transient: edges, codes, LSB fit, cycle time and power."""
+"""Figures of a converter transient: edges, codes, LSB fit, flip-flop timing, cycle time and charge."""
 
 import math
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
+
+from .spice import ROOT, defined_cells, run_batch
 
 FULL_SCALE = 63
 MID_CODE = 32
 
-# kit flip-flop setup time (sg13g2_dfrbpq_1, D to CLK, sharpest slews) per corner library
+# kit flip-flop setup and hold (sg13g2_dfrbpq_1, D to CLK, sharpest slews, the later of rise and fall) per corner library
 FLOP_SETUP_PS = {"tt": 112.5, "ss": 190.7, "ss_cold": 190.7, "ff": 75.8}
+FLOP_HOLD_PS = {"tt": -34.2, "ss": -48.9, "ss_cold": -48.9, "ff": -22.0}
 
 
 class MeasureError(Exception):
@@ -73,19 +78,45 @@ def bin_centre(code, lsb_ps):
     return (code - MID_CODE + 0.5) * lsb_ps
 
 
-def read_code(time, bits, when, vdd):
-    """The code on d0..d5 at one instant; a bit between 20 % and 80 % of the supply is garbled."""
-    if len(bits) != 6:
-        raise MeasureError(f"six bits are needed, got {len(bits)}")
+def read_levels(time, signals, when, vdd, names):
+    """Logic levels of several nodes at one instant; a level between 20 % and 80 % of the supply is garbled."""
+    if len(signals) != len(names):
+        raise MeasureError(f"{len(names)} signals are needed, got {len(signals)}")
     if not time[0] <= when <= time[-1]:
         raise MeasureError(f"no sample at {when * 1e9:.3f} ns")
-    code = 0
-    for weight, bit in enumerate(bits):
-        level = float(np.interp(when, time, bit))
+    levels = []
+    for name, signal in zip(names, signals):
+        level = float(np.interp(when, time, signal))
         if 0.2 * vdd < level < 0.8 * vdd:
-            raise MeasureError(f"d{weight} reads {level:.3f} V at {when * 1e9:.3f} ns")
-        code |= (level > 0.5 * vdd) << weight
-    return code
+            raise MeasureError(f"{name} reads {level:.3f} V at {when * 1e9:.3f} ns")
+        levels.append(level > 0.5 * vdd)
+    return levels
+
+
+def read_code(time, bits, when, vdd):
+    """The code on d0..d5 at one instant."""
+    if len(bits) != 6:
+        raise MeasureError(f"six bits are needed, got {len(bits)}")
+    levels = read_levels(time, bits, when, vdd, [f"d{weight}" for weight in range(6)])
+    return sum(level << weight for weight, level in enumerate(levels))
+
+
+def around(changes, clock):
+    """Setup and hold of one input at one clock edge, in ps: the clock less the input's last change before it,
+    and its first change after it less the clock; None where the input does not change on that side."""
+    before = [change for change in changes if change <= clock]
+    after = [change for change in changes if change > clock]
+    setup = (clock - max(before)) * 1e12 if before else None
+    hold = (min(after) - clock) * 1e12 if after else None
+    return setup, hold
+
+
+def worst_margin(times, required_ps):
+    """The smallest time less its requirement, with its key, from a mapping of key to time in ps; None is skipped."""
+    found = [(time - required_ps, key) for key, time in times.items() if time is not None]
+    if any(margin != margin for margin, _ in found):
+        raise MeasureError("a timing figure is not a number")
+    return min(found, key=lambda pair: pair[0]) if found else None
 
 
 def fit_lsb(deltas_ps, codes):
@@ -100,15 +131,16 @@ def fit_lsb(deltas_ps, codes):
     return 1.0 / slope
 
 
-def mean_power_mw(time, current, vdd, start, stop):
-    """Mean power drawn from a supply source between two instants (ngspice gives a source's current negative when it delivers)."""
+def charge_pc(time, current, start, stop):
+    """Charge drawn from a supply source between two instants, in pC (ngspice gives a source's current negative
+    when it delivers)."""
     time, current = np.asarray(time, float), np.asarray(current, float)
     if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError("power window outside the simulated time")
+        raise MeasureError("charge window outside the simulated time")
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
     drawn = -np.interp(grid, time, current)
-    return float(vdd * np.trapezoid(drawn, grid) / (stop - start) * 1e3)
+    return float(np.trapezoid(drawn, grid) * 1e12)
 
 
 @dataclass
@@ -124,8 +156,9 @@ class Frame:
     code: int = None
     dclk: float = None
     cycle_ns: float = None
-    latch_to_dclk_ps: float = None
     status: str = None
+    flags: tuple = None
+    timing: dict = None
     timeline: dict = None
     passages: list = None
 
@@ -153,3 +186,42 @@ def cycle_time(first_edge, dclk, clear, falls):
     if dclk <= first_edge:
         raise MeasureError("dclk comes before the conversion's first input edge")
     return max(dclk, max(after)) - first_edge
+
+
+def measure_lsb(header, netlist, folder):
+    """The corner's LSB from the stage-3 deck, run in folder."""
+    text = "* corner LSB from the stage-3 bench\n" + f'.include "{header}"\n.include "{netlist}"\n' + include_deck(ROOT / "bench" / "lsb.sp", netlist) + "\n.end\n"
+    return parse_lsb(run_batch(text, folder, "lsb"))
+
+
+def include_deck(path, netlist):
+    """A plain bench deck without its title and .end, its .include paths made absolute, and without the levels
+    that the configured netlist already holds."""
+    present = defined_cells(netlist)
+    lines = Path(path).read_text().split("\n")[1:]
+    body = []
+    for line in lines:
+        if line.strip().lower() == ".end":
+            break
+        match = re.match(r"""(?i)\s*\.include\s+['"]?([^'"\s]+)""", line)
+        if match:
+            included = (Path(path).parent / match[1]).resolve()
+            if included.stem.lower() in present:
+                continue
+            line = f'.include "{included}"'
+        body.append(line)
+    return "\n".join(body)
+
+
+def parse_lsb(log):
+    """The one lsb_ps that the LSB deck prints, in ps; a missing, garbled or implausible value raises."""
+    found = re.findall(r"(?m)^\s*lsb_ps\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise MeasureError("the LSB deck printed no single lsb_ps")
+    try:
+        lsb = float(found[0])
+    except ValueError:
+        raise MeasureError(f"lsb_ps reads {found[0]!r}") from None
+    if not 5 < lsb < 200:
+        raise MeasureError(f"lsb_ps of {lsb:g} is no unit delay in ps")
+    return lsb

@@ -1,12 +1,13 @@
 """Phase-detector offset before and after the trim search, one detector with its trim, latch and MUX loads."""
 
+import ast
 import math
 import os
 import re
 import sys
 from pathlib import Path
 
-from .spice import Session, SpiceError, run_batch
+from .spice import ROOT, Session, SpiceError, run_batch
 
 CODES = 8
 MSB = 2
@@ -21,14 +22,15 @@ LSB_UNITS = 3
 TAU_FAR_PS = 2.0
 TAU_NEAR_PS = 0.2
 
+# rst_n holds the strobe's clr at the operating point; the edges come once the fronts have armed at ss_cold too
 EDGE = 50e-12
-RISE_AT = 200e-12
-FALL_AT = 2.5e-9
-CLEAR_WIDTH = 120e-12
-DECIDE_AT = 2.3e-9
-SAMPLE_AT = 2.45e-9
-IDLE_AT = 4.0e-9
-STOP = 4.05e-9
+RESET_RELEASE = 20e-12
+ARMED_AT = 1.0e-9
+RISE_AT = 1.1e-9
+FALL_AT = 3.4e-9
+SAMPLE_AT = 3.35e-9
+IDLE_AT = 3.9e-9
+STOP = 3.95e-9
 
 FIGURE = re.compile(r"^@@\s+(\w+)\s+(\S+)\s*$")
 
@@ -118,15 +120,15 @@ def regeneration_tau(far_ps, near_ps, time_far_ps, time_near_ps):
     return (time_near_ps - time_far_ps) / math.log(far_ps / near_ps)
 
 
-def reset_time(fall_ps, idle_ps):
-    """Later input fall to the last of the outputs below 10 %; an output still high raises."""
+def reset_time(start_ps, idle_ps):
+    """From the start of the reset to the last of the outputs below 10 %; an output still high raises."""
     if not idle_ps:
         raise BenchError("no output crossings for the reset")
     late = []
     for name, time in idle_ps.items():
         if time is None or time != time:
-            raise BenchError(f"{name} does not return low after the inputs fall")
-        late.append(time - fall_ps)
+            raise BenchError(f"{name} does not return low after the clear")
+        late.append(time - start_ps)
     return max(late)
 
 
@@ -188,40 +190,61 @@ SELECTS = ("long_a", "short_a", "long_b", "short_b")
 OUTPUTS = ("op", "on") + SELECTS
 
 
-def deck(header, netlist):
+def stage3_wiring():
+    """The drawn stage's extracted wire loads in fF, read from the stage generator without running it, since it
+    writes the stage netlists when loaded."""
+    path = ROOT / "tools" / "stages.py"
+    try:
+        tree = ast.parse(path.read_text())
+    except (OSError, SyntaxError) as error:
+        raise BenchError(f"cannot read the stage wiring from {path}: {error}") from None
+    for node in tree.body:
+        if isinstance(node, ast.Assign) and any(getattr(target, "id", None) == "STAGE3_WIRING" for target in node.targets):
+            wiring = ast.literal_eval(node.value)
+            break
+    else:
+        raise BenchError(f"{path} defines no STAGE3_WIRING")
+    needed = ("in", "op", "q", "long_select", "short_select", "flagb", "flag", "out")
+    missing = [name for name in needed if not isinstance(wiring.get(name), (int, float))]
+    if missing:
+        raise BenchError(f"STAGE3_WIRING gives no load for {', '.join(missing)}")
+    return wiring
+
+
+def deck(header, netlist, wiring):
     """The bench deck; each trial alters the edge sources, the trim bits and the mode line."""
     points = edge_points(RISE_AT, "{vdd}")
-    selects = "\n".join(f"cwire_{name} {name} vss 3f" for name in SELECTS)
     return f"""pdtrim bench
 .include "{header}"
 .include "{netlist}"
 
 vdd vdd 0 {{vdd}}
 vss vss 0 0
+vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + EDGE} {{vdd}})
 
-* edges into the detector through its drivers
+* edges into the detector through the fronts, which hold them until the clear
 va sa 0 pwl({points})
 vb sb 0 pwl({points})
 ra sa ga 50
 rb sb gb 50
-xdrive_a ga ip clr clrb vdd vss wrasa_unit
-xdrive_b gb in clr clrb vdd vss wrasa_unit
+xfront_a ga vss vss clr sel_a sel_b ip vdd vss wrasa_front
+xfront_b gb vss vss clr sel_b sel_a in vdd vss wrasa_front
 
-* first units of both paths and their wire
+* first units of both paths and the drawn stage's wire
 xfirst_a ip first_a clr clrb vdd vss wrasa_unit
 xfirst_b in first_b clr clrb vdd vss wrasa_unit
-cwire_ip ip vss 5f
-cwire_in in vss 5f
+cw_ip ip vss {wiring["in"]}f
+cw_in in vss {wiring["in"]}f
 
-* converter clear through kit drivers
-vclr sclr 0 pwl(0 0 {FALL_AT - EDGE / 2} 0 {FALL_AT + EDGE / 2} {{vdd}} {FALL_AT + CLEAR_WIDTH - EDGE / 2} {{vdd}} {FALL_AT + CLEAR_WIDTH + EDGE / 2} 0)
-rclr sclr gclr 50
-xclrn clrn gclr vdd vss sg13g2_inv_1
-xclr clr clrn vdd vss sg13g2_inv_2
-xclrb clrb clr vdd vss sg13g2_inv_2
+* clear from the strobe on the detector's decision, as on stage 6, and a stage's local driver; its timeout
+* inputs are held low so that a trial near the flip point is read once the detector resolves
+xstrobe vss vss op on rst_n clr dclk vdd vss wrasa_strobe
+xclrb clrb clr vdd vss sg13g2_inv_4
+cw_clr clr vss 20f
+cw_dclk dclk vss 15f
 
 * detector, trim and latch
-xpd ip in cal flagb op on long_a short_a long_b short_b tp tn vdd vss wrasa_pd
+xpd ip in cal relb op on long_a short_a long_b short_b tp tn clr clrb vdd vss wrasa_pd
 xtrim tp tn t0 t1 t2 vdd vss wrasa_trim
 vt0 st0 0 0
 vt1 st1 0 0
@@ -230,22 +253,31 @@ rt0 st0 t0 50
 rt1 st1 t1 50
 rt2 st2 t2 50
 xlatch op on q qb vdd vss wrasa_latch
-.ic v(q)=0 v(qb)={{vdd}} v(flagb)={{vdd}} v(flag)=0
-xflop fq vss q vdd vdd vss sg13g2_dfrbpq_1
-xflop_dummy fqb vss qb vdd vdd vss sg13g2_dfrbpq_1
-cwire_op op vss 3f
-cwire_on on vss 3f
+.ic v(q)=0 v(qb)={{vdd}} v(flag)=0
+xflop fq dclk q rst_n vdd vss sg13g2_dfrbpq_1
+xflop_dummy fqb dclk qb rst_n vdd vss sg13g2_dfrbpq_1
+cw_op op vss {wiring["op"]}f
+cw_on on vss {wiring["op"]}f
+cw_q q vss {wiring["q"]}f
+cw_qb qb vss {wiring["q"]}f
 
 * select loads: both paths' muxes with their legs low, and the flag on the short selects
 vcal scal 0 0
 rcal scal cal 50
-xmux_a vss vss long_a short_a clr clrb out_a vdd vss wrasa_mux
-xmux_b vss vss long_b short_b clr clrb out_b vdd vss wrasa_mux
-xflag vss vss short_a short_b clr clrb flag flagb vdd vss wrasa_flag
-{selects}
+xmux_a vss vss long_a short_a clrb out_a vdd vss wrasa_mux
+xmux_b vss vss long_b short_b clrb out_b vdd vss wrasa_mux
+xflag vss vss short_a short_b clr dclk flag relb vdd vss wrasa_flag
+cw_long_a long_a vss {wiring["long_select"]}f
+cw_long_b long_b vss {wiring["long_select"]}f
+cw_short_a short_a vss {wiring["short_select"]}f
+cw_short_b short_b vss {wiring["short_select"]}f
+cw_relb relb vss {wiring["flagb"]}f
+cw_flag flag vss {wiring["flag"]}f
+cw_out_a out_a vss {wiring["out"]}f
+cw_out_b out_b vss {wiring["out"]}f
 
 .option method=gear reltol=1e-4 rshunt=1e10
-.save v(ip) v(in) {" ".join(f"v({name})" for name in OUTPUTS)} v(q) v(qb) v(vdd)
+.save v(ip) v(in) {" ".join(f"v({name})" for name in OUTPUTS)} v(q) v(qb) v(vdd) v(clr) v(xfront_a.enin) v(xfront_b.enin)
 .tran 1p {STOP} 0 8p
 .end
 """
@@ -301,6 +333,10 @@ class Bench:
         self.vdd = self.measure([f"meas tran vsup find v(vdd) at={SAMPLE_AT}"], ["vsup"])["vsup"]
         if not 0.9 < self.vdd < 1.5:
             raise BenchError(f"supply reads {self.vdd:.3f} V")
+        armed = self.measure([f"meas tran arma find v(xfront_a.enin) at={ARMED_AT}",
+                              f"meas tran armb find v(xfront_b.enin) at={ARMED_AT}"], ["arma", "armb"])
+        if min(armed.values()) < 0.8 * self.vdd:
+            raise BenchError(f"the fronts are not armed {(RISE_AT - ARMED_AT) * 1e12:.0f} ps before the edges")
 
     def trial(self, interval_ps, code, mode=0):
         if self.vdd is None:
@@ -316,23 +352,27 @@ class Bench:
         except SpiceError as error:
             raise BenchError(f"at {interval_ps:+.3f} ps, code {code}: {error}") from None
         figures = self.measure(
-            [f"meas tran oplevel find v(op) at={DECIDE_AT}",
-             f"meas tran onlevel find v(on) at={DECIDE_AT}",
+            [f"meas tran opmax max v(op) from=0 to={FALL_AT}",
+             f"meas tran onmax max v(on) from=0 to={FALL_AT}",
              f"meas tran qlevel find v(q) at={SAMPLE_AT}",
              f"meas tran qblevel find v(qb) at={SAMPLE_AT}",
              f"meas tran qidle find v(q) at={IDLE_AT}",
              f"meas tran opidle find v(op) at={IDLE_AT}",
              f"meas tran onidle find v(on) at={IDLE_AT}",
              "let lower = (v(op) lt v(on)) * v(op) + (v(op) ge v(on)) * v(on)",
-             f"meas tran bothmax max lower from=0 to={FALL_AT}"],
-            ["oplevel", "onlevel", "qlevel", "qblevel", "qidle", "opidle", "onidle", "bothmax"])
+             f"meas tran bothmax max lower from=0 to={STOP}"],
+            ["opmax", "onmax", "qlevel", "qblevel", "qidle", "opidle", "onidle", "bothmax"])
         where = f"at {interval_ps:+.3f} ps, code {code}"
         self.overlap = max(self.overlap, figures["bothmax"])
         if figures["bothmax"] > 0.3 * vdd:
             raise BenchError(f"op and on both reach {figures['bothmax']:.3f} V {where}")
+        if min(figures["opmax"], figures["onmax"]) > 0.8 * vdd:
+            raise BenchError(f"the detector decided both ways in one trial {where}")
         if logic_level(figures["opidle"], vdd, "op") or logic_level(figures["onidle"], vdd, "on"):
-            raise BenchError(f"detector not reset once both inputs are low {where}")
-        plus = settled(figures["oplevel"], figures["onlevel"], vdd)
+            raise BenchError(f"detector not reset after the clear {where}")
+
+        # op and on rise once a trial and fall with the clear, so their peaks carry the decision
+        plus = settled(figures["opmax"], figures["onmax"], vdd)
         if plus is None:
             return None
         one = logic_level(figures["qlevel"], vdd, "q")
@@ -344,7 +384,7 @@ class Bench:
 
     def decision_ps(self, interval_ps, code, expect_one):
         """Later input at 50 % to the winning output and to the lagging path's short select at 50 %,
-        the output to q at 50 %, and the reset from the later input fall to every output below 10 %."""
+        the output to q at 50 %, and the reset from clr at 50 % to every output below 10 %."""
         if self.trial(interval_ps, code) is not expect_one:
             raise BenchError(f"decision at {interval_ps:+.3f} ps went the other way")
         later = "in" if interval_ps >= 0 else "ip"
@@ -354,13 +394,11 @@ class Bench:
         lines = [f"meas tran tlater when v({later})={half} rise=1",
                  f"meas tran tout when v({output})={half} rise=1",
                  f"meas tran tselect when v({select})={half} rise=1",
-                 f"meas tran tfallp when v(ip)={half} fall=1",
-                 f"meas tran tfalln when v(in)={half} fall=1",
+                 f"meas tran tclear when v(clr)={half} rise=1 td={RISE_AT - 0.2e-9}",
                  "let decision = tout - tlater",
-                 "let selection = tselect - tlater",
-                 "let fall = (tfallp gt tfalln) * tfallp + (tfallp le tfalln) * tfalln"]
-        names = ["decision", "selection", "fall"]
-        lines += [f"meas tran h{name} max v({name}) from={DECIDE_AT} to={FALL_AT - EDGE}" for name in OUTPUTS]
+                 "let selection = tselect - tlater"]
+        names = ["decision", "selection", "tclear"]
+        lines += [f"meas tran h{name} max v({name}) from={RISE_AT - 0.2e-9} to={FALL_AT}" for name in OUTPUTS]
         names += [f"h{name}" for name in OUTPUTS]
         if expect_one:
             lines += [f"meas tran tq when v(q)={half} rise=1", "let latch = tq - tout"]
@@ -369,7 +407,7 @@ class Bench:
         high = [name for name in OUTPUTS if figures[f"h{name}"] > low]
         crossings = self.measure([f"meas tran c{name} when v({name})={low} fall=last" for name in high],
                                  [f"c{name}" for name in high])
-        reset = reset_time(figures["fall"] * 1e12, {name: crossings[f"c{name}"] * 1e12 for name in high})
+        reset = reset_time(figures["tclear"] * 1e12, {name: crossings[f"c{name}"] * 1e12 for name in high})
         result = {name: figures[name] * 1e12 for name in ("decision", "selection")}
         result["reset"] = reset
         if expect_one:
@@ -425,7 +463,7 @@ def run():
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "pdtrim.cir"
-    path.write_text(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+    path.write_text(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], stage3_wiring()))
     session = Session(path, folder)
     try:
         bench = Bench(session)
