@@ -17,9 +17,9 @@ Xnl nh lateb vss vss sg13_lv_nmos w=1.5u l=0.13u
 Xpo po op vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 Xpn pt on po vdd sg13_lv_pmos w=1.5u l=0.13u
 Xpt pe timeout pt vdd sg13_lv_pmos w=1.5u l=0.13u
-Xpa pe armed vdd vdd sg13_lv_pmos w=6.0u l=0.13u $ ends the pulse, with the two below
+Xpa pe armed vdd vdd sg13_lv_pmos w=8.0u l=0.13u $ ends the pulse, with the two below
 Xph fire hold pe vdd sg13_lv_pmos w=3.0u l=0.13u
-Xpl fire lateb pe vdd sg13_lv_pmos w=6.0u l=0.13u
+Xpl fire lateb pe vdd sg13_lv_pmos w=8.0u l=0.13u
 
 * clr driver, three stages at a fanout of about 3 into every stage's clear drivers and select clears
 Xp1 hold fire vdd vdd sg13_lv_pmos w=8u l=0.13u
@@ -33,15 +33,27 @@ Xpr clr rst_n vdd vdd sg13_lv_pmos w=4u l=0.13u
 Xn3 clr clrn nr vss sg13_lv_nmos w=40u l=0.13u
 Xnr nr rst_n vss vss sg13_lv_nmos w=40u l=0.13u
 
-* pulse width, a kit delay gate, which tracks the units' clear
-Xw1 late hold vdd vss sg13g2_dlygate4sd1_1
+* pulse width, a kit buffer in the loop, which tracks the units' clear
+Xw1 late hold vdd vss sg13g2_buf_1
 Xlateb lateb late vdd vss sg13g2_inv_1
 
 * rearm once the pulse has ended, both stage-6 inputs are low and the detector has reset
 * idle reads the inputs rather than the timeout, whose fall comes two gates later; it leaves the pulse out,
 * so a clear whose triggers fell early re-arms one gate after it ends
-Xidle idle op on a6 b6 vdd vss sg13g2_nor4_2
-Xarmedb armedb armed idle vdd vss sg13g2_nor2_1
+Xpi1 i1 a6 vdd vdd sg13_lv_pmos w=4u l=0.13u
+Xpi2 i2 b6 i1 vdd sg13_lv_pmos w=4u l=0.13u
+Xpi3 i3 on i2 vdd sg13_lv_pmos w=4u l=0.13u
+Xpi4 idle op i3 vdd sg13_lv_pmos w=4u l=0.13u $ op and on fall last, nearest the output
+Xni1 idle a6 vss vss sg13_lv_nmos w=0.4u l=0.13u
+Xni2 idle b6 vss vss sg13_lv_nmos w=0.4u l=0.13u
+Xni3 idle on vss vss sg13_lv_nmos w=0.4u l=0.13u
+Xni4 idle op vss vss sg13_lv_nmos w=0.4u l=0.13u
+
+* arming latch, reset by the pulse, set once idle
+Xpb1 ab1 armed vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xpb2 armedb idle ab1 vdd sg13_lv_pmos w=2u l=0.13u
+Xnb1 armedb armed vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xnb2 armedb idle vss vss sg13_lv_nmos w=1u l=0.13u
 Xpm1 am armedb vdd vdd sg13_lv_pmos w=4u l=0.13u
 Xpm2 armed hold am vdd sg13_lv_pmos w=4u l=0.13u $ hold nearest the output, the last input to fall
 Xnm1 armed armedb vss vss sg13_lv_nmos w=1u l=0.13u
