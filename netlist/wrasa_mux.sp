@@ -20,5 +20,5 @@ xppx2 x short kx vdd sg13_lv_pmos w=0.2u l=0.13u
 
 * output, cleared by its own pull-down once x is back up
 xpo out x vdd vdd sg13_lv_pmos w=4u l=0.13u $ rising out into a detector input, one unit and 5 ff of wire
-xno out x vss vss sg13_lv_nmos w=0.8u l=0.13u
+xno out x vss vss sg13_lv_nmos w=1.5u l=0.13u
 .ends wrasa_mux

@@ -54,13 +54,13 @@ xpla1 kla cal hla vdd sg13_lv_pmos w=3u l=0.13u
 xpla2 long_a fp kla vdd sg13_lv_pmos w=3u l=0.13u $ one mux select device and wire, after two series devices
 xnla1 long_a fp vss vss sg13_lv_nmos w=0.3u l=0.13u
 xnla2 long_a cal vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds the long select low in calibration
-xnlac long_a clr vss vss sg13_lv_nmos w=0.6u l=0.13u
+xnlac long_a clr vss vss sg13_lv_nmos w=1u l=0.13u
 xhlb hlb clr vdd vdd sg13_lv_pmos w=3u l=0.13u
 xplb1 klb cal hlb vdd sg13_lv_pmos w=3u l=0.13u
 xplb2 long_b fn klb vdd sg13_lv_pmos w=3u l=0.13u
 xnlb1 long_b fn vss vss sg13_lv_nmos w=0.3u l=0.13u
 xnlb2 long_b cal vss vss sg13_lv_nmos w=0.3u l=0.13u
-xnlbc long_b clr vss vss sg13_lv_nmos w=0.6u l=0.13u
+xnlbc long_b clr vss vss sg13_lv_nmos w=1u l=0.13u
 
 * short selects, decision or cal or flag, pull-up cut by clr
 xhsb hsb clr vdd vdd sg13_lv_pmos w=6u l=0.13u $ wide, so the timed edge barely feels it
@@ -71,7 +71,7 @@ xpsb3 short_b relb hsb vdd sg13_lv_pmos w=1.5u l=0.13u $ flag releases the waiti
 xnsb3 short_b relb nsb1 vss sg13_lv_nmos w=0.8u l=0.13u $ next to the output, so a set flag leaves the stack nodes off short_b
 xnsb1 nsb1 fp nsb2 vss sg13_lv_nmos w=0.8u l=0.13u
 xnsb2 nsb2 calb vss vss sg13_lv_nmos w=0.8u l=0.13u
-xnsbc short_b clr vss vss sg13_lv_nmos w=0.6u l=0.13u
+xnsbc short_b clr vss vss sg13_lv_nmos w=1u l=0.13u
 xhsa hsa clr vdd vdd sg13_lv_pmos w=6u l=0.13u
 xpsa1 short_a fn hsa vdd sg13_lv_pmos w=2u l=0.13u
 xpsa2 short_a calb vdd vdd sg13_lv_pmos w=6u l=0.13u
@@ -79,5 +79,5 @@ xpsa3 short_a relb hsa vdd sg13_lv_pmos w=1.5u l=0.13u
 xnsa3 short_a relb nsa1 vss sg13_lv_nmos w=0.8u l=0.13u
 xnsa1 nsa1 fn nsa2 vss sg13_lv_nmos w=0.8u l=0.13u
 xnsa2 nsa2 calb vss vss sg13_lv_nmos w=0.8u l=0.13u
-xnsac short_a clr vss vss sg13_lv_nmos w=0.6u l=0.13u
+xnsac short_a clr vss vss sg13_lv_nmos w=1u l=0.13u
 .ends wrasa_pd

@@ -10,8 +10,8 @@ Xtmo timeout twait vdd vss sg13g2_inv_2
 * closes at hold, ahead of the clr driver's heavy load
 Xno fire op nt vss sg13_lv_nmos w=3.0u l=0.13u $ decision edge
 Xnn fire on nt vss sg13_lv_nmos w=3.0u l=0.13u $ same as op so both pd outputs see one load
-Xnt fire timeout nt vss sg13_lv_nmos w=3.0u l=0.13u
-Xna nt armed vss vss sg13_lv_nmos w=5.0u l=0.13u $ one clr a conversion
+Xnt fire timeout nt vss sg13_lv_nmos w=2.0u l=0.13u
+Xna nt armed vss vss sg13_lv_nmos w=6.0u l=0.13u $ one clr a conversion
 Xnh fire hold nh vss sg13_lv_nmos w=1.5u l=0.13u
 Xnl nh lateb vss vss sg13_lv_nmos w=1.5u l=0.13u
 Xpo po op vdd vdd sg13_lv_pmos w=1.5u l=0.13u
@@ -33,17 +33,17 @@ Xpr clr rst_n vdd vdd sg13_lv_pmos w=4u l=0.13u
 Xn3 clr clrn nr vss sg13_lv_nmos w=40u l=0.13u
 Xnr nr rst_n vss vss sg13_lv_nmos w=40u l=0.13u
 
-* pulse width, a kit buffer in the loop, which tracks the units' clear
-Xw1 late hold vdd vss sg13g2_buf_1
+* pulse width, a kit delay gate in the loop, which tracks the units' clear and the detectors' reset
+Xw1 late hold vdd vss sg13g2_dlygate4sd1_1
 Xlateb lateb late vdd vss sg13g2_inv_1
 
 * rearm once the pulse has ended, both stage-6 inputs are low and the detector has reset
 * idle reads the inputs rather than the timeout, whose fall comes two gates later; it leaves the pulse out,
 * so a clear whose triggers fell early re-arms one gate after it ends
-Xpi1 i1 a6 vdd vdd sg13_lv_pmos w=4u l=0.13u
-Xpi2 i2 b6 i1 vdd sg13_lv_pmos w=4u l=0.13u
-Xpi3 i3 on i2 vdd sg13_lv_pmos w=4u l=0.13u
-Xpi4 idle op i3 vdd sg13_lv_pmos w=4u l=0.13u $ op and on fall last, nearest the output
+Xpi1 i1 a6 vdd vdd sg13_lv_pmos w=3u l=0.13u
+Xpi2 i2 b6 i1 vdd sg13_lv_pmos w=3u l=0.13u
+Xpi3 i3 on i2 vdd sg13_lv_pmos w=3u l=0.13u
+Xpi4 idle op i3 vdd sg13_lv_pmos w=3u l=0.13u $ op and on fall last, nearest the output
 Xni1 idle a6 vss vss sg13_lv_nmos w=0.4u l=0.13u
 Xni2 idle b6 vss vss sg13_lv_nmos w=0.4u l=0.13u
 Xni3 idle on vss vss sg13_lv_nmos w=0.4u l=0.13u
