@@ -768,28 +768,28 @@ def draw_trim(pcells, variants):
 
 PD_MIRROR = {'xnip': 'xnin', 'xpip1': 'xpin1', 'xpip2': 'xpin2', 'xncp': 'xncn', 'xpcp': 'xpcn', 'xpsp1': 'xpsn1',
              'xpsp2': 'xpsn2', 'xnfp': 'xnfn', 'xpfp': 'xpfn', 'xpgp1': 'xpgn1', 'xpgp2': 'xpgn2', 'xprp': 'xprn',
-             'xpfrp': 'xpfrn', 'xpop': 'xpon', 'xnop': 'xnon', 'xpla1': 'xplb1', 'xpla2': 'xplb2', 'xnla1': 'xnlb1',
-             'xnla2': 'xnlb2', 'xpsa1': 'xpsb1', 'xpsa2': 'xpsb2', 'xpsa4': 'xpsb4', 'xpsa3': 'xpsb3', 'xnsa3': 'xnsb3',
-             'xnsa1': 'xnsb1', 'xnsa2': 'xnsb2', 'xnlac': 'xnlbc', 'xnsac': 'xnsbc'}
+             'xptrp': 'xptrn', 'xpfrp': 'xpfrn', 'xpop': 'xpon', 'xnop': 'xnon', 'xhla': 'xhlb', 'xpla1': 'xplb1',
+             'xpla2': 'xplb2', 'xnla1': 'xnlb1', 'xnla2': 'xnlb2', 'xhsa': 'xhsb', 'xpsa1': 'xpsb1', 'xpsa2': 'xpsb2',
+             'xpsa3': 'xpsb3', 'xnsa3': 'xnsb3', 'xnsa1': 'xnsb1', 'xnsa2': 'xnsb2', 'xnlac': 'xnlbc', 'xnsac': 'xnsbc'}
 
 
 def draw_pd(pcells, variants):
     """Select drivers in the lower row, each side's over its own MUX, with the cal inverter on the
     axis; the arbiter core, its filter and resets in the upper row. Side a is on the left."""
     block = Block('wrasa_pd', pcells, variants)
-    sides = lambda left, right: {**{name: left for name in ('xnsac', 'xnlac', 'xpsa4', 'xnsa3', 'xpsa3')},
-                                 **{PD_MIRROR[name]: right for name in ('xnsac', 'xnlac', 'xpsa4', 'xnsa3', 'xpsa3')}}
-    where = {**{n: 'c0/a' for n in ('xnsac', 'xnlac', 'xpsa4')}, **{PD_MIRROR[n]: 'c0/b' for n in ('xnsac', 'xnlac', 'xpsa4')},
+    cleared = ('xnsac', 'xnlac', 'xhsa', 'xhla')
+    where = {**{n: 'c0/a' for n in cleared}, **{PD_MIRROR[n]: 'c0/b' for n in cleared},
              **{n: 'c1/a' for n in ('xnsa3', 'xpsa3')}, **{PD_MIRROR[n]: 'c1/b' for n in ('xnsa3', 'xpsa3')}}
     drivers = Row(block,
-                  n=['xnsac', ('xnsa2', 'xnsa1', 'xnsa3'), 'xnlac', ('xnla2', 'xnla1'), 'xnop'],
-                  p=[('xpsa4', 'xpsa2'), 'xpsa1', 'xpsa3', ('xpla1', 'xpla2'), 'xpop'],
+                  n=['xnsac', ('xnsa2', 'xnsa1', 'xnsa3'), 'xnlac', 5.22, ('xnla2', 'xnla1'), 'xnop'],
+                  p=[('xpsa2', 'xpsa3', 'xhsa'), 'xpsa1', ('xhla', 'xpla1'), 'xpla2', 'xpop'],
                   middle={'nmos': ['xncal'], 'pmos': ['xpcal']}, mirror=PD_MIRROR, channel=5, tallest=(1.0, 1.5),
                   nets={'clr': (None, 'c0', None), 'relb': (None, 'c1', None), 'cal': (None, 'c1', None),
                         'fn': (None, 'c2', None), 'fp': (None, 'c3', None), 'calb': ('n1', 'c4', 'p1'),
                         'short_a': ('n0', None, 'p1'), 'short_b': ('n0', None, 'p1'), 'long_a': ('n0', None, 'p0'),
                         'long_b': ('n0', None, 'p0'), 'op': ('n0', None, 'p0'), 'on': ('n0', None, 'p0'),
-                        'ksa': (None, None, 'p0'), 'ksb': (None, None, 'p0')},
+                        'hsa': (None, None, 'p2'), 'hsb': (None, None, 'p2'), 'kla': (None, None, 'p2'),
+                        'klb': (None, None, 'p2'), 'hla': (None, None, 'pb'), 'hlb': (None, None, 'pb')},
                   where=where)
     # the inputs change tracks on the axis, so that each sees both tracks over one half
     left = {'xnip', 'xpip1', 'xpip2', 'xpsp1', 'xpsp2', 'xpgp1', 'xpgp2'}
@@ -801,7 +801,7 @@ def draw_pd(pcells, variants):
         crossed[mate] = 'c0/r' if block.devices[mate][2] == 'ip' else 'c1/r'
     core = Row(block,
                n=['xnip', 'xncp', 'xnfp', '+0.03'],
-               p=[('xpip1', 'xpip2'), ('xpsp1', 'xpsp2', 'xprp'), 'xpcp', ('xpgp1', 'xpgp2'), 'xpfrp', 'xpfp'],
+               p=[('xpip1', 'xpip2'), 'xptrp', ('xpsp1', 'xpsp2', 'xprp'), 'xpcp', ('xpgp1', 'xpgp2'), 'xpfrp', 'xpfp'],
                mirror=PD_MIRROR, channel=4, tallest=(1.25, 1.0),
                nets={'in': (None, 'c0', None), 'ip': (None, 'c1', None), 'xn': ('n1', 'c2', 'p0'), 'xp': ('n1', 'c2', 'p0'),
                      'clrb': (None, 'c3', None), 'tp': ('n0', None, 'p0'), 'tn': ('n0', None, 'p0'),
@@ -998,6 +998,7 @@ def draw_stage(unit, blocks, pcells, kit):
         inverter_pins.append({pin: (x + (x0 + x1) / 2, middle + (y0 + y1) / 2) for pin, (x0, y0, x1, y1) in pins.items()})
         x += kit[kind].bounding_box()[1][0] - 0.24
     inv_end = x
+    riser, spine = snap(inverter_pins[0]['A'][0]), snap(inverter_pins[0]['Y'][0])
 
     def at(frame, net, level=None, index=0):
         return stage.access(frame, net, level)[index]
@@ -1097,11 +1098,11 @@ def draw_stage(unit, blocks, pcells, kit):
         cx = f_mux[p].at(6.9, 0)[0]
         path('clrb', (cx, clrb_y, 4), (cx, clrb_y, 5), (cx, -1.2, 5), (cx, -1.2, 3), (cx, clrb[2], 3), (cx, clrb[2], 2),
              (clrb[3] if p == 'a' else clrb[1], clrb[2], 2))
-        path('clrb', (X(-21.5), clrb_y, 4), (X(-21.5), clrb_y, 5), (X(-21.5), u2 + clear_local, 5), (X(-21.5), u2 + clear_local, 2))
-        path('clrb', (X(-21.5), top_rail - clear_local, 5), (X(-21.5), top_rail - clear_local, 2))
+        path('clrb', (X(spine), clrb_y, 4), (X(spine), clrb_y, 5), (X(spine), u2 + clear_local, 5), (X(spine), u2 + clear_local, 2))
+        path('clrb', (X(spine), top_rail - clear_local, 5), (X(spine), top_rail - clear_local, 2))
         path('clr', (4.4, -10.9, 4), (X(-20.0), -10.9, 4), (X(-20.0), -10.9, 5), (X(-20.0), u2, 5), (X(-20.0), u2, 2))
         path('clr', (X(-20.0), -10.9, 5), (X(-20.0), top_rail, 5), (X(-20.0), top_rail, 2))
-        path('clr', (X(-7.9), clr_y, 4), (X(-20.3), clr_y, 4))
+        path('clr', (X(-7.9), clr_y, 4), (X(riser), clr_y, 4))
 
         # supplies beside the MUX and the flag, and up to the trim
         edge = X(-flag.width / 2)
@@ -1117,7 +1118,7 @@ def draw_stage(unit, blocks, pcells, kit):
     for x in xs:
         path('clrb', (x, yy, 1), (x, yy, 2))
     top.rect(M2, min(xs) - 0.105, yy - 0.105, max(xs) + 0.105, yy + 0.105, 'clrb')
-    path('clrb', (xs[0], yy, 2), (xs[0], yy, 5), (xs[0], clrb_y, 5), (xs[0], clrb_y, 4), (-21.5, clrb_y, 4), (21.5, clrb_y, 4))
+    path('clrb', (xs[0], yy, 2), (xs[0], yy, 5), (xs[0], clrb_y, 5), (xs[0], clrb_y, 4), (-spine, clrb_y, 4))
     pd_clrb = at(f_pd, 'clrb')
     path('clrb', (xs[-1], yy, 2), (xs[-1], yy, 3), (xs[-1], pd_clrb[2], 3), (xs[-1], pd_clrb[2], 4), (-5.5, pd_clrb[2], 4),
          (-5.5, pd_clrb[2], 2))
@@ -1125,8 +1126,8 @@ def draw_stage(unit, blocks, pcells, kit):
     xa = [snap(p[0]) for p in a_pins]
     for x in xa[1:]:
         path('clr', (x, ay, 1), (x, ay, 2))
-    path('clr', (-20.3, clr_y, 4), (-20.3, clr_y, 5), (-20.3, ay, 5), (-20.3, ay, 1))
-    top.rect(M2, -20.3 - 0.105, ay - 0.105, max(xa) + 0.105, ay + 0.105, 'clr')
+    path('clr', (riser, clr_y, 4), (riser, clr_y, 5), (riser, ay, 5), (riser, ay, 1))
+    top.rect(M2, riser - 0.105, ay - 0.105, max(xa) + 0.105, ay + 0.105, 'clr')
     top.rect(M1, inv_end, middle - 0.22, -right, middle + 0.22, 'vss')
     stage.pin('vddc', 1, snap(inverter_pins[0]['VDD'][0]), snap(inverter_pins[0]['VDD'][1]))
 
@@ -1147,8 +1148,9 @@ def draw_stage(unit, blocks, pcells, kit):
     op, on = at(f_pd, 'op', 3), at(f_pd, 'on', 3)
     s_in, r_in = at(f_latch, 's'), at(f_latch, 'r')
     oy, ny = snap(middle - 0.375), snap(middle + 0.125)
-    path('op', (op[1], op[4], 3), (op[1], oy, 3), (op[1], oy, 4), (11.6, oy, 4), (11.6, oy, 3), (11.6, s_in[2], 3), (11.6, s_in[2], 2))
-    path('on', (on[1], on[4], 3), (on[1], ny, 3), (on[1], ny, 4), (15.0, ny, 4), (15.0, ny, 3), (15.0, r_in[2], 3), (15.0, r_in[2], 2))
+    sx, rx = snap(right + 1.005), snap(right + 4.405)
+    path('op', (op[1], op[4], 3), (op[1], oy, 3), (op[1], oy, 4), (sx, oy, 4), (sx, oy, 3), (sx, s_in[2], 3), (sx, s_in[2], 2))
+    path('on', (on[1], on[4], 3), (on[1], ny, 3), (on[1], ny, 4), (rx, ny, 4), (rx, ny, 3), (rx, r_in[2], 3), (rx, r_in[2], 2))
     qb = at(f_latch, 'qb', 3)
     pins = kit_pins(dff)
     d = pins['D']
