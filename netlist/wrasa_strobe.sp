@@ -5,19 +5,19 @@ Xboth bothb a6 b6 vdd vss sg13g2_nand2_1
 Xtwait twait bothb vdd vss sg13g2_buf_1
 Xtmo timeout twait vdd vss sg13g2_inv_2
 
-* fire = not(armed and (op or on or timeout) or hold and not late)
+* fire = not(enable and (op or on or timeout) or hold and not late), enable = armed and both stage-6 inputs high
 * the pulse holds itself until the delay line (late) has passed it, whatever the triggers do, and its loop
 * closes at hold, ahead of the clr driver's heavy load
 Xno fire op nt vss sg13_lv_nmos w=3.0u l=0.13u $ decision edge
 Xnn fire on nt vss sg13_lv_nmos w=3.0u l=0.13u $ same as op so both pd outputs see one load
 Xnt fire timeout nt vss sg13_lv_nmos w=2.0u l=0.13u
-Xna nt armed vss vss sg13_lv_nmos w=6.0u l=0.13u $ one clr a conversion
+Xna nt enable vss vss sg13_lv_nmos w=6.0u l=0.13u $ one clr a conversion
 Xnh fire hold nh vss sg13_lv_nmos w=1.5u l=0.13u
 Xnl nh lateb vss vss sg13_lv_nmos w=1.5u l=0.13u
 Xpo po op vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 Xpn pt on po vdd sg13_lv_pmos w=1.5u l=0.13u
 Xpt pe timeout pt vdd sg13_lv_pmos w=1.5u l=0.13u
-Xpa pe armed vdd vdd sg13_lv_pmos w=8.0u l=0.13u $ ends the pulse, with the two below
+Xpa pe enable vdd vdd sg13_lv_pmos w=5.0u l=0.13u $ ends the pulse, with the two below
 Xph fire hold pe vdd sg13_lv_pmos w=3.0u l=0.13u
 Xpl fire lateb pe vdd sg13_lv_pmos w=8.0u l=0.13u
 
@@ -37,17 +37,21 @@ Xnr nr rst_n vss vss sg13_lv_nmos w=40u l=0.13u
 Xw1 late hold vdd vss sg13g2_dlygate4sd1_1
 Xlateb lateb late vdd vss sg13g2_inv_1
 
-* rearm once the pulse has ended, both stage-6 inputs are low and the detector has reset
-* idle reads the inputs rather than the timeout, whose fall comes two gates later; it leaves the pulse out,
-* so a clear whose triggers fell early re-arms one gate after it ends
-Xpi1 i1 a6 vdd vdd sg13_lv_pmos w=3u l=0.13u
-Xpi2 i2 b6 i1 vdd sg13_lv_pmos w=3u l=0.13u
-Xpi3 i3 on i2 vdd sg13_lv_pmos w=3u l=0.13u
-Xpi4 idle op i3 vdd sg13_lv_pmos w=3u l=0.13u $ op and on fall last, nearest the output
+* rearm once the pulse has ended and both stage-6 inputs are low
+* a trigger counts only while both inputs are high, so the detector's outputs may still be resetting when the
+* strobe re-arms; both inputs rise again only in the next conversion, long after the detector has reset
+Xpi1 i1 a6 vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xpi2 idle b6 i1 vdd sg13_lv_pmos w=2u l=0.13u
 Xni1 idle a6 vss vss sg13_lv_nmos w=0.4u l=0.13u
 Xni2 idle b6 vss vss sg13_lv_nmos w=0.4u l=0.13u
-Xni3 idle on vss vss sg13_lv_nmos w=0.4u l=0.13u
-Xni4 idle op vss vss sg13_lv_nmos w=0.4u l=0.13u
+Xpe1 enb armed vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xpe2 enb a6 vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xpe3 enb b6 vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xne1 enb b6 ne1 vss sg13_lv_nmos w=3u l=0.13u $ the later input nearest the output
+Xne2 ne1 a6 ne2 vss sg13_lv_nmos w=3u l=0.13u
+Xne3 ne2 armed vss vss sg13_lv_nmos w=3u l=0.13u
+Xpen enable enb vdd vdd sg13_lv_pmos w=6u l=0.13u
+Xnen enable enb vss vss sg13_lv_nmos w=2u l=0.13u
 
 * arming latch, reset by the pulse, set once idle
 Xpb1 ab1 armed vdd vdd sg13_lv_pmos w=2u l=0.13u

@@ -115,7 +115,7 @@ def ideal_paths(probes, step, edge_a, edge_b, unit, clear, time):
 def synthetic(frames, lsb, vdd=1.2, offset_codes=None, drop_dclk=None, swap_bits=False, flags=None):
     """A transient that a converter of exactly this LSB would give: raw bit k settles 0.1 ns earlier than bit k + 1,
     the last one 0.3 ns before dclk, and a flag set in a conversion falls 80 ps after its dclk."""
-    time = np.arange(0, frames[-1].centre + 3.2e-9, 2e-12)
+    time = np.arange(0, frames[-1].centre + 4.5e-9, 2e-12)
     names = ["v(in_a)", "v(in_b)", "v(dclk)", "v(xdut.clr)"] + [f"v(xdut.{node})" for node in convert.REARM]
     names += [f"v(xdut.{name})" for name in convert.FLOP_INPUTS + convert.SAMPLED_FLAGS]
     wave = {name: np.zeros_like(time) for name in names}
@@ -225,10 +225,10 @@ def test_an_output_not_valid_at_its_time_fails_that_conversion():
     columns = synthetic(frames, lsb)
     columns["v(xdut.g2)"][:] = 0.6
     dclk = frames[0].centre + 0.5 * frames[0].delta_ps * 1e-12 + 1.7e-9
-    late = (columns["time"] > dclk + 0.5e-9) & (columns["time"] < dclk + 0.7e-9)
+    late = (columns["time"] > dclk + convert.CODE_READ - 0.1e-9) & (columns["time"] < dclk + convert.CODE_READ + 0.1e-9)
     columns["v(d3)"][late] = 0.55
     charges = convert.analyse(columns, frames, 1.2, counted=len(frames))
-    assert all(frame.status.startswith("not valid 0.6 ns after dclk") for frame in frames)
+    assert all(frame.status.startswith(f"not valid {convert.CODE_READ * 1e9:.1f} ns after dclk") for frame in frames)
     assert "d3" in frames[0].status and "g2" in frames[1].status
     assert convert.code_error(frames) == (64, len(frames))
     with pytest.raises(MeasureError):

@@ -10,8 +10,8 @@ DRAWN = 3
 # wiring of the drawn stage 3 in fF, each net's extracted capacitance with both paths averaged
 # (signoff extract signoff/wrasa_stage3.toml wrasa_stage3); the clear spine scales with the unit count,
 # and out adds 5 fF of route to the next stage
-STAGE3_WIRING = {"clrb": 50.6, "op": 5.4, "in": 11.0, "ref": 4.7, "long": 5.1, "tap": 4.8, "long_select": 3.9,
-                 "short_select": 6.9, "flagb": 6.4, "flag": 4.2, "q": 2.5, "out": 6.2}
+STAGE3_WIRING = {"clrb": 49.8, "op": 5.8, "in": 11.6, "ref": 4.7, "long": 5.1, "tap": 4.7, "long_select": 4.0,
+                 "short_select": 6.7, "flagb": 7.4, "flag": 4.2, "q": 2.5, "out": 6.2}
 OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parents[1] / 'netlist'
 
 
@@ -108,6 +108,7 @@ def stage6():
     return '\n'.join(L) + '\n'
 
 
-for k in range(1, 6):
-    (OUT / f'wrasa_stage{k}.sp').write_text(stage(k))
-(OUT / 'wrasa_stage6.sp').write_text(stage6())
+if __name__ == "__main__":
+    for k in range(1, 6):
+        (OUT / f'wrasa_stage{k}.sp').write_text(stage(k))
+    (OUT / 'wrasa_stage6.sp').write_text(stage6())

@@ -15,8 +15,9 @@ PERIOD = 4e-9
 EDGE = 50e-12
 INPUT_FALL = 2e-9
 
-# the code is valid this long after dclk
-CODE_READ = 0.6e-9
+# the code is valid this long after dclk; the priority correction after the flip-flops takes up to 0.7 ns at tt
+# when several registered flags change together
+CODE_READ = 1.2e-9
 HALF_SPAN = 1.5e-9
 STAGES = [f"wrasa_stage{k}" for k in range(1, 7)]
 TRIM_CODE = 4
