@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reading and by hand calculation from the
 kit's Liberty tables and one measured inverter chain. No circuit was simulated in that review. A
-second reading of the plan added cases S1 to S3. Each finding below gives the failing case, its
+second reading of the plan added cases S1 to S3, and the reviews of the landed decision loop and of its
+revision added G1 to G11 and H1 to H4. Each finding below gives the failing case, its
 severity, the fix taken into the plan, and the test or run of this project that covers it.
 
 .. list-table::
@@ -21,8 +22,8 @@ severity, the fix taken into the plan, and the test or run of this project that 
      - blocker
      - One-shot conversions. Fronts hold a level until the converter-wide ``clr``, each PD keeps
        its decision while both inputs are high, and each MUX holds its output.
-     - ``convert`` intervals at +/-0.5, +/-5.5 and +/-31.5 LSB of the corner's own LSB; the bench
-       fails on a conversion without exactly one ``dclk`` edge.
+     - ``convert`` codes 31, 32 (+/-0.5 LSB), 0 and 63 (+/-31.5 LSB) and +/-33 LSB at the corner's own
+       LSB; a conversion without exactly one ``dclk`` edge counts as a whole range wrong.
    * - R2
      - A balanced two-inverter unit cannot reach 40 ps, and a unit skewed for its rising edge
        grows a return-to-zero pulse by over 1 ns along 46 units at ss.
@@ -278,10 +279,9 @@ measured figures. Findings F come from the reading of the first cut, D from that
    * - D3
      - Nothing backed the clear line of the budget; the first cut's PD reset took 4.9 units at ss.
      - major
-     - Clear line of 4.5 units split into block targets; local clear drivers on their own branch
-       for the heavy ``clrb``. The strobe holds ``clr`` until stage 6 has reset, because a MUX
-       whose foot opened while its select and leg were still high fired again on the drawn wiring.
-     - ``pdtrim`` ``pd_reset_u``; ``convert`` prints ``clr``, idle and re-arming in the
+     - ``clr`` pulls the selects, front outputs and leg ends low through devices of its own and is a
+       pulse of fixed width (G3), so the clear no longer waits for a detector to reset.
+     - ``pdtrim`` ``pd_reset_ps``; ``convert`` prints ``clr``, idle and re-arming in the
        slowest conversion's timeline, and its ``unconverted`` count shows a second ``clr``;
        ``calmode``'s second conversion passes stage 1 only after a full clear.
    * - D4
@@ -302,3 +302,101 @@ measured figures. Findings F come from the reading of the first cut, D from that
        runs ``convert``, ``lsb`` and ``decision`` on the extracted unit and stage 3, with the other
        stages' wire loads taken from stage 3's extraction; ``convert`` prints each stage's step
        (row ``step_error``).
+   * - G1
+     - ``code_typ`` was met in the first landing and then moved to the pending list when the held
+       clear lost 8 of 21 conversions at tt.
+     - blocker
+     - The row is out of the pending list and met again at tt.
+     - ``convert`` at tt in CI (row ``code_typ``), with no lost or late conversion.
+   * - G2
+     - The flags were cleared by ``clr`` before ``dclk``, so the flip-flops took uncorrected bits,
+       and 0.01 ps below PD1's balance read 33 at ss.
+     - blocker
+     - Flags hold until ``dclk`` has sampled them and clear while it is high; eleven flip-flops
+       take the raw bits and flags and the correction follows them.
+     - ``convert`` times every flip-flop input against ``dclk`` (row ``flop_setup``) and prints
+       each conversion's sampled flags; row ``balance_codes``.
+   * - G3
+     - The clear waited for each detector to reset through its inputs, so ``clr`` was held about 30
+       units and the output clears fought their PMOS throughout.
+     - major
+     - ``clr`` pulls the selects, front outputs and leg ends low directly and is a pulse of fixed
+       width; ``clrb`` restores the detector's core, filter and trim nodes and the MUX's dynamic
+       node; the MUX lost its foot.
+     - ``convert`` prints ``clr``, idle and re-armed in the slowest conversion's timeline;
+       ``unit_chain`` times the unit's clear from the strobe's pulse.
+   * - G4
+     - The power figure was taken over a list in which conversions were lost.
+     - major
+     - ``power_mw`` is printed only when every conversion of a list converted, with the charge a
+       conversion by supply.
+     - ``convert`` at tt (row ``power``), tested with a lost conversion in
+       ``tests/test_convert.py``.
+   * - G5
+     - The LSB fitted to the codes exceeded 65 ps at the slow corners and stage 1 stepped 17.43 LSB
+       at ss_cold.
+     - major
+     - Each stage's step is measured in conversions that converted and held to its weight.
+     - ``convert`` row ``step_error`` at every corner.
+   * - G6
+     - ``decision`` measured in its own LSB, 18 to 24 % off the ``lsb`` deck's.
+     - major
+     - ``decision`` takes the corner's LSB from the ``lsb`` deck and prints it.
+     - ``decision`` prints ``lsb_ps``.
+   * - G7
+     - ``lsb_extracted`` was open only because the stage-3 configuration listed undrawn blocks as
+       cells.
+     - moderate
+     - Only the drawn cells are cells; the stage reaches LVS through its own list of schematic
+       files and the ``lsb`` deck includes the undrawn neighbours.
+     - ``signoff run signoff/wrasa_stage3.toml`` (SIGNOFF PASS).
+   * - G8
+     - Benches drove blocks with typed-in clears, ideal switches and light loads.
+     - moderate
+     - Clears come from the strobe and the stages' own drivers, loads from the extracted stage 3.
+     - ``unit_chain``, ``pdtrim`` and ``decision`` decks; ``tests/test_decks.py`` checks every
+       instance against its cell's ports.
+   * - G9
+     - Power-up was handled in the benches: a front could start a conversion of its own.
+     - moderate
+     - ``rst_n`` holds ``clr``, which disarms the fronts and clears the flags.
+     - ``convert`` starts its first conversion 1 ns after ``rst_n`` rises and counts its code.
+   * - G10
+     - Documents cited intervals and folders that no longer existed.
+     - moderate
+     - Every row of this table names a test that runs now, and the README's figures name their run.
+     - Reading at the next review.
+   * - G11
+     - With the probes' figures the cycle is 4.48 ns at ss; 4 ns needs 3.7 units a stage.
+     - major
+     - None within the specification's architecture and LSB window; three recorded attempts on the
+       new loop.
+     - ``convert`` at ss and ss_cold with the slowest timeline; ``doc/failures.rst``, attempts 5 to
+       7.
+   * - H1
+     - The falling selects during the clear would set every flag at every conversion.
+     - blocker
+     - A flag sets only while ``clr`` is low, taking ``clr`` from the same net as the select
+       clears, and ``clr`` or ``dclk`` blocks its release of the short selects.
+     - ``convert`` prints the sampled flags at bin centres; ``calmode`` row ``cal_flag``.
+   * - H2
+     - With the correction ahead of the flip-flops a late PD1 reached ``d5`` directly and ``d0``
+       five gates later, reading up to 31 LSB off.
+     - major
+     - The raw bits and flags are registered and the correction follows the flip-flops, so a late
+       detector reaches one flip-flop only.
+     - ``convert`` conversions 0.001 and 0.01 ps either side of PD1's balance (row
+       ``balance_codes``). The swept-latch deck is not built.
+   * - H3
+     - A clear device on every unit's output pushes the extracted unit past 65 ps at ss.
+     - major
+     - Interior units keep their middle-node clear; only the leg ends get a clear device, equal on
+       both legs.
+     - ``lsb_unit`` and ``lsb_extracted`` at ss.
+   * - H4
+     - Leaving calibration with an input high armed the other branch onto it and started a
+       conversion.
+     - minor
+     - A change of ``cal`` disarms both fronts as ``clr`` does.
+     - Not covered yet: ``calmode`` does not leave calibration with an input high
+       (``signoff/pending``).

@@ -222,6 +222,43 @@ Analysis
    reached 2.0 units to the filter output with no trim, reset paths or select gate. Meeting N_ref
    = 3 needs the trim off the timed node and a select gate merged into the filter.
 
+Attempt 5: direct clear, N_ref = 5
+   ``clr`` became a pulse that pulls the selects, the front outputs and the leg ends low through
+   devices of its own, the detector's core, filter and trim nodes restore on ``clrb``, the MUX lost
+   its foot, the flags hold through ``dclk`` and eleven flip-flops take the raw bits and flags. A
+   two-conversion deck at ss (+33 LSB then code 0, design-time testbench on the schematic stages with
+   the landed stage-3 wire loads, 64 ps LSB) ran the +33 LSB conversion in 7.67 ns and lost the next
+   one. Timeline from its earlier edge, in units of 64 ps against the plan's table: later edge 33.0
+   (32), fronts 34.9 (33.3), stages 1 to 5 at 43.8, 52.7, 61.5, 70.4 and 79.0 (8.9 units a stage
+   against 5.2), stage-6 decision 82.4, ``clr`` 89.5 (7.1 units after the decision against 1.3),
+   ``dclk`` 97.3, idle 97.7, re-armed 119.9, because the next frame's inputs came before the fronts
+   had re-armed and held them until they fell.
+
+Attempt 6: N_ref = 4, a tapered clear driver and the compact stage-3 wiring
+   The strobe drives ``clr`` through three custom stages, its pulse loop closes ahead of the heavy
+   driver, the arming latch is custom, and every stage carries the compact stage 3's extracted
+   wiring. The same deck at ss read 6.31 ns: later edge 33.0, fronts 34.7, stages at 42.6, 50.4,
+   58.2, 66.1 and 73.8 (7.8 units a stage), stage-6 decision 77.0, ``clr`` 84.8 (7.8 units),
+   ``dclk`` 93.5, idle 93.5, re-armed 98.7 (13.9 units after ``clr`` against 7). At tt the same
+   design took 4.00 ns.
+
+Attempt 7: the strobe arms on the stage-6 inputs
+   A trigger counts only while both stage-6 inputs are high, so the strobe re-arms once they fall
+   instead of waiting for the stage-6 detector to reset through them. The CI run of this commit gives
+   the figures at ss and ss_cold (``results/ci-2026-12-23.md``).
+
+Analysis of attempts 5 to 7
+   At ss the interval alone takes 33 units of the frame's 62.5, so 4 ns leaves 29.5 units for the
+   fronts, five stages, the stage-6 decision, the clear and the re-arming. A stage takes 7.8 units
+   with N_ref = 4 (4 units of reference delay, about 2.8 units of MUX into 11.6 fF of stage input
+   wiring and a detector, and the first unit slowed by the MUX edge), so the stages alone need 39
+   units. The detector's select at 1 LSB takes 3.5 to 4.4 units at tt and up to 4.6 at ss_cold,
+   which keeps N_ref at 4: at N_ref = 3, stage 3's flag set at 1 LSB in the ``lsb`` deck at tt
+   (1.3 V) and its step fell to 33.2 ps. A conversion at ss also spends about 8 units between the
+   stage-6 decision and ``clr``, because kit-speed gates must drive about 400 fF of clear gates, and
+   the clear then needs the leg ends and interior units to fall through their middle nodes after
+   ``clrb``. The row stays out of reach at ss and ss_cold.
+
 Stage steps above their weights
    Cause: with N_ref = 5 on the schematic, stage 3's step reads 41.0 ps a unit against a 37.8 ps
    unit at tt (``signoff sim signoff/wrasa_stage3.toml lsb``). The long leg carries the fold wire
@@ -398,3 +435,52 @@ Regeneration constant without its second residue in the cold
    --corner ss,ss_cold`` on commit 4061f7d).
    Fix: the 1 ps residue is back. ``signoff sim signoff/wrasa.toml decision --corner ss_cold``
    then read tau 178 and 177 ps for PD1 and PD3.
+
+Direct clear
+------------
+
+Strobe too slow into the direct clear's load
+   Cause: the direct clear puts about 400 fF of gates on ``clr`` (select clears, flag gates, leg-end
+   devices, every stage's ``clrb`` drivers), so a 12 um / 6 um driver one stage from the firing
+   node raised ``clr`` 206 to 231 ps after the stage-6 decision, and kit buffers in front of it did
+   no better (``convert`` design-time runs at tt).
+   Fix: a custom three-stage driver with the reset folded into the last stage. The decision to
+   ``clr`` is still about 300 ps at tt, listed in ``signoff/pending``.
+
+Pulse held by a delay gate and a deep pull-up
+   Cause: the pulse ended through a delay gate on ``clr`` and a pull-up of three PMOS in series on the
+   firing node, so ``clr`` lasted 913 ps at tt and the next conversion's edges came while it was
+   high.
+   Fix: the loop closes on the driver's first stage, the pull-up is two wide devices, and a single
+   delay gate sets the width, about 300 ps at tt.
+
+Selects held up through the clear
+   Cause: the select clear devices fought the decision pull-ups until the restored filter node turned
+   them off, so the selects fell 200 to 260 ps after ``clr``.
+   Fix: each select's pull-ups sit under a header cut by ``clr``. The calibration pull-up is left
+   outside the header, because a series device of its size moved ``cal_shift`` to 0.023 LSB
+   (``calmode`` at tt on the first version of the block).
+
+Leg ends cleared only after the units' middle nodes
+   Cause: a leg-end clear device cannot pull the output low while the unit's 1.6 um output PMOS is
+   still on, so the leg ends fall about 90 ps after ``clrb`` rather than within 1.5 units of ``clr``.
+   Fix: none taken. The pulse covers it, and the devices still equalise the two legs' ends.
+
+Corrected code not valid 0.6 ns after dclk
+   Cause: the correction chain after the flip-flops settled up to 870 ps after ``dclk`` when a flag
+   changed, and the priority tree that replaced it up to 660 ps when two registered flags changed
+   together (``convert`` design-time runs at tt), so codes read at 0.6 ns came out 2 LSB off.
+   Fix: ``convert`` reads the code 1.2 ns after ``dclk``, and the datasheet states that time.
+
+Re-arming waited for the stage-6 detector's reset
+   Cause: the strobe re-armed only once the stage-6 detector's outputs had fallen, which happens
+   after its inputs have fallen and its core has recharged, about 340 ps after ``clr``.
+   Fix: a trigger counts only while both stage-6 inputs are high, and the strobe re-arms once they
+   are low.
+
+N_ref = 3 with the present detector
+   Cause: with N_ref = 3 the short leg reaches its MUX before the detector's select at 1 LSB, so the
+   ``lsb`` deck's stage 3 set its flag (1.3 V) and read 33.2 ps at tt (design-time deck on the
+   schematic stages).
+   Fix: N_ref = 4, at which the same deck kept the flag below 0.16 V at all four corners. A faster
+   detector, which N_ref = 3 needs, is not built.

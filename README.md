@@ -18,13 +18,15 @@ cal_edge └ front_b ─┘    │ q, flag   │ q, flag  │ q, flag  │ q, fl
  trim1..trim6 (3 bits each) ─► each PD's trim array
 ```
 
-Each of stages 1 to 5 holds, for each path, a reference chain of N_ref = 5 units (the last a tap
+Each of stages 1 to 5 holds, for each path, a reference chain of N_ref = 4 units (the last a tap
 unit), a long leg of 2^(5-k) units and a dynamic 2:1 MUX. Its phase detector (PD) sends the
 leading path through the long leg and the lagging path through the short one, so the interval
 shrinks by 2^(5-k) LSB and the decision is one bit of the code. A PD that has not decided when
 both short legs have arrived sets its stage's flag, which releases the waiting MUX, and the code
-is corrected below the highest flagged stage. Conversions are one-shot: every node rises once,
-and the strobe clears the whole converter after stage 6 has decided.
+is corrected below the highest flagged stage, after the eleven flip-flops that take the raw bits
+and flags. Conversions are one-shot: every node rises once, and after stage 6 has decided the strobe
+clears the whole converter with a pulse of fixed width that pulls the selects, the front outputs and
+the leg ends low directly.
 
 ## Results
 
@@ -66,12 +68,14 @@ and GNU make.
 
 Set up, draw the layout and run the converter at the typical corner, then the tests:
 
-    python3 -m pip install -r requirements.txt && make layout && make typ
+    python3 -m pip install -r requirements.txt
+    make layout
+    make typ
     make test
 
 | Target | What it runs |
 | --- | --- |
-| `make layout` | Draws `wrasa_unit` and `wrasa_stage3` into `build/gds/`; `python3 tools/layout.py --trim` searches the leg-end trim lengths by extraction and prints them for the script |
+| `make layout` | Draws `wrasa_unit` and `wrasa_stage3` into `build/gds/` |
 | `make typ` | The whole converter at tt, printing each code beside its ideal code |
 | `make corners` | `convert` and `lsb` at tt, ss, ss_cold and ff side by side (`-j4`), recorded in `results/corners/` |
 | `make mc` | `pdtrim` and `unit_chain` with `SAMPLES` mismatch samples a corner, recorded in `results/mc/` |
