@@ -13,10 +13,11 @@ from .measure import read_wrdata
 
 
 def transfer(folder, corner, vdd, out):
+    # the first list holds the code conversions; the second needs PD1's balance, which only the bench's log keeps
     lsb = convert.parse_lsb((Path(folder) / "lsb.log").read_text())
-    frames = convert.plan_frames(lsb)
-    columns = read_wrdata(Path(folder) / "convert.dat", ["v(dclk)"])
-    convert.analyse(columns, frames, vdd, corner)
+    frames = convert.plan_frames(lsb, convert.PARTS[0])
+    columns = read_wrdata(Path(folder) / "part1" / "convert.dat", convert.saved_vectors())
+    convert.analyse(columns, frames, vdd)
     shown = [frame for frame in frames if not frame.silent_b and convert.in_range(frame)]
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
     axes.plot([frame.delta_ps for frame in shown], [frame.ideal for frame in shown], "s", mfc="none", color="0.5", label="ideal")
@@ -32,7 +33,7 @@ def transfer(folder, corner, vdd, out):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="run folder of the convert bench (holds lsb.log and convert.dat)")
+    parser.add_argument("folder", help="run folder of the convert bench (holds lsb.log and part1/convert.dat)")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--out", default="doc/transfer_tt.png")
