@@ -14,7 +14,7 @@ Operation
 A conversion is one-shot. Each front passes the rising edge of its input (or of ``cal_edge`` in
 calibration) and then holds its output high until the converter-wide clear ``clr``, so every node
 behind it rises once and holds. Stage k (1 to 5) delays each path by a reference chain of
-N_ref = 5 units, of which the last is a tap unit, and then either passes the tap's short leg or
+N_ref = 4 units, of which the last is a tap unit, and then either passes the tap's short leg or
 the long leg of 2^(5-k) further units through a dynamic 2:1 MUX. The phase detector (PD) at the
 stage's inputs sends the leading path through its long leg and the lagging path through its short
 leg, so the interval shrinks by 2^(5-k) LSB and the PD's SR latch holds one bit. Stage 6 is a PD
@@ -24,25 +24,33 @@ Each PD drives its two paths' selects through select gates: long = decision and 
 short = decision or ``cal`` or the stage's late-decision flag. The reference chain hides the PD's
 decision at 1 LSB behind the lagging edge's own travel. An interval nearer the PD's threshold
 takes longer, as the decision time grows with the logarithm of the inverse interval, so each of
-stages 1 to 5 flags a late decision. The flag is set when both short legs are high and neither
-short select is. It raises both short selects, so the waiting MUX passes its short leg and the
-conversion goes on within its period. The flags are captured with the bits, and kit gates ahead of
-the output flip-flops force every bit below the highest flagged stage to the complement of that
-stage's bit. For a residue within 1 LSB of a threshold this gives the ideal code once the PD has
-resolved, whatever the later stages did.
+stages 1 to 5 flags a late decision. The flag is set when both short legs are high, neither short
+select is and ``clr`` is low. It raises both short selects, so the waiting MUX passes its short
+leg and the conversion goes on within its period. The flag holds until ``dclk`` has sampled it and
+is cleared while ``dclk`` is high.
 
-Once stage 6 has decided, or a timeout after both its inputs are high has passed, the strobe
-raises ``clr``. It resets the fronts, every unit and every MUX in parallel through each stage's
-local clear drivers, and each PD resets once its inputs are low. ``dclk`` follows ``clr``
-through a kit delay gate, so that the stage-6 latch and the correction gates settle within the
-flip-flops' setup time, and the six flip-flops capture ``d5`` (stage 1) to ``d0`` (stage 6). The
-fronts and the strobe re-arm once ``clr`` has ended, every PD output is low and both selected
-inputs are low, so an edge that arrives before then starts no conversion.
+Once stage 6 has decided while both its inputs are high, or a timeout after both are high has
+passed, the strobe fires a ``clr`` pulse of fixed width, set by a kit delay gate in the strobe's
+own loop. ``clr`` pulls every select, the fronts' outputs and the last unit of every leg low
+through devices of its own, and cuts the selects' pull-ups. Each stage's ``clrb`` drivers restore
+the PD's core, filter and trim nodes, each MUX's dynamic node and every unit's middle node, so
+the MUX outputs and the units fall in parallel. The SR latches are not cleared. ``dclk`` follows
+``clr`` through a kit delay gate, and eleven flip-flops take the six raw bits and the five flags.
+The correction after them forces every bit below the highest flagged stage to the complement of
+that stage's bit, which for a residue within 1 LSB of a threshold gives the ideal code once the PD
+has resolved, whatever the later stages did. The strobe re-arms once the pulse has ended and both
+stage-6 inputs are low, and the fronts once ``clr`` has ended and both selected inputs are low.
+
+While ``rst_n`` is low, ``clr`` and ``dclk`` are held high, so the fronts are disarmed, the flags
+are clear and no bistable node starts a conversion of its own. A change of ``cal`` disarms both
+fronts as ``clr`` does, so leaving calibration with an input high starts no conversion.
 
 In calibration (``cal`` high) both fronts take ``cal_edge``, every short select is forced high and
 every long select low, so both paths pass the same short-leg devices that a conversion uses, no
 flag is set, and the outputs carry each PD's own decision. A search then sets each PD's 3-bit
-trim code until its decisions on a zero interval split evenly.
+trim code until its decisions on a zero interval split evenly. The short selects' calibration
+pull-ups are not cut by ``clr``, so in calibration the selects stay high through the clear while
+the legs are cleared directly.
 
 The unit is two inverters skewed for a fast rising edge: a strong NMOS pulls the middle node down
 and a wide PMOS raises the output. A falling edge never travels down a chain. The clear raises the
@@ -115,10 +123,10 @@ Ports
        detector that makes ``d[i]``, so ``trim6`` (stage 6, ``d0``) is ``trim[2:0]``.
    * - ``rst_n``
      - in
-     - Clears the output flip-flops
+     - Low: clears the flip-flops and the flags, disarms the fronts and holds ``clr``
    * - ``d0`` to ``d5``, ``dclk``
      - out
-     - Corrected code, valid 0.4 ns after the rising edge of ``dclk`` (one edge a conversion)
+     - Corrected code, valid 1.2 ns after the rising edge of ``dclk`` (one edge a conversion)
    * - ``vdd``, ``vddl``, ``vddc``, ``vddp``
      - supply
      - 1.08 to 1.32 V, joined outside the converter: ``vdd`` for the PDs, select gates, flags,
@@ -140,59 +148,57 @@ Blocks
    * - ``wrasa_unit``
      - Skewed two-inverter delay unit with an NMOS foot and a clear PMOS on the middle node
    * - ``wrasa_pd``
-     - Latch-free arbiter with its reset paths, a threshold filter on each side, and the select
-       gates of both paths. Each input device's drain carries the trim array and sources the
-       cross-coupled core.
+     - Latch-free arbiter with a threshold filter on each side and the select gates of both paths.
+       Each input device's drain carries the trim array and sources the cross-coupled core. ``clrb``
+       restores the core, filter and trim nodes, ``clr`` pulls the selects low and cuts their
+       decision and flag pull-ups.
    * - ``wrasa_trim``
      - 3-bit binary-weighted MOS capacitor array steered between the PD's trim nodes, with the
        same total load at every code
    * - ``wrasa_mux``
-     - Dynamic 2:1 MUX: a precharged node, two branches of an input device under its select
-       device, precharge pairs on the input drains, a clear PMOS on the dynamic node, a clear
-       NMOS on the output and a foot opened by the clear
+     - Dynamic 2:1 MUX: a node precharged by ``clrb``, two branches of an input device under its
+       select device, precharge pairs on the input drains, and an output inverter whose pull-down
+       clears the output once the node is up. No foot.
    * - ``wrasa_flag``
-     - Late-decision flag: a precharged node discharged through both short legs once neither
-       short select is high, held until the clear
+     - Late-decision flag: a node discharged through both short legs while neither short select is
+       high and ``clr`` is low, held through ``dclk``, and a release of the short selects blocked
+       while ``clr`` or ``dclk`` is high
    * - ``wrasa_latch``
      - Ratioed SR latch, set by ``op`` and reset by ``on``, equal load on both
    * - ``wrasa_front``
-     - Input selector, edge capture held until ``clr``, re-armed once both selected inputs are low
+     - Input selector, edge capture held until ``clr``, re-armed once both selected inputs are low;
+       a change of ``cal`` disarms it
    * - ``wrasa_strobe``
-     - ``clr`` after the stage-6 decision or a timeout, ``dclk`` after ``clr`` and a kit delay gate
+     - ``clr`` pulse of fixed width after the stage-6 decision or a timeout, held while ``rst_n`` is
+       low; ``dclk`` after ``clr`` and a kit delay gate
    * - ``wrasa_stage1`` to ``5``
      - PD, trim, latch, flag and a dummy flag on the long legs, two reference chains of N_ref - 1
-       units, a tap unit on each short leg, a long leg of 2^(5-k) + 1 units on each path, two
-       MUXes and local clear drivers sized by unit count. Generated by ``tools/stages.py``.
+       units, a tap unit on each short leg, a long leg of 2^(5-k) + 1 units on each path, a clear
+       device on each leg end, two MUXes and ``clrb`` drivers sized by unit count. Generated by
+       ``tools/stages.py``.
    * - ``wrasa_stage6``
      - PD, trim, latch, and dummy MUX and flag loads so that every PD sees the same load
    * - ``wrasa_tdc``
-     - Two fronts, six stages, strobe, correction gates and six ``sg13g2_dfrbpq_1``
+     - Two fronts, six stages, strobe, eleven ``sg13g2_dfrbpq_1`` (six raw bits, five flags) and the
+       priority correction after them
 
 Changes from the plan
 ---------------------
 
-* N_ref is 5 units, not 3. The PD's lagging short select comes 4.1 to 4.9 units after the later
-  input at 1 LSB (``pdtrim`` in the CI run recorded in ``results/ci-2026-12-22-held-clear.md``), against the 2.5 units that N_ref = 3 needs, and 5 is the smallest
-  count that keeps it ahead of the lagging short leg at every corner.
-* The correction gates sit ahead of the output flip-flops, between the PD latches and the flags
-  and the flip-flops' D inputs, so the six flip-flops capture the corrected code directly. The
-  plan's extra flag flip-flops are not needed, and only the stage-6 path (latch, one
-  ``sg13g2_mux2_1``) lies between the last decision and ``dclk``.
-* ``dclk`` follows ``clr`` through ``sg13g2_dlygate4sd2_1`` and a buffer. With two buffers it came
-  69.5 ps after the stage-6 bit had settled at tt (``make corners`` of 2026-12-22 on the schematic),
-  43 ps short of the flip-flop's 112.5 ps setup time, and with ``sg13g2_dlygate4sd1_1`` it was still
-  11 ps short at ss_cold on the drawn wiring.
-* The strobe holds ``clr`` until both stage-6 outputs and its timeout have fallen. A clear that
-  ended on the strobe's own arming loop, after about 230 ps, let a MUX fire again when its foot
-  opened while its select and short leg were still high, because the PDs reset 8 to 12 units after
-  their inputs fall. Stage 6 carries the other stages' select wire, so its PD resets with theirs.
-* The short selects' calibration pull-ups are 6 um wide. At 0.3 um the MUX's own coupling pulled
-  the select of the undecided side down while the PD's decision device held the other, so in
-  calibration the decided side's MUX ran 7 ps faster and a half-LSB interval left stage 1
-  compressed by about 40 %. The wider device costs about 7 ps on the select's rising edge at tt
-  (``pdtrim --samples 0`` and ``calmode`` on the schematic at tt, ``doc/failures.rst``).
-* The MUX keeps a 3 um foot under both branches, because without it the dynamic node could not be
-  cleared at ss while a leg and its select were still high.
+* N_ref is 4 units, not 3. The PD's lagging short select comes about 3.5 to 4.4 units after the
+  later input at 1 LSB at tt, so at N_ref = 3 the short leg arrives first: the ``lsb`` deck's stage 3
+  then set its flag at 1 LSB and its step fell from 38.8 to 33.2 ps at tt (design-time decks on the
+  schematic, ``doc/failures.rst``). At N_ref = 4 the same deck kept the flag below 0.16 V at all four
+  corners.
+* ``clr`` is about 7 units wide at tt, not 4.5, and comes about 7 units after the stage-6 decision,
+  not 1.3. The direct clear puts about 400 fF of gates on ``clr``, and kit-speed gates need three
+  stages to drive it. The width is set by ``sg13g2_dlygate4sd1_1`` in the strobe's loop, so that the
+  leg ends, which fall only after their unit's middle node has risen, and the stage-6 detector's
+  restore finish inside the pulse.
+* The short selects' calibration pull-ups stay outside the ``clr`` header. With a series device of
+  their size under ``clr``, ``cal_shift_lsb`` rose to 0.023 at tt.
+* The corrected code is valid 1.2 ns after ``dclk``, not 0.6 ns. With two registered flags changing
+  together, the priority correction settled 0.66 ns after ``dclk`` at tt.
 
 Changes from the 40 nm design
 -----------------------------
@@ -204,6 +210,9 @@ Changes from the 40 nm design
   within 4 ns at the slow corner.
 * The select lines pass through select gates at the PD in both modes, so calibration forces the
   selects themselves and passes the devices that conversions use.
+* ``clr`` clears the selects, the front outputs and the leg ends through devices of its own and is
+  a pulse of fixed width, so the clear does not wait for a PD to reset through its inputs.
+* The raw bits and the flags are registered, and the correction follows the flip-flops.
 * A late decision is flagged and corrected, as metastability detectors do in asynchronous SAR
   ADCs. The 40 nm design leaves PD metastability to further work.
 
@@ -213,8 +222,8 @@ Simulation
 Every bench runs through ``signoff`` with the kit's corner libraries, ``method=gear`` and
 ``reltol=1e-4`` at the default time step. Netlists carry no junction areas, because the kit's
 sg13_lv subcircuits compute them when ``as`` is 0. The converter bench ramps its supplies from
-zero, so that every hold latch settles to a rail, and starts its edges after the one spurious
-conversion that a front's held output can start at power-up. It drives ``in_a`` and ``in_b``
+zero with ``rst_n`` low, which holds the converter cleared, and starts its first conversion 1 ns
+after ``rst_n`` rises. It drives ``in_a`` and ``in_b``
 through 50 ohm with 50 ps edges at bin centres of the LSB that it first measures with the ``lsb``
 deck at that corner. The drawn cells are simulated from Magic's extraction (capacitance only); the
 other stages carry estimated wire loads.
@@ -234,9 +243,10 @@ other stages carry estimated wire loads.
        either side of PD1's balance point, +/-33 and +40 LSB, ``in_b`` silent, and a 63 after it.
        Each ``dclk`` is paired with its own conversion through the clear before it and the front
        edges before that, so a conversion that runs into the next frame is marked late and the one
-       it swallowed lost. Prints each code beside its ideal code, the slowest conversion's
-       timeline, ``code_error_lsb`` (a lost conversion counts as 64), ``cycle_ns``, each stage's
-       step, the setup margin and the power by supply.
+       it swallowed lost. Prints each code and its sampled flags beside its ideal code, the slowest
+       conversion's timeline, ``code_error_lsb`` (a lost conversion counts as 64), ``cycle_ns``, each
+       stage's step, the setup and hold margins of every flip-flop input, and the charge a conversion
+       by supply. ``power_mw`` is printed only when every conversion converted.
    * - ``lsb``
      - deck
      - Stage 3 driven by a stage-2 MUX and loaded by stage 4, its clear from a real stage-6 PD and
