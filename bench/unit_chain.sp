@@ -18,7 +18,8 @@ rin src n0 50
 * clr pulse from the strobe on a decision edge at start, clrb from a stage's local driver
 vop src_op 0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+0.5n} {vdd} {start+0.5n+edge} 0)
 rop src_op op 50
-xstrobe vss vss op vss rst_n clr dclk vdd vss wrasa_strobe
+* the strobe counts a trigger only while both its stage-6 inputs are high, so they take the decision edge too
+xstrobe op op op vss rst_n clr dclk vdd vss wrasa_strobe
 xclrb clrb clr vdd vss sg13g2_inv_4
 cw_clr clr vss 20f
 cw_dclk dclk vss 15f

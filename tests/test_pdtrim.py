@@ -275,6 +275,7 @@ def test_deck_loads_the_detector_like_the_drawn_stage_and_clears_it_from_the_str
                  f"cw_relb relb vss {wiring['flagb']}f", f"cw_qb qb vss {wiring['q']}f"):
         assert line in text
     assert "xpd ip in cal relb op on long_a short_a long_b short_b tp tn clr clrb vdd vss wrasa_pd" in text
-    assert "xstrobe vss vss op on rst_n clr dclk vdd vss wrasa_strobe" in text
+    assert "xstrobe decided decided op on rst_n clr dclk vdd vss wrasa_strobe" in text
+    assert "xdecided decided op on vdd vss sg13g2_or2_1" in text
     assert "xfront_a ga vss vss clr sel_a sel_b ip vdd vss wrasa_front" in text
     assert "vclr" not in text and " 3f" not in text

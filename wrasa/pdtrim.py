@@ -236,9 +236,11 @@ xfirst_b in first_b clr clrb vdd vss wrasa_unit
 cw_ip ip vss {wiring["in"]}f
 cw_in in vss {wiring["in"]}f
 
-* clear from the strobe on the detector's decision, as on stage 6, and a stage's local driver; its timeout
-* inputs are held low so that a trial near the flip point is read once the detector resolves
-xstrobe vss vss op on rst_n clr dclk vdd vss wrasa_strobe
+* clear from the strobe on the detector's decision, as on stage 6, and a stage's local driver; the strobe
+* counts a trigger only while both its stage-6 inputs are high, so both take the decision itself, and its
+* timeout then cannot cut a trial near the flip point short
+xdecided decided op on vdd vss sg13g2_or2_1
+xstrobe decided decided op on rst_n clr dclk vdd vss wrasa_strobe
 xclrb clrb clr vdd vss sg13g2_inv_4
 cw_clr clr vss 20f
 cw_dclk dclk vss 15f
