@@ -484,3 +484,11 @@ N_ref = 3 with the present detector
    schematic stages).
    Fix: N_ref = 4, at which the same deck kept the flag below 0.16 V at all four corners. A faster
    detector, which N_ref = 3 needs, is not built.
+
+Benches whose strobe never fired
+   Cause: once the strobe counted a trigger only while both its stage-6 inputs were high, the
+   ``pdtrim`` and ``unit_chain`` decks, which tie those inputs low to keep the timeout out of a
+   trial, gave no ``clr`` at all. In the clean-clone CI run of commit 8d904d8 ``pdtrim`` stopped at
+   every corner with "detector not reset after the clear".
+   Fix: both decks feed the strobe's stage-6 inputs from the decision itself (``pdtrim`` through a
+   kit OR of ``op`` and ``on``), so the timeout still cannot cut a trial near the flip point.
