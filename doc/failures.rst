@@ -244,8 +244,12 @@ Attempt 6: N_ref = 4, a tapered clear driver and the compact stage-3 wiring
 
 Attempt 7: the strobe arms on the stage-6 inputs
    A trigger counts only while both stage-6 inputs are high, so the strobe re-arms once they fall
-   instead of waiting for the stage-6 detector to reset through them. The CI run of this commit gives
-   the figures at ss and ss_cold (``results/ci-2026-12-23.md``).
+   instead of waiting for the stage-6 detector to reset through them, and the select clears, the MUX
+   output pull-down and the strobe's firing stack are wider. The same deck at ss, with ideal codes
+   from the ``lsb`` deck's 60.06 ps, read 5.98 ns and again lost the next conversion. Timeline in
+   units of 60.06 ps: later edge 33.0, fronts 34.9, stages at 43.4, 51.8, 60.3, 68.8 and 77.3 (8.5
+   units a stage), stage-6 decision 82.3, ``clr`` 89.6 (7.3 units), ``dclk`` 98.9, idle 98.0,
+   re-armed 99.6 (10.0 units after ``clr``). At tt the same design took 3.89 ns.
 
 Analysis of attempts 5 to 7
    At ss the interval alone takes 33 units of the frame's 62.5, so 4 ns leaves 29.5 units for the
