@@ -60,44 +60,53 @@ output's small NMOS then pulls it low.
 Timing
 ------
 
-The slowest conversion in the range is a full-scale one. Its marks from the earlier input edge at
-tt, in the run named under Results (the +33 LSB conversion), are:
+The slowest conversion in the range is a full-scale one. Its marks from the earlier input edge,
+from a design-time converter deck on the schematic stages with the drawn stage's wire loads (the
++33 LSB conversion, ``doc/failures.rst``, decision loop, attempts 6 and 7), are:
 
 .. list-table::
    :header-rows: 1
 
    * - Mark
-     - ps
-     - units of 41.2 ps
+     - tt (ps)
+     - tt (units of 41.2 ps)
+     - ss (units of 60.06 ps)
    * - later input edge
-     - 1359
+     - 1360
+     - 33.0
      - 33.0
    * - both fronts
-     - 1439
-     - 35.0
+     - 1435
+     - 34.8
+     - 34.9
    * - stages 1 to 5 (later output of each)
-     - 1818, 2191, 2580, 2959, 3330
-     - 44.2, 53.2, 62.7, 71.9, 80.9
+     - 1759, 2081, 2404, 2726, 3052
+     - 42.7, 50.5, 58.3, 66.2, 74.1
+     - 43.4, 51.8, 60.3, 68.8, 77.3
    * - stage-6 decision
-     - 3495
-     - 84.9
+     - 3153
+     - 76.5
+     - 82.3
    * - ``clr``
-     - 3655
-     - 88.8
+     - 3466
+     - 84.1
+     - 89.6
    * - ``dclk``
-     - 3980
-     - 96.7
+     - 3812
+     - 92.5
+     - 98.9
    * - idle
-     - 4373
-     - 106.3
+     - 3777
+     - 91.7
+     - 98.0
    * - re-armed
-     - 4885
-     - 118.7
+     - 3888
+     - 94.4
+     - 99.6
 
-Each stage takes about 9.2 units, against the plan's 7.5, and ``clr`` is held until stage 6's PD
-has reset, so the fronts re-arm 30 units after ``clr`` against the plan's 4.5. A conversion
-therefore takes 4.2 ns at a zero interval and 4.9 ns at full scale at tt, and the next
-conversion's edges come while the fronts are still held.
+A stage takes about 7.9 units, against the plan's 5.2, and the clear about 18 units from the
+stage-6 decision to re-arming, against 8.3. A conversion therefore takes 3.89 ns at full scale at
+tt, and 5.98 ns at ss, where the next conversion's edges come while the fronts are still held.
 
 Ports
 -----
@@ -275,75 +284,35 @@ other stages carry estimated wire loads.
 Results
 -------
 
-Figures from the schematic with the unit and stage 3 extracted, and the other stages carrying stage
-3's extracted wire loads, all from the CI run of commit 437dd95 recorded in
-``results/ci-2026-12-22-held-clear.md``. The output of ``convert`` and ``decision`` from that run
-is in ``results/corners/``.
+The figures below come from the runs named beside them: the ``lsb`` and ``calmode`` benches of a
+clean-clone CI run of commit 8d904d8 on this design's netlists (``results/ci-2026-12-23.md``),
+``signoff run signoff/wrasa_stage3.toml`` on the same netlists, and design-time converter decks,
+which are not committed. No ``convert``, ``decision`` or ``pdtrim`` run of this design finished in a
+recorded CI run.
 
 .. csv-table::
    :header-rows: 1
 
-   "Figure", "Limit", "tt", "ss", "ss_cold", "ff", "Status"
-   "Code error (LSB); a lost conversion counts 64", "1", "64", "64", "64", "1", "unmet except at ff"
-   "Conversions lost / late, of 21", "", "8 / 1", "10 / 10", "10 / 10", "0 / 0", ""
-   "``cycle_ns`` (ns)", "4", "4.89", "7.71", "7.72", "3.31", "unmet except at ff"
-   "Power at 250 MS/s (mW)", "1.2 at tt", "1.34", "0.84", "0.84", "2.57", "unmet"
-   "LSB, ``lsb`` deck on the extracted stage 3 (ps)", "25 to 65", "41.2", "64.0", "60.1", "28.2", "met"
-   "LSB fitted to the converted codes (ps)", "", "41.6", "68.2", "67.8", "28.1", ""
-   "Stage steps 1 to 5 (LSB)", "weights within 0.25", "16.09, 8.14, 4.28, 2.10, 1.00", "16.46, 8.34, 4.38, 2.12, 1.07", "17.43, 8.84, 4.67, 2.27, 1.16", "15.73, 7.95, 4.18, 2.05, 0.98", "unmet"
-   "Stage-6 latch to ``dclk`` less setup (ps)", "0", "40.2", "42.0", "52.7", "47.8", "met"
-   "Balance-point conversions off 31 and 32, of 4", "0", "1", "4", "2", "0", "unmet except at ff"
-   "PD1 / PD3 balance point (ps)", "", "-4.31 / -7.91", "-5.53 / -11.80", "-5.33 / -11.56", "-3.25 / -5.48", ""
-   "PD1 / PD3 decision at 1 LSB (ps)", "", "162 / 205", "255 / 329", "296 / 366", "106 / 134", ""
-   "PD1 / PD3 lagging short select at 1 LSB (units)", "N_ref = 5", "3.95 / 4.51", "3.94 / 4.54", "4.56 / 5.07", "3.85 / 4.41", ""
-   "PD1 / PD3 regeneration constant tau (ps)", "", "33.8 / 47.5", "78.5 / 118", "178 / 177", "18.1 / 24.3", ""
-   "PD1 / PD3 flag threshold (LSB)", "", "0.014 / 0.141", "0.045 / 0.165", "0.076 / 0.196", "0.009 / 0.119", ""
-   "Flags set at 1 LSB", "0", "0", "0", "0", "0", "met"
-   "Late margin at 0.001 ps from the balance (ps)", "0", "1296", "2200", "2079", "864", "met"
-   "PD offset after trim, worst of 8 samples (LSB)", "0.25", "", "", "", "0.139 (worst of all corners)", "met"
-   "PD raw offset, nominal (LSB)", "", "0.126", "0.128", "0.120", "0.141", ""
-   "Trim step / span (ps)", "span 20", "5.9 / 41.1", "8.5 / 59.3", "6.9 / 48.3", "4.4 / 31.0", "met"
-   "PD lagging short select at 1 LSB / reset, ``pdtrim`` (units)", "", "4.24 / 13.7", "4.22 / 14.1", "4.93 / 14.1", "4.09 / 13.6", ""
-   "Both PD outputs high together (V)", "0.2", "0.060", "0.056", "0.053", "0.072", "met"
-   "``cal_shift_lsb``", "0.02", "0.0068", "0.0047", "0.0022", "0.0073", "met"
-   "Flag level in calibration (V)", "0.2", "0.0017", "0.0014", "0.0016", "0.0020", "met"
-   "Unit rising delay, sigma/mean of 30 samples", "0.025", "0.0158", "0.0179", "", "", "met"
-   "Extracted unit rising delay in a chain (ps)", "25 to 65", "39.9", "63.4", "62.9", "26.7", "met"
+   "Figure", "Limit", "tt", "ss", "ss_cold", "ff", "Run"
+   "LSB, ``lsb`` deck on the extracted stage 3 (ps)", "25 to 65", "39.13", "60.06", "55.86", "27.13", "CI, 8d904d8"
+   "LSB, stage-3 configuration (ps)", "25 to 65", "39.14", "60.06", "55.87", "27.13", "stage-3 sign-off"
+   "``cal_shift_lsb``", "0.02", "0.0116", "0.0080", "0.0025", "0.0169", "CI, 8d904d8"
+   "Flag level in calibration (V)", "0.2", "0.0075", "0.0066", "0.0069", "0.0089", "CI, 8d904d8"
+   "``clr`` width in the ``lsb`` deck (ps)", "", "373", "571", "550", "251", "CI, 8d904d8"
+   "``cycle_ns``, +33 LSB (ns)", "4", "3.89", "5.98", "", "", "design-time decks"
+   "Extracted unit rising delay (ps)", "25 to 65", "39.87", "", "", "", "``unit_chain``, unit configuration"
 
-PD3's balance point lies 3.6 to 6.3 ps further from zero than PD1's, because the drawn stage 3 puts
-16.2 fF of wire on one detector input and 19.7 fF on the other. The trim covers it.
+At the slow corners the ``lsb`` deck's 40 ps interval is about 0.65 LSB. Stage 3's detector then
+decides after its short leg has arrived (the deck's flag rose to 0.875 V at ss_cold), and the step
+it reads is shorter than four units.
 
 Power
 -----
 
-Power is the mean of each supply pin's current over the in-range conversions of ``convert`` at
-tt (``results/corners/convert_tt.txt``, from the CI run named under Results).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part (supply)
-     - Budget (mW)
-     - tt (mW)
-   * - Units (``vddl``)
-     - 0.46
-     - 0.35
-   * - Clear network: strobe and local clear drivers (``vddc``)
-     - 0.2
-     - 0.45
-   * - PDs, trims, select gates, flags, MUXes, latches (``vdd``)
-     - 0.3
-     - 0.42
-   * - Fronts, correction, flip-flops (``vddp``)
-     - 0.12
-     - 0.11
-   * - Total
-     - 1.08
-     - 1.34
-
-Eight of the 21 conversions are lost at tt, so these figures lie below what a converter that
-converted every frame would draw. The clear network draws twice its budget, because every stage's
-``clrb`` carries the drawn stage's wire per unit.
+Power is the mean of each supply pin's current over a list in which every conversion converted.
+The design-time converter decks at tt drew about 1.8 mW and more, against the 1.2 mW row. The
+clear's restores fight the detector's core and the MUX's dynamic node until the stage inputs fall,
+and the units (about 18 fC each) and the flags draw more than their budget.
 
 Layout
 ------
@@ -360,39 +329,50 @@ NMOS row, so the middle node carries 0.87 fF of extracted capacitance and the ou
 
 .. image:: layout_unit.png
 
-Stage 3 is about 110 um by 51 um (5611 um2 in the CI run recorded in
-``results/ci-2026-12-22-held-clear.md``) and carries 460 fF of extracted wiring (``signoff extract
-signoff/wrasa_stage3.toml wrasa_stage3`` on the drawing of commit 120531b, the same as now). The PD, trim array, latch
-and load flip-flop sit on the axis, the flag on the axis in the row above with a MUX on each side,
-and the units in two rows above those: each reference chain runs out from the axis and its long leg
-folds back, and path b mirrors path a. The flag's load sits between the two halves of the unit rows,
-right above the flag. The two branches of each MUX are drawn alike and one unit pitch apart, as are
-the short and long leg ends above them. The trim capacitors form a common-centroid row of 16 units
-with two dummies tied to ``vss``. The clear drivers sit in their own row on ``vddc``. ``vdd``,
-``vddl`` and ``vddc`` have separate wells over one substrate ``vss``. The PD, trim, MUX, flag and
-latch are drawn from their netlists, each as an NMOS and a PMOS row with a metal3 channel over each,
-and the stage's wiring runs on metal4 and metal5.
+Stage 3 is 2516 um2 (``signoff run signoff/wrasa_stage3.toml`` on commit 8d904d8's netlists).
+``tools/layout.py`` places each device and wire at written coordinates, mirrored about the axis,
+with no placement search or router. Each block is drawn as rows of devices with every size read
+from its netlist. The PD, trim array, latch and load flip-flop sit on the axis, the flag on the axis
+with a MUX on each side, and each path's reference units, short unit and long leg run in rows above
+them, with the leg ends under their MUX branches. The trim capacitors form a common-centroid row
+(4, 2, 4, 1, dummy, 4, 2, 4 on each side). The clear drivers sit in their own row on ``vddc``.
 
 .. image:: layout_stage3.png
 
-Both cells pass the kit's KLayout DRC with zero errors and match their schematics in netgen
-(CI run recorded in ``results/ci-2026-12-22-held-clear.md``). The two leg ends of each path
-must carry the same wire, because any difference is taken off every step. The lighter end's
-metal5 line is therefore drawn out by a fixed length for each path, found once by
-``python3 tools/layout.py --trim``, which extracts the stage with ``signoff extract`` until both ends
-agree within 0.05 fF. That leaves 8.3 to 9.1 fF on each leg end. The other stages carry the wire
-loads of this extraction, listed in ``tools/stages.py``.
+Both cells pass the kit's KLayout DRC with zero errors and match their schematics in netgen. The
+extracted wiring of the timed nets is listed below. The other stages carry these loads, set in
+``tools/stages.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Path a (fF)
+     - Path b (fF)
+   * - short leg end
+     - 4.63
+     - 4.84
+   * - long leg end
+     - 4.97
+     - 5.20
+   * - long select
+     - 4.05
+     - 3.98
+   * - short select
+     - 6.61
+     - 6.81
+   * - detector input
+     - 11.58
+     - 11.68
+
+The flag's release (``relb``) carries 7.4 fF and each stage's ``clrb`` about 50 fF.
 
 Known limits
 ------------
 
 Every row that is not met stands in ``signoff/pending`` with its figure, and each attempt at it is
-in ``doc/failures.rst``. The converter misses its code, cycle and power rows at tt and at the slow
-corners, and meets its code row at ff. The decision loop is the cause: each stage takes about 9.2
-units, and the clear is held for about 30 units until the PDs have reset, so a conversion takes
-4.2 to 4.9 ns at tt and the next one is lost. The PD's lagging short select comes about 4 to 5 units
-after the later input at 1 LSB, against the 2.5 units that N_ref = 3 needs, the MUX takes about
-3 units against 1.5, and the PD resets in 13 to 15 units against 2.5. The drawn stage 3 carries
-equal wire on both leg ends of each path, but still 6 to 13 fF on each select and ``flagb`` and
-unequal wire on the two detector inputs, which a compact hand drawing of the PD, MUX and flag would
-reduce.
+in ``doc/failures.rst``. At tt a full-scale conversion takes 3.89 ns in the design-time decks. At ss
+and ss_cold the interval alone takes half the frame, a stage takes about 8 units and the clear about
+17, so conversions run into the next frame, and the cycle, code and balance rows stay unmet there
+after three attempts on the direct-clear loop. N_ref is 4, because the detector's select at 1 LSB
+comes after a three-unit short leg. Power is above its row at tt.
