@@ -57,7 +57,7 @@ the same conversion takes 6.31 ns, and the next one is lost. The whole CI record
 The project needs the machine's `signoff` command, the project's sign-off. Only a run whose last
 line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the
 list in `signoff/pending`, which CI prints. It also needs ngspice with the IHP SG13G2 kit under
-`$PDK_ROOT`, KLayout's Python module and gdstk for the layout, Python 3.11 with NumPy and pytest,
+`$PDK_ROOT`, KLayout's Python module and gdstk for the layout, Python 3.11 with NumPy 2, pytest and matplotlib (for `make plots`),
 and GNU make.
 
 Set up, draw the layout and run the converter at the typical corner, then the tests:
