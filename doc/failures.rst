@@ -496,3 +496,11 @@ Benches whose strobe never fired
    every corner with "detector not reset after the clear".
    Fix: both decks feed the strobe's stage-6 inputs from the decision itself (``pdtrim`` through a
    kit OR of ``op`` and ``on``), so the timeout still cannot cut a trial near the flip point.
+
+Conversion with a silent input never cleared
+   Cause: with the strobe counting a trigger only while both stage-6 inputs were high, the
+   conversion with ``in_b`` silent, whose stage-6 detector decides on ``a5`` alone, gave no ``clr``
+   and no ``dclk``. The CI run of commit 047b675 read ``code_error_lsb`` 64 at tt and ff for that
+   one conversion, with every other conversion within 1 LSB.
+   Fix: a trigger counts while either stage-6 input is high. Both inputs still fall during the clear,
+   so a detector output still high after the pulse cannot fire the strobe again.

@@ -5,7 +5,7 @@ Xboth bothb a6 b6 vdd vss sg13g2_nand2_1
 Xtwait twait bothb vdd vss sg13g2_buf_1
 Xtmo timeout twait vdd vss sg13g2_inv_2
 
-* fire = not(enable and (op or on or timeout) or hold and not late), enable = armed and both stage-6 inputs high
+* fire = not(enable and (op or on or timeout) or hold and not late), enable = armed and a stage-6 input high
 * the pulse holds itself until the delay line (late) has passed it, whatever the triggers do, and its loop
 * closes at hold, ahead of the clr driver's heavy load
 Xno fire op nt vss sg13_lv_nmos w=3.0u l=0.13u $ decision edge
@@ -38,18 +38,19 @@ Xw1 late hold vdd vss sg13g2_dlygate4sd1_1
 Xlateb lateb late vdd vss sg13g2_inv_1
 
 * rearm once the pulse has ended and both stage-6 inputs are low
-* a trigger counts only while both inputs are high, so the detector's outputs may still be resetting when the
-* strobe re-arms; both inputs rise again only in the next conversion, long after the detector has reset
+* a trigger counts only while a stage-6 input is high, so the detector's outputs may still be resetting when
+* the strobe re-arms; an input rises again only in the next conversion, long after the detector has reset.
+* one input is enough, so a conversion with a silent input still ends in a clear
 Xpi1 i1 a6 vdd vdd sg13_lv_pmos w=2u l=0.13u
 Xpi2 idle b6 i1 vdd sg13_lv_pmos w=2u l=0.13u
 Xni1 idle a6 vss vss sg13_lv_nmos w=0.4u l=0.13u
 Xni2 idle b6 vss vss sg13_lv_nmos w=0.4u l=0.13u
 Xpe1 enb armed vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xpe2 enb a6 vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xpe3 enb b6 vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xne1 enb b6 ne1 vss sg13_lv_nmos w=3u l=0.13u $ the later input nearest the output
-Xne2 ne1 a6 ne2 vss sg13_lv_nmos w=3u l=0.13u
-Xne3 ne2 armed vss vss sg13_lv_nmos w=3u l=0.13u
+Xpe2 ie a6 vdd vdd sg13_lv_pmos w=3u l=0.13u
+Xpe3 enb b6 ie vdd sg13_lv_pmos w=3u l=0.13u
+Xne1 enb a6 ne1 vss sg13_lv_nmos w=3u l=0.13u
+Xne2 enb b6 ne1 vss sg13_lv_nmos w=3u l=0.13u
+Xne3 ne1 armed vss vss sg13_lv_nmos w=3u l=0.13u
 Xpen enable enb vdd vdd sg13_lv_pmos w=6u l=0.13u
 Xnen enable enb vss vss sg13_lv_nmos w=2u l=0.13u
 

@@ -28,7 +28,25 @@ ss_cold and 27.13 ps at ff, on 2516 um2.
 ## Clean clone of commit 047b675
 
 The same command on the commit that feeds those decks' strobe from the decision was started at 06:56.
-It had not finished when this record was written: after 26 minutes `convert` was still running at every
-corner, `pdtrim` was on its tt samples and `decision` had not started, because each bench now runs
-several transients at once and the 8 cores were shared with other simulations. Its figures are not
-recorded here.
+It had not finished when this record was written: `convert` had finished at tt, ss and ff after about
+50 minutes, while `convert` at ss_cold, `pdtrim` and `decision` were still running. Every conversion
+at tt and ff was within 1 LSB of its ideal code except the one with `in_b` silent, which gave no
+`dclk` (`doc/failures.rst`, conversion with a silent input never cleared), so `code_error_lsb` read 64
+there. `convert` printed:
+
+| Figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| LSB from the `lsb` deck (ps) | 39.13 | | 27.13 |
+| `code_error_lsb` | 64 | 64 | 64 |
+| conversions without their own `dclk`, of 21 | 1 | 10 | 1 |
+| `cycle_ns` (ns) | 3.983 | 6.110 | 2.736 |
+| worst flip-flop setup margin (ps) | 365.0 | 649.6 | 250.2 |
+| `balance_codes_off` | 0 | 2 | 0 |
+| `step_error_lsb` | 0.518 | 1.131 | 0.096 |
+| PD1 balance point (ps) | -4.165 | | |
+
+At tt the slowest conversion (code 0) ran, from its earlier edge in units of 39.13 ps: later edge
+31.5, fronts 33.4, stages 1 to 5 at 41.9, 50.2, 58.2, 66.6 and 76.1, stage-6 decision 82.4, `clr`
+88.3, `dclk` 97.5, idle 101.8, re-armed 99.0. Its charge a conversion at tt was 2.60 pC on `vdd`,
+1.94 pC on `vddl`, 2.94 pC on `vddc` and 0.68 pC on `vddp`, 8.16 pC in all against the 3.6 pC budget;
+`power_mw` was not printed, because one conversion did not convert.
