@@ -32,25 +32,28 @@ the leg ends low directly.
 
 The unit and stage 3 are drawn, and every other stage carries stage 3's extracted wire loads. The
 model and the calibration logic are not built. Rows that are not met stand in `signoff/pending`.
-The figures below come from two kinds of run, named in the last column: the `lsb` and `calmode`
-benches of a clean-clone CI run of commit 8d904d8 (`results/ci-2026-12-23.md`; its netlists are
-those of this design), and design-time converter decks at tt and ss on the schematic stages with
-the drawn stage's wire loads (`doc/failures.rst`, attempts 6 and 7), which are not committed.
+The figures come from the clean-clone CI runs recorded in `results/ci-2026-12-23.md`: the `lsb` and
+`calmode` benches of commit 8d904d8 and the `convert` bench of commit 047b675, whose netlists differ
+from the present ones only in the strobe's arming gate (see below). No `decision` or `pdtrim` run of
+this design had finished when the record was written.
 
 | Figure | Limit | tt | ss | ss_cold | ff | Run |
 | --- | --- | --- | --- | --- | --- | --- |
+| Code error (LSB), a lost conversion counting 64 | 1 | 64 | 64 | | 64 | CI, 047b675 |
+| Conversions without their own `dclk`, of 21 | | 1 | 10 | | 1 | CI, 047b675 |
+| `cycle_ns` (ns) | 4 | 3.98 | 6.11 | | 2.74 | CI, 047b675 |
+| Worst stage step off its weight (LSB) | 0.25 | 0.52 | 1.13 | | 0.10 | CI, 047b675 |
+| Worst flip-flop setup margin (ps) | 0 | 365 | 650 | | 250 | CI, 047b675 |
+| Balance-point conversions off 31 and 32, of 4 | 0 | 0 | 2 | | 0 | CI, 047b675 |
+| Charge a conversion at tt (pC) | 3.6 budget | 8.16 | | | | CI, 047b675 |
 | LSB, `lsb` deck on the extracted stage 3 (ps) | 25 to 65 | 39.13 | 60.06 | 55.86 | 27.13 | CI, 8d904d8 |
 | `cal_shift_lsb` | 0.02 | 0.0116 | 0.0080 | 0.0025 | 0.0169 | CI, 8d904d8 |
 | Flag level in calibration (V) | 0.2 | 0.0075 | 0.0066 | 0.0069 | 0.0089 | CI, 8d904d8 |
-| `cycle_ns`, +33 LSB (ns) | 4 | 3.89 | 6.31 | | | design-time decks |
-| Codes of +33, 0, 32 (ideal 63, 0, 32) | within 1 | 63, 0, 33 | 63, lost | | | design-time decks |
-| Extracted unit rising delay (ps) | 25 to 65 | 39.87 | | | | `signoff sim signoff/wrasa_unit.toml unit_chain` |
 
-The design-time decks measured at tt, from the earlier edge of the +33 LSB conversion in units of
-41.2 ps: fronts 34.8, stages 1 to 5 at 42.7, 50.5, 58.3, 66.2 and 74.1 (7.9 units a stage),
-stage-6 decision 76.5, `clr` 84.1, `dclk` 92.5, idle 91.7 and re-armed 94.4, so 3.89 ns. At ss
-the same conversion takes 6.31 ns, and the next one is lost. The whole CI record, with `convert`,
-`decision` and `pdtrim` at every corner, is in `results/ci-2026-12-23.md` where it finished.
+At tt and ff every conversion was within 1 LSB of its ideal code except the one with `in_b` silent,
+which gave no `dclk` because the strobe then counted a trigger only while both stage-6 inputs were
+high. The present strobe counts it while either input is high. At ss a conversion takes 6.1 ns, so
+about every second conversion is lost.
 
 ## Tools
 
