@@ -286,9 +286,10 @@ Results
 
 The figures below come from the runs named beside them: the ``lsb`` and ``calmode`` benches of a
 clean-clone CI run of commit 8d904d8 on this design's netlists (``results/ci-2026-12-23.md``),
-``signoff run signoff/wrasa_stage3.toml`` on the same netlists, and design-time converter decks,
-which are not committed. No ``convert``, ``decision`` or ``pdtrim`` run of this design finished in a
-recorded CI run.
+``signoff run signoff/wrasa_stage3.toml`` on the same netlists, the ``convert`` bench of a clean-clone
+CI run of commit 047b675 at tt, ss and ff, whose strobe counted a trigger only while both stage-6
+inputs were high, and design-time converter decks, which are not committed. No ``decision`` or
+``pdtrim`` run of this design had finished in a recorded CI run.
 
 .. csv-table::
    :header-rows: 1
@@ -300,6 +301,11 @@ recorded CI run.
    "Flag level in calibration (V)", "0.2", "0.0075", "0.0066", "0.0069", "0.0089", "CI, 8d904d8"
    "``clr`` width in the ``lsb`` deck (ps)", "", "373", "571", "550", "251", "CI, 8d904d8"
    "``cycle_ns``, +33 LSB (ns)", "4", "3.89", "5.98", "", "", "design-time decks"
+   "``cycle_ns``, slowest in range (ns)", "4", "3.98", "6.11", "", "2.74", "CI, 047b675"
+   "Conversions without their own ``dclk``, of 21", "0", "1", "10", "", "1", "CI, 047b675"
+   "Worst stage step off its weight (LSB)", "0.25", "0.52", "1.13", "", "0.10", "CI, 047b675"
+   "Worst flip-flop setup margin (ps)", "0", "365", "650", "", "250", "CI, 047b675"
+   "Charge a conversion (pC)", "3.6 budget at tt", "8.16", "", "", "", "CI, 047b675"
    "Extracted unit rising delay (ps)", "25 to 65", "39.87", "", "", "", "``unit_chain``, unit configuration"
 
 At the slow corners the ``lsb`` deck's 40 ps interval is about 0.65 LSB. Stage 3's detector then
