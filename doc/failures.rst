@@ -503,4 +503,6 @@ Conversion with a silent input never cleared
    and no ``dclk``. The CI run of commit 047b675 read ``code_error_lsb`` 64 at tt and ff for that
    one conversion, with every other conversion within 1 LSB.
    Fix: a trigger counts while either stage-6 input is high. Both inputs still fall during the clear,
-   so a detector output still high after the pulse cannot fire the strobe again.
+   so a detector output still high after the pulse cannot fire the strobe again. A design-time deck at
+   tt (the silent conversion, then code 63) then read 63 and 63 with one ``dclk`` each, the silent one
+   in 3.92 ns.
