@@ -234,7 +234,9 @@ sg13_lv subcircuits compute them when ``as`` is 0. The converter bench ramps its
 zero with ``rst_n`` low, which holds the converter cleared, and starts its first conversion 1 ns
 after ``rst_n`` rises. It drives ``in_a`` and ``in_b``
 through 50 ohm with 50 ps edges at bin centres of the LSB that it first measures with the ``lsb``
-deck at that corner. The drawn cells are simulated from Magic's extraction (capacitance only); the
+deck at that corner, run at a 120 ps interval rather than the deck's 40 ps, because at about 1 LSB
+the lagging path waits for the detector's late select and the step reads short. Every bench lets
+ngspice take steps of up to 5 ps, at which delays read about 0.9 % long (``doc/failures.rst``). The drawn cells are simulated from Magic's extraction (capacitance only); the
 other stages carry estimated wire loads.
 
 .. list-table::
@@ -297,6 +299,7 @@ inputs were high, and design-time converter decks, which are not committed. No `
    "Figure", "Limit", "tt", "ss", "ss_cold", "ff", "Run"
    "LSB, ``lsb`` deck on the extracted stage 3 (ps)", "25 to 65", "39.13", "60.06", "55.86", "27.13", "CI, 8d904d8"
    "LSB, stage-3 configuration (ps)", "25 to 65", "39.14", "60.06", "55.87", "27.13", "stage-3 sign-off"
+   "LSB, ``lsb`` deck at a 120 ps interval, the codes' LSB (ps)", "", "40.96", "64.995", "64.54", "27.50", "``signoff sim``, design time"
    "``cal_shift_lsb``", "0.02", "0.0116", "0.0080", "0.0025", "0.0169", "CI, 8d904d8"
    "Flag level in calibration (V)", "0.2", "0.0075", "0.0066", "0.0069", "0.0089", "CI, 8d904d8"
    "``clr`` width in the ``lsb`` deck (ps)", "", "373", "571", "550", "251", "CI, 8d904d8"
@@ -308,9 +311,10 @@ inputs were high, and design-time converter decks, which are not committed. No `
    "Charge a conversion (pC)", "3.6 budget at tt", "8.16", "", "", "", "CI, 047b675"
    "Extracted unit rising delay (ps)", "25 to 65", "39.87", "", "", "", "``unit_chain``, unit configuration"
 
-At the slow corners the ``lsb`` deck's 40 ps interval is about 0.65 LSB. Stage 3's detector then
-decides after its short leg has arrived (the deck's flag rose to 0.875 V at ss_cold), and the step
-it reads is shorter than four units.
+At the slow corners the ``lsb`` deck's 40 ps interval is about 0.65 LSB, and at tt about 1 LSB.
+Stage 3's detector then decides after its short leg has arrived (the deck's flag rose to 0.875 V at
+ss_cold), and the step it reads is shorter than four units. At a 120 ps interval the same deck reads
+64.995 ps at ss, at the 65 ps limit of the LSB row.
 
 Power
 -----

@@ -500,9 +500,56 @@ Benches whose strobe never fired
 Conversion with a silent input never cleared
    Cause: with the strobe counting a trigger only while both stage-6 inputs were high, the
    conversion with ``in_b`` silent, whose stage-6 detector decides on ``a5`` alone, gave no ``clr``
-   and no ``dclk``. The CI run of commit 047b675 read ``code_error_lsb`` 64 at tt and ff for that
-   one conversion, with every other conversion within 1 LSB.
+   and no ``dclk``. The clean-clone run of commit 047b675 read ``code_error_lsb`` 64 at tt and ff for
+   that one conversion. (An earlier version of this note said every other conversion was within
+   1 LSB; at tt the 62/63 edge conversion read 61, see the next section.)
    Fix: a trigger counts while either stage-6 input is high. Both inputs still fall during the clear,
    so a detector output still high after the pulse cannot fire the strobe again. A design-time deck at
    tt (the silent conversion, then code 63) then read 63 and 63 with one ``dclk`` each, the silent one
    in 3.92 ns.
+
+Benches at the slow corners and the codes' LSB
+----------------------------------------------
+
+Codes 2 LSB off near full scale at tt
+   Cause: ``convert`` placed its intervals and ideal codes on the ``lsb`` deck's LSB, which the
+   deck reads as stage 3's step at a 40 ps interval. That is about 1 LSB at tt, where the lagging
+   path's short leg reaches its MUX before the detector's late short select, so the step read short:
+   39.14 ps, while stage 3's step inside the converter was 4 x 41.2 to 41.9 ps and the converter's
+   fitted LSB 40.38 ps. The five steps summed to 32.4 of the deck's LSB against 31, and the 62/63
+   edge conversion read 61 (``code_error_lsb`` 2 at tt in the CI run of commit 3f76522, and the same
+   61 in the clean-clone run of 047b675).
+   Fix: ``convert`` takes its codes' LSB from the same deck at a 120 ps interval, about 3 LSB at tt,
+   where the detector decides ahead of the short leg: 40.96 / 64.995 / 64.54 / 27.50 ps at
+   tt / ss / ss_cold / ff (``signoff sim signoff/wrasa.toml lsb`` on a copy with ``lead=120p``).
+   The ``lsb`` row still reads the deck at 40 ps (39.13 / 60.06 / 55.86 / 27.13 ps); its bias at the
+   slow corners is listed in ``signoff/pending``.
+
+Delays read long at a 5 ps largest time step
+   Cause: the benches let ngspice take steps of up to 5 ps. On stage 1 at tt with a +200 ps interval
+   (design-time deck), its long path read 977.4 ps at 5 ps, 971.7 at 3 ps, 969.8 at 2 ps, 968.6 at
+   1 ps and 968.3 at 0.5 ps, and its step 645.0, 640.4, 638.8, 637.8 and 637.5 ps: every delay
+   reads about 0.9 % long. Trapezoidal integration at 5 ps read a step of 639.5 ps.
+   Fix: none yet. A 2.5 ps limit cost 54 % more run time for a step 2.0 ps long, which CI's time
+   does not allow; the bias is listed in ``signoff/pending``.
+
+Flags set from power-up in the decision bench at ss_cold
+   Cause: the ``decision`` deck released ``rst_n`` 50 ps after the supply reached 1.08 V. At ss_cold
+   the strobe's reset pull-up had raised ``clr`` only to 0.6 V by then, ``dclk`` never rose fully,
+   and stage 3's flag stayed set from power-up, so it was set at every residue and the bench stopped
+   with "flag set up to 111.7 ps from balance" (CI run of commit 3f76522).
+   Fix: ``rst_n`` is held for 1 ns, the edges come 1.15 ns after its release, and the bench fails a
+   trial whose flag is set when it starts. A design-time run of the bench's stage-3 trials at ss_cold
+   then left the flag clear at 1 LSB and above either side.
+
+Late decisions cut short in pdtrim at ss_cold
+   Cause: near its flip point at ss_cold the detector's core sat at about 0.51 V, both sides, for
+   about 1.3 ns, where its regeneration is slow (the difference grew about threefold in 200 ps), and
+   decided 1.9 ns after the edges. The strobe's clear then came after the deck's idle check, and
+   the bench stopped with "detector not reset after the clear" (CI run of commit 3f76522, the
+   nominal run and all eight mismatch samples).
+   Fix: a decision more than 1.5 ns after the edges ends a flip search as an undecided trial does,
+   since it sits on the flip point far within the search's tolerance, and its reset is not judged in
+   that trial; the trim search takes the decision the detector made. The slow regeneration near the
+   balance point at ss_cold stays as it is.
+

@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+from wrasa import pdtrim
 from wrasa.spice import SpiceError
 from wrasa.pdtrim import (BenchError, Session, bisect_flip, check_trim, edge_points, in_units, logic_level, parse_figures,
                           regeneration_tau, reset_time, search_code, settled, to_lsb, worst)
@@ -279,3 +280,18 @@ def test_deck_loads_the_detector_like_the_drawn_stage_and_clears_it_from_the_str
     assert "xdecided decided op on vdd vss sg13g2_or2_1" in text
     assert "xfront_a ga vss vss clr sel_a sel_b ip vdd vss wrasa_front" in text
     assert "vclr" not in text and " 3f" not in text
+
+
+@pytest.mark.parametrize("late_value", [True, False])
+def test_trim_search_reads_a_late_decision_and_refuses_none(late_value):
+    bench = pdtrim.Bench(session=None)
+
+    def late_trial(interval_ps, code, mode=0):
+        assert interval_ps == 0.0 and mode == 1
+        bench.late = late_value if code != 4 else None
+        return None
+
+    bench.trial = late_trial
+    assert bench.code_decision(6) is late_value
+    with pytest.raises(pdtrim.BenchError):
+        pdtrim.search_code(bench.code_decision)

@@ -14,10 +14,11 @@ TRIM_CODE = 4
 EDGE = 50e-12
 
 # the operating point is found at zero supply, where it always converges; rst_n holds the strobe's clr up the
-# ramp, and the edges come once dclk, which follows clr by a delay gate, has fallen at ss_cold too
+# ramp and long enough after it for clr and then dclk to reach the supply at ss_cold, since only a dclk that
+# has risen clears the flags that the power-up leaves; the edges come once dclk has fallen again
 SUPPLY_RAMP = 0.2e-9
-RESET_RELEASE = 0.25e-9
-EDGE_AT = 1.4e-9
+RESET_RELEASE = 1.0e-9
+EDGE_AT = 2.15e-9
 WATCH_FROM = EDGE_AT - 0.1e-9
 FALL_AT = EDGE_AT + 3.6e-9
 SHORT_STOP = EDGE_AT + 1.8e-9
@@ -171,11 +172,14 @@ class StageBench:
         end = stop - 10e-12
         idle = self.measure([f"meas tran aidle find v({self.first_a}) at={WATCH_FROM}",
                              f"meas tran bidle find v({self.first_b}) at={WATCH_FROM}",
-                             f"meas tran clkidle find v(dclk) at={WATCH_FROM}"], ["aidle", "bidle", "clkidle"])
+                             f"meas tran clkidle find v(dclk) at={WATCH_FROM}",
+                             f"meas tran flagidle find v(f{self.stage}) at={WATCH_FROM}"], ["aidle", "bidle", "clkidle", "flagidle"])
         if max(idle["aidle"], idle["bidle"]) > 0.2 * self.vdd:
             raise BenchError(f"stage {self.stage}: its inputs are not idle when the trial starts")
         if idle["clkidle"] > 0.2 * self.vdd:
             raise BenchError(f"stage {self.stage}: dclk is still high from reset when the trial starts, so no flag can set")
+        if idle["flagidle"] > 0.2 * self.vdd:
+            raise BenchError(f"stage {self.stage}: its flag is set when the trial starts, so the reset did not clear it")
         values = self.measure([f"meas tran opmax max v({self.node}.op) from={WATCH_FROM} to={end}",
                                f"meas tran onmax max v({self.node}.on) from={WATCH_FROM} to={end}",
                                f"meas tran flagmax max v(f{self.stage}) from={WATCH_FROM} to={end}"],

@@ -31,6 +31,9 @@ FALL_AT = 3.4e-9
 SAMPLE_AT = 3.35e-9
 IDLE_AT = 3.9e-9
 STOP = 3.95e-9
+# a decision later than this is a trial on the flip point within far less than the search's tolerance: the strobe's
+# clear after it ends past IDLE_AT at ss_cold, so such a trial ends a flip search as an undecided one does
+LATE_AT = RISE_AT + 1.5e-9
 
 FIGURE = re.compile(r"^@@\s+(\w+)\s+(\S+)\s*$")
 
@@ -325,6 +328,7 @@ class Bench:
         self.vdd = None
         self.lsb_ps = None
         self.overlap = 0.0
+        self.late = None
 
     def measure(self, lines, names):
         text = self.session.command("\n".join(lines + [f'echo "@@ {name} $&{name}"' for name in names]))
@@ -361,15 +365,24 @@ class Bench:
              f"meas tran qidle find v(q) at={IDLE_AT}",
              f"meas tran opidle find v(op) at={IDLE_AT}",
              f"meas tran onidle find v(on) at={IDLE_AT}",
+             f"meas tran opearly max v(op) from=0 to={LATE_AT}",
+             f"meas tran onearly max v(on) from=0 to={LATE_AT}",
              "let lower = (v(op) lt v(on)) * v(op) + (v(op) ge v(on)) * v(on)",
              f"meas tran bothmax max lower from=0 to={STOP}"],
-            ["opmax", "onmax", "qlevel", "qblevel", "qidle", "opidle", "onidle", "bothmax"])
+            ["opmax", "onmax", "qlevel", "qblevel", "qidle", "opidle", "onidle", "opearly", "onearly", "bothmax"])
         where = f"at {interval_ps:+.3f} ps, code {code}"
         self.overlap = max(self.overlap, figures["bothmax"])
         if figures["bothmax"] > 0.3 * vdd:
             raise BenchError(f"op and on both reach {figures['bothmax']:.3f} V {where}")
         if min(figures["opmax"], figures["onmax"]) > 0.8 * vdd:
             raise BenchError(f"the detector decided both ways in one trial {where}")
+
+        # a late decision: kept in self.late for the trim search, reported to a flip search as undecided, and its
+        # reset, which the strobe starts after it, not judged in this trial
+        self.late = None
+        if max(figures["opearly"], figures["onearly"]) < 0.5 * vdd:
+            self.late = settled(figures["opmax"], figures["onmax"], vdd)
+            return None
         if logic_level(figures["opidle"], vdd, "op") or logic_level(figures["onidle"], vdd, "on"):
             raise BenchError(f"detector not reset after the clear {where}")
 
@@ -383,6 +396,12 @@ class Bench:
         if logic_level(figures["qidle"], vdd, "q after reset") != one:
             raise BenchError(f"latch lost its decision during the reset {where}")
         return one
+
+    def code_decision(self, code):
+        """The decision at zero interval in calibration mode, as the calibration logic reads it: a late decision
+        counts once the detector has made it; one never made is None."""
+        decision = self.trial(0.0, code, mode=1)
+        return self.late if decision is None else decision
 
     def decision_ps(self, interval_ps, code, expect_one):
         """Later input at 50 % to the winning output and to the lagging path's short select at 50 %,
@@ -476,7 +495,7 @@ def run():
         lsb_ps = bench.measure_lsb(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder)
 
         # calibration search at zero interval, in calibration mode
-        code = search_code(lambda trial_code: bench.trial(0.0, trial_code, mode=1))
+        code = search_code(lambda trial_code: bench.code_decision(trial_code))
         trimmed = offsets[code] if code in offsets else bench.flip(code, TRIMMED_BRACKET_PS)
         offsets[code] = trimmed
 

@@ -50,3 +50,22 @@ At tt the slowest conversion (code 0) ran, from its earlier edge in units of 39.
 88.3, `dclk` 97.5, idle 101.8, re-armed 99.0. Its charge a conversion at tt was 2.60 pC on `vdd`,
 1.94 pC on `vddl`, 2.94 pC on `vddc` and 0.68 pC on `vddp`, 8.16 pC in all against the 3.6 pC budget;
 `power_mw` was not printed, because one conversion did not convert.
+
+## CI run of commit 3f76522
+
+The project's CI ran `.ci/run` on commit 3f76522 and failed after 5200 s (`signoff run
+signoff/wrasa.toml`: 5 of 24 spec items passed, 5017 s). What it printed, in short:
+
+- `code_typ`: 2 LSB at tt (the 62/63 edge conversion read 61; `doc/failures.rst`, codes 2 LSB off
+  near full scale at tt).
+- `pd_offset`, `trim_span`, `pd_exclusive`: no value at ss_cold, "detector not reset after the clear
+  at -5.859 ps, code 4" and, in the mismatch samples, "op reads 0.792 V, neither 0 nor 1"
+  (`doc/failures.rst`, late decisions cut short in pdtrim at ss_cold).
+- `flag_at_1lsb`, `late_decision`: no value at ss_cold, "stage 3: flag set up to 111.7 ps from
+  balance" (`doc/failures.rst`, flags set from power-up in the decision bench at ss_cold).
+- `code_corners` 64 LSB at ss, `cycle` 6.7478 ns at ss_cold, `power` 2.4524 mW at tt, and the model
+  and logic rows, all on the pending list.
+
+A `signoff sim signoff/wrasa.toml convert --corner tt` run of the same commit on this machine gave
+the same codes: 62/63 edge 61, `cycle_ns` 3.9858, `power_mw` 2.4524 (8.17 pC a conversion),
+`step_error_lsb` 0.519, `balance_codes_off` 0, every conversion with its own `dclk`.
