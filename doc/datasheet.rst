@@ -311,6 +311,11 @@ inputs were high, and design-time converter decks, which are not committed. No `
    "Charge a conversion (pC)", "3.6 budget at tt", "8.16", "", "", "", "CI, 047b675"
    "Extracted unit rising delay (ps)", "25 to 65", "39.87", "", "", "", "``unit_chain``, unit configuration"
 
+With the codes' LSB taken at 120 ps, ``signoff sim signoff/wrasa.toml convert --corner tt`` with the
+benches of commit a6c737d converted all 21 conversions in their own frames, every one within 1 LSB
+of its ideal code (``code_error_lsb`` 1, five codes off by 1), ``cycle_ns`` 3.975, worst stage step
+0.21 LSB off its weight, worst setup margin 347 ps, 8.12 pC a conversion (2.43 mW).
+
 At the slow corners the ``lsb`` deck's 40 ps interval is about 0.65 LSB, and at tt about 1 LSB.
 Stage 3's detector then decides after its short leg has arrived (the deck's flag rose to 0.875 V at
 ss_cold), and the step it reads is shorter than four units. At a 120 ps interval the same deck reads

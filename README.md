@@ -32,28 +32,34 @@ the leg ends low directly.
 
 The unit and stage 3 are drawn, and every other stage carries stage 3's extracted wire loads. The
 model and the calibration logic are not built. Rows that are not met stand in `signoff/pending`.
-The figures come from the clean-clone CI runs recorded in `results/ci-2026-12-23.md`: the `lsb` and
-`calmode` benches of commit 8d904d8 and the `convert` bench of commit 047b675, whose netlists differ
-from the present ones only in the strobe's arming gate (see below). No `decision` or `pdtrim` run of
-this design had finished when the record was written.
+The figures come from the runs recorded in `results/ci-2026-12-23.md`: the `lsb` and `calmode`
+benches of a clean-clone CI run of commit 8d904d8, the `convert` bench of a clean-clone run of
+commit 047b675 at ss and ff (whose strobe counted a trigger only while both stage-6 inputs were
+high), and `signoff sim signoff/wrasa.toml convert --corner tt` and `pdtrim --corner ss_cold` on this
+machine with the benches of commit a6c737d, on the present netlists. `convert` takes its codes' LSB
+from the `lsb` deck at a 120 ps interval (`doc/failures.rst`).
 
 | Figure | Limit | tt | ss | ss_cold | ff | Run |
 | --- | --- | --- | --- | --- | --- | --- |
-| Code error (LSB), a lost conversion counting 64 | 1 | 64 | 64 | | 64 | CI, 047b675 |
-| Conversions without their own `dclk`, of 21 | | 1 | 10 | | 1 | CI, 047b675 |
-| `cycle_ns` (ns) | 4 | 3.98 | 6.11 | | 2.74 | CI, 047b675 |
-| Worst stage step off its weight (LSB) | 0.25 | 0.52 | 1.13 | | 0.10 | CI, 047b675 |
-| Worst flip-flop setup margin (ps) | 0 | 365 | 650 | | 250 | CI, 047b675 |
-| Balance-point conversions off 31 and 32, of 4 | 0 | 0 | 2 | | 0 | CI, 047b675 |
-| Charge a conversion at tt (pC) | 3.6 budget | 8.16 | | | | CI, 047b675 |
+| Code error (LSB), a lost conversion counting 64 | 1 | 1 | 64 | | 64 | tt: sim, a6c737d; ss, ff: CI, 047b675 |
+| Conversions without their own `dclk`, of 21 | | 0 | 10 | | 1 | as above |
+| `cycle_ns` (ns) | 4 | 3.975 | 6.11 | | 2.74 | as above |
+| Worst stage step off its weight (LSB) | 0.25 | 0.21 | 1.13 | | 0.10 | as above |
+| Worst flip-flop setup margin (ps) | 0 | 347 | 650 | | 250 | as above |
+| Balance-point conversions off 31 and 32, of 4 | 0 | 0 | 2 | | 0 | as above |
+| Power at 250 MS/s (mW) | 1.2 | 2.43 | | | | sim, a6c737d |
+| Charge a conversion at tt (pC) | 3.6 budget | 8.12 | | | | sim, a6c737d |
 | LSB, `lsb` deck on the extracted stage 3 (ps) | 25 to 65 | 39.13 | 60.06 | 55.86 | 27.13 | CI, 8d904d8 |
+| LSB of the codes, `lsb` deck at 120 ps (ps) | | 40.96 | 64.995 | 64.54 | 27.50 | sim, design time |
+| Trimmed PD offset, worst of 8 samples (LSB) | 0.25 | | | 0.075 | | sim, a6c737d |
+| Trim span (ps) | 20 | | | 34.7 | | sim, a6c737d |
 | `cal_shift_lsb` | 0.02 | 0.0116 | 0.0080 | 0.0025 | 0.0169 | CI, 8d904d8 |
 | Flag level in calibration (V) | 0.2 | 0.0075 | 0.0066 | 0.0069 | 0.0089 | CI, 8d904d8 |
 
-At tt and ff every conversion was within 1 LSB of its ideal code except the one with `in_b` silent,
-which gave no `dclk` because the strobe then counted a trigger only while both stage-6 inputs were
-high. The present strobe counts it while either input is high. At ss a conversion takes 6.1 ns, so
-about every second conversion is lost.
+At tt every one of the 21 conversions converted in its own frame and within 1 LSB of its ideal
+code (five off by 1: codes 32, 31, 33, the 30/31 edge and 0.01 ps above PD1's balance point). The
+ss and ff figures predate the strobe's present arming gate and the codes' LSB at 120 ps; at ss a
+conversion takes 6.1 ns, so about every second conversion is lost.
 
 ## Tools
 
