@@ -32,7 +32,11 @@ the leg ends low directly.
 
 The unit and stage 3 are drawn, and every other stage carries stage 3's extracted wire loads. The
 model and the calibration logic are not built. Rows that are not met stand in `signoff/pending`.
-The figures come from the runs recorded in `results/ci-2026-12-23.md`: the `lsb` and `calmode`
+A clean-clone `.ci/run` of commit 5135db2 ended SIGNOFF OPEN for `wrasa` and SIGNOFF PASS for
+`wrasa_stage3` and `wrasa_unit` in 94 minutes on 8 cores; its figures are in
+`results/ci-2026-12-23.md` (at tt and ff every conversion within 1 LSB, `step_error_lsb` 0.2145 /
+0.1691 / 0.1590 / 0.2282 at tt / ss / ss_cold / ff). The table below comes from the earlier runs
+recorded there: the `lsb` and `calmode`
 benches of a clean-clone CI run of commit 8d904d8, the `convert` bench of a clean-clone run of
 commit 047b675 at ss and ff (whose strobe counted a trigger only while both stage-6 inputs were
 high), and `signoff sim signoff/wrasa.toml convert --corner tt` and `pdtrim --corner ss_cold` on this

@@ -69,3 +69,32 @@ signoff/wrasa.toml`: 5 of 24 spec items passed, 5017 s). What it printed, in sho
 A `signoff sim signoff/wrasa.toml convert --corner tt` run of the same commit on this machine gave
 the same codes: 62/63 edge 61, `cycle_ns` 3.9858, `power_mw` 2.4524 (8.17 pC a conversion),
 `step_error_lsb` 0.519, `balance_codes_off` 0, every conversion with its own `dclk`.
+
+## Clean clone of commit 5135db2
+
+`git clone` of the project, then `.ci/run` in the clone with an empty HOME and `CI=true` on this
+8-core machine, with `../shared` beside it, from 13:28 to about 15:02 (94 minutes; the `signoff run
+signoff/wrasa.toml` spec group took 5413 s). Verdicts: `wrasa` SIGNOFF OPEN (12 of 24 spec items
+passed, every failing one on the pending list), `wrasa_stage3` SIGNOFF PASS, `wrasa_unit` SIGNOFF
+PASS; `make test` passed.
+
+| Bench | Figure | tt | ss | ss_cold | ff |
+| --- | --- | --- | --- | --- | --- |
+| `convert` | `code_error_lsb` | 1 | 64 | 64 | 1 |
+| `convert` | conversions without their own `dclk`, of 21 | 0 | 10 | 10 | 0 |
+| `convert` | `cycle_ns` (ns) | 3.9747 | 6.7431 | 6.7543 | 2.7422 |
+| `convert` | `step_error_lsb` | 0.2145 | 0.1691 | 0.1590 | 0.2282 |
+| `convert` | `balance_codes_off` | 0 | 2 | 2 | 0 |
+| `convert` | `setup_margin_ps` (ps) | 346.9 | 710.8 | 720.4 | 239.2 |
+| `convert` | `power_mw` (mW) | 2.4346 | | | 3.1128 |
+| `lsb` | `lsb_ps` (ps) | 39.136 | 60.056 | 55.863 | 27.128 |
+| `pdtrim` | `offset_trimmed_lsb`, nominal | 0.0927 | 0.0939 | 0.0671 | 0.1086 |
+| `pdtrim` | `trim_span_ps` (ps) | 28.62 | 42.22 | 34.69 | 20.95 |
+| `pdtrim` | `pd_overlap_v` (V) | 0.0267 | 0.0236 | 0.0213 | 0.0360 |
+| `decision` | `flags_at_1lsb` | 0 | 0 | 0 | 0 |
+| `decision` | `late_margin_ps` (ps) | 1169.4 | 1836.6 | 1487.8 | 950.6 |
+| `calmode` | `cal_shift_lsb` | 0.0117 | 0.0080 | 0.0025 | 0.0169 |
+| `calmode` | `cal_flag_v` (V) | 0.0075 | 0.0066 | 0.0069 | 0.0089 |
+
+The worst trimmed offset of the mismatch samples was 0.0988 LSB. The trim span at ff, 20.95 ps, is
+close to its 20 ps row.
