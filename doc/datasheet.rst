@@ -290,8 +290,8 @@ The figures below come from the runs named beside them: the ``lsb`` and ``calmod
 clean-clone CI run of commit 8d904d8 on this design's netlists (``results/ci-2026-12-23.md``),
 ``signoff run signoff/wrasa_stage3.toml`` on the same netlists, the ``convert`` bench of a clean-clone
 CI run of commit 047b675 at tt, ss and ff, whose strobe counted a trigger only while both stage-6
-inputs were high, and design-time converter decks, which are not committed. No ``decision`` or
-``pdtrim`` run of this design had finished in a recorded CI run.
+inputs were high, and design-time converter decks, which are not committed. The clean-clone CI run of commit 5135db2, which
+also ran ``decision`` and ``pdtrim`` at every corner, is recorded in ``results/ci-2026-12-23.md``.
 
 .. csv-table::
    :header-rows: 1
