@@ -12,7 +12,9 @@ wrasa lsb: stage 3 between a stage-2 mux and stage 4
 .include ../netlist/wrasa_strobe.sp
 
 * rst_n holds the clear at power-up, so no front starts a conversion of its own
-.param lead=40p t0=3n second={t0+4n}
+* the lead is over 4 LSB at every corner, so stage 3's detector has decided before its short leg ends and the
+* step is four whole units, as in a conversion; at about 1 LSB the lagging path waits for its select and reads short
+.param lead=300p t0=3n second={t0+4n}
 * nodes between two off devices float in the cold, so every node gets a 10 gohm shunt
 .option method=gear reltol=1e-4 rshunt=1e10
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from wrasa.measure import (MeasureError, around, assign_edges, bin_centre, charge_pc, crossings, cycle_time, fit_lsb,
-                           ideal_code, include_deck, parse_lsb, read_code, with_lead, read_levels, read_wrdata, worst_margin)
+                           ideal_code, include_deck, parse_lsb, read_code, read_levels, read_wrdata, worst_margin)
 from wrasa.spice import ROOT
 
 
@@ -173,15 +173,3 @@ def test_wrdata_reads_columns_and_refuses_garbage(tmp_path):
     with pytest.raises(MeasureError):
         read_wrdata(short, ["v(a)"])
 
-
-def test_lead_of_the_lsb_deck_is_set_once_and_a_deck_without_one_fails():
-    body = (ROOT / "bench" / "lsb.sp").read_text()
-    changed = with_lead(body, 120)
-    assert ".param lead=120p t0=3n" in changed and "lead=40p" not in changed
-    assert changed.replace("lead=120p", "lead=40p") == body
-    with pytest.raises(MeasureError):
-        with_lead(body.replace(".param lead=40p", ".param gap=40p"), 120)
-    with pytest.raises(MeasureError):
-        with_lead(body + "\n.param lead=80p\n", 120)
-    with pytest.raises(MeasureError):
-        with_lead(body, 0)

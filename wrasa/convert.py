@@ -47,11 +47,6 @@ CHARGE_BUDGET_PC = {"decision": 1.04, "units": 1.40, "clear": 0.90, "periphery":
 # a supply's charge is counted from just before a list's first input edge to just before the first wide interval
 CHARGE_MARGIN = 50e-12
 
-# the codes' LSB is stage 3's step at this interval, about three LSB at tt, where its detector decides ahead of its
-# short leg; at the lsb deck's own 40 ps, about 1 LSB, the lagging path waits for its late select, and the step read
-# 9 ps short at tt, so that the converter's codes drifted 1.4 LSB from the ideal ones near full scale
-LSB_LEAD_PS = 120
-
 # conversion lists, each an independent transient; "lsb" intervals are in the measured LSB, "balance" ones in ps from PD1's balance
 PARTS = [
     [("code 63", 63, "code"), ("code 0", 0, "code"), ("code 63", 63, "code"), ("code 63", 63, "code"),
@@ -534,7 +529,7 @@ def main():
     frames, failure, lsb, balance = [], None, None, None
     charges, results = {}, None
     try:
-        lsb = measure_lsb(header, netlist, folder, lead_ps=LSB_LEAD_PS)
+        lsb = measure_lsb(header, netlist, folder)
 
         # lists without a balance conversion run while PD1's balance is searched
         parts, jobs = [None] * len(PARTS), [None] * len(PARTS)

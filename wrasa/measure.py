@@ -188,24 +188,11 @@ def cycle_time(first_edge, dclk, clear, falls):
     return max(dclk, max(after)) - first_edge
 
 
-def measure_lsb(header, netlist, folder, lead_ps=None):
-    """The corner's LSB from the stage-3 deck, run in folder; with lead_ps, at that interval instead of the deck's own."""
+def measure_lsb(header, netlist, folder):
+    """The corner's LSB from the stage-3 deck, run in folder."""
     body = include_deck(ROOT / "bench" / "lsb.sp", netlist)
-    name = "lsb"
-    if lead_ps is not None:
-        body, name = with_lead(body, lead_ps), f"lsb_lead{lead_ps:g}"
     text = "* corner LSB from the stage-3 bench\n" + f'.include "{header}"\n.include "{netlist}"\n' + body + "\n.end\n"
-    return parse_lsb(run_batch(text, folder, name))
-
-
-def with_lead(deck_text, lead_ps):
-    """The LSB deck with its interval set to lead_ps; a deck without exactly one lead parameter raises."""
-    if not 0 < lead_ps < 1000:
-        raise MeasureError(f"a lead of {lead_ps} ps does not fit the LSB deck's frames")
-    pattern = re.compile(r"(?im)^(\s*\.param\s+(?:.*\s)?lead\s*=\s*)(\S+)")
-    if len(pattern.findall(deck_text)) != 1:
-        raise MeasureError("the LSB deck has no single lead parameter")
-    return pattern.sub(lambda match: f"{match.group(1)}{lead_ps:g}p", deck_text)
+    return parse_lsb(run_batch(text, folder, "lsb"))
 
 
 def include_deck(path, netlist):
