@@ -6,17 +6,16 @@ xnil pl long vss vss sg13_lv_nmos w=2.5u l=0.13u $ wider than the select, the le
 xnss x sel_short ps vss sg13_lv_nmos w=2u l=0.13u
 xnis ps short vss vss sg13_lv_nmos w=2.5u l=0.13u
 
-* input drain precharge pairs, each leg gates the device next to its own drain
-xppl1 kl short vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ restores pl once both legs are low
-xppl2 pl long kl vdd sg13_lv_pmos w=0.3u l=0.13u
-xpps1 ks long vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xpps2 ps short ks vdd sg13_lv_pmos w=0.3u l=0.13u
+* input drain restores, each gated by its own leg only
+* a restore that the other leg also gated was cut off early by the short leg, which then pumped the long branch's
+* drain above the supply and made the long branch the slower one
+xppl pl long vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpps ps short vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * dynamic node precharge and keeper
 * no foot: the clear pulls both selects low first, so no branch fights xpcx
 xpcx x clrb vdd vdd sg13_lv_pmos w=2.5u l=0.13u
-xppx1 kx long vdd vdd sg13_lv_pmos w=0.2u l=0.13u $ keeps x high while idle, small to keep x light
-xppx2 x short kx vdd sg13_lv_pmos w=0.2u l=0.13u
+xpk x out vdd vdd sg13_lv_pmos w=0.2u l=0.13u $ keeps x high while idle; gated by out, so both branches see it alike
 
 * output, cleared by its own pull-down once x is back up
 xpo out x vdd vdd sg13_lv_pmos w=4u l=0.13u $ rising out into a detector input, one unit and 5 ff of wire

@@ -671,20 +671,20 @@ class Block:
 # blocks
 def draw_mux(pcells, variants):
     """Short leg end from the left onto the short gates, long gates on the right half; the selects
-    come from above."""
+    come from above. The two branches and their drain restores mirror each other about the middle
+    of the select devices, so that each drain's jumper sits as far from its select as the other."""
     block = Block('wrasa_mux', pcells, variants)
     row = Row(block,
               n=['xnis', 'xnss', 'xnsl', 'xnil', 9.17, 'xno'],
-              p=['xpps2', 'xppx2', ('xppl1', 'xppl2'), 'xppx1', 5.52, 'xpps1', 'xpcx', 'xpo'],
+              p=[1.87, 'xpps', 4.46, 'xppl', 6.58, 'xpcx', 'xpk', 'xpo'],
               channel=3,
               nets={'short': (None, 'c1', None), 'long': (None, 'c1', None), 'sel_short': (None, 'c0', None),
                     'sel_long': (None, 'c0', None), 'clrb': (None, 'c2', None), 'x': ('n1', 'c2', 'p2'),
-                    'ps': ('n0', None, 'p0'), 'pl': ('n0', None, 'p0'), 'out': ('n0', None, 'p0'),
-                    'kx': (None, None, 'p1'), 'ks': (None, None, 'pb')})
+                    'ps': ('n0', None, 'p0'), 'pl': ('n0', None, 'p0'), 'out': ('n0', 'c0', 'p0')})
     top = row.height
-    jumpers = [('ps', 1.3, [(0, 'n0'), (0, 'p0')]), ('pl', 3.9, [(0, 'n0'), (0, 'p0')]),
+    jumpers = [('ps', 1.3, [(0, 'n0'), (0, 'p0')]), ('pl', 5.84, [(0, 'n0'), (0, 'p0')]),
                ('x', 3.3, [(0, 'n1'), (0, 'p2')]), ('x', 8.6, [(0, 'c2'), (0, 'p2')]),
-               ('out', 10.25, [(0, 'n0'), (0, 'p0')]),
+               ('out', 10.25, [(0, 'n0'), (0, 'c0'), (0, 'p0')]),
                ('sel_short', 2.785, [(0, 'c0'), (None, top)]), ('sel_long', 4.355, [(0, 'c0'), (None, top)])]
     return block.build([row], jumpers)
 
@@ -1072,7 +1072,9 @@ def draw_stage(unit, blocks, pcells, kit):
         path(f'{p}_ref', (ref_x, band1, 1), (ref_x, band1, 3), (ref_x, short[2], 3), (ref_x, short[2], 2))
         path(f'{p}_ref', (ref_x, -6.0, 3), (ref_x, -6.0, 4), (drop, -6.0, 4), (drop, -6.0, 3), (drop, at(f_flag, f'ref_{p}')[2], 3),
              (drop, at(f_flag, f'ref_{p}')[2], 2))
-        mux_drop = f_mux[p].at(5.575, 0)[0]
+        # the short leg end runs out as far as the long one on metal4, so both leg ends carry the same wire
+        path(f'{p}_ref', (long_x, -6.0, 4), (ref_x, -6.0, 4))
+        mux_drop = f_mux[p].at(4.91, 0)[0]
         load_y = at(f_load, f'ref_{p}')[2]
         path(f'{p}_long', (long_x, band1, 1), (long_x, band1, 3), (long_x, -8.6, 3), (long_x, -8.6, 4), (drop, -8.6, 4),
              (drop, -8.6, 3), (drop, load_y, 3), (drop, load_y, 2))
