@@ -166,8 +166,9 @@ Blocks
        same total load at every code
    * - ``wrasa_mux``
      - Dynamic 2:1 MUX: a node precharged by ``clrb``, two branches of an input device under its
-       select device, precharge pairs on the input drains, and an output inverter whose pull-down
-       clears the output once the node is up. No foot.
+       select device, a restore on each input drain gated by that branch's own leg, a keeper gated
+       by the output, and an output inverter whose pull-down clears the output once the node is up.
+       No foot.
    * - ``wrasa_flag``
      - Late-decision flag: a node discharged through both short legs while neither short select is
        high and ``clr`` is low, held through ``dclk``, and a release of the short selects blocked
@@ -234,8 +235,7 @@ sg13_lv subcircuits compute them when ``as`` is 0. The converter bench ramps its
 zero with ``rst_n`` low, which holds the converter cleared, and starts its first conversion 1 ns
 after ``rst_n`` rises. It drives ``in_a`` and ``in_b``
 through 50 ohm with 50 ps edges at bin centres of the LSB that it first measures with the ``lsb``
-deck at that corner, run at a 120 ps interval rather than the deck's 40 ps, because at about 1 LSB
-the lagging path waits for the detector's late select and the step reads short. Every bench lets
+deck at that corner. Every bench lets
 ngspice take steps of up to 5 ps, at which delays read about 0.9 % long (``doc/failures.rst``). The drawn cells are simulated from Magic's extraction (capacitance only); the
 other stages carry estimated wire loads.
 
@@ -261,8 +261,9 @@ other stages carry estimated wire loads.
    * - ``lsb``
      - deck
      - Stage 3 driven by a stage-2 MUX and loaded by stage 4, its clear from a real stage-6 PD and
-       strobe: ``lsb_ps`` = ((long - short) of both paths) / 8, the unit's rising and falling
-       delays
+       strobe, with each path leading in turn by 300 ps, over 4 LSB at every corner, so that the
+       detector has decided before the short leg ends: ``lsb_ps`` = ((long - short) of both
+       paths) / 8, the unit's rising and falling delays
    * - ``pdtrim``
      - command (``python3 -m wrasa.pdtrim``)
      - One PD with its trim, latch, select loads and flag: raw offset, the calibration search,

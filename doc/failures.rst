@@ -522,8 +522,8 @@ Codes 2 LSB off near full scale at tt
    Fix: ``convert`` takes its codes' LSB from the same deck at a 120 ps interval, about 3 LSB at tt,
    where the detector decides ahead of the short leg: 40.96 / 64.995 / 64.54 / 27.50 ps at
    tt / ss / ss_cold / ff (``signoff sim signoff/wrasa.toml lsb`` on a copy with ``lead=120p``).
-   The ``lsb`` row still reads the deck at 40 ps (39.13 / 60.06 / 55.86 / 27.13 ps); its bias at the
-   slow corners is listed in ``signoff/pending``.
+   The ``lsb`` row still read the deck at 40 ps (39.13 / 60.06 / 55.86 / 27.13 ps). The deck now
+   leads by 300 ps and ``convert`` takes its own reading (next section).
 
 Delays read long at a 5 ps largest time step
    Cause: the benches let ngspice take steps of up to 5 ps. On stage 1 at tt with a +200 ps interval
@@ -553,3 +553,32 @@ Late decisions cut short in pdtrim at ss_cold
    that trial; the trim search takes the decision the detector made. The slow regeneration near the
    balance point at ss_cold stays as it is.
 
+Stage-3 step at the slow corners
+--------------------------------
+
+LSB of the drawn stage 3 above 65 ps at ss and ss_cold
+   Cause: the ``lsb`` deck led by 40 ps, about 0.65 LSB at the slow corners, where the lagging path
+   waits for its detector's late short select, so it read the step about 9 % short (60.06 ps at ss).
+   With the deck leading by 300 ps, over 4 LSB at every corner as in a conversion's stage 3, the
+   extracted stage read 65.87 ps at ss and 65.85 ps at ss_cold (``signoff sim
+   signoff/wrasa_stage3.toml lsb --at lead=300p`` on commit 281481a). A copy of that deck with probes
+   at a 1 ps step split path a's 262.2 ps step at ss into 254.0 ps of units (63.5 ps each, against
+   63.06 ps in a chain of units) and 7.8 ps of MUX, whose long branch took 165.5 ps against 157.7 ps
+   for the short one. On the schematic the branches differed by 10.5 ps. Each input drain's
+   restore was a pair of PMOS, one gated by each leg, and so was the keeper. In a long-path
+   conversion the short leg rises first and cuts the long drain's pair and the keeper at their far
+   ends, and the charge it couples in left the long drain at 1.41 V and the dynamic node at 1.18 V
+   on a 1.08 V supply, so the long branch had more to discharge than the short one, whose restore
+   turns off as it evaluates. The drawing added 0.72 fF to the long drain, mostly from the long
+   select's jumper beside it, and the long leg end ran 5.5 um more metal4 than the short one.
+   Fix: each drain's restore is one PMOS gated by its own leg, and the keeper is gated by the MUX
+   output, so neither branch starts above the supply. In the schematic probe the branches then took
+   152.4 and 147.5 ps with the new restores alone, and 153.8 and 151.1 ps with the keeper too. The
+   MUX is redrawn with each drain's jumper as far from its select as the other (1.96 and 1.92 fF on
+   the long and short drains), and the short leg end runs out on metal4 as far as the long one
+   (4.33 and 4.25 fF on path a), and the other stages take the new wire loads. The probe then read
+   253.7 ps of units and branches of 159.8 and 158.2 ps on path a at a 2 ps step, and the deck
+   itself read
+   40.40 / 64.20 / 63.97 / 27.01 ps at tt / ss / ss_cold / ff (``signoff sim
+   signoff/wrasa_stage3.toml lsb`` on commit 23f5ec2). Moving only the drain's jumper away from the
+   select, before the restores were changed, left the drains at 2.38 and 2.03 fF and was not kept.

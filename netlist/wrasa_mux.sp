@@ -15,7 +15,8 @@ xpps ps short vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 * dynamic node precharge and keeper
 * no foot: the clear pulls both selects low first, so no branch fights xpcx
 xpcx x clrb vdd vdd sg13_lv_pmos w=2.5u l=0.13u
-xpk x out vdd vdd sg13_lv_pmos w=0.2u l=0.13u $ keeps x high while idle; gated by out, so both branches see it alike
+xppx1 kx long vdd vdd sg13_lv_pmos w=0.2u l=0.13u $ keeps x high while idle, small to keep x light
+xppx2 x short kx vdd sg13_lv_pmos w=0.2u l=0.13u
 
 * output, cleared by its own pull-down once x is back up
 xpo out x vdd vdd sg13_lv_pmos w=4u l=0.13u $ rising out into a detector input, one unit and 5 ff of wire

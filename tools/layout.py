@@ -676,15 +676,16 @@ def draw_mux(pcells, variants):
     block = Block('wrasa_mux', pcells, variants)
     row = Row(block,
               n=['xnis', 'xnss', 'xnsl', 'xnil', 9.17, 'xno'],
-              p=[1.87, 'xpps', 4.46, 'xppl', 6.58, 'xpcx', 'xpk', 'xpo'],
+              p=['xppx2', 1.87, 'xpps', 4.43, 'xppl', 5.49, 'xppx1', 'xpcx', 'xpo'],
               channel=3,
               nets={'short': (None, 'c1', None), 'long': (None, 'c1', None), 'sel_short': (None, 'c0', None),
                     'sel_long': (None, 'c0', None), 'clrb': (None, 'c2', None), 'x': ('n1', 'c2', 'p2'),
-                    'ps': ('n0', None, 'p0'), 'pl': ('n0', None, 'p0'), 'out': ('n0', 'c0', 'p0')})
+                    'ps': ('n0', None, 'p0'), 'pl': ('n0', None, 'p0'), 'out': ('n0', None, 'p0'),
+                    'kx': (None, None, 'p1')})
     top = row.height
     jumpers = [('ps', 1.3, [(0, 'n0'), (0, 'p0')]), ('pl', 5.84, [(0, 'n0'), (0, 'p0')]),
                ('x', 3.3, [(0, 'n1'), (0, 'p2')]), ('x', 8.6, [(0, 'c2'), (0, 'p2')]),
-               ('out', 10.25, [(0, 'n0'), (0, 'c0'), (0, 'p0')]),
+               ('out', 10.25, [(0, 'n0'), (0, 'p0')]),
                ('sel_short', 2.785, [(0, 'c0'), (None, top)]), ('sel_long', 4.355, [(0, 'c0'), (None, top)])]
     return block.build([row], jumpers)
 
