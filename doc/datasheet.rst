@@ -166,8 +166,8 @@ Blocks
        same total load at every code
    * - ``wrasa_mux``
      - Dynamic 2:1 MUX: a node precharged by ``clrb``, two branches of an input device under its
-       select device, a restore on each input drain gated by that branch's own leg, a keeper gated
-       by the output, and an output inverter whose pull-down clears the output once the node is up.
+       select device, a restore on each input drain gated by that branch's own leg, a keeper cut by
+       either leg, and an output inverter whose pull-down clears the output once the node is up.
        No foot.
    * - ``wrasa_flag``
      - Late-decision flag: a node discharged through both short legs while neither short select is
@@ -345,7 +345,7 @@ NMOS row, so the middle node carries 0.87 fF of extracted capacitance and the ou
 
 .. image:: layout_unit.png
 
-Stage 3 is 2516 um2 (``signoff run signoff/wrasa_stage3.toml`` on commit 8d904d8's netlists).
+Stage 3 is 2516 um2 (``signoff run signoff/wrasa_stage3.toml --only drc,lvs`` on commit 3d642c5).
 ``tools/layout.py`` places each device and wire at written coordinates, mirrored about the axis,
 with no placement search or router. Each block is drawn as rows of devices with every size read
 from its netlist. The PD, trim array, latch and load flip-flop sit on the axis, the flag on the axis
@@ -355,9 +355,13 @@ them, with the leg ends under their MUX branches. The trim capacitors form a com
 
 .. image:: layout_stage3.png
 
-Both cells pass the kit's KLayout DRC with zero errors and match their schematics in netgen. The
-extracted wiring of the timed nets is listed below. The other stages carry these loads, set in
-``tools/stages.py``.
+Both cells pass the kit's KLayout DRC with zero errors and match their schematics in netgen
+(``signoff run signoff/wrasa_stage3.toml --only drc,lvs`` on commit 3d642c5). Each MUX is drawn
+with its two branches and their drain restores mirrored about the middle of its select devices,
+and the short leg end runs out on metal4 as far as the long one, so both leg ends of a path carry
+the same wire. The extracted wiring of the timed nets is listed below (``signoff extract
+signoff/wrasa_stage3.toml wrasa_stage3`` on commit 3d642c5). The other stages carry these loads,
+set in ``tools/stages.py``.
 
 .. list-table::
    :header-rows: 1
@@ -366,22 +370,28 @@ extracted wiring of the timed nets is listed below. The other stages carry these
      - Path a (fF)
      - Path b (fF)
    * - short leg end
-     - 4.63
-     - 4.84
+     - 4.56
+     - 4.77
    * - long leg end
-     - 4.97
-     - 5.20
+     - 4.52
+     - 4.76
+   * - MUX long-branch drain
+     - 2.16
+     - 2.16
+   * - MUX short-branch drain
+     - 2.22
+     - 2.22
    * - long select
-     - 4.05
-     - 3.98
+     - 3.68
+     - 3.61
    * - short select
-     - 6.61
-     - 6.81
+     - 6.54
+     - 6.74
    * - detector input
-     - 11.58
-     - 11.68
+     - 11.61
+     - 11.72
 
-The flag's release (``relb``) carries 7.4 fF and each stage's ``clrb`` about 50 fF.
+The flag's release (``relb``) carries 7.5 fF and each stage's ``clrb`` about 50 fF.
 
 Known limits
 ------------

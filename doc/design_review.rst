@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, by reading and by hand calculation from the
 kit's Liberty tables and one measured inverter chain. No circuit was simulated in that review. A
 second reading of the plan added cases S1 to S3, and the reviews of the landed decision loop and of its
-revision added G1 to G11 and H1 to H4. Each finding below gives the failing case, its
+revision added G1 to G11 and H1 to H4, and a reading of the drawn stage 3 at the slow corners added L1. Each finding below gives the failing case, its
 severity, the fix taken into the plan, and the test or run of this project that covers it.
 
 .. list-table::
@@ -400,3 +400,9 @@ measured figures. Findings F come from the reading of the first cut, D from that
      - A change of ``cal`` disarms both fronts as ``clr`` does.
      - Not covered yet: ``calmode`` does not leave calibration with an input high
        (``signoff/pending``).
+   * - L1
+     - At a 300 ps lead the drawn stage 3 stepped 65.9 ps at ss, as the short leg pumped the long
+       MUX drain above the supply.
+     - major
+     - Drain restores gated by their own leg; MUX and leg ends drawn alike.
+     - ``lsb_range``, ``lsb_extracted``.

@@ -571,14 +571,25 @@ LSB of the drawn stage 3 above 65 ps at ss and ss_cold
    on a 1.08 V supply, so the long branch had more to discharge than the short one, whose restore
    turns off as it evaluates. The drawing added 0.72 fF to the long drain, mostly from the long
    select's jumper beside it, and the long leg end ran 5.5 um more metal4 than the short one.
-   Fix: each drain's restore is one PMOS gated by its own leg, and the keeper is gated by the MUX
-   output, so neither branch starts above the supply. In the schematic probe the branches then took
-   152.4 and 147.5 ps with the new restores alone, and 153.8 and 151.1 ps with the keeper too. The
-   MUX is redrawn with each drain's jumper as far from its select as the other (1.96 and 1.92 fF on
-   the long and short drains), and the short leg end runs out on metal4 as far as the long one
-   (4.33 and 4.25 fF on path a), and the other stages take the new wire loads. The probe then read
-   253.7 ps of units and branches of 159.8 and 158.2 ps on path a at a 2 ps step, and the deck
-   itself read
-   40.40 / 64.20 / 63.97 / 27.01 ps at tt / ss / ss_cold / ff (``signoff sim
-   signoff/wrasa_stage3.toml lsb`` on commit 23f5ec2). Moving only the drain's jumper away from the
-   select, before the restores were changed, left the drains at 2.38 and 2.03 fF and was not kept.
+   Fix: each drain's restore is one PMOS gated by its own leg, so the long drain no longer starts
+   above the supply (schematic probe at ss: long and short
+   branches 152.4 and 147.5 ps). The MUX is redrawn with each
+   drain's jumper as far from its select as the other (2.16 and 2.22 fF on the long and short
+   drains), the short leg end runs out on metal4 as far as the long one (4.52 and 4.56 fF on path
+   a), and the other stages take the new wire loads. The probe, at a 2 ps step, then read 253.1 ps
+   of units and branches of 158.8 and 158.2 ps on path a at ss, and the ``lsb`` deck read 40.33 / 63.79 /
+   63.54 / 26.98 ps at tt / ss / ss_cold / ff (``signoff sim signoff/wrasa_stage3.toml lsb`` on
+   commit 3d642c5). Moving only the long drain's jumper away from its select, before the restores
+   were changed, left the drains at 2.38 and 2.03 fF and was not kept.
+
+Keeper gated by the MUX output, not taken in
+   A keeper gated by ``out`` in place of the series pair made the two branches alike in the
+   schematic probe (153.8 and 151.1 ps) and the ``lsb`` deck read 64.20 ps at ss. But at tt the
+   conversion at code 31 left stage 1's flag half set (its store at 0.48 V, also 0.51 V with the
+   earlier MUX), and with this keeper its release then raised the leading path's short select to
+   1.17 V for 0.5 ns, so ``cycle_ns`` read 5.45 ns (``signoff sim signoff/wrasa.toml convert
+   --corner tt`` on commit 23f5ec2). ``cal_shift_lsb`` also rose to 0.0210 at ff, 0.0184 with a
+   0.15 um / 0.5 um keeper. With the series keeper and the new restores the half-set flag left
+   the select below 1 mV (a copy of the same deck), and ``cal_shift_lsb`` read 0.0181 at ff
+   (``signoff sim signoff/wrasa.toml calmode`` on the netlists of commit 3d642c5). The
+   keeper's charge on the dynamic node in a long-path conversion stays, and so does the half-set flag at a bin centre.

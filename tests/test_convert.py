@@ -396,3 +396,31 @@ def test_timeline_is_that_of_a_conversion_counted_in_cycle_ns(capsys):
         frame.status = "extra dclk"
     convert.print_timeline(frames, lsb)
     assert capsys.readouterr().out == ""
+
+
+def pulse(time, rise, fall, vdd=1.2):
+    return np.where((time >= rise) & (time < fall), vdd, 0.0)
+
+
+def test_return_to_idle_takes_the_last_own_fall():
+    time = np.arange(0, 10e-9, 1e-12)
+    early, late = pulse(time, 1e-9, 3.0e-9), pulse(time, 1e-9, 3.5e-9)
+    for traces in ([early, late], [late, early]):
+        assert convert.return_to_idle(time, traces, 0.6, 2e-9, 4e-9, 5.5e-9) == pytest.approx(3.5e-9, abs=2e-12)
+
+
+def test_return_to_idle_keeps_a_node_still_high_at_the_next_edge():
+    time = np.arange(0, 10e-9, 1e-12)
+    held = pulse(time, 1e-9, 4.6e-9)
+    assert convert.return_to_idle(time, [held], 0.6, 2e-9, 4e-9, 5.5e-9) == pytest.approx(4.6e-9, abs=2e-12)
+
+    # its next pulse, inside the next conversion, is that conversion's
+    twice = held + pulse(time, 4.9e-9, 5.3e-9)
+    assert convert.return_to_idle(time, [twice], 0.6, 2e-9, 4e-9, 5.5e-9) == pytest.approx(4.6e-9, abs=2e-12)
+
+
+def test_return_to_idle_leaves_a_pulse_of_the_next_conversion_out():
+    time = np.arange(0, 10e-9, 1e-12)
+    own, next_one = pulse(time, 1e-9, 3e-9), pulse(time, 4.5e-9, 5e-9)
+    assert convert.return_to_idle(time, [own, next_one], 0.6, 2e-9, 4e-9, 5.5e-9) == pytest.approx(3e-9, abs=2e-12)
+    assert convert.return_to_idle(time, [next_one], 0.6, 2e-9, 4e-9, 5.5e-9) is None

@@ -5,6 +5,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from .decision import BenchError, StageBench
 from .measure import (FLOP_HOLD_PS, FLOP_SETUP_PS, FULL_SCALE, Frame, MeasureError, around, bin_centre, charge_pc,
                       crossings, fit_lsb, ideal_code, include_deck, measure_lsb, parse_lsb, read_code, read_levels,
@@ -234,6 +236,21 @@ def last_after(times, start, stop):
     return max(inside) if inside else None
 
 
+def return_to_idle(time, traces, level, clear, next_start, horizon):
+    """The last fall after clear of any trace, up to the next conversion's first edge, or up to horizon for a trace
+    still high at that edge, whose first fall after it is its own; a pulse that rises and falls within the next
+    conversion belongs to that one."""
+    last = None
+    for trace in traces:
+        falls = crossings(time, trace, level, "fall")
+        own = [edge for edge in falls if clear < edge <= min(next_start, horizon)]
+        if np.interp(next_start, time, trace) > level:
+            own += [edge for edge in falls if next_start < edge <= horizon][:1]
+        if own:
+            last = max(own) if last is None else max(last, max(own))
+    return last
+
+
 def analyse(columns, frames, vdd, *, counted=0):
     """Codes, flags, flip-flop timing, cycle times and timelines from one transient, and the charge a conversion
     by part over its first counted conversions; lost or late conversions are reported, not paired."""
@@ -246,7 +263,7 @@ def analyse(columns, frames, vdd, *, counted=0):
     clears = rises("v(xdut.clr)").tolist()
     starts = sorted(rises("v(xdut.a0)").tolist() + rises("v(xdut.b0)").tolist())
     dclk, status = pair_dclk(frames, rises("v(dclk)").tolist(), clears, starts)
-    idle_falls = sorted(edge for node in probes() for edge in falls(probe_column(node)))
+    idle_traces = [columns[probe_column(node)] for node in probes()]
     rearms = sorted(edge for node in REARM for edge in rises(f"v(xdut.{node})"))
     changes = {name: sorted(rises(f"v(xdut.{name})").tolist() + falls(f"v(xdut.{name})").tolist()) for name in FLOP_INPUTS}
     bits = [columns[f"v({name})"] for name in OUTPUTS[:6]]
@@ -274,7 +291,7 @@ def analyse(columns, frames, vdd, *, counted=0):
             continue
         clear = clear[-1:]
         horizon = max(ends[index], frame.dclk) + 1.5e-9
-        idle = last_after(idle_falls, clear[0], horizon)
+        idle = return_to_idle(time, idle_traces, level, clear[0], ends[index], horizon)
         rearm = last_after(rearms, clear[0], horizon)
         if idle is None or rearm is None:
             frame.status = "no output returned to idle" if idle is None else "fronts never re-armed"
