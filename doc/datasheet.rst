@@ -60,53 +60,52 @@ output's small NMOS then pulls it low.
 Timing
 ------
 
-The slowest conversion in the range is a full-scale one. Its marks from the earlier input edge,
-from a design-time converter deck on the schematic stages with the drawn stage's wire loads (the
-+33 LSB conversion, ``doc/failures.rst``, decision loop, attempts 6 and 7), are:
+The slowest conversion in the range is a full-scale one. Its marks from the earlier input edge, in
+the +33 LSB conversion of ``signoff sim signoff/wrasa.toml convert`` on commit 3d642c5, are:
 
 .. list-table::
    :header-rows: 1
 
    * - Mark
      - tt (ps)
-     - tt (units of 41.2 ps)
-     - ss (units of 60.06 ps)
+     - tt (units of 40.32 ps)
+     - ss (units of 63.80 ps)
    * - later input edge
-     - 1360
+     - 1331
      - 33.0
      - 33.0
    * - both fronts
-     - 1435
-     - 34.8
+     - 1406
      - 34.9
+     - 34.7
    * - stages 1 to 5 (later output of each)
-     - 1759, 2081, 2404, 2726, 3052
-     - 42.7, 50.5, 58.3, 66.2, 74.1
-     - 43.4, 51.8, 60.3, 68.8, 77.3
+     - 1735, 2058, 2371, 2696, 3033
+     - 43.0, 51.0, 58.8, 66.9, 75.2
+     - 42.9, 51.0, 58.8, 66.9, 75.2
    * - stage-6 decision
-     - 3153
-     - 76.5
-     - 82.3
+     - 3182
+     - 78.9
+     - 79.1
    * - ``clr``
-     - 3466
-     - 84.1
-     - 89.6
+     - 3477
+     - 86.2
+     - 86.7
    * - ``dclk``
-     - 3812
-     - 92.5
-     - 98.9
+     - 3835
+     - 95.1
+     - 95.8
    * - idle
-     - 3777
-     - 91.7
-     - 98.0
+     - 3798
+     - 94.2
+     - 94.7
    * - re-armed
-     - 3888
-     - 94.4
-     - 99.6
+     - 3898
+     - 96.7
+     - 96.6
 
-A stage takes about 7.9 units, against the plan's 5.2, and the clear about 18 units from the
-stage-6 decision to re-arming, against 8.3. A conversion therefore takes 3.89 ns at full scale at
-tt, and 5.98 ns at ss, where the next conversion's edges come while the fronts are still held.
+A stage takes about 8 units, against the plan's 5.2, and the clear about 18 units from the
+stage-6 decision to re-arming, against 8.3. A conversion therefore takes 3.90 ns at full scale at
+tt, and 6.16 ns at ss, where the next conversion's edges come while the fronts are still held.
 
 Ports
 -----
@@ -287,48 +286,43 @@ other stages carry estimated wire loads.
 Results
 -------
 
-The figures below come from the runs named beside them: the ``lsb`` and ``calmode`` benches of a
-clean-clone CI run of commit 8d904d8 on this design's netlists (``results/ci-2026-12-23.md``),
-``signoff run signoff/wrasa_stage3.toml`` on the same netlists, the ``convert`` bench of a clean-clone
-CI run of commit 047b675 at tt, ss and ff, whose strobe counted a trigger only while both stage-6
-inputs were high, and design-time converter decks, which are not committed. The clean-clone CI run of commit 5135db2, which
-also ran ``decision`` and ``pdtrim`` at every corner, is recorded in ``results/ci-2026-12-23.md``.
+The figures below come from ``signoff sim`` runs on the netlists of commit 3d642c5, one bench at
+one corner each: ``convert``, ``calmode`` and ``lsb`` in ``signoff/wrasa.toml``, and ``lsb`` in
+``signoff/wrasa_stage3.toml``. The ``cycle_ns`` figure at ff is that run's transients analysed again
+by the bench of commit 2fba429, which no longer takes a select pulse inside the next conversion as
+the earlier one's return to idle (``doc/failures.rst``). The clean-clone CI runs are recorded in
+``results/``.
 
 .. csv-table::
    :header-rows: 1
 
    "Figure", "Limit", "tt", "ss", "ss_cold", "ff", "Run"
-   "LSB, ``lsb`` deck on the extracted stage 3 (ps)", "25 to 65", "39.13", "60.06", "55.86", "27.13", "CI, 8d904d8"
-   "LSB, stage-3 configuration (ps)", "25 to 65", "39.14", "60.06", "55.87", "27.13", "stage-3 sign-off"
-   "LSB, ``lsb`` deck at a 120 ps interval, the codes' LSB (ps)", "", "40.96", "64.995", "64.54", "27.50", "``signoff sim``, design time"
-   "``cal_shift_lsb``", "0.02", "0.0116", "0.0080", "0.0025", "0.0169", "CI, 8d904d8"
-   "Flag level in calibration (V)", "0.2", "0.0075", "0.0066", "0.0069", "0.0089", "CI, 8d904d8"
-   "``clr`` width in the ``lsb`` deck (ps)", "", "373", "571", "550", "251", "CI, 8d904d8"
-   "``cycle_ns``, +33 LSB (ns)", "4", "3.89", "5.98", "", "", "design-time decks"
-   "``cycle_ns``, slowest in range (ns)", "4", "3.98", "6.11", "", "2.74", "CI, 047b675"
-   "Conversions without their own ``dclk``, of 21", "0", "1", "10", "", "1", "CI, 047b675"
-   "Worst stage step off its weight (LSB)", "0.25", "0.52", "1.13", "", "0.10", "CI, 047b675"
-   "Worst flip-flop setup margin (ps)", "0", "365", "650", "", "250", "CI, 047b675"
-   "Charge a conversion (pC)", "3.6 budget at tt", "8.16", "", "", "", "CI, 047b675"
+   "LSB, ``lsb`` deck in the converter's configuration (ps)", "25 to 65", "40.32", "63.80", "63.55", "26.99", "``convert``"
+   "LSB, stage-3 configuration (ps)", "25 to 65", "40.33", "63.79", "63.54", "26.98", "``lsb``, stage 3"
+   "LSB fitted to the codes (ps)", "", "40.33", "63.19", "62.94", "26.99", "``convert``"
+   "``cal_shift_lsb``", "0.02", "0.0108", "0.0079", "0.0027", "0.0181", "``calmode``"
+   "Flag level in calibration (V)", "0.2", "0.0074", "0.0067", "0.0069", "0.0089", "``calmode``"
+   "``clr`` width in the ``lsb`` deck (ps)", "", "378", "580", "560", "253", "``lsb``, stage 3"
+   "``cycle_ns``, slowest in range (ns)", "4", "3.947", "6.688", "6.353", "2.734", "``convert``"
+   "Conversions without their own ``dclk``, of 21", "0", "0", "10", "10", "0", "``convert``"
+   "``code_error_lsb``, a lost conversion counting 64", "1", "1", "64", "64", "1", "``convert``"
+   "Worst stage step off its weight (LSB)", "0.25", "0.090", "0.052", "0.072", "0.049", "``convert``"
+   "Worst flip-flop setup margin (ps)", "0", "357", "608", "723", "234", "``convert``"
+   "Balance-point conversions off 31 and 32, of 4", "0", "0", "2", "2", "0", "``convert``"
+   "Charge a conversion (pC)", "3.6 budget at tt", "8.10", "", "", "", "``convert``"
    "Extracted unit rising delay (ps)", "25 to 65", "39.87", "", "", "", "``unit_chain``, unit configuration"
 
-With the codes' LSB taken at 120 ps, ``signoff sim signoff/wrasa.toml convert --corner tt`` with the
-benches of commit a6c737d converted all 21 conversions in their own frames, every one within 1 LSB
-of its ideal code (``code_error_lsb`` 1, five codes off by 1), ``cycle_ns`` 3.975, worst stage step
-0.21 LSB off its weight, worst setup margin 347 ps, 8.12 pC a conversion (2.43 mW).
-
-At the slow corners the ``lsb`` deck's 40 ps interval is about 0.65 LSB, and at tt about 1 LSB.
-Stage 3's detector then decides after its short leg has arrived (the deck's flag rose to 0.875 V at
-ss_cold), and the step it reads is shorter than four units. At a 120 ps interval the same deck reads
-64.995 ps at ss, at the 65 ps limit of the LSB row.
+At tt and ff every one of the 21 conversions converted in its own frame and within 1 LSB of its
+ideal code. At ss and ss_cold a conversion takes longer than the 4 ns frame, so about every second
+conversion is lost.
 
 Power
 -----
 
 Power is the mean of each supply pin's current over a list in which every conversion converted.
-The design-time converter decks at tt drew about 1.8 mW and more, against the 1.2 mW row. The
-clear's restores fight the detector's core and the MUX's dynamic node until the stage inputs fall,
-and the units (about 18 fC each) and the flags draw more than their budget.
+The converter drew 2.43 mW at tt (8.10 pC a conversion, ``convert`` above), against the 1.2 mW row.
+The clear's restores fight the detector's core and the MUX's dynamic node until the stage inputs
+fall, and the units (about 18 fC each) and the flags draw more than their budget.
 
 Layout
 ------
@@ -397,7 +391,7 @@ Known limits
 ------------
 
 Every row that is not met stands in ``signoff/pending`` with its figure, and each attempt at it is
-in ``doc/failures.rst``. At tt a full-scale conversion takes 3.89 ns in the design-time decks. At ss
+in ``doc/failures.rst``. At tt a full-scale conversion takes 3.90 ns. At ss
 and ss_cold the interval alone takes half the frame, a stage takes about 8 units and the clear about
 17, so conversions run into the next frame, and the cycle, code and balance rows stay unmet there
 after three attempts on the direct-clear loop. N_ref is 4, because the detector's select at 1 LSB

@@ -593,3 +593,15 @@ Keeper gated by the MUX output, not taken in
    the select below 1 mV (a copy of the same deck), and ``cal_shift_lsb`` read 0.0181 at ff
    (``signoff sim signoff/wrasa.toml calmode`` on the netlists of commit 3d642c5). The
    keeper's charge on the dynamic node in a long-path conversion stays, and so does the half-set flag at a bin centre.
+
+Select pulse of the next conversion taken as a return to idle
+   Cause: ``convert`` took a conversion's return to idle as the last fall of any probed node up to
+   1.5 ns after the next conversion's first edge. At ff, after the flagged conversion 0.01 ps below
+   PD1's balance, the next one left stage 2's flag half set, and its release raised stage 2's short
+   select from 7.51 to 7.97 ns, 1.0 to 1.5 ns into that next conversion. The earlier conversion then
+   read 5.471 ns against 2.29 ns of its own (``signoff sim signoff/wrasa.toml convert --corner ff``
+   on commit 3d642c5).
+   Fix: a fall counts for a conversion only up to the next one's first edge, or, for a node still
+   high at that edge, its first fall after it. The same run's transients, analysed again, give
+   2.734 ns at ff, and at tt 3.9467 ns as before. The half-set flag and its select pulse are not
+   mended and are listed in ``signoff/pending``.

@@ -32,38 +32,28 @@ the leg ends low directly.
 
 The unit and stage 3 are drawn, and every other stage carries stage 3's extracted wire loads. The
 model and the calibration logic are not built. Rows that are not met stand in `signoff/pending`.
-A clean-clone `.ci/run` of commit 5135db2 ended SIGNOFF OPEN for `wrasa` and SIGNOFF PASS for
-`wrasa_stage3` and `wrasa_unit` in 94 minutes on 8 cores; its figures are in
-`results/ci-2026-12-23.md` (at tt and ff every conversion within 1 LSB, `step_error_lsb` 0.2145 /
-0.1691 / 0.1590 / 0.2282 at tt / ss / ss_cold / ff). The table below comes from the earlier runs
-recorded there: the `lsb` and `calmode`
-benches of a clean-clone CI run of commit 8d904d8, the `convert` bench of a clean-clone run of
-commit 047b675 at ss and ff (whose strobe counted a trigger only while both stage-6 inputs were
-high), and `signoff sim signoff/wrasa.toml convert --corner tt` and `pdtrim --corner ss_cold` on this
-machine with the benches of commit a6c737d, on the present netlists. `convert` takes its codes' LSB
-from the `lsb` deck at a 120 ps interval (`doc/failures.rst`).
+The table comes from `signoff sim` runs, one bench at one corner each, on the netlists of commit
+3d642c5 (`convert`, `calmode` and `lsb`); the `cycle_ns` figure at ff is the same run analysed again
+by the `convert` bench of commit 2fba429. The clean-clone CI runs are recorded in `results/`. The
+LSB is read with the `lsb` deck leading by 300 ps, over 4 LSB at every corner, where stage 3's
+detector has decided before its short leg ends.
 
-| Figure | Limit | tt | ss | ss_cold | ff | Run |
-| --- | --- | --- | --- | --- | --- | --- |
-| Code error (LSB), a lost conversion counting 64 | 1 | 1 | 64 | | 64 | tt: sim, a6c737d; ss, ff: CI, 047b675 |
-| Conversions without their own `dclk`, of 21 | | 0 | 10 | | 1 | as above |
-| `cycle_ns` (ns) | 4 | 3.975 | 6.11 | | 2.74 | as above |
-| Worst stage step off its weight (LSB) | 0.25 | 0.21 | 1.13 | | 0.10 | as above |
-| Worst flip-flop setup margin (ps) | 0 | 347 | 650 | | 250 | as above |
-| Balance-point conversions off 31 and 32, of 4 | 0 | 0 | 2 | | 0 | as above |
-| Power at 250 MS/s (mW) | 1.2 | 2.43 | | | | sim, a6c737d |
-| Charge a conversion at tt (pC) | 3.6 budget | 8.12 | | | | sim, a6c737d |
-| LSB, `lsb` deck on the extracted stage 3 (ps) | 25 to 65 | 39.13 | 60.06 | 55.86 | 27.13 | CI, 8d904d8 |
-| LSB of the codes, `lsb` deck at 120 ps (ps) | | 40.96 | 64.995 | 64.54 | 27.50 | sim, design time |
-| Trimmed PD offset, worst of 8 samples (LSB) | 0.25 | | | 0.075 | | sim, a6c737d |
-| Trim span (ps) | 20 | | | 34.7 | | sim, a6c737d |
-| `cal_shift_lsb` | 0.02 | 0.0116 | 0.0080 | 0.0025 | 0.0169 | CI, 8d904d8 |
-| Flag level in calibration (V) | 0.2 | 0.0075 | 0.0066 | 0.0069 | 0.0089 | CI, 8d904d8 |
+| Figure | Limit | tt | ss | ss_cold | ff |
+| --- | --- | --- | --- | --- | --- |
+| LSB, extracted stage 3 (ps) | 25 to 65 | 40.32 | 63.80 | 63.55 | 26.99 |
+| Code error (LSB), a lost conversion counting 64 | 1 | 1 | 64 | 64 | 1 |
+| Conversions without their own `dclk`, of 21 | | 0 | 10 | 10 | 0 |
+| `cycle_ns` (ns) | 4 | 3.947 | 6.688 | 6.353 | 2.734 |
+| Worst stage step off its weight (LSB) | 0.25 | 0.090 | 0.052 | 0.072 | 0.049 |
+| Worst flip-flop setup margin (ps) | 0 | 357 | 608 | 723 | 234 |
+| Balance-point conversions off 31 and 32, of 4 | 0 | 0 | 2 | 2 | 0 |
+| Power at 250 MS/s (mW) | 1.2 | 2.43 | | | |
+| `cal_shift_lsb` | 0.02 | 0.0108 | 0.0079 | 0.0027 | 0.0181 |
+| Flag level in calibration (V) | 0.2 | 0.0074 | 0.0067 | 0.0069 | 0.0089 |
 
-At tt every one of the 21 conversions converted in its own frame and within 1 LSB of its ideal
-code (five off by 1: codes 32, 31, 33, the 30/31 edge and 0.01 ps above PD1's balance point). The
-ss and ff figures predate the strobe's present arming gate and the codes' LSB at 120 ps; at ss a
-conversion takes 6.1 ns, so about every second conversion is lost.
+At tt and ff every one of the 21 conversions converted in its own frame and within 1 LSB of its
+ideal code. At ss and ss_cold a conversion takes more than 6 ns, so about every second conversion
+is lost.
 
 ## Tools
 
