@@ -290,8 +290,8 @@ The figures below come from ``signoff sim`` runs on the netlists of commit 3d642
 one corner each: ``convert``, ``calmode`` and ``lsb`` in ``signoff/wrasa.toml``, and ``lsb`` in
 ``signoff/wrasa_stage3.toml``. The ``cycle_ns`` figure at ff is that run's transients analysed again
 by the bench of commit 2fba429, which no longer takes a select pulse inside the next conversion as
-the earlier one's return to idle (``doc/failures.rst``). The clean-clone CI runs are recorded in
-``results/``.
+the earlier one's return to idle (``doc/failures.rst``). A clean-clone CI run of commit f1c30b5
+read the same figures, with ``cycle_ns`` 6.236 ns at ss_cold (``results/ci-2026-12-24.md``).
 
 .. csv-table::
    :header-rows: 1
