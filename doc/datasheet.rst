@@ -286,7 +286,9 @@ other stages carry estimated wire loads.
 Results
 -------
 
-The figures below come from ``signoff sim`` runs on the netlists of commit 3d642c5, one bench at
+Every figure below is from transistor-level simulation: the unit and stage 3 from their extracted
+layouts, every other block from its schematic with the estimated wire loads. None comes from a model.
+The figures come from ``signoff sim`` runs on the netlists of commit 3d642c5, one bench at
 one corner each: ``convert``, ``calmode`` and ``lsb`` in ``signoff/wrasa.toml``, and ``lsb`` in
 ``signoff/wrasa_stage3.toml``. The ``cycle_ns`` figure at ff is that run's transients analysed again
 by the bench of commit 2fba429, which no longer takes a select pulse inside the next conversion as

@@ -32,7 +32,9 @@ the leg ends low directly.
 
 The unit and stage 3 are drawn, and every other stage carries stage 3's extracted wire loads. The
 model and the calibration logic are not built. Rows that are not met stand in `signoff/pending`.
-The table comes from `signoff sim` runs, one bench at one corner each, on the netlists of commit
+Every figure is from transistor-level simulation, the unit and stage 3 from their extracted layouts
+and every other block from its schematic with estimated wire loads; none comes from a model. The
+table comes from `signoff sim` runs, one bench at one corner each, on the netlists of commit
 3d642c5 (`convert`, `calmode` and `lsb`); the `cycle_ns` figure at ff is the same run analysed again
 by the `convert` bench of commit 2fba429. A clean-clone `.ci/run` of commit f1c30b5 (55 minutes on
 8 cores, `results/ci-2026-12-24.md`) read the same figures, with `cycle_ns` 6.236 ns at ss_cold. The
