@@ -4,8 +4,9 @@ CORNERS := tt ss ss_cold ff
 SAMPLES ?= 30
 CROSSINGS := ff_hot_low ss_best_passives ff_worst_passives tt_best_passives tt_worst_passives
 CROSSING_BENCHES := unit_chain lsb calmode pdtrim
+CONVERT_CROSSINGS := tt_cold_low tt_hot_low ff_hot_low ss_hot_high
 
-.PHONY: typ corners mc crossings tables test signoff plots layout
+.PHONY: typ corners mc crossings crossings-convert tables test signoff plots layout
 
 # the code table is the bench's own output; a missed row at tt does not stop it from being shown
 typ:
@@ -39,6 +40,15 @@ crossing-%:
 	echo "signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $*" > results/crossings/$*.txt
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $* --out build/crossings/$* >> results/crossings/$*.txt 2>&1 \
 		|| echo "exit $$?" >> results/crossings/$*.txt
+
+# the converter's rows at the crossings, judged by signoff run; each corner's convert log goes to results/crossings
+crossings-convert:
+	mkdir -p results/crossings
+	-signoff run bench/crossings.toml --only spec > results/crossings/convert.txt 2>&1
+	for corner in $(CONVERT_CROSSINGS); do \
+		cp build/signoff/crossings/spec/convert/$$corner/command.log results/crossings/convert_$$corner.txt || exit 1; \
+	done
+	tail -1 results/crossings/convert.txt
 
 tables:
 	for corner in $(CORNERS); do \

@@ -424,3 +424,22 @@ def test_return_to_idle_leaves_a_pulse_of_the_next_conversion_out():
     own, next_one = pulse(time, 1e-9, 3e-9), pulse(time, 4.5e-9, 5e-9)
     assert convert.return_to_idle(time, [own, next_one], 0.6, 2e-9, 4e-9, 5.5e-9) == pytest.approx(3e-9, abs=2e-12)
     assert convert.return_to_idle(time, [next_one], 0.6, 2e-9, 4e-9, 5.5e-9) is None
+
+
+def test_crossings_take_the_largest_flip_flop_setup_and_hold():
+    from wrasa.measure import CROSSING_CORNERS, FLOP_HOLD_PS, FLOP_SETUP_PS
+    for name in CROSSING_CORNERS:
+        assert FLOP_SETUP_PS[name] == 190.7
+        assert FLOP_HOLD_PS[name] == -22.0
+
+
+def test_every_crossing_row_has_flip_flop_timing():
+    import tomllib
+    from wrasa.measure import CROSSING_CORNERS
+    config = tomllib.loads((spice.ROOT / "bench" / "crossings.toml").read_text())
+    rows = [row for row in config["spec"] if row["figure"].startswith("convert.")]
+    assert rows
+    for row in rows:
+        assert sorted(row["corners"]) == sorted(CROSSING_CORNERS)
+    named = {corner["name"] for corner in config["corner"]}
+    assert set(CROSSING_CORNERS) <= named

@@ -16,6 +16,12 @@ MID_CODE = 32
 FLOP_SETUP_PS = {"tt": 112.5, "ss": 190.7, "ss_cold": 190.7, "ff": 75.8}
 FLOP_HOLD_PS = {"tt": -34.2, "ss": -48.9, "ss_cold": -48.9, "ff": -22.0}
 
+# the kit has no library at the crossings of bench/crossings.toml, so each takes the largest setup (ss) and the
+# largest hold (ff) of the four above
+CROSSING_CORNERS = ("tt_cold_low", "tt_hot_low", "ff_hot_low", "ss_hot_high")
+FLOP_SETUP_PS.update({name: max(FLOP_SETUP_PS.values()) for name in CROSSING_CORNERS})
+FLOP_HOLD_PS.update({name: max(FLOP_HOLD_PS.values()) for name in CROSSING_CORNERS})
+
 
 class MeasureError(Exception):
     """A waveform or record that cannot give the figure asked of it."""
