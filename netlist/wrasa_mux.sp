@@ -19,6 +19,6 @@ xppx1 kx long vdd vdd sg13_lv_pmos w=0.2u l=0.13u $ keeps x high while idle, sma
 xppx2 x short kx vdd sg13_lv_pmos w=0.2u l=0.13u
 
 * output, cleared by its own pull-down once x is back up
-xpo out x vdd vdd sg13_lv_pmos w=4u l=0.13u $ rising out into a detector input, one unit and 5 ff of wire
+xpo out x vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ rising out into the next detector, its first unit and 18 ff of wire; twice 4 um takes 18 ps off a stage at tt 1.08 v
 xno out x vss vss sg13_lv_nmos w=1.5u l=0.13u
 .ends wrasa_mux

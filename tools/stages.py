@@ -11,7 +11,7 @@ DRAWN = 3
 # (signoff extract signoff/wrasa_stage3.toml wrasa_stage3); the clear spine scales with the unit count,
 # and out adds 5 fF of route to the next stage
 STAGE3_WIRING = {"clrb": 49.8, "op": 5.8, "in": 11.7, "ref": 4.7, "long": 4.6, "tap": 4.7, "long_select": 3.6,
-                 "short_select": 6.6, "flagb": 7.5, "flag": 4.2, "q": 2.5, "out": 6.3}
+                 "short_select": 6.6, "flagb": 7.5, "flag": 4.2, "q": 2.5, "out": 6.9}
 OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parents[1] / 'netlist'
 
 
