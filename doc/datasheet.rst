@@ -119,7 +119,9 @@ Ports
    * - ``in_a``, ``in_b``
      - in
      - Edges; only the rising edge carries time. Both return low together, at least 0.5 ns
-       before the next earlier rising edge.
+       before the next earlier rising edge. At typical transistors and 1.08 V a conversion runs
+       past the 4 ns period and about every second conversion is lost, so the converter does not
+       run at 250 MS/s there.
    * - ``cal_edge``, ``cal``
      - in
      - Calibration edge, and the mode that sends it to both paths and forces every select to its
@@ -396,5 +398,8 @@ Every row that is not met stands in ``signoff/pending`` with its figure, and eac
 in ``doc/failures.rst``. At tt a full-scale conversion takes 3.90 ns. At ss
 and ss_cold the interval alone takes half the frame, a stage takes about 8 units and the clear about
 17, so conversions run into the next frame, and the cycle, code and balance rows stay unmet there
-after three attempts on the direct-clear loop. N_ref is 4, because the detector's select at 1 LSB
+after three attempts on the direct-clear loop. At typical transistors and 1.08 V, at -40 C and at
+125 C, conversions also run past the 4 ns period and are lost: the unit is 51 ps there, so the
+frame holds 78 units against about 93 for a full-scale conversion (rows ``cycle`` and
+``code_crossings`` of ``bench/crossings.toml``, three attempts in ``doc/failures.rst``). N_ref is 4, because the detector's select at 1 LSB
 comes after a three-unit short leg. Power is above its row at tt.

@@ -406,3 +406,9 @@ measured figures. Findings F come from the reading of the first cut, D from that
      - major
      - Drain restores gated by their own leg; MUX and leg ends drawn alike.
      - ``lsb_range``, ``lsb_extracted``.
+   * - L2
+     - At tt and 1.08 V a full-scale conversion takes about 93 units of 51 ps; the 4 ns frame
+       holds 78.
+     - major
+     - Strobe drive in fingers, wider MUX output; the rest needs a faster detector and MUX.
+     - ``cycle``, ``code_crossings`` in ``bench/crossings.toml``.

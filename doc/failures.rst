@@ -605,3 +605,75 @@ Select pulse of the next conversion taken as a return to idle
    high at that edge, its first fall after it. The same run's transients, analysed again, give
    2.734 ns at ff, and at tt 3.9467 ns as before. The half-set flag and its select pulse are not
    mended and are listed in ``signoff/pending``.
+
+Conversions at typical transistors and 1.08 V
+---------------------------------------------
+
+The configuration corners run typical transistors at 1.2 V only. ``convert`` at the crossings of
+``bench/crossings.toml`` showed that at tt and 1.08 V a conversion takes longer than the 4 ns frame:
+on the netlists of commit e878c2a, ``signoff sim bench/crossings.toml convert --corner
+tt_hot_low`` read ``cycle_ns`` 4.9512 with 7 of 21 conversions lost (``code_error_lsb`` 64), and
+``--corner tt_cold_low`` read 5.063 ns, also with 7 lost. The LSB there is 51.0 ps, so the 4 ns
+frame holds 78 units, and a full-scale conversion took 97 units. The slowest conversion at
+tt_hot_low (``in_b`` silent, in units of 50.99 ps from its earlier edge): fronts 1.81, stages 1 to 5
+at 26.07, 42.16, 53.98, 64.14 and 73.46, stage-6 decision 79.37, ``clr`` 87.77, ``dclk`` 96.70,
+idle 95.43, re-armed 97.10. Each attempt below names its change, its run and that timeline.
+
+Attempt 1: the clear driver in fingers
+   Cause: the kit's PMOS gives no more drain current above about 16 um a finger. In a design-time
+   operating-point deck at tt, 1.08 V, 125 C a 64 um single finger carried 3.1 mA in saturation,
+   the same 64 um in eight fingers 9.5 mA, and one 10 um finger 1.48 mA. The strobe's last stage
+   was one 64 um finger, so ``clr`` rose over about 5 units into about 0.9 pF of clear gates, and
+   the pulse then ended late through a slow arming latch.
+   Change: every strobe device above 8 um is split into fingers of 8 um or less, the reset device
+   under the ``clr`` pull-down is three times wider, the arming latch's disarm device, the enable
+   inverter and the pulse-end pull-ups are wider. Run: ``signoff sim bench/crossings.toml convert
+   --corner tt_hot_low`` on the netlists of commit 9a52600 with the strobe of commit d3401fc:
+   ``cycle_ns`` 4.7923, 7 lost. Slowest
+   conversion (``in_b`` silent, units of 50.99 ps): stages as before, stage-6 decision 79.38,
+   ``clr`` 85.65, ``dclk`` 93.69, idle 92.18, re-armed 93.98. ``clr`` now comes 6.3 units after the
+   decision instead of 8.4, and re-arming 14.6 units after it instead of 17.7.
+
+Attempt 2: MUX output in two fingers of 4 um
+   Change: each MUX's output PMOS is 8 um in two fingers, twice the 4 um before, since the output
+   drives the next detector, its first unit and 18 fF of wire. Stage 3 is redrawn (DRC and LVS
+   clean, area unchanged) and its output wire, 1.93 fF, goes into the other stages' loads. A
+   design-time copy of the ``lsb`` deck on the schematic stages at tt, 1.08 V, 125 C read stage 3's
+   short path as 398.0 ps against 416.1 ps, 0.35 units less a stage. A 1 um output pull-down as
+   well took 0.07 units more off a stage, but the stage outputs cleared later and the crossings
+   bench read 4.7626 ns at tt_hot_low, so it stays 1.5 um. Run: ``signoff sim bench/crossings.toml convert --corner tt_hot_low``
+   on the netlists of commit d3401fc, attempts 1 and 2 together: ``cycle_ns`` 4.7299, 7 lost.
+   Slowest conversion (``in_b`` silent, units of 51.04 ps): fronts 1.80, stages at 25.88, 41.65,
+   53.20, 63.03 and 71.97, stage-6 decision 77.63, ``clr`` 83.90, ``dclk`` 91.94, idle 91.15,
+   re-armed 92.67. At tt_cold_low the same netlists read 4.7708 ns, 7 lost; there the slowest
+   conversion (code 62, units of 51.07 ps) ended with its last node idle at 93.42. Both are kept:
+   every row that held at tt and ff still holds (``signoff sim signoff/wrasa.toml convert`` at tt:
+   ``cycle_ns`` 3.7642 against 3.9467 before), though ``cal_shift_lsb`` at ff rose from 0.0182 to
+   0.0197 against its 0.02 limit with the wider output.
+
+Attempt 3: clear devices on the taps and a shorter pulse, not taken in
+   Change, on the schematic stages: each tap node gets the 0.5 um clear device that the leg ends
+   have, since with two units and 4.7 fF of wire on a 0.15 um pull-down it was the last node to
+   clear (2.5 units after the leg ends); the pulse loop takes a kit buffer in place of the delay
+   gate, and ``dclk`` the shorter delay gate. Run: a design-time deck of the whole converter with
+   two conversions (+33 and +0.5 LSB) at tt, 1.08 V, 125 C, stage 3 as a schematic with the
+   estimated wiring, in units of 51.7 ps: fronts 34.8, stages at 42.7, 50.4, 58.1, 65.8 and 73.7,
+   stage-6 decision 77.0, ``clr`` 82.3, ``dclk`` 88.6, idle 89.4, re-armed 91.2, against 91.6 with
+   attempts 1 and 2 in the same deck. The taps then cleared 2.2 units sooner, but re-arming waited
+   for the strobe's arming latch and the fronts' re-arming gates after ``clr``, and ``dclk`` cannot
+   come much sooner than the stage-6 latch and the flip-flop setup allow. It was not taken in: it
+   gains 0.4 units and needs two more devices drawn in stage 3.
+
+Analysis
+   A full-scale conversion is the 33-unit interval, 1.8 units of fronts, five stages, about 3.5
+   units to the stage-6 decision and the clear. At tt and 1.08 V the unit is 51 ps and the frame
+   holds 78 units, so with the clear at its present 15 units a stage may take 5.0 units, against
+   7.7 now.
+   A stage is N_ref = 4 units of reference delay, 0.8 units of leg-end load (MUX input, flag and
+   4.7 fF of wire), about 2 units of MUX into the next stage's 41 fF of input and 0.4 units of the
+   first unit's slow input. N_ref stays at 4 because the detector's select at 1 LSB takes 3.5 to
+   4.4 units, and at 3 stage 3 set its flag at 1 LSB (earlier part of this file). Meeting the
+   frame at 1.08 V needs a detector that decides within about 2.5 units, so that N_ref = 3, and a
+   MUX of about 1.3 units; that is a redesign of the detector and the MUX, not a resizing. The
+   rows ``cycle`` and ``code_crossings`` of ``bench/crossings.toml`` stay unmet at tt_hot_low and
+   tt_cold_low, with their best figures in ``signoff/pending``.

@@ -80,6 +80,7 @@ Set up, draw the layout and run the converter at the typical corner, then the te
 | `make corners` | `convert` and `lsb` at tt, ss, ss_cold and ff side by side (`-j4`), recorded in `results/corners/` |
 | `make mc` | `pdtrim` and `unit_chain` with `SAMPLES` mismatch samples a corner, written to `results/mc/` |
 | `make crossings` | The shortest benches at the crossed corners of `bench/crossings.toml`, recorded in `results/crossings/` |
+| `make crossings-convert` | `signoff run bench/crossings.toml --only spec`: the converter's `cycle` and `code_crossings` rows at tt 1.08 V (-40 and 125 C), ff 1.08 V 125 C and ss 1.32 V 125 C, each corner's `convert` log copied to `results/crossings/` |
 | `make tables` | The gm/ID and inverter-delay tables in `tables/` |
 | `make test` | The unit tests of the measurement code |
 | `make signoff` | `signoff run signoff/wrasa.toml` |
