@@ -29,3 +29,24 @@ The earlier run of the schematic design of commit 21d9d0f (unit output PMOS 1.05
 calibration pull-ups, no layout) read `cal_shift_lsb` 0.32 to 0.40 LSB at every crossing, and
 `pdtrim` stopped at `ss_best_passives` on a +/-40 ps flip bracket. Both were mended before this run
 (`doc/failures.rst`).
+
+## The converter at the crossings
+
+`make crossings-convert` runs `convert` at four crossings of supply and temperature and judges the
+rows `cycle` (at most 4 ns) and `code_crossings` (every code within 1 LSB) there. The figures below
+are from `signoff sim bench/crossings.toml convert --corner CORNER` on the netlists of commit
+d3401fc, one run a corner; each run's log is `results/crossings/convert_CORNER.txt`, its command
+on the first line.
+
+| Corner | LSB (ps) | `cycle_ns` | Conversions without their own `dclk`, of 21 | `code_error_lsb` | `step_error_lsb` |
+| --- | --- | --- | --- | --- | --- |
+| tt, 1.08 V, -40 C (`tt_cold_low`) | 51.07 | 4.7708 | 7 | 64 | 0.027 |
+| tt, 1.08 V, 125 C (`tt_hot_low`) | 51.04 | 4.7299 | 7 | 64 | 0.057 |
+| ff, 1.08 V, 125 C, best passives (`ff_hot_low`) | 41.58 | 3.8519 | 0 | 1 | 0.035 |
+| ss, 1.32 V, 125 C, worst passives (`ss_hot_high`) | 42.09 | 3.9393 | 0 | 1 | 0.022 |
+
+At typical transistors and 1.08 V the unit is 51 ps, so the 4 ns frame holds 78 units, and a
+full-scale conversion takes about 93: conversions run into the next frame and about every second
+one is lost. Both rows are listed in `signoff/pending`, and the three attempts at them are in
+`doc/failures.rst`. On the netlists of commit e878c2a the same bench read 4.9512 ns at `tt_hot_low`
+and 5.063 ns at `tt_cold_low`, also with 7 conversions lost at each.
