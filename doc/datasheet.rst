@@ -60,52 +60,54 @@ output's small NMOS then pulls it low.
 Timing
 ------
 
-The slowest conversion in the range is a full-scale one. Its marks from the earlier input edge, in
-the +33 LSB conversion of ``signoff sim signoff/wrasa.toml convert`` on commit 3d642c5, are:
+The slowest conversion in the range is a full-scale one: at tt the conversion with ``in_b``
+silent, whose ``in_a`` comes where a full-scale one would have it, and at ss the +33 LSB one. Its
+marks from the earlier input edge, in ``convert`` of the clean-clone CI run of commit ca61341, are:
 
 .. list-table::
    :header-rows: 1
 
    * - Mark
      - tt (ps)
-     - tt (units of 40.32 ps)
-     - ss (units of 63.80 ps)
+     - tt (units of 40.15 ps)
+     - ss (units of 63.64 ps)
    * - later input edge
-     - 1331
+     - 0 (``in_b`` silent)
+     - 0
      - 33.0
-     - 33.0
-   * - both fronts
-     - 1406
-     - 34.9
-     - 34.7
+   * - fronts (later of the two)
+     - 76
+     - 1.9
+     - 34.8
    * - stages 1 to 5 (later output of each)
-     - 1735, 2058, 2371, 2696, 3033
-     - 43.0, 51.0, 58.8, 66.9, 75.2
-     - 42.9, 51.0, 58.8, 66.9, 75.2
+     - 1040, 1672, 2135, 2530, 2889
+     - 25.9, 41.6, 53.2, 63.0, 72.0
+     - 42.8, 50.5, 58.1, 65.8, 73.8
    * - stage-6 decision
-     - 3182
-     - 78.9
-     - 79.1
+     - 3120
+     - 77.7
+     - 77.4
    * - ``clr``
-     - 3477
-     - 86.2
-     - 86.7
+     - 3370
+     - 83.9
+     - 82.6
    * - ``dclk``
-     - 3835
-     - 95.1
-     - 95.8
+     - 3693
+     - 92.0
+     - 90.5
    * - idle
-     - 3798
-     - 94.2
-     - 94.7
+     - 3667
+     - 91.3
+     - 89.6
    * - re-armed
-     - 3898
-     - 96.7
-     - 96.6
+     - 3764
+     - 93.8
+     - 91.7
 
-A stage takes about 8 units, against the plan's 5.2, and the clear about 18 units from the
-stage-6 decision to re-arming, against 8.3. A conversion therefore takes 3.90 ns at full scale at
-tt, and 6.16 ns at ss, where the next conversion's edges come while the fronts are still held.
+A stage takes about 7.7 units, against the plan's 5.2, and the clear about 15 units from the
+stage-6 decision to re-arming, against 8.3. A conversion therefore takes 3.76 ns at full scale at
+tt, 5.83 ns at ss, and 4.73 ns at typical transistors, 1.08 V and 125 C, where the unit is 51 ps:
+at ss and at tt 1.08 V the next conversion's edges come while the fronts are still held.
 
 Ports
 -----
@@ -201,11 +203,12 @@ Changes from the plan
   then set its flag at 1 LSB and its step fell from 38.8 to 33.2 ps at tt (design-time decks on the
   schematic, ``doc/failures.rst``). At N_ref = 4 the same deck kept the flag below 0.16 V at all four
   corners.
-* ``clr`` is about 7 units wide at tt, not 4.5, and comes about 7 units after the stage-6 decision,
-  not 1.3. The direct clear puts about 400 fF of gates on ``clr``, and kit-speed gates need three
-  stages to drive it. The width is set by ``sg13g2_dlygate4sd1_1`` in the strobe's loop, so that the
-  leg ends, which fall only after their unit's middle node has risen, and the stage-6 detector's
-  restore finish inside the pulse.
+* ``clr`` is about 8 units wide at tt, not 4.5, and comes about 6 units after the stage-6 decision,
+  not 1.3. The direct clear puts about 325 um of gates on ``clr``, and the strobe needs four stages
+  to drive it, each wide device split into fingers of 8 um or less, since the kit's PMOS gives no
+  more current above about 16 um a finger. The width is set by ``sg13g2_dlygate4sd1_1`` in the
+  strobe's loop, so that the units, whose outputs fall only after their middle node has risen,
+  and the stage-6 detector's restore finish inside the pulse.
 * The short selects' calibration pull-ups stay outside the ``clr`` header. With a series device of
   their size under ``clr``, ``cal_shift_lsb`` rose to 0.023 at tt.
 * The corrected code is valid 1.2 ns after ``dclk``, not 0.6 ns. With two registered flags changing
@@ -290,30 +293,29 @@ Results
 
 Every figure below is from transistor-level simulation: the unit and stage 3 from their extracted
 layouts, every other block from its schematic with the estimated wire loads. None comes from a model.
-The figures come from ``signoff sim`` runs on the netlists of commit 3d642c5, one bench at
-one corner each: ``convert``, ``calmode`` and ``lsb`` in ``signoff/wrasa.toml``, and ``lsb`` in
-``signoff/wrasa_stage3.toml``. The ``cycle_ns`` figure at ff is that run's transients analysed again
-by the bench of commit 2fba429, which no longer takes a select pulse inside the next conversion as
-the earlier one's return to idle (``doc/failures.rst``). A clean-clone CI run of commit f1c30b5
-read the same figures, with ``cycle_ns`` 6.236 ns at ss_cold (``results/ci-2026-12-24.md``).
+The figures come from the clean-clone CI run of commit ca61341 (``results/ci-2026-12-24-crossings.md``),
+whose ``signoff run`` ran each bench at each corner: ``convert``, ``calmode`` and ``lsb`` in
+``signoff/wrasa.toml``, ``lsb`` in ``signoff/wrasa_stage3.toml`` and ``unit_chain`` in
+``signoff/wrasa_unit.toml``. The converter at the crossings of supply and temperature is in
+``results/crossings.md``.
 
 .. csv-table::
    :header-rows: 1
 
    "Figure", "Limit", "tt", "ss", "ss_cold", "ff", "Run"
-   "LSB, ``lsb`` deck in the converter's configuration (ps)", "25 to 65", "40.32", "63.80", "63.55", "26.99", "``convert``"
-   "LSB, stage-3 configuration (ps)", "25 to 65", "40.33", "63.79", "63.54", "26.98", "``lsb``, stage 3"
-   "LSB fitted to the codes (ps)", "", "40.33", "63.19", "62.94", "26.99", "``convert``"
-   "``cal_shift_lsb``", "0.02", "0.0108", "0.0079", "0.0027", "0.0181", "``calmode``"
-   "Flag level in calibration (V)", "0.2", "0.0074", "0.0067", "0.0069", "0.0089", "``calmode``"
-   "``clr`` width in the ``lsb`` deck (ps)", "", "378", "580", "560", "253", "``lsb``, stage 3"
-   "``cycle_ns``, slowest in range (ns)", "4", "3.947", "6.688", "6.353", "2.734", "``convert``"
+   "LSB, ``lsb`` deck in the converter's configuration (ps)", "25 to 65", "40.15", "63.64", "63.33", "27.01", "``convert``"
+   "LSB, stage-3 configuration (ps)", "25 to 65", "40.15", "63.64", "63.34", "27.01", "``lsb``, stage 3"
+   "LSB fitted to the codes (ps)", "", "40.18", "63.04", "62.73", "27.01", "``convert``"
+   "``cal_shift_lsb``", "0.02", "0.0099", "0.0082", "0.0026", "0.0197", "``calmode``"
+   "Flag level in calibration (V)", "0.2", "0.0075", "0.0067", "0.0068", "0.0089", "``calmode``"
+   "``clr`` width in the ``lsb`` deck (ps)", "", "338", "543", "547", "223", "``lsb``, stage 3"
+   "``cycle_ns``, slowest in range (ns)", "4", "3.764", "5.833", "5.822", "2.738", "``convert``"
    "Conversions without their own ``dclk``, of 21", "0", "0", "10", "10", "0", "``convert``"
    "``code_error_lsb``, a lost conversion counting 64", "1", "1", "64", "64", "1", "``convert``"
-   "Worst stage step off its weight (LSB)", "0.25", "0.090", "0.052", "0.072", "0.049", "``convert``"
-   "Worst flip-flop setup margin (ps)", "0", "357", "608", "723", "234", "``convert``"
+   "Worst stage step off its weight (LSB)", "0.25", "0.034", "0.065", "0.070", "0.063", "``convert``"
+   "Worst flip-flop setup margin (ps)", "0", "205", "403", "408", "166", "``convert``"
    "Balance-point conversions off 31 and 32, of 4", "0", "0", "2", "2", "0", "``convert``"
-   "Charge a conversion (pC)", "3.6 budget at tt", "8.10", "", "", "", "``convert``"
+   "Charge a conversion (pC)", "3.6 budget at tt", "8.25", "", "", "", "``convert``"
    "Extracted unit rising delay (ps)", "25 to 65", "39.87", "", "", "", "``unit_chain``, unit configuration"
 
 At tt and ff every one of the 21 conversions converted in its own frame and within 1 LSB of its
@@ -324,7 +326,7 @@ Power
 -----
 
 Power is the mean of each supply pin's current over a list in which every conversion converted.
-The converter drew 2.43 mW at tt (8.10 pC a conversion, ``convert`` above), against the 1.2 mW row.
+The converter drew 2.48 mW at tt (8.25 pC a conversion, ``convert`` above), against the 1.2 mW row.
 The clear's restores fight the detector's core and the MUX's dynamic node until the stage inputs
 fall, and the units (about 18 fC each) and the flags draw more than their budget.
 
@@ -343,7 +345,7 @@ NMOS row, so the middle node carries 0.87 fF of extracted capacitance and the ou
 
 .. image:: layout_unit.png
 
-Stage 3 is 2516 um2 (``signoff run signoff/wrasa_stage3.toml --only drc,lvs`` on commit 3d642c5).
+Stage 3 is 2516 um2 (``signoff run signoff/wrasa_stage3.toml --only drc,lvs`` on commit d3401fc).
 ``tools/layout.py`` places each device and wire at written coordinates, mirrored about the axis,
 with no placement search or router. Each block is drawn as rows of devices with every size read
 from its netlist. The PD, trim array, latch and load flip-flop sit on the axis, the flag on the axis
@@ -354,11 +356,11 @@ them, with the leg ends under their MUX branches. The trim capacitors form a com
 .. image:: layout_stage3.png
 
 Both cells pass the kit's KLayout DRC with zero errors and match their schematics in netgen
-(``signoff run signoff/wrasa_stage3.toml --only drc,lvs`` on commit 3d642c5). Each MUX is drawn
+(``signoff run signoff/wrasa_stage3.toml --only drc,lvs`` on commit d3401fc). Each MUX is drawn
 with its two branches and their drain restores mirrored about the middle of its select devices,
 and the short leg end runs out on metal4 as far as the long one, so both leg ends of a path carry
 the same wire. The extracted wiring of the timed nets is listed below (``signoff extract
-signoff/wrasa_stage3.toml wrasa_stage3`` on commit 3d642c5). The other stages carry these loads,
+signoff/wrasa_stage3.toml wrasa_stage3`` on commit d3401fc). The other stages carry these loads,
 set in ``tools/stages.py``.
 
 .. list-table::
@@ -395,11 +397,12 @@ Known limits
 ------------
 
 Every row that is not met stands in ``signoff/pending`` with its figure, and each attempt at it is
-in ``doc/failures.rst``. At tt a full-scale conversion takes 3.90 ns. At ss
-and ss_cold the interval alone takes half the frame, a stage takes about 8 units and the clear about
-17, so conversions run into the next frame, and the cycle, code and balance rows stay unmet there
-after three attempts on the direct-clear loop. At typical transistors and 1.08 V, at -40 C and at
-125 C, conversions also run past the 4 ns period and are lost: the unit is 51 ps there, so the
-frame holds 78 units against about 93 for a full-scale conversion (rows ``cycle`` and
-``code_crossings`` of ``bench/crossings.toml``, three attempts in ``doc/failures.rst``). N_ref is 4, because the detector's select at 1 LSB
+in ``doc/failures.rst``. At tt a full-scale conversion takes 3.76 ns. At ss and ss_cold the
+interval alone takes half the frame, a stage takes about 7.7 units and the clear about 15, so
+conversions run into the next frame, and the cycle, code and balance rows stay unmet there after
+three attempts on the direct-clear loop. At typical transistors and 1.08 V, at -40 C and at 125 C,
+conversions also run past the 4 ns period and about every second one is lost: the unit is 51 ps
+there, so the frame holds 78 units against about 93 for a full-scale conversion (rows ``cycle``
+and ``code_crossings`` of ``bench/crossings.toml``, three attempts in ``doc/failures.rst``). N_ref
+is 4, because the detector's select at 1 LSB
 comes after a three-unit short leg. Power is above its row at tt.

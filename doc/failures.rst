@@ -623,7 +623,8 @@ Attempt 1: the clear driver in fingers
    Cause: the kit's PMOS gives no more drain current above about 16 um a finger. In a design-time
    operating-point deck at tt, 1.08 V, 125 C a 64 um single finger carried 3.1 mA in saturation,
    the same 64 um in eight fingers 9.5 mA, and one 10 um finger 1.48 mA. The strobe's last stage
-   was one 64 um finger, so ``clr`` rose over about 5 units into about 0.9 pF of clear gates, and
+   was one 64 um finger, so ``clr`` rose over about 5 units into its 325 um of clear gates (0.78 pC
+   drawn from ``vddc`` over the edge in the design-time converter deck), and
    the pulse then ended late through a slow arming latch.
    Change: every strobe device above 8 um is split into fingers of 8 um or less, the reset device
    under the ``clr`` pull-down is three times wider, the arming latch's disarm device, the enable

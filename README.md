@@ -34,29 +34,29 @@ The unit and stage 3 are drawn, and every other stage carries stage 3's extracte
 model and the calibration logic are not built. Rows that are not met stand in `signoff/pending`.
 Every figure is from transistor-level simulation, the unit and stage 3 from their extracted layouts
 and every other block from its schematic with estimated wire loads; none comes from a model. The
-table comes from `signoff sim` runs, one bench at one corner each, on the netlists of commit
-3d642c5 (`convert`, `calmode` and `lsb`); the `cycle_ns` figure at ff is the same run analysed again
-by the `convert` bench of commit 2fba429. A clean-clone `.ci/run` of commit f1c30b5 (55 minutes on
-8 cores, `results/ci-2026-12-24.md`) read the same figures, with `cycle_ns` 6.236 ns at ss_cold. The
+table comes from the clean-clone `.ci/run` of commit ca61341 (56 minutes on 8 cores,
+`results/ci-2026-12-24-crossings.md`), whose `signoff run` ran `convert`, `calmode` and `lsb` one
+bench at one corner each. The
 LSB is read with the `lsb` deck leading by 300 ps, over 4 LSB at every corner, where stage 3's
 detector has decided before its short leg ends.
 
 | Figure | Limit | tt | ss | ss_cold | ff |
 | --- | --- | --- | --- | --- | --- |
-| LSB, extracted stage 3 (ps) | 25 to 65 | 40.32 | 63.80 | 63.55 | 26.99 |
+| LSB, extracted stage 3 (ps) | 25 to 65 | 40.15 | 63.64 | 63.33 | 27.01 |
 | Code error (LSB), a lost conversion counting 64 | 1 | 1 | 64 | 64 | 1 |
 | Conversions without their own `dclk`, of 21 | | 0 | 10 | 10 | 0 |
-| `cycle_ns` (ns) | 4 | 3.947 | 6.688 | 6.353 | 2.734 |
-| Worst stage step off its weight (LSB) | 0.25 | 0.090 | 0.052 | 0.072 | 0.049 |
-| Worst flip-flop setup margin (ps) | 0 | 357 | 608 | 723 | 234 |
+| `cycle_ns` (ns) | 4 | 3.764 | 5.833 | 5.822 | 2.738 |
+| Worst stage step off its weight (LSB) | 0.25 | 0.034 | 0.065 | 0.070 | 0.063 |
+| Worst flip-flop setup margin (ps) | 0 | 205 | 403 | 408 | 166 |
 | Balance-point conversions off 31 and 32, of 4 | 0 | 0 | 2 | 2 | 0 |
-| Power at 250 MS/s (mW) | 1.2 | 2.43 | | | |
-| `cal_shift_lsb` | 0.02 | 0.0108 | 0.0079 | 0.0027 | 0.0181 |
-| Flag level in calibration (V) | 0.2 | 0.0074 | 0.0067 | 0.0069 | 0.0089 |
+| Power at 250 MS/s (mW) | 1.2 | 2.48 | | | |
+| `cal_shift_lsb` | 0.02 | 0.0099 | 0.0082 | 0.0026 | 0.0197 |
+| Flag level in calibration (V) | 0.2 | 0.0075 | 0.0067 | 0.0068 | 0.0089 |
 
 At tt and ff every one of the 21 conversions converted in its own frame and within 1 LSB of its
-ideal code. At ss and ss_cold a conversion takes more than 6 ns, so about every second conversion
-is lost.
+ideal code. At ss and ss_cold a conversion takes about 5.8 ns, so about every second conversion
+is lost, and so it is at typical transistors and 1.08 V (4.73 and 4.77 ns at 125 C and -40 C,
+`results/crossings.md`).
 
 ## Tools
 
